@@ -1,0 +1,1 @@
+"""Karvel loop model and waveform measurements."""
