@@ -54,7 +54,7 @@ C {sky130_fd_pr/res_high_po.sym} 20 280 0 0 {name=R1 W=0.69 L=36 model=res_high_
 C {lab_pin.sym} 20 250 0 0 {name=l25 lab=degenerate}
 C {lab_pin.sym} 20 310 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 0 280 0 0 {name=l27 lab=vss}
-T {13 kohm, tuned for 10 uA out} 40 270 0 0 0.2 0.2 {}
+T {17.5 kohm, tuned for 10 uA out} 40 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M7 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l28 lab=pbias}
 C {lab_pin.sym} 380 0 0 0 {name=l29 lab=enable}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 620 30 0 0 {name=l36 lab=sense}
 C {lab_pin.sym} 580 0 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l39 lab=vdd}
-T {weak pull-up, about 1 uA} 640 -20 0 0 0.2 0.2 {}
+T {weak pull-up, about 0.5 uA} 640 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=M10 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 130 0 0 {name=l40 lab=sense}
 C {lab_pin.sym} 580 160 0 0 {name=l41 lab=nbias}
