@@ -34,13 +34,13 @@ C {lab_pin.sym} 220 0 0 0 {name=l6 lab=bias}
 C {lab_pin.sym} 260 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 260 0 0 0 {name=l8 lab=vdd}
 T {one unit, 1 uA} 200 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M3 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M3 W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=reference_acquire}
 C {lab_pin.sym} 460 0 0 0 {name=l10 lab=reference_acquire}
 C {lab_pin.sym} 500 30 0 0 {name=l11 lab=source_acquire}
 C {lab_pin.sym} 500 0 0 0 {name=l12 lab=vss}
 T {DAC unit leg} 440 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M4 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l13 lab=source_acquire}
 C {lab_pin.sym} 700 0 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 740 30 0 0 {name=l15 lab=vss}
@@ -52,13 +52,13 @@ C {lab_pin.sym} 940 0 0 0 {name=l18 lab=bias}
 C {lab_pin.sym} 980 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l20 lab=vdd}
 T {one unit, 1 uA} 920 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M6 W=0.5 L=1 nf=1 mult=40 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M6 W=0.5 L=2 nf=1 mult=40 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l21 lab=divide_first}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=divide_first}
 C {lab_pin.sym} 1220 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l24 lab=vss}
 T {40 units, 25 nA each} 1160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M7 W=0.5 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M7 W=0.5 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l25 lab=divide_second}
 C {lab_pin.sym} 1420 0 0 0 {name=l26 lab=divide_first}
 C {lab_pin.sym} 1460 30 0 0 {name=l27 lab=vss}
@@ -76,12 +76,12 @@ C {lab_pin.sym} 1900 0 0 0 {name=l34 lab=divide_second}
 C {lab_pin.sym} 1940 -30 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1940 0 0 0 {name=l36 lab=vdd}
 T {matches M8} 1880 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M10 W=0.5 L=1 nf=1 mult=160 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M10 W=0.5 L=2 nf=1 mult=200 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 0 {name=l37 lab=reference_track}
 C {lab_pin.sym} 2140 0 0 0 {name=l38 lab=reference_track}
 C {lab_pin.sym} 2180 30 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 2180 0 0 0 {name=l40 lab=vss}
-T {0.625 nA a unit, fast gate} 2120 50 0 0 0.2 0.2 {}
+T {200 not 160, offsets leg DIBL} 2120 50 0 0 0.2 0.2 {}
 
 T {MODE SELECT} -40 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M11 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -114,98 +114,110 @@ C {lab_pin.sym} 960 360 0 0 {name=l58 lab=vss}
 T {wire estimate} 920 390 0 0 0.2 0.2 {}
 
 T {CODE DAC} -40 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M15 W=0.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M15 W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l59 lab=mirror_p}
 C {lab_pin.sym} -20 600 0 0 {name=l60 lab=dac_gate}
 C {lab_pin.sym} 20 630 0 0 {name=l61 lab=leg0}
 C {lab_pin.sym} 20 600 0 0 {name=l62 lab=vss}
 T {1 unit} -40 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M16 W=0.5 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M16 W=0.5 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 570 0 0 {name=l63 lab=mirror_p}
 C {lab_pin.sym} 220 600 0 0 {name=l64 lab=dac_gate}
 C {lab_pin.sym} 260 630 0 0 {name=l65 lab=leg1}
 C {lab_pin.sym} 260 600 0 0 {name=l66 lab=vss}
 T {2 units} 200 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 600 0 0 {name=M17 W=0.5 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 600 0 0 {name=M17 W=0.5 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 0 {name=l67 lab=mirror_p}
 C {lab_pin.sym} 460 600 0 0 {name=l68 lab=dac_gate}
 C {lab_pin.sym} 500 630 0 0 {name=l69 lab=leg2}
 C {lab_pin.sym} 500 600 0 0 {name=l70 lab=vss}
 T {4 units} 440 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M18 W=0.5 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M18 W=0.5 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 570 0 0 {name=l71 lab=mirror_p}
 C {lab_pin.sym} 700 600 0 0 {name=l72 lab=dac_gate}
 C {lab_pin.sym} 740 630 0 0 {name=l73 lab=leg3}
 C {lab_pin.sym} 740 600 0 0 {name=l74 lab=vss}
 T {8 units} 680 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=M19 W=0.5 L=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=M19 W=0.5 L=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 0 {name=l75 lab=mirror_p}
 C {lab_pin.sym} 940 600 0 0 {name=l76 lab=dac_gate}
 C {lab_pin.sym} 980 630 0 0 {name=l77 lab=leg4}
 C {lab_pin.sym} 980 600 0 0 {name=l78 lab=vss}
 T {16 units} 920 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M20 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M20 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l79 lab=leg0}
 C {lab_pin.sym} -20 800 0 0 {name=l80 lab=code0}
 C {lab_pin.sym} 20 830 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l82 lab=vss}
-T {one switch a unit} -40 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 800 0 0 {name=M21 W=0.5 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {one switch a unit, low leakage} -40 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 800 0 0 {name=M21 W=0.5 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l83 lab=leg1}
 C {lab_pin.sym} 220 800 0 0 {name=l84 lab=code1}
 C {lab_pin.sym} 260 830 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 260 800 0 0 {name=l86 lab=vss}
-T {one switch a unit} 200 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=M22 W=0.5 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {one switch a unit, low leakage} 200 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=M22 W=0.5 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 770 0 0 {name=l87 lab=leg2}
 C {lab_pin.sym} 460 800 0 0 {name=l88 lab=code2}
 C {lab_pin.sym} 500 830 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 500 800 0 0 {name=l90 lab=vss}
-T {one switch a unit} 440 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=M23 W=0.5 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {one switch a unit, low leakage} 440 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=M23 W=0.5 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 770 0 0 {name=l91 lab=leg3}
 C {lab_pin.sym} 700 800 0 0 {name=l92 lab=code3}
 C {lab_pin.sym} 740 830 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 740 800 0 0 {name=l94 lab=vss}
-T {one switch a unit} 680 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 800 0 0 {name=M24 W=0.5 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {one switch a unit, low leakage} 680 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 800 0 0 {name=M24 W=0.5 L=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 770 0 0 {name=l95 lab=leg4}
 C {lab_pin.sym} 940 800 0 0 {name=l96 lab=code4}
 C {lab_pin.sym} 980 830 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 980 800 0 0 {name=l98 lab=vss}
-T {one switch a unit} 920 850 0 0 0.2 0.2 {}
+T {one switch a unit, low leakage} 920 850 0 0 0.2 0.2 {}
 
 T {SOURCE AND SINK MIRRORS} -40 980 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M25 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M25 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l99 lab=mirror_p}
 C {lab_pin.sym} -20 1100 0 0 {name=l100 lab=mirror_p}
 C {lab_pin.sym} 20 1070 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 20 1100 0 0 {name=l102 lab=vdd}
 T {31 uA headroom at code 31} -40 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1100 0 0 {name=M26 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1100 0 0 {name=M26 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 1130 0 0 {name=l103 lab=source_up}
 C {lab_pin.sym} 220 1100 0 0 {name=l104 lab=mirror_p}
 C {lab_pin.sym} 260 1070 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 260 1100 0 0 {name=l106 lab=vdd}
 T {up source, matches M25} 200 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1100 0 0 {name=M27 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1100 0 0 {name=M27 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1130 0 0 {name=l107 lab=mirror_n}
 C {lab_pin.sym} 460 1100 0 0 {name=l108 lab=mirror_p}
 C {lab_pin.sym} 500 1070 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 500 1100 0 0 {name=l110 lab=vdd}
 T {copy for the sink} 440 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=M28 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 0 {name=l111 lab=mirror_n}
-C {lab_pin.sym} 700 1100 0 0 {name=l112 lab=mirror_n}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=M28 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 0 {name=l111 lab=sink_gate}
+C {lab_pin.sym} 700 1100 0 0 {name=l112 lab=sink_gate}
 C {lab_pin.sym} 740 1130 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 740 1100 0 0 {name=l114 lab=vss}
-T {low Vgs at 15 uA} 680 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1100 0 0 {name=M29 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1070 0 0 {name=l115 lab=sink_down}
-C {lab_pin.sym} 940 1100 0 0 {name=l116 lab=mirror_n}
+T {low Vgs keeps cascode headroom} 680 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1100 0 0 {name=M29 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1070 0 0 {name=l115 lab=sink_cascode}
+C {lab_pin.sym} 940 1100 0 0 {name=l116 lab=sink_gate}
 C {lab_pin.sym} 980 1130 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 980 1100 0 0 {name=l118 lab=vss}
 T {down sink, matches M28} 920 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=M40 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 0 {name=l200 lab=mirror_n}
+C {lab_pin.sym} 1180 1100 0 0 {name=l201 lab=mirror_n}
+C {lab_pin.sym} 1220 1130 0 0 {name=l202 lab=sink_gate}
+C {lab_pin.sym} 1220 1100 0 0 {name=l203 lab=vss}
+T {sets M28 drain to M29 drain} 1160 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1100 0 0 {name=M41 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1070 0 0 {name=l204 lab=sink_down}
+C {lab_pin.sym} 1420 1100 0 0 {name=l205 lab=mirror_n}
+C {lab_pin.sym} 1460 1130 0 0 {name=l206 lab=sink_cascode}
+C {lab_pin.sym} 1460 1100 0 0 {name=l207 lab=vss}
+T {cascode, matches M40} 1400 1150 0 0 0.2 0.2 {}
 
 T {STEERING} -40 1280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -49,7 +49,7 @@ xlate vdd 0 ref_late fb_late enable up_late up_b_late down_late down_b_late load
 xearly vdd 0 ref_early fb_early enable up_early up_b_early down_early down_b_early loaded_pfd
 xsmall vdd 0 ref_small fb_small enable up_small up_b_small down_small down_b_small loaded_pfd
 
-.tran 2p 105n 0 5p
+.tran 2p 66n 0 5p
 
 * ENABLE LOW
 * Two reference edges arrive while enable is low.

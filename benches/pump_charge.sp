@@ -1,0 +1,62 @@
+Integral pump net charge per reference cycle into held C1, tracking, locked
+.option method=trap reltol=1e-6 abstol=1e-13 vntol=1e-8
+
+.param period=20n width=400p edge=100p
+.param settle=200n cycles=40
+
+vdd vdd 0 {vdd}
+
+* BIAS STAND-IN
+iref vdd reference 10u
+xreference reference reference 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+xsink_integral bias_integral reference 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+xsink_buffer bias_buffer reference 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+
+* STATIC CONTROLS
+vacquire acquire 0 0
+vpreset preset 0 0
+venable enable 0 {vdd}
+vcode0 code0 0 {vdd}
+vcode1 code1 0 {vdd}
+vcode2 code2 0 {vdd}
+vcode3 code3 0 {vdd}
+vcode4 code4 0 0
+
+* UP AND DOWN TOGETHER, AS IN LOCK
+* Each output and its complement pass two kit inverters so that they switch together.
+vfire fire 0 pulse(0 {vdd} {period/2} {edge} {edge} {width} {period})
+vfire_b fire_b 0 pulse({vdd} 0 {period/2} {edge} {edge} {width} {period})
+xup_a vdd 0 fire up_a inverter
+xup vdd 0 up_a up inverter
+xup_b_a vdd 0 fire_b up_b_a inverter
+xup_b vdd 0 up_b_a up_b inverter
+xdown_a vdd 0 fire down_a inverter
+xdown vdd 0 down_a down inverter
+xdown_b_a vdd 0 fire_b down_b_a inverter
+xdown_b vdd 0 down_b_a down_b inverter
+
+.subckt inverter vdd vss in out
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+xn out in vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+.ends
+
+* PUMP, BUFFER AND FILTER
+xintegral vdd 0 up up_b down down_b acquire code0 code1 code2 code3 code4
++ bias_integral pump_out buffer pump_integral
+vsense pump_out integral 0
+xbuffer vdd 0 integral buffer bias_buffer enable filter_buffer
+xfilter vdd 0 integral control buffer acquire preset loop_filter
+.ic v(integral)=0.9 v(control)=0.9
+
+.tran 5p {settle + cycles*period + 5n} 0 50p
+
+* MEASUREMENTS, both ends at the middle of a quiet half cycle
+.meas tran start_v find v(integral) at={settle}
+.meas tran stop_v find v(integral) at={settle + cycles*period}
+.meas tran buffer_v find v(buffer) at={settle}
+.meas tran offset_mv param='1e3 * (buffer_v - start_v)'
+.meas tran pump_charge integ i(vsense) from={settle} to={settle + cycles*period}
+.meas tran net_charge_ac param='75e-12 * (stop_v - start_v) / cycles * 1e18'
+.meas tran net_charge_current_ac param='pump_charge / cycles * 1e18'
+
+.end
