@@ -1,6 +1,6 @@
 * Karvel analog core: every leaf of the loop, wired as in the block diagram
 
-.subckt karvel_analog vdd vss ref enable ready pfd_enable acquire preset divider_reset force
+.subckt karvel_analog vdd vss ref enable ready pfd_enable acquire fire preset divider_reset force
 + pump_code0 pump_code1 pump_code2 pump_code3 pump_code4
 + band0 band1 band2 band3 ratio0 ratio1 ratio2 ratio3 ratio4
 + modulation_enable raise chop calibrate
@@ -15,7 +15,7 @@ xbias vdd vss enable ready bias_proportional bias_integral bias_modulation bias_
 xpfd vdd vss ref feedback pfd_enable up up_b down down_b pfd
 xproportional vdd vss up up_b down down_b acquire force
 + pump_code0 pump_code1 pump_code2 pump_code3 pump_code4 bias_proportional control buffer pump_proportional
-xintegral vdd vss up up_b down down_b acquire
+xintegral vdd vss up up_b down down_b acquire fire
 + pump_code0 pump_code1 pump_code2 pump_code3 pump_code4 bias_integral integral buffer pump_integral
 xmodulation vdd vss modulation_enable raise chop calibrate
 + modulation_code0 modulation_code1 modulation_code2 modulation_code3

@@ -12,14 +12,15 @@ C {ipin.sym} -560 20 0 0 {name=p4 lab=up_b}
 C {ipin.sym} -560 60 0 0 {name=p5 lab=down}
 C {ipin.sym} -560 100 0 0 {name=p6 lab=down_b}
 C {ipin.sym} -560 140 0 0 {name=p7 lab=acquire}
-C {ipin.sym} -560 180 0 0 {name=p8 lab=code0}
-C {ipin.sym} -560 220 0 0 {name=p9 lab=code1}
-C {ipin.sym} -560 260 0 0 {name=p10 lab=code2}
-C {ipin.sym} -560 300 0 0 {name=p11 lab=code3}
-C {ipin.sym} -560 340 0 0 {name=p12 lab=code4}
-C {iopin.sym} -560 380 0 0 {name=p13 lab=bias}
-C {iopin.sym} -560 420 0 0 {name=p14 lab=out}
-C {iopin.sym} -560 460 0 0 {name=p15 lab=dump}
+C {ipin.sym} -560 180 0 0 {name=p8 lab=fire}
+C {ipin.sym} -560 220 0 0 {name=p9 lab=code0}
+C {ipin.sym} -560 260 0 0 {name=p10 lab=code1}
+C {ipin.sym} -560 300 0 0 {name=p11 lab=code2}
+C {ipin.sym} -560 340 0 0 {name=p12 lab=code3}
+C {ipin.sym} -560 380 0 0 {name=p13 lab=code4}
+C {iopin.sym} -560 420 0 0 {name=p14 lab=bias}
+C {iopin.sym} -560 460 0 0 {name=p15 lab=out}
+C {iopin.sym} -560 500 0 0 {name=p16 lab=dump}
 
 T {REFERENCES} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=2 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
@@ -70,18 +71,18 @@ C {lab_pin.sym} 1660 0 0 0 {name=l30 lab=divide_second}
 C {lab_pin.sym} 1700 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1700 0 0 0 {name=l32 lab=vdd}
 T {turns 100 nA around} 1640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M9 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M9 W=1 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 30 0 0 {name=l33 lab=reference_track}
 C {lab_pin.sym} 1900 0 0 0 {name=l34 lab=divide_second}
 C {lab_pin.sym} 1940 -30 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1940 0 0 0 {name=l36 lab=vdd}
-T {matches M8} 1880 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M10 W=0.5 L=2 nf=1 mult=200 model=nfet_01v8 spiceprefix=X}
+T {twice M8, 200 nA} 1880 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M10 W=0.5 L=2 nf=1 mult=23 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 0 {name=l37 lab=reference_track}
 C {lab_pin.sym} 2140 0 0 0 {name=l38 lab=reference_track}
 C {lab_pin.sym} 2180 30 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 2180 0 0 0 {name=l40 lab=vss}
-T {200 not 160, offsets leg DIBL} 2120 50 0 0 0.2 0.2 {}
+T {23 not 20, offsets leg DIBL} 2120 50 0 0 0.2 0.2 {}
 
 T {MODE SELECT} -40 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M11 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -183,7 +184,7 @@ C {lab_pin.sym} 20 1070 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 20 1100 0 0 {name=l102 lab=vdd}
 T {31 uA headroom at code 31} -40 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1100 0 0 {name=M26 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 1130 0 0 {name=l103 lab=source_up}
+C {lab_pin.sym} 260 1130 0 0 {name=l103 lab=source_mirror}
 C {lab_pin.sym} 220 1100 0 0 {name=l104 lab=mirror_p}
 C {lab_pin.sym} 260 1070 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 260 1100 0 0 {name=l106 lab=vdd}
@@ -211,48 +212,85 @@ C {lab_pin.sym} 1220 1070 0 0 {name=l200 lab=mirror_n}
 C {lab_pin.sym} 1180 1100 0 0 {name=l201 lab=mirror_n}
 C {lab_pin.sym} 1220 1130 0 0 {name=l202 lab=sink_gate}
 C {lab_pin.sym} 1220 1100 0 0 {name=l203 lab=vss}
-T {sets M28 drain to M29 drain} 1160 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1100 0 0 {name=M41 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {wide, keeps M27 saturated} 1160 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1100 0 0 {name=M41 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1070 0 0 {name=l204 lab=sink_down}
-C {lab_pin.sym} 1420 1100 0 0 {name=l205 lab=mirror_n}
+C {lab_pin.sym} 1420 1100 0 0 {name=l205 lab=sink_cascode_gate}
 C {lab_pin.sym} 1460 1130 0 0 {name=l206 lab=sink_cascode}
 C {lab_pin.sym} 1460 1100 0 0 {name=l207 lab=vss}
-T {cascode, matches M40} 1400 1150 0 0 0.2 0.2 {}
+T {small drain, less switched charge} 1400 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1100 0 0 {name=M42 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1070 0 0 {name=l208 lab=source_mirror}
+C {lab_pin.sym} 1660 1100 0 0 {name=l209 lab=cascode_gate}
+C {lab_pin.sym} 1700 1130 0 0 {name=l210 lab=source_up}
+C {lab_pin.sym} 1700 1100 0 0 {name=l211 lab=vdd}
+T {hides M26 drain from switches} 1640 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1100 0 0 {name=M43 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 1130 0 0 {name=l212 lab=cascode_gate}
+C {lab_pin.sym} 1900 1100 0 0 {name=l213 lab=bias}
+C {lab_pin.sym} 1940 1070 0 0 {name=l214 lab=vdd}
+C {lab_pin.sym} 1940 1100 0 0 {name=l215 lab=vdd}
+T {one unit, 1 uA} 1880 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1100 0 0 {name=M44 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 1070 0 0 {name=l216 lab=cascode_gate}
+C {lab_pin.sym} 2140 1100 0 0 {name=l217 lab=cascode_gate}
+C {lab_pin.sym} 2180 1130 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 2180 1100 0 0 {name=l219 lab=vss}
+T {about 0.82 V at 1 uA} 2120 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1100 0 0 {name=M45 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1070 0 0 {name=l220 lab=cascode_gate}
+C {lab_pin.sym} 2380 1100 0 0 {name=l221 lab=acquire}
+C {lab_pin.sym} 2420 1130 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 2420 1100 0 0 {name=l223 lab=vss}
+T {cascode fully on in acquisition} 2360 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 1100 0 0 {name=M46 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2660 1070 0 0 {name=l224 lab=mirror_n}
+C {lab_pin.sym} 2620 1100 0 0 {name=l225 lab=acquire_b}
+C {lab_pin.sym} 2660 1130 0 0 {name=l226 lab=sink_cascode_gate}
+C {lab_pin.sym} 2660 1100 0 0 {name=l227 lab=vss}
+T {gate line, no DC current} 2600 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 1100 0 0 {name=M47 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 1130 0 0 {name=l228 lab=sink_cascode_gate}
+C {lab_pin.sym} 2860 1100 0 0 {name=l229 lab=acquire_b}
+C {lab_pin.sym} 2900 1070 0 0 {name=l230 lab=vdd}
+C {lab_pin.sym} 2900 1100 0 0 {name=l231 lab=vdd}
+T {M41 fully on in acquisition} 2840 1150 0 0 0.2 0.2 {}
+T {M41 and M42 are biased for tracking currents only. In acquisition their gates go to the rails, so they work as closed switches and leave headroom for 31 uA.} 1640 1190 0 0 0.2 0.2 {}
 
 T {STEERING} -40 1280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 0 {name=l119 lab=out}
-C {lab_pin.sym} -20 1400 0 0 {name=l120 lab=up_b}
+C {lab_pin.sym} -20 1400 0 0 {name=l120 lab=up_on_b}
 C {lab_pin.sym} 20 1370 0 0 {name=l121 lab=source_up}
 C {lab_pin.sym} 20 1400 0 0 {name=l122 lab=vdd}
 T {min L, small charge} -40 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1400 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 1430 0 0 {name=l123 lab=dump}
-C {lab_pin.sym} 220 1400 0 0 {name=l124 lab=up}
+C {lab_pin.sym} 220 1400 0 0 {name=l124 lab=up_on}
 C {lab_pin.sym} 260 1370 0 0 {name=l125 lab=source_up}
 C {lab_pin.sym} 260 1400 0 0 {name=l126 lab=vdd}
 T {matches M30} 200 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1400 0 0 {name=M32 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1430 0 0 {name=l127 lab=out}
-C {lab_pin.sym} 460 1400 0 0 {name=l128 lab=up}
+C {lab_pin.sym} 460 1400 0 0 {name=l128 lab=up_on}
 C {lab_pin.sym} 500 1370 0 0 {name=l129 lab=out}
 C {lab_pin.sym} 500 1400 0 0 {name=l130 lab=vdd}
 T {dummy, half of M30} 440 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=M33 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1370 0 0 {name=l131 lab=out}
-C {lab_pin.sym} 700 1400 0 0 {name=l132 lab=down}
+C {lab_pin.sym} 700 1400 0 0 {name=l132 lab=down_on}
 C {lab_pin.sym} 740 1430 0 0 {name=l133 lab=sink_down}
 C {lab_pin.sym} 740 1400 0 0 {name=l134 lab=vss}
 T {min L, small charge} 680 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=M34 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1370 0 0 {name=l135 lab=dump}
-C {lab_pin.sym} 940 1400 0 0 {name=l136 lab=down_b}
+C {lab_pin.sym} 940 1400 0 0 {name=l136 lab=down_on_b}
 C {lab_pin.sym} 980 1430 0 0 {name=l137 lab=sink_down}
 C {lab_pin.sym} 980 1400 0 0 {name=l138 lab=vss}
 T {matches M33} 920 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M35 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 0 {name=l139 lab=out}
-C {lab_pin.sym} 1180 1400 0 0 {name=l140 lab=down_b}
+C {lab_pin.sym} 1180 1400 0 0 {name=l140 lab=down_on_b}
 C {lab_pin.sym} 1220 1430 0 0 {name=l141 lab=out}
 C {lab_pin.sym} 1220 1400 0 0 {name=l142 lab=vss}
 T {dummy, half of M33} 1160 1450 0 0 0.2 0.2 {}
@@ -264,3 +302,120 @@ C {capa.sym} 1680 1430 0 0 {name=Cw2 value=2f m=1}
 C {lab_pin.sym} 1680 1400 0 0 {name=l145 lab=dump}
 C {lab_pin.sym} 1680 1460 0 0 {name=l146 lab=vss}
 T {wire estimate} 1640 1490 0 0 0.2 0.2 {}
+
+T {FIRE GATING} -40 1580 0 0 0.3 0.3 {}
+T {Up and down reach the switches only while fire is high. Otherwise no switch moves, so the steering nodes are not recharged through out.} -40 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1720 0 0 {name=M50 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1750 0 0 {name=l300 lab=fire_b}
+C {lab_pin.sym} -20 1720 0 0 {name=l301 lab=fire}
+C {lab_pin.sym} 20 1690 0 0 {name=l302 lab=vdd}
+C {lab_pin.sym} 20 1720 0 0 {name=l303 lab=vdd}
+T {static inverter} -40 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1720 0 0 {name=M51 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 1690 0 0 {name=l304 lab=fire_b}
+C {lab_pin.sym} 220 1720 0 0 {name=l305 lab=fire}
+C {lab_pin.sym} 260 1750 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 260 1720 0 0 {name=l307 lab=vss}
+T {static inverter} 200 1770 0 0 0.2 0.2 {}
+C {capa.sym} 480 1750 0 0 {name=Cw4 value=2f m=1}
+C {lab_pin.sym} 480 1720 0 0 {name=l308 lab=fire_b}
+C {lab_pin.sym} 480 1780 0 0 {name=l309 lab=vss}
+T {wire estimate} 440 1810 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=M52 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1930 0 0 {name=l310 lab=up_on_b}
+C {lab_pin.sym} -20 1900 0 0 {name=l311 lab=up}
+C {lab_pin.sym} 20 1870 0 0 {name=l312 lab=vdd}
+C {lab_pin.sym} 20 1900 0 0 {name=l313 lab=vdd}
+T {nand, up input under 5 fF} -40 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1900 0 0 {name=M53 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 1930 0 0 {name=l314 lab=up_on_b}
+C {lab_pin.sym} 220 1900 0 0 {name=l315 lab=fire}
+C {lab_pin.sym} 260 1870 0 0 {name=l316 lab=vdd}
+C {lab_pin.sym} 260 1900 0 0 {name=l317 lab=vdd}
+T {nand} 200 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1900 0 0 {name=M54 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1870 0 0 {name=l318 lab=up_on_b}
+C {lab_pin.sym} 460 1900 0 0 {name=l319 lab=up}
+C {lab_pin.sym} 500 1930 0 0 {name=l320 lab=up_stack}
+C {lab_pin.sym} 500 1900 0 0 {name=l321 lab=vss}
+T {series pair, 2x width} 440 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1900 0 0 {name=M55 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1870 0 0 {name=l322 lab=up_stack}
+C {lab_pin.sym} 700 1900 0 0 {name=l323 lab=fire}
+C {lab_pin.sym} 740 1930 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 740 1900 0 0 {name=l325 lab=vss}
+T {series pair, 2x width} 680 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1900 0 0 {name=M56 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1930 0 0 {name=l326 lab=up_b_stack}
+C {lab_pin.sym} 940 1900 0 0 {name=l327 lab=fire_b}
+C {lab_pin.sym} 980 1870 0 0 {name=l328 lab=vdd}
+C {lab_pin.sym} 980 1900 0 0 {name=l329 lab=vdd}
+T {nor series pair} 920 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1900 0 0 {name=M57 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1930 0 0 {name=l330 lab=up_on}
+C {lab_pin.sym} 1180 1900 0 0 {name=l331 lab=up_b}
+C {lab_pin.sym} 1220 1870 0 0 {name=l332 lab=up_b_stack}
+C {lab_pin.sym} 1220 1900 0 0 {name=l333 lab=vdd}
+T {up_b input under 5 fF} 1160 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1900 0 0 {name=M58 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1870 0 0 {name=l334 lab=up_on}
+C {lab_pin.sym} 1420 1900 0 0 {name=l335 lab=up_b}
+C {lab_pin.sym} 1460 1930 0 0 {name=l336 lab=vss}
+C {lab_pin.sym} 1460 1900 0 0 {name=l337 lab=vss}
+T {nor} 1400 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1900 0 0 {name=M59 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1870 0 0 {name=l338 lab=up_on}
+C {lab_pin.sym} 1660 1900 0 0 {name=l339 lab=fire_b}
+C {lab_pin.sym} 1700 1930 0 0 {name=l340 lab=vss}
+C {lab_pin.sym} 1700 1900 0 0 {name=l341 lab=vss}
+T {nor} 1640 1950 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=M60 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 0 {name=l342 lab=down_on_b}
+C {lab_pin.sym} -20 2100 0 0 {name=l343 lab=down}
+C {lab_pin.sym} 20 2070 0 0 {name=l344 lab=vdd}
+C {lab_pin.sym} 20 2100 0 0 {name=l345 lab=vdd}
+T {nand, down input under 5 fF} -40 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 2100 0 0 {name=M61 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 2130 0 0 {name=l346 lab=down_on_b}
+C {lab_pin.sym} 220 2100 0 0 {name=l347 lab=fire}
+C {lab_pin.sym} 260 2070 0 0 {name=l348 lab=vdd}
+C {lab_pin.sym} 260 2100 0 0 {name=l349 lab=vdd}
+T {nand} 200 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2100 0 0 {name=M62 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 2070 0 0 {name=l350 lab=down_on_b}
+C {lab_pin.sym} 460 2100 0 0 {name=l351 lab=down}
+C {lab_pin.sym} 500 2130 0 0 {name=l352 lab=down_stack}
+C {lab_pin.sym} 500 2100 0 0 {name=l353 lab=vss}
+T {series pair, 2x width} 440 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2100 0 0 {name=M63 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2070 0 0 {name=l354 lab=down_stack}
+C {lab_pin.sym} 700 2100 0 0 {name=l355 lab=fire}
+C {lab_pin.sym} 740 2130 0 0 {name=l356 lab=vss}
+C {lab_pin.sym} 740 2100 0 0 {name=l357 lab=vss}
+T {series pair, 2x width} 680 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2100 0 0 {name=M64 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2130 0 0 {name=l358 lab=down_b_stack}
+C {lab_pin.sym} 940 2100 0 0 {name=l359 lab=fire_b}
+C {lab_pin.sym} 980 2070 0 0 {name=l360 lab=vdd}
+C {lab_pin.sym} 980 2100 0 0 {name=l361 lab=vdd}
+T {nor series pair} 920 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=M65 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2130 0 0 {name=l362 lab=down_on}
+C {lab_pin.sym} 1180 2100 0 0 {name=l363 lab=down_b}
+C {lab_pin.sym} 1220 2070 0 0 {name=l364 lab=down_b_stack}
+C {lab_pin.sym} 1220 2100 0 0 {name=l365 lab=vdd}
+T {down_b input under 5 fF} 1160 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2100 0 0 {name=M66 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 2070 0 0 {name=l366 lab=down_on}
+C {lab_pin.sym} 1420 2100 0 0 {name=l367 lab=down_b}
+C {lab_pin.sym} 1460 2130 0 0 {name=l368 lab=vss}
+C {lab_pin.sym} 1460 2100 0 0 {name=l369 lab=vss}
+T {nor} 1400 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2100 0 0 {name=M67 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2070 0 0 {name=l370 lab=down_on}
+C {lab_pin.sym} 1660 2100 0 0 {name=l371 lab=fire_b}
+C {lab_pin.sym} 1700 2130 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 1700 2100 0 0 {name=l373 lab=vss}
+T {nor} 1640 2150 0 0 0.2 0.2 {}

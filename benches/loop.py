@@ -59,10 +59,10 @@ xring vdd 0 starve_p starve_n {' '.join('vdd' if levels[f'band{bit}'] else '0' f
 xdivider vdd 0 out_p out_n 0 0 0 0 vdd vdd feedback 0 count0 count1 count2 count3 count4 count5 divider
 xclock vdd 0 out_p out_n 0 ck_out clock_buffer
 .options method=trap
-.tran 10p 40n
+.tran 10p 50n
 .control
 run
-meas tran span trig v(out_p) val={vdd / 2} rise=10 targ v(out_p) val={vdd / 2} rise=30
+meas tran span trig v(out_p) val={vdd / 2} rise=4 targ v(out_p) val={vdd / 2} rise=14
 print span
 .endc
 .end
@@ -70,7 +70,7 @@ print span
     text = ngspice(deck, folder, f"ring_band{band}_{control:.3f}")
     for line in text.splitlines():
         if line.strip().startswith("span") and "=" in line:
-            return 20 / float(line.split("=")[1].split()[0])
+            return 10 / float(line.split("=")[1].split()[0])
     sys.exit(f"no ring frequency at band {band}, control {control} V")
 
 
@@ -122,7 +122,7 @@ rrelease release_source pfd_enable 1k
 vreset reset_source 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 100e-12:.4e} 0)
 rreset reset_source divider_reset 1k
 
-xcore vdd 0 ref vdd ready pfd_enable vdd 0 divider_reset 0
+xcore vdd 0 ref vdd ready pfd_enable vdd vdd 0 divider_reset 0
 + {' '.join(tie[f'pump_code{bit}'] for bit in range(5))}
 + {' '.join(tie[f'band{bit}'] for bit in range(4))} {' '.join(tie[f'ratio{bit}'] for bit in range(5))}
 + 0 0 0 0 {' '.join(tie[f'modulation_code{bit}'] for bit in range(8))}
@@ -139,6 +139,7 @@ cpad pad_out 0 20f
 .control
 run
 wrdata loop.dat v(ref) v(feedback) v(xcore.control) v(xcore.integral)
+rusage time totiter traniter tranpoints tranaccept tranrejected
 .endc
 .end
 """

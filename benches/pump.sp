@@ -15,6 +15,7 @@ vup_b up_b 0 {vdd}
 vdown down 0 0
 vdown_b down_b 0 {vdd}
 vacquire acquire 0 {vdd}
+vfire fire 0 {vdd}
 vforce force 0 0
 vcode0 code0 0 {vdd}
 vcode1 code1 0 {vdd}
@@ -30,7 +31,7 @@ vdump_integral dump_integral 0 0.9
 
 xproportional vdd 0 up up_b down down_b acquire force code0 code1 code2 code3 code4
 + bias_proportional out_proportional dump_proportional pump_proportional
-xintegral vdd 0 up up_b down down_b acquire code0 code1 code2 code3 code4
+xintegral vdd 0 up up_b down down_b acquire fire code0 code1 code2 code3 code4
 + bias_integral out_integral dump_integral pump_integral
 
 .control
@@ -122,6 +123,16 @@ op
 let value = 1e6 * i(vout_proportional)
 set prop_force_ua = "$&value"
 
+* integral pump not fired, up high, tracking code 15
+alter vforce dc = 0
+alter vacquire dc = 0
+alter vup dc = $high
+alter vup_b dc = 0
+alter vfire dc = 0
+op
+let value = 1e9 * i(vout_integral)
+set int_up_unfired_na = "$&value"
+
 * RESULTS
 let value = 200 * ($prop_up_acq_ua - $prop_down_acq_ua) / ($prop_up_acq_ua + $prop_down_acq_ua)
 set prop_match_acq_pct = "$&value"
@@ -155,6 +166,7 @@ echo "int_down_acq8_ua = $int_down_acq8_ua"
 echo "int_up_track8_na = $int_up_track8_na"
 echo "int_down_track8_na = $int_down_track8_na"
 echo "int_idle_na = $int_idle_na"
+echo "int_up_unfired_na = $int_up_unfired_na"
 .endc
 
 .end

@@ -11,7 +11,3 @@ adac [dfeedback] [feedback] divider_dac
 .model divider_sixteen d_fdiv(div_factor=16 high_cycles=8 i_count=8 rise_delay=50p fall_delay=50p)
 .model divider_dac dac_bridge(out_low=0 out_high=1.8 t_rise=50p t_fall=50p)
 .ends divider
-
-.subckt clock_buffer vdd vss in_p in_n enable out
-bout out vss v = v(in_p, vss) * (v(enable) > 0.9)
-.ends clock_buffer
