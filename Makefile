@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist test signoff clean
+.PHONY: all setup netlist test signoff plots clean
 
 all: netlist
 
@@ -27,6 +27,15 @@ test:
 
 signoff: netlist
 	signoff run signoff/karvel.toml -j $(JOBS)
+
+# The plots in doc/ are generated from bench runs at tt and committed with these rules
+LOOP_RUN ?= $(firstword $(wildcard build/signoff/karvel/spec/loop/tt*/loop.npz))
+RING_RUN ?= $(firstword $(wildcard build/signoff/karvel.sim.ring_tuning/spec/ring_tuning/tt*/run.log))
+plots:
+	@test -n "$(LOOP_RUN)" || { echo "no loop run at tt: run make signoff first, or give LOOP_RUN"; exit 1; }
+	@test -n "$(RING_RUN)" || { echo "no ring_tuning run at tt: run signoff sim signoff/karvel.toml ring_tuning --corner tt, or give RING_RUN"; exit 1; }
+	$(PYTHON) benches/plot_tuning.py $(RING_RUN) doc/tuning_tt.png --title "Ring tuning, schematic, tt"
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/lock_tt.png --title "Closed loop on transistors, tt, N = 16"
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -16,10 +17,13 @@ REFERENCE_PERIOD = 20e-9
 RATIO = 16
 TARGET = RATIO / REFERENCE_PERIOD
 PUMP_CODE = 15
-RELEASE = 60e-9          # divider reset and PFD enable
-START_ERROR = 2.4e-9     # feedback late at the first comparison
-SETTLE = 5e-6
+RELEASE = 60e-9          # divider reset, and PFD enable when closed
+START_ERROR = 2.1e-9     # feedback late at the first comparison
+SETTLE = 4.5e-6
+OPEN_START = 70e-9       # the ring's own start-up settles about 0.3% within 50 ns
+OPEN_STOP = 115e-9
 BANDS = 16
+USABLE = (0.5, 0.5)      # control range above vss and below vdd
 
 
 def ngspice(deck, folder, name):
@@ -45,70 +49,24 @@ def bits(prefix, value, width):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
-# OSCILLATOR PRESET
+# DECK
 
-def ring_frequency(folder, head, vdd, band, control):
-    """Free-running frequency of the ring with its real loads, at a held control voltage."""
-    levels = bits("band", band, 4)
-    deck = f"""ring preset
-{head}
-vdd vdd 0 {vdd}
-vcontrol control 0 {control}
-xvtoi vdd 0 control vdd starve_p starve_n v_to_i
-xring vdd 0 starve_p starve_n {' '.join('vdd' if levels[f'band{bit}'] else '0' for bit in range(4))} out_p out_n ring
-xdivider vdd 0 out_p out_n 0 0 0 0 vdd vdd feedback 0 count0 count1 count2 count3 count4 count5 divider
-xclock vdd 0 out_p out_n 0 ck_out clock_buffer
-.options method=trap
-.tran 10p 50n
-.control
-run
-meas tran span trig v(out_p) val={vdd / 2} rise=4 targ v(out_p) val={vdd / 2} rise=14
-print span
-.endc
-.end
-"""
-    text = ngspice(deck, folder, f"ring_band{band}_{control:.3f}")
-    for line in text.splitlines():
-        if line.strip().startswith("span") and "=" in line:
-            return 10 / float(line.split("=")[1].split()[0])
-    sys.exit(f"no ring frequency at band {band}, control {control} V")
-
-
-def preset(folder, head, vdd):
-    """Band and control voltage for the target, as the start-up calibration would leave them."""
-    middle = vdd / 2
-    low, high = 0, BANDS - 1
-    while low < high:
-        band = (low + high) // 2
-        if ring_frequency(folder, head, vdd, band, middle) < TARGET:
-            low = band + 1
-        else:
-            high = band
-    candidates = {band: ring_frequency(folder, head, vdd, band, middle) for band in {max(low - 1, 0), low}}
-    band = min(candidates, key=lambda key: abs(candidates[key] - TARGET))
-
-    control, frequency = middle, candidates[band]
-    step = 0.1 if frequency < TARGET else -0.1
-    other = ring_frequency(folder, head, vdd, band, middle + step)
-    for _ in range(4):
-        slope = (other - frequency) / step
-        step = (TARGET - frequency) / slope
-        control, frequency, other = control + step, ring_frequency(folder, head, vdd, band, control + step), frequency
-        step = -step
-        if abs(frequency / TARGET - 1) < 2e-4:
-            break
-    return band, control, frequency, slope
-
-
-# CLOSED LOOP
-
-def loop_deck(head, vdd, band, control, stop):
+def core_deck(head, vdd, band, control, stop, delay=None):
+    """The whole analog core from a preset control voltage. With no reference delay given the PFD stays
+    off, so the ring runs free with every real load on it and the divider counts from its release."""
     ties = bits("band", band, 4) | bits("ratio", RATIO, 5) | bits("pump_code", PUMP_CODE, 5) | bits("modulation_code", 0, 8)
     tie = {name: "vdd" if level else "0" for name, level in ties.items()}
-    # first feedback edge lands START_ERROR after a reference edge
-    first_feedback = RELEASE + RATIO / TARGET
-    delay = (first_feedback - START_ERROR) % REFERENCE_PERIOD
-    return f"""karvel closed loop, acquisition, N = {RATIO}
+    closed = delay is not None
+    enable = f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 100e-12:.4e} {vdd})" if closed else "0"
+    if closed:
+        probes = "wrdata loop.dat v(ref) v(feedback) v(xcore.control) v(xcore.integral)"
+    else:
+        delay = 0
+        probes = "\n".join([
+            f"meas tran span trig v(xcore.out_p) val={vdd / 2} td={OPEN_START:.4e} rise=1 targ v(xcore.out_p) val={vdd / 2} td={OPEN_START:.4e} rise=17",
+            f"meas tran first_feedback when v(feedback)={vdd / 2} rise=1",
+            "print span first_feedback"])
+    return f"""karvel analog core, acquisition, N = {RATIO}
 {head}
 vdd vdd 0 {vdd}
 
@@ -116,9 +74,9 @@ vdd vdd 0 {vdd}
 vreference reference_source 0 pulse(0 {vdd} {delay:.4e} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.4e} {REFERENCE_PERIOD:.4e})
 rreference reference_source ref 50
 
-* sequencer outputs
-vrelease release_source 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 100e-12:.4e} {vdd})
-rrelease release_source pfd_enable 1k
+* sequencer outputs: the output clock stays gated until the lock flag
+venable enable_source 0 {enable}
+renable enable_source pfd_enable 1k
 vreset reset_source 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 100e-12:.4e} 0)
 rreset reset_source divider_reset 1k
 
@@ -126,23 +84,70 @@ xcore vdd 0 ref vdd ready pfd_enable vdd vdd 0 divider_reset 0
 + {' '.join(tie[f'pump_code{bit}'] for bit in range(5))}
 + {' '.join(tie[f'band{bit}'] for bit in range(4))} {' '.join(tie[f'ratio{bit}'] for bit in range(5))}
 + 0 0 0 0 {' '.join(tie[f'modulation_code{bit}'] for bit in range(8))}
-+ 0 count0 count1 count2 count3 count4 count5 vdd ck_out feedback karvel_analog
++ 0 count0 count1 count2 count3 count4 count5 0 ck_out feedback karvel_analog
 
-* pad-driver input on the output clock
-xpad_n pad_out ck_out 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15
-xpad_p pad_out ck_out vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15
+* pad-driver input, about 100 fF
+xpad_n pad_out ck_out 0 0 sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4
+xpad_p pad_out ck_out vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=8
 cpad pad_out 0 20f
 
 .ic v(xcore.integral)={control:.5f} v(xcore.control)={control:.5f} v(xcore.buffer)={control:.5f}
-.options method=trap
-.tran 20p {stop:.4e} 0 20p
+* Bypass skips devices whose terminals have not moved. Most of the divider,
+* the idle modulation pump and the count prescaler sit still, so it saves about 30%.
+.options method=trap bypass=1
+.tran 20p {stop:.4e} 0 25p
 .control
 run
-wrdata loop.dat v(ref) v(feedback) v(xcore.control) v(xcore.integral)
+{probes}
 rusage time totiter traniter tranpoints tranaccept tranrejected
 .endc
 .end
 """
+
+
+# OSCILLATOR PRESET
+
+def ring_frequency(folder, head, vdd, band, control, seen={}):
+    """Free-running frequency at a held control voltage, and the first feedback edge after release."""
+    key = (band, round(control, 5))
+    if key not in seen:
+        text = ngspice(core_deck(head, vdd, band, control, OPEN_STOP), folder, f"ring_band{band}_{control:.4f}")
+        found = dict(re.findall(r"(?m)^(span|first_feedback)\s*=\s*(\S+)", text))
+        if len(found) != 2:
+            sys.exit(f"loop: no ring frequency or feedback edge at band {band}, control {control} V")
+        seen[key] = (16 / float(found["span"]), float(found["first_feedback"]))
+    return seen[key]
+
+
+def preset(folder, head, vdd):
+    """Band and control voltage for the target, as the start-up calibration would leave them."""
+    def frequency_at(band, control):
+        return ring_frequency(folder, head, vdd, band, control)[0]
+
+    middle = vdd / 2
+    low, high = 0, BANDS - 1
+    while low < high:
+        band = (low + high) // 2
+        if frequency_at(band, middle) < TARGET:
+            low = band + 1
+        else:
+            high = band
+    candidates = {band: frequency_at(band, middle) for band in {max(low - 1, 0), low}}
+    band = min(candidates, key=lambda key: abs(candidates[key] - TARGET))
+
+    control, frequency = middle, candidates[band]
+    step = 0.1 if frequency < TARGET else -0.1
+    other = frequency_at(band, middle + step)
+    for _ in range(4):
+        slope = (other - frequency) / step
+        step = (TARGET - frequency) / slope
+        control, frequency, other = control + step, frequency_at(band, control + step), frequency
+        step = -step
+        if abs(frequency / TARGET - 1) < 2e-4 or not USABLE[0] - 0.2 < control < vdd - USABLE[1] + 0.2:
+            break
+    if not USABLE[0] <= control <= vdd - USABLE[1]:
+        sys.exit(f"loop: band {band} reaches {TARGET / 1e6:.0f} MHz only at {control:.3f} V, outside the usable control range")
+    return band, control, frequency, slope, ring_frequency(folder, head, vdd, band, control)[1]
 
 
 def main():
@@ -157,15 +162,16 @@ def main():
     head = includes(behavioural)
 
     if "oscillator" in behavioural:
-        band, control, frequency, slope = 8, vdd / 2, TARGET, 0.2 * TARGET
+        band, control, frequency, slope, first_feedback = 8, vdd / 2, TARGET, 0.2 * TARGET, RELEASE + RATIO / TARGET
     else:
-        band, control, frequency, slope = preset(folder, head, vdd)
+        band, control, frequency, slope, first_feedback = preset(folder, head, vdd)
     print(f"preset_band = {band}")
     print(f"preset_control_v = {control:.4f}")
     print(f"preset_frequency_mhz = {frequency / 1e6:.3f}")
     print(f"preset_kv_mhz_per_v = {slope / 1e6:.1f}")
 
-    ngspice(loop_deck(head, vdd, band, control, args.stop), folder, "loop")
+    delay = (first_feedback - START_ERROR) % REFERENCE_PERIOD
+    ngspice(core_deck(head, vdd, band, control, args.stop, delay), folder, "loop")
     data = np.loadtxt(folder / "loop.dat")
     time = data[:, 0]
     reference = crossings(time, data[:, 1], vdd / 2)

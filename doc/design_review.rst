@@ -76,7 +76,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - A band chosen at one temperature has about 0.6% of control range left after spread, and the ring's fixed current follows supply and temperature, since v_to_i has no bias input. A start at -40 C and a warm-up to 125 C can then run out of range and drop lock.
      - high
      - Still open. The fixed ring current must be compensated for temperature and supply, and the band width and spacing sized so that the drift left after selection fits.
-     - Not yet: a run that selects the band at one temperature end and holds lock at the other (pending row band_drift).
+     - ring_tuning at tt, -40 C and 125 C: about -1000 ppm/C, so the case holds and is worse than estimated. Not yet: a run that selects the band at one temperature end and holds lock at the other (pending row band_drift).
    * - 14
      - Spread depth is set once at calibration, and Imod then follows the constant-gm bias. From 25 C to 85 C Imod rises about 20%, so the depth leaves its +-10% window.
      - high
@@ -86,14 +86,14 @@ The plan was reviewed before design work by readers who had only the requirement
      - A ramp that starts with a full 256-cycle half period and updates amplitude every period leaves net charge on C1, which the 9.5 nA integral pump cannot remove during the ramp.
      - high
      - The triangle starts and ends with a 128-cycle half-length segment, and the amplitude changes only where the triangle crosses its centre.
-     - Not yet: the triangle generator in the logic and its bench (pending row logic).
+     - Not yet: the triangle generator in the logic and its bench (pending row triangle_ramp).
    * - 16
      - An exact count of 1024 for the lock flag can fail by one edge on a locked loop, when the gate lies close to a ring edge. A retry takes relock to 8.7 us.
      - medium
      - The lock flag accepts a count error of +-1, and loss of lock has its own wider limit that covers spread.
-     - Not yet: the logic bench sweeping the gate delay over one ring period (pending row logic).
+     - Not yet: the logic bench sweeping the gate delay over one ring period (pending row lock_count).
    * - 17
-     - The buffer's offset and the steering nodes' capacitance move charge into C1 every cycle in lock. At 15 mV and 5 fF this is 150 aC, against 20 aC allowed.
+     - The buffer's offset and the steering nodes' capacitance move charge into C1 every cycle in lock. At 15 mV and 5 fF this is 150 aC, against 20 aC allowed. Measured on the first-cut pump: 3.4 to 87 aC over 10 mismatch samples.
      - high
-     - Still open. The net charge is measured in tracking with the real buffer and mismatch samples. One-in-16 firing of the integral pump needs a fire input that the pump does not have yet.
-     - pump_charge bench with the real buffer (pending row pump_charge_mismatch).
+     - The integral pump fires one reference cycle in 16 at 16 times the current (input fire, gated ahead of the switches), and a cascode isolates its steering nodes. The worst of 10 samples is now 3.0 aC.
+     - Row pump_charge_mismatch (pump_charge bench, 10 mismatch samples at tt). Not yet: the worst value passed to the model's spread-on run.

@@ -1,0 +1,95 @@
+# Karvel
+
+Karvel is a spread-spectrum clock generator IP for the CK and strobe launch path of a DDR memory controller on SKY130. It multiplies a 50 MHz reference by N = 8 to 16 (400 to 800 MHz in 50 MHz steps) from a 1.8 V supply, and spreads the output by ±0.25% or ±0.5% about its centre with a 97.66 kHz triangle. The triangle comes from a third charge pump that drives a square-wave current into the grounded integrating capacitor of a dual-path loop filter, so the oscillator is modulated directly and the loop's high-pass leaves the triangle almost untouched.
+
+The loop acquires at about 500 kHz bandwidth and then steps to an 8 kHz tracking bandwidth, where the proportional pump runs fifty times the integral pump and the 75 pF MIM capacitor acts as 3.75 nF. A unity-gain buffer copies that capacitor's voltage to the resistor path and holds the dump node of every pump.
+
+```
+ ref 50 MHz ──► pfd ──► pump_proportional ──────────────► control ──► v_to_i ──► ring ──► clock_buffer ──► ck_out
+                 ▲  └─► pump_integral ──► integral (C1)      ▲   (R1, C2)               │  (16 bands)  (gated, 100 fF)
+                 │      pump_modulation ──►     │            │                          │
+                 │                              └─► filter_buffer ──────────────────────┘
+                 └──────────────────────── divider (÷N, N = 8..16) ◄──────────────────────┘
+                                           count prescaler (÷64, gated) ──► sequencer (50 MHz)
+```
+
+## Results
+
+Every figure below is from the schematic (xschem leaves with junction areas and estimated wire loads, simulated in ngspice with the kit's models) at the typical corner (tt, 1.8 V, 27 °C), unless it says otherwise. No figure comes from the model or an extracted layout yet. Block figures come from one run of `signoff sim signoff/karvel.toml ring_tuning pump pump_charge modulation pfd divider filter_buffer bias clock_buffer --corner tt --samples 0`, except where a row names another run.
+
+### Closed loop
+
+| figure | value | run |
+|---|---|---|
+| phase error over the last 20 reference cycles (row lock_typical, limit 100 ps) | LOCK_PHASE ps | `signoff run signoff/karvel.toml`, bench loop at tt |
+| phase error at the first comparison | INITIAL_PHASE ps | same run |
+| preset band and control voltage | band PRESET_BAND, PRESET_CONTROL V | same run |
+| CPU time of the corner | CPU_MINUTES min | same run |
+
+![Lock transient at tt](doc/lock_tt.png)
+
+### Blocks
+
+| block | figure | value |
+|---|---|---|
+| ring and v_to_i | lowest and highest frequency over 16 bands, control 0.5 to 1.3 V | 366 to 918 MHz |
+| | band 0, control 0.5 / 0.9 / 1.3 V | 366 / 405 / 434 MHz |
+| | band 8, control 0.5 / 0.9 / 1.3 V | 511 / 564 / 605 MHz |
+| | band 15, control 0.5 / 0.9 / 1.3 V | 777 / 857 / 918 MHz |
+| | smallest band width, smallest overlap, largest centre step | 16.5%, 10.3%, 7.3% |
+| | g = (df/dV)/f over the bands | 0.206 to 0.210 per volt |
+| | 800 MHz: band, control, Kv | band 14, 0.906 V, 163 MHz/V |
+| | power at 800 MHz | 1.97 mW |
+| pump_proportional | up / down at code 15, acquisition | 14.15 / 13.93 µA (match 1.6%) |
+| | up / down at code 15, tracking | 485.1 / 484.0 nA (match 0.2%) |
+| | forced up current | 14.15 µA |
+| pump_integral | up / down at code 15, acquisition | 14.11 / 14.02 µA (match 0.6%) |
+| | up / down at code 15, tracking, fired one cycle in 16 | 151.6 / 151.0 nA (match 0.4%) |
+| | net charge into a held C1 per reference cycle, tracking code 15, real buffer | 1.97 aC (limit 20 aC) |
+| | the same under mismatch, worst of 10 samples (row pump_charge_mismatch) | 2.99 aC, from `signoff sim signoff/karvel.toml pump_charge --corner tt --samples 10` |
+| pump_modulation | full scale, LSB | 1452 nA, 5.99 nA |
+| | up against down at code 128 | -0.09% |
+| | calibration leg on / off | 29.5 µA / 0.04 nA |
+| pfd | up and down pulse in phase, reset pulse | 416 / 415 ps, 368 ps |
+| | width difference at 20 ps offset (no dead zone) | 22.7 ps |
+| | up with feedback 1 ns late | 1410 ps |
+| divider | feedback at 850 MHz input, N = 8 / 16 | 106.25 / 53.125 MHz, exact over every period |
+| | reset release to first feedback edge, N = 16 | 15.9 input cycles |
+| | count prescaler bit 5 period | 64.0 input cycles |
+| | power at 800 MHz | 0.37 mW |
+| filter_buffer | offset at 0.5 / 0.9 / 1.3 V input | 8.6 / 0.75 / -4.3 mV |
+| | Gm at 0.5 / 0.9 / 1.3 V, from ±30 µA load steps | 0.59 / 0.98 / 0.88 mS |
+| | power | 0.18 mW |
+| loop_filter | R1 acquisition / tracking | 21.1 / 10.9 kΩ |
+| | preset of C1 to vdd/2 within 10 mV | 532 ns |
+| bias | each output, supply | 9.97 µA, 50.6 µA |
+| | enable to ready, to output within 10% | 38 ns, 76 ns |
+| clock_buffer | duty cycle at 800 MHz into a 100 fF pad-driver input | 49.6% |
+| | shortest pulse around asynchronous enable edges | 618 ps (49.4% of a period) |
+| | power at 800 MHz | 0.52 mW |
+
+Only the typical corner has been run for the blocks. What is still open, with the reason, is in `signoff/pending`, which CI prints.
+
+## Running it
+
+The project needs the `signoff` command, ngspice, xschem and the sky130A kit under `$PDK_ROOT`, all present on the project's machines, and Python 3 with the packages in `requirements.txt`. `signoff` is the project's sign-off: its last line gives the verdict, and only SIGNOFF PASS is signed off. Until every row is met it ends SIGNOFF OPEN, with each open item listed in `signoff/pending`.
+
+```
+make setup signoff    # install the Python packages, netlist the schematics and run the whole sign-off
+make test             # unit tests of the measurement code
+```
+
+CI runs `.ci/run`, which installs what it uses, runs both of these and prints the open items. The closed loop runs at every corner in the sign-off and takes the longest. A single bench can be run while designing, for example `signoff sim signoff/karvel.toml ring_tuning --corner tt`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| analog/ | one xschem schematic a leaf block, and `karvel_analog.spice`, the hand-written level above them |
+| benches/ | ngspice testbenches of the blocks and the closed-loop bench `loop.py`; `behavioural/` holds the stand-ins used only to bring the loop up |
+| model/ | the Python package `karvel`: edge and phase-error measurements |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table, failure log and plots |
+| tests/ | unit tests, with their inputs in tests/cases and tests/fixtures |
+
+Netlists, simulation output and waveforms are built into `build/` and never committed.
