@@ -59,9 +59,10 @@ def core_deck(head, vdd, band, control, stop, delay=None):
     closed = delay is not None
     enable = f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 100e-12:.4e} {vdd})" if closed else "0"
     if closed:
+        reference = f"pulse(0 {vdd} {delay:.4e} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.4e} {REFERENCE_PERIOD:.4e})"
         probes = "wrdata loop.dat v(ref) v(feedback) v(xcore.control) v(xcore.integral)"
     else:
-        delay = 0
+        reference = "0"
         probes = "\n".join([
             f"meas tran span trig v(xcore.out_p) val={vdd / 2} td={OPEN_START:.4e} rise=1 targ v(xcore.out_p) val={vdd / 2} td={OPEN_START:.4e} rise=17",
             f"meas tran first_feedback when v(feedback)={vdd / 2} rise=1",
@@ -71,7 +72,9 @@ def core_deck(head, vdd, band, control, stop, delay=None):
 vdd vdd 0 {vdd}
 
 * reference through its source impedance
-vreference reference_source 0 pulse(0 {vdd} {delay:.4e} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.4e} {REFERENCE_PERIOD:.4e})
+* Until release both decks are the same, so the ring starts up the same way: it starts from its
+* metastable point, where any earlier edge would set a different phase.
+vreference reference_source 0 {reference}
 rreference reference_source ref 50
 
 * sequencer outputs: the output clock stays gated until the lock flag
@@ -170,7 +173,7 @@ def main():
     print(f"preset_frequency_mhz = {frequency / 1e6:.3f}")
     print(f"preset_kv_mhz_per_v = {slope / 1e6:.1f}")
 
-    delay = (first_feedback - START_ERROR) % REFERENCE_PERIOD
+    delay = RELEASE + (first_feedback - START_ERROR - RELEASE) % REFERENCE_PERIOD
     ngspice(core_deck(head, vdd, band, control, args.stop, delay), folder, "loop")
     data = np.loadtxt(folder / "loop.dat")
     time = data[:, 0]

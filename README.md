@@ -28,6 +28,12 @@ Every figure below is from the schematic (xschem leaves with junction areas and 
 
 ![Lock transient at tt](doc/lock_tt.png)
 
+The loop bench runs the whole analog core on transistors at N = 16 in acquisition mode, with the reference entering through 50 Ω with 100 ps edges. It first presets the band and the control voltage as the start-up calibration would, by binary search over the bands and a secant search on control, each point a free-running run of the open core. It then places the reference 2.1 ns ahead of the divider's first feedback edge after release and runs 4.5 µs. The phase error is taken at the PFD's inputs, edge by edge, by the product's own measurement code (`model/karvel/edges.py`). The output clock stays gated, as the sequencer keeps it until the lock flag.
+
+At ss (1.71 V, 125 °C) no band reaches 800 MHz within the usable control range, so the bench stops there after the preset, and row lock stays open. FF_RESULT
+
+The run takes CPU_MINUTES CPU minutes at tt, more than the 30 minutes a corner that the specification allows for the whole transistor loop. The split it permits is planned for when the model exists: the settling run with the ring and divider behavioural, fitted to their benches at each corner, and ten reference cycles on transistors alone, started in lock, showing the right count and a correction of the right sign.
+
 ### Blocks
 
 | block | figure | value |
@@ -68,7 +74,9 @@ Every figure below is from the schematic (xschem leaves with junction areas and 
 | | shortest pulse around asynchronous enable edges | 618 ps (49.4% of a period) |
 | | power at 800 MHz | 0.52 mW |
 
-Only the typical corner has been run for the blocks. What is still open, with the reason, is in `signoff/pending`, which CI prints.
+![Ring tuning at tt](doc/tuning_tt.png)
+
+Only the typical corner has been run for the blocks, apart from one ring_tuning run at -40 °C and 125 °C (`--at temp=-40,125`): band 14 at 0.9 V runs at 843 MHz cold and 715 MHz hot, about -1000 ppm/°C, which the band choice cannot absorb (pending item band_drift). What is still open, with the reason, is in `signoff/pending`, which CI prints.
 
 ## Running it
 

@@ -40,6 +40,10 @@ The loop was closed on behavioural stand-ins first (benches/behavioural), then b
 - The behavioural pump moved no charge. Its code sum lacked parentheses, so `v(code0)>0.9 + 2*...` compared against the whole sum. Each comparison is now bracketed.
 - With a free-running behavioural divider the PFD saw a feedback edge just after it was enabled and pumped down for 16 ns, so the first cycles ran the wrong way and slipped. The stand-in divider now holds its count while reset is high, as the transistor divider does.
 - The loop bench stopped on "time runs backwards". ngspice writes a time point twice at each breakpoint, and the edge finder refused equal times. Repeated points are now taken once, and time that really runs backwards still fails.
-- The behavioural loop settles from a 2.4 ns start with a slow tail of about 1.5 us, the R1 x C1 zero at 100 kHz. The bench therefore runs 4 us after release.
+- The behavioural loop settles from a 2.4 ns start with a slow tail of about 1.5 us, the R1 x C1 zero at 100 kHz. The bench therefore runs 4.5 us after release.
 - With every block on transistors the feedback ran 1% slow at the preset control voltage, and the phase error grew to 3.4 ns before it turned. The preset run held the ring with the divider and clock buffer but without the wire estimates of the level above. The preset now runs the whole analog core with the loop open, so the ring sees exactly the loads of the closed loop.
+- The next run locked, but C1 still had to move 26 mV from its preset, and the phase error swung to -1.6 ns and stood at 338 ps after 4 us (row limit 100 ps). The preset measured the ring over its first 17 ns, while the ring's own start-up raises the frequency by about 0.3% within 50 ns. The preset now measures 16 periods from 70 ns, with the divider running as in the loop.
+- The first phase error came out 2.97 ns for a planned 2.2 ns, since the divider's release waits for a falling input edge. The open preset run now also gives the time of the first feedback edge after release, and the reference is placed 2.1 ns ahead of it.
 - The full transistor loop took about 14 CPU minutes per microsecond. The output clock now stays gated during acquisition, as the sequencer keeps it until the lock flag, and ngspice's bypass of unchanging devices is on. Together they save about 30%.
+- With the preset measured from 70 ns and the reference placed from the open run, the reference still met the first feedback edge 1.35 ns early instead of 2.1 ns, so the bench refused the run. The ring starts from its metastable point, and the reference edges at 0 ns in the open run and at 18.5 ns in the closed run set different start-up phases. The reference now stays low until release in both runs, so the two are the same up to release.
+- Row lock_typical is still unmet at tt. Over three runs the loop locked every time, but the phase error was 338 ps (start 2.97 ns, 4 us), then 189 ps (start 1.35 ns, 4.5 us, a start the bench refuses) after the last 20 cycles. The error stalls instead of decaying, because the ring's frequency keeps creeping up. At a fixed control voltage the open core runs 799.97, 800.26, 800.86, 801.23 and 801.51 MHz at 70, 150, 300, 500 and 770 ns, while starve_n and starve_p stay within 40 uV. In a run of the ring alone the floating bottom plate of an off band capacitor (cap1_p3) rises from 0.39 to 0.50 V on average over 1 us, with its minimum near -0.4 V, so the switch junction rectifies the ring's swing and the effective load drifts. Tracking a drift of 0.3 MHz a microsecond takes 190 ps of static phase error at 14 uA into 75 pF. The fix is to hold the off-state plates inside the rails through a weak bias, so that no junction conducts. It goes into the ring next, and the row stays in the pending list until then.
