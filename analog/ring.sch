@@ -53,44 +53,44 @@ C {lab_pin.sym} 980 0 0 0 {name=l122 lab=starve_n}
 C {lab_pin.sym} 1020 30 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l124 lab=vss}
 T {8x diode, sets stage current} 960 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C101 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l125 lab=phase1_p}
-C {lab_pin.sym} 1200 30 0 0 {name=l126 lab=cap1_p0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C101 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l125 lab=cap1_p0}
+C {lab_pin.sym} 1200 30 0 0 {name=l126 lab=vss}
 T {unit band step} 1160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M107 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l127 lab=cap1_p0}
+C {lab_pin.sym} 1420 -30 0 0 {name=l127 lab=phase1_p}
 C {lab_pin.sym} 1380 0 0 0 {name=l128 lab=band0_b}
-C {lab_pin.sym} 1420 30 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} 1420 30 0 0 {name=l129 lab=cap1_p0}
 C {lab_pin.sym} 1420 0 0 0 {name=l130 lab=vss}
 T {RC well under stage delay} 1360 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C102 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l131 lab=phase1_p}
-C {lab_pin.sym} 1600 30 0 0 {name=l132 lab=cap1_p1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C102 model=cap_mim_m3_1 W=2.1 L=2.1 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l131 lab=cap1_p1}
+C {lab_pin.sym} 1600 30 0 0 {name=l132 lab=vss}
 T {binary weight 2} 1560 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M108 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l133 lab=cap1_p1}
+C {lab_pin.sym} 1820 -30 0 0 {name=l133 lab=phase1_p}
 C {lab_pin.sym} 1780 0 0 0 {name=l134 lab=band1_b}
-C {lab_pin.sym} 1820 30 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 1820 30 0 0 {name=l135 lab=cap1_p1}
 C {lab_pin.sym} 1820 0 0 0 {name=l136 lab=vss}
 T {scaled with its capacitor} 1760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C103 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l137 lab=phase1_p}
-C {lab_pin.sym} 2000 30 0 0 {name=l138 lab=cap1_p2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C103 model=cap_mim_m3_1 W=2.1 L=2.1 MF=4 spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l137 lab=cap1_p2}
+C {lab_pin.sym} 2000 30 0 0 {name=l138 lab=vss}
 T {binary weight 4} 1960 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M109 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 0 {name=l139 lab=cap1_p2}
+C {lab_pin.sym} 2220 -30 0 0 {name=l139 lab=phase1_p}
 C {lab_pin.sym} 2180 0 0 0 {name=l140 lab=band2_b}
-C {lab_pin.sym} 2220 30 0 0 {name=l141 lab=vss}
+C {lab_pin.sym} 2220 30 0 0 {name=l141 lab=cap1_p2}
 C {lab_pin.sym} 2220 0 0 0 {name=l142 lab=vss}
 T {scaled with its capacitor} 2160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C104 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 0 {name=l143 lab=phase1_p}
-C {lab_pin.sym} 2400 30 0 0 {name=l144 lab=cap1_p3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C104 model=cap_mim_m3_1 W=2.1 L=2.1 MF=8 spiceprefix=X}
+C {lab_pin.sym} 2400 -30 0 0 {name=l143 lab=cap1_p3}
+C {lab_pin.sym} 2400 30 0 0 {name=l144 lab=vss}
 T {binary weight 8} 2360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=M110 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 0 {name=l145 lab=cap1_p3}
+C {lab_pin.sym} 2620 -30 0 0 {name=l145 lab=phase1_p}
 C {lab_pin.sym} 2580 0 0 0 {name=l146 lab=band3_b}
-C {lab_pin.sym} 2620 30 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 2620 30 0 0 {name=l147 lab=cap1_p3}
 C {lab_pin.sym} 2620 0 0 0 {name=l148 lab=vss}
 T {scaled with its capacitor} 2560 50 0 0 0.2 0.2 {}
 
@@ -131,44 +131,44 @@ C {lab_pin.sym} 980 400 0 0 {name=l222 lab=starve_n}
 C {lab_pin.sym} 1020 430 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 1020 400 0 0 {name=l224 lab=vss}
 T {8x diode, sets stage current} 960 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C201 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l225 lab=phase2_p}
-C {lab_pin.sym} 1200 430 0 0 {name=l226 lab=cap2_p0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C201 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 370 0 0 {name=l225 lab=cap2_p0}
+C {lab_pin.sym} 1200 430 0 0 {name=l226 lab=vss}
 T {unit band step} 1160 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M207 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 0 {name=l227 lab=cap2_p0}
+C {lab_pin.sym} 1420 370 0 0 {name=l227 lab=phase2_p}
 C {lab_pin.sym} 1380 400 0 0 {name=l228 lab=band0_b}
-C {lab_pin.sym} 1420 430 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 1420 430 0 0 {name=l229 lab=cap2_p0}
 C {lab_pin.sym} 1420 400 0 0 {name=l230 lab=vss}
 T {RC well under stage delay} 1360 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=C202 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
-C {lab_pin.sym} 1600 370 0 0 {name=l231 lab=phase2_p}
-C {lab_pin.sym} 1600 430 0 0 {name=l232 lab=cap2_p1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=C202 model=cap_mim_m3_1 W=2.1 L=2.1 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1600 370 0 0 {name=l231 lab=cap2_p1}
+C {lab_pin.sym} 1600 430 0 0 {name=l232 lab=vss}
 T {binary weight 2} 1560 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M208 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 0 {name=l233 lab=cap2_p1}
+C {lab_pin.sym} 1820 370 0 0 {name=l233 lab=phase2_p}
 C {lab_pin.sym} 1780 400 0 0 {name=l234 lab=band1_b}
-C {lab_pin.sym} 1820 430 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} 1820 430 0 0 {name=l235 lab=cap2_p1}
 C {lab_pin.sym} 1820 400 0 0 {name=l236 lab=vss}
 T {scaled with its capacitor} 1760 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=C203 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2000 370 0 0 {name=l237 lab=phase2_p}
-C {lab_pin.sym} 2000 430 0 0 {name=l238 lab=cap2_p2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=C203 model=cap_mim_m3_1 W=2.1 L=2.1 MF=4 spiceprefix=X}
+C {lab_pin.sym} 2000 370 0 0 {name=l237 lab=cap2_p2}
+C {lab_pin.sym} 2000 430 0 0 {name=l238 lab=vss}
 T {binary weight 4} 1960 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M209 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 370 0 0 {name=l239 lab=cap2_p2}
+C {lab_pin.sym} 2220 370 0 0 {name=l239 lab=phase2_p}
 C {lab_pin.sym} 2180 400 0 0 {name=l240 lab=band2_b}
-C {lab_pin.sym} 2220 430 0 0 {name=l241 lab=vss}
+C {lab_pin.sym} 2220 430 0 0 {name=l241 lab=cap2_p2}
 C {lab_pin.sym} 2220 400 0 0 {name=l242 lab=vss}
 T {scaled with its capacitor} 2160 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=C204 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2400 370 0 0 {name=l243 lab=phase2_p}
-C {lab_pin.sym} 2400 430 0 0 {name=l244 lab=cap2_p3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=C204 model=cap_mim_m3_1 W=2.1 L=2.1 MF=8 spiceprefix=X}
+C {lab_pin.sym} 2400 370 0 0 {name=l243 lab=cap2_p3}
+C {lab_pin.sym} 2400 430 0 0 {name=l244 lab=vss}
 T {binary weight 8} 2360 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=M210 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 370 0 0 {name=l245 lab=cap2_p3}
+C {lab_pin.sym} 2620 370 0 0 {name=l245 lab=phase2_p}
 C {lab_pin.sym} 2580 400 0 0 {name=l246 lab=band3_b}
-C {lab_pin.sym} 2620 430 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 2620 430 0 0 {name=l247 lab=cap2_p3}
 C {lab_pin.sym} 2620 400 0 0 {name=l248 lab=vss}
 T {scaled with its capacitor} 2560 450 0 0 0.2 0.2 {}
 
@@ -209,44 +209,44 @@ C {lab_pin.sym} 980 800 0 0 {name=l322 lab=starve_n}
 C {lab_pin.sym} 1020 830 0 0 {name=l323 lab=vss}
 C {lab_pin.sym} 1020 800 0 0 {name=l324 lab=vss}
 T {8x diode, sets stage current} 960 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=C301 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 770 0 0 {name=l325 lab=out_p}
-C {lab_pin.sym} 1200 830 0 0 {name=l326 lab=cap3_p0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=C301 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 770 0 0 {name=l325 lab=cap3_p0}
+C {lab_pin.sym} 1200 830 0 0 {name=l326 lab=vss}
 T {unit band step} 1160 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=M307 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 770 0 0 {name=l327 lab=cap3_p0}
+C {lab_pin.sym} 1420 770 0 0 {name=l327 lab=out_p}
 C {lab_pin.sym} 1380 800 0 0 {name=l328 lab=band0_b}
-C {lab_pin.sym} 1420 830 0 0 {name=l329 lab=vss}
+C {lab_pin.sym} 1420 830 0 0 {name=l329 lab=cap3_p0}
 C {lab_pin.sym} 1420 800 0 0 {name=l330 lab=vss}
 T {RC well under stage delay} 1360 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=C302 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
-C {lab_pin.sym} 1600 770 0 0 {name=l331 lab=out_p}
-C {lab_pin.sym} 1600 830 0 0 {name=l332 lab=cap3_p1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=C302 model=cap_mim_m3_1 W=2.1 L=2.1 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1600 770 0 0 {name=l331 lab=cap3_p1}
+C {lab_pin.sym} 1600 830 0 0 {name=l332 lab=vss}
 T {binary weight 2} 1560 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=M308 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 0 {name=l333 lab=cap3_p1}
+C {lab_pin.sym} 1820 770 0 0 {name=l333 lab=out_p}
 C {lab_pin.sym} 1780 800 0 0 {name=l334 lab=band1_b}
-C {lab_pin.sym} 1820 830 0 0 {name=l335 lab=vss}
+C {lab_pin.sym} 1820 830 0 0 {name=l335 lab=cap3_p1}
 C {lab_pin.sym} 1820 800 0 0 {name=l336 lab=vss}
 T {scaled with its capacitor} 1760 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=C303 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2000 770 0 0 {name=l337 lab=out_p}
-C {lab_pin.sym} 2000 830 0 0 {name=l338 lab=cap3_p2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=C303 model=cap_mim_m3_1 W=2.1 L=2.1 MF=4 spiceprefix=X}
+C {lab_pin.sym} 2000 770 0 0 {name=l337 lab=cap3_p2}
+C {lab_pin.sym} 2000 830 0 0 {name=l338 lab=vss}
 T {binary weight 4} 1960 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=M309 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 770 0 0 {name=l339 lab=cap3_p2}
+C {lab_pin.sym} 2220 770 0 0 {name=l339 lab=out_p}
 C {lab_pin.sym} 2180 800 0 0 {name=l340 lab=band2_b}
-C {lab_pin.sym} 2220 830 0 0 {name=l341 lab=vss}
+C {lab_pin.sym} 2220 830 0 0 {name=l341 lab=cap3_p2}
 C {lab_pin.sym} 2220 800 0 0 {name=l342 lab=vss}
 T {scaled with its capacitor} 2160 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=C304 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2400 770 0 0 {name=l343 lab=out_p}
-C {lab_pin.sym} 2400 830 0 0 {name=l344 lab=cap3_p3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=C304 model=cap_mim_m3_1 W=2.1 L=2.1 MF=8 spiceprefix=X}
+C {lab_pin.sym} 2400 770 0 0 {name=l343 lab=cap3_p3}
+C {lab_pin.sym} 2400 830 0 0 {name=l344 lab=vss}
 T {binary weight 8} 2360 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 800 0 0 {name=M310 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 770 0 0 {name=l345 lab=cap3_p3}
+C {lab_pin.sym} 2620 770 0 0 {name=l345 lab=out_p}
 C {lab_pin.sym} 2580 800 0 0 {name=l346 lab=band3_b}
-C {lab_pin.sym} 2620 830 0 0 {name=l347 lab=vss}
+C {lab_pin.sym} 2620 830 0 0 {name=l347 lab=cap3_p3}
 C {lab_pin.sym} 2620 800 0 0 {name=l348 lab=vss}
 T {scaled with its capacitor} 2560 850 0 0 0.2 0.2 {}
 
@@ -287,44 +287,44 @@ C {lab_pin.sym} 980 1200 0 0 {name=l422 lab=starve_n}
 C {lab_pin.sym} 1020 1230 0 0 {name=l423 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l424 lab=vss}
 T {8x diode, sets stage current} 960 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C401 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l425 lab=phase1_n}
-C {lab_pin.sym} 1200 1230 0 0 {name=l426 lab=cap1_n0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C401 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l425 lab=cap1_n0}
+C {lab_pin.sym} 1200 1230 0 0 {name=l426 lab=vss}
 T {unit band step} 1160 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=M407 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 0 {name=l427 lab=cap1_n0}
+C {lab_pin.sym} 1420 1170 0 0 {name=l427 lab=phase1_n}
 C {lab_pin.sym} 1380 1200 0 0 {name=l428 lab=band0_b}
-C {lab_pin.sym} 1420 1230 0 0 {name=l429 lab=vss}
+C {lab_pin.sym} 1420 1230 0 0 {name=l429 lab=cap1_n0}
 C {lab_pin.sym} 1420 1200 0 0 {name=l430 lab=vss}
 T {RC well under stage delay} 1360 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=C402 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
-C {lab_pin.sym} 1600 1170 0 0 {name=l431 lab=phase1_n}
-C {lab_pin.sym} 1600 1230 0 0 {name=l432 lab=cap1_n1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=C402 model=cap_mim_m3_1 W=2.1 L=2.1 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1600 1170 0 0 {name=l431 lab=cap1_n1}
+C {lab_pin.sym} 1600 1230 0 0 {name=l432 lab=vss}
 T {binary weight 2} 1560 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M408 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 0 {name=l433 lab=cap1_n1}
+C {lab_pin.sym} 1820 1170 0 0 {name=l433 lab=phase1_n}
 C {lab_pin.sym} 1780 1200 0 0 {name=l434 lab=band1_b}
-C {lab_pin.sym} 1820 1230 0 0 {name=l435 lab=vss}
+C {lab_pin.sym} 1820 1230 0 0 {name=l435 lab=cap1_n1}
 C {lab_pin.sym} 1820 1200 0 0 {name=l436 lab=vss}
 T {scaled with its capacitor} 1760 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C403 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2000 1170 0 0 {name=l437 lab=phase1_n}
-C {lab_pin.sym} 2000 1230 0 0 {name=l438 lab=cap1_n2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C403 model=cap_mim_m3_1 W=2.1 L=2.1 MF=4 spiceprefix=X}
+C {lab_pin.sym} 2000 1170 0 0 {name=l437 lab=cap1_n2}
+C {lab_pin.sym} 2000 1230 0 0 {name=l438 lab=vss}
 T {binary weight 4} 1960 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=M409 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 1170 0 0 {name=l439 lab=cap1_n2}
+C {lab_pin.sym} 2220 1170 0 0 {name=l439 lab=phase1_n}
 C {lab_pin.sym} 2180 1200 0 0 {name=l440 lab=band2_b}
-C {lab_pin.sym} 2220 1230 0 0 {name=l441 lab=vss}
+C {lab_pin.sym} 2220 1230 0 0 {name=l441 lab=cap1_n2}
 C {lab_pin.sym} 2220 1200 0 0 {name=l442 lab=vss}
 T {scaled with its capacitor} 2160 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=C404 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2400 1170 0 0 {name=l443 lab=phase1_n}
-C {lab_pin.sym} 2400 1230 0 0 {name=l444 lab=cap1_n3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=C404 model=cap_mim_m3_1 W=2.1 L=2.1 MF=8 spiceprefix=X}
+C {lab_pin.sym} 2400 1170 0 0 {name=l443 lab=cap1_n3}
+C {lab_pin.sym} 2400 1230 0 0 {name=l444 lab=vss}
 T {binary weight 8} 2360 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1200 0 0 {name=M410 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 1170 0 0 {name=l445 lab=cap1_n3}
+C {lab_pin.sym} 2620 1170 0 0 {name=l445 lab=phase1_n}
 C {lab_pin.sym} 2580 1200 0 0 {name=l446 lab=band3_b}
-C {lab_pin.sym} 2620 1230 0 0 {name=l447 lab=vss}
+C {lab_pin.sym} 2620 1230 0 0 {name=l447 lab=cap1_n3}
 C {lab_pin.sym} 2620 1200 0 0 {name=l448 lab=vss}
 T {scaled with its capacitor} 2560 1250 0 0 0.2 0.2 {}
 
@@ -365,44 +365,44 @@ C {lab_pin.sym} 980 1600 0 0 {name=l522 lab=starve_n}
 C {lab_pin.sym} 1020 1630 0 0 {name=l523 lab=vss}
 C {lab_pin.sym} 1020 1600 0 0 {name=l524 lab=vss}
 T {8x diode, sets stage current} 960 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=C501 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1570 0 0 {name=l525 lab=phase2_n}
-C {lab_pin.sym} 1200 1630 0 0 {name=l526 lab=cap2_n0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=C501 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1570 0 0 {name=l525 lab=cap2_n0}
+C {lab_pin.sym} 1200 1630 0 0 {name=l526 lab=vss}
 T {unit band step} 1160 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=M507 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1570 0 0 {name=l527 lab=cap2_n0}
+C {lab_pin.sym} 1420 1570 0 0 {name=l527 lab=phase2_n}
 C {lab_pin.sym} 1380 1600 0 0 {name=l528 lab=band0_b}
-C {lab_pin.sym} 1420 1630 0 0 {name=l529 lab=vss}
+C {lab_pin.sym} 1420 1630 0 0 {name=l529 lab=cap2_n0}
 C {lab_pin.sym} 1420 1600 0 0 {name=l530 lab=vss}
 T {RC well under stage delay} 1360 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=C502 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
-C {lab_pin.sym} 1600 1570 0 0 {name=l531 lab=phase2_n}
-C {lab_pin.sym} 1600 1630 0 0 {name=l532 lab=cap2_n1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=C502 model=cap_mim_m3_1 W=2.1 L=2.1 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1600 1570 0 0 {name=l531 lab=cap2_n1}
+C {lab_pin.sym} 1600 1630 0 0 {name=l532 lab=vss}
 T {binary weight 2} 1560 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=M508 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1570 0 0 {name=l533 lab=cap2_n1}
+C {lab_pin.sym} 1820 1570 0 0 {name=l533 lab=phase2_n}
 C {lab_pin.sym} 1780 1600 0 0 {name=l534 lab=band1_b}
-C {lab_pin.sym} 1820 1630 0 0 {name=l535 lab=vss}
+C {lab_pin.sym} 1820 1630 0 0 {name=l535 lab=cap2_n1}
 C {lab_pin.sym} 1820 1600 0 0 {name=l536 lab=vss}
 T {scaled with its capacitor} 1760 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1600 0 0 {name=C503 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2000 1570 0 0 {name=l537 lab=phase2_n}
-C {lab_pin.sym} 2000 1630 0 0 {name=l538 lab=cap2_n2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1600 0 0 {name=C503 model=cap_mim_m3_1 W=2.1 L=2.1 MF=4 spiceprefix=X}
+C {lab_pin.sym} 2000 1570 0 0 {name=l537 lab=cap2_n2}
+C {lab_pin.sym} 2000 1630 0 0 {name=l538 lab=vss}
 T {binary weight 4} 1960 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1600 0 0 {name=M509 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 1570 0 0 {name=l539 lab=cap2_n2}
+C {lab_pin.sym} 2220 1570 0 0 {name=l539 lab=phase2_n}
 C {lab_pin.sym} 2180 1600 0 0 {name=l540 lab=band2_b}
-C {lab_pin.sym} 2220 1630 0 0 {name=l541 lab=vss}
+C {lab_pin.sym} 2220 1630 0 0 {name=l541 lab=cap2_n2}
 C {lab_pin.sym} 2220 1600 0 0 {name=l542 lab=vss}
 T {scaled with its capacitor} 2160 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1600 0 0 {name=C504 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2400 1570 0 0 {name=l543 lab=phase2_n}
-C {lab_pin.sym} 2400 1630 0 0 {name=l544 lab=cap2_n3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1600 0 0 {name=C504 model=cap_mim_m3_1 W=2.1 L=2.1 MF=8 spiceprefix=X}
+C {lab_pin.sym} 2400 1570 0 0 {name=l543 lab=cap2_n3}
+C {lab_pin.sym} 2400 1630 0 0 {name=l544 lab=vss}
 T {binary weight 8} 2360 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1600 0 0 {name=M510 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 1570 0 0 {name=l545 lab=cap2_n3}
+C {lab_pin.sym} 2620 1570 0 0 {name=l545 lab=phase2_n}
 C {lab_pin.sym} 2580 1600 0 0 {name=l546 lab=band3_b}
-C {lab_pin.sym} 2620 1630 0 0 {name=l547 lab=vss}
+C {lab_pin.sym} 2620 1630 0 0 {name=l547 lab=cap2_n3}
 C {lab_pin.sym} 2620 1600 0 0 {name=l548 lab=vss}
 T {scaled with its capacitor} 2560 1650 0 0 0.2 0.2 {}
 
@@ -443,44 +443,44 @@ C {lab_pin.sym} 980 2000 0 0 {name=l622 lab=starve_n}
 C {lab_pin.sym} 1020 2030 0 0 {name=l623 lab=vss}
 C {lab_pin.sym} 1020 2000 0 0 {name=l624 lab=vss}
 T {8x diode, sets stage current} 960 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2000 0 0 {name=C601 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1970 0 0 {name=l625 lab=out_n}
-C {lab_pin.sym} 1200 2030 0 0 {name=l626 lab=cap3_n0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2000 0 0 {name=C601 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1970 0 0 {name=l625 lab=cap3_n0}
+C {lab_pin.sym} 1200 2030 0 0 {name=l626 lab=vss}
 T {unit band step} 1160 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 2000 0 0 {name=M607 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1970 0 0 {name=l627 lab=cap3_n0}
+C {lab_pin.sym} 1420 1970 0 0 {name=l627 lab=out_n}
 C {lab_pin.sym} 1380 2000 0 0 {name=l628 lab=band0_b}
-C {lab_pin.sym} 1420 2030 0 0 {name=l629 lab=vss}
+C {lab_pin.sym} 1420 2030 0 0 {name=l629 lab=cap3_n0}
 C {lab_pin.sym} 1420 2000 0 0 {name=l630 lab=vss}
 T {RC well under stage delay} 1360 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2000 0 0 {name=C602 model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
-C {lab_pin.sym} 1600 1970 0 0 {name=l631 lab=out_n}
-C {lab_pin.sym} 1600 2030 0 0 {name=l632 lab=cap3_n1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2000 0 0 {name=C602 model=cap_mim_m3_1 W=2.1 L=2.1 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1600 1970 0 0 {name=l631 lab=cap3_n1}
+C {lab_pin.sym} 1600 2030 0 0 {name=l632 lab=vss}
 T {binary weight 2} 1560 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2000 0 0 {name=M608 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1970 0 0 {name=l633 lab=cap3_n1}
+C {lab_pin.sym} 1820 1970 0 0 {name=l633 lab=out_n}
 C {lab_pin.sym} 1780 2000 0 0 {name=l634 lab=band1_b}
-C {lab_pin.sym} 1820 2030 0 0 {name=l635 lab=vss}
+C {lab_pin.sym} 1820 2030 0 0 {name=l635 lab=cap3_n1}
 C {lab_pin.sym} 1820 2000 0 0 {name=l636 lab=vss}
 T {scaled with its capacitor} 1760 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=C603 model=cap_mim_m3_1 W=1.5 L=1.5 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2000 1970 0 0 {name=l637 lab=out_n}
-C {lab_pin.sym} 2000 2030 0 0 {name=l638 lab=cap3_n2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=C603 model=cap_mim_m3_1 W=2.1 L=2.1 MF=4 spiceprefix=X}
+C {lab_pin.sym} 2000 1970 0 0 {name=l637 lab=cap3_n2}
+C {lab_pin.sym} 2000 2030 0 0 {name=l638 lab=vss}
 T {binary weight 4} 1960 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 2000 0 0 {name=M609 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 1970 0 0 {name=l639 lab=cap3_n2}
+C {lab_pin.sym} 2220 1970 0 0 {name=l639 lab=out_n}
 C {lab_pin.sym} 2180 2000 0 0 {name=l640 lab=band2_b}
-C {lab_pin.sym} 2220 2030 0 0 {name=l641 lab=vss}
+C {lab_pin.sym} 2220 2030 0 0 {name=l641 lab=cap3_n2}
 C {lab_pin.sym} 2220 2000 0 0 {name=l642 lab=vss}
 T {scaled with its capacitor} 2160 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2000 0 0 {name=C604 model=cap_mim_m3_1 W=1.5 L=1.5 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2400 1970 0 0 {name=l643 lab=out_n}
-C {lab_pin.sym} 2400 2030 0 0 {name=l644 lab=cap3_n3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2000 0 0 {name=C604 model=cap_mim_m3_1 W=2.1 L=2.1 MF=8 spiceprefix=X}
+C {lab_pin.sym} 2400 1970 0 0 {name=l643 lab=cap3_n3}
+C {lab_pin.sym} 2400 2030 0 0 {name=l644 lab=vss}
 T {binary weight 8} 2360 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 2000 0 0 {name=M610 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 1970 0 0 {name=l645 lab=cap3_n3}
+C {lab_pin.sym} 2620 1970 0 0 {name=l645 lab=out_n}
 C {lab_pin.sym} 2580 2000 0 0 {name=l646 lab=band3_b}
-C {lab_pin.sym} 2620 2030 0 0 {name=l647 lab=vss}
+C {lab_pin.sym} 2620 2030 0 0 {name=l647 lab=cap3_n3}
 C {lab_pin.sym} 2620 2000 0 0 {name=l648 lab=vss}
 T {scaled with its capacitor} 2560 2050 0 0 0.2 0.2 {}
 
@@ -559,3 +559,5 @@ C {capa.sym} 1000 2800 0 0 {name=Cw6 value=2f m=1}
 C {lab_pin.sym} 1000 2770 0 0 {name=l811 lab=out_n}
 C {lab_pin.sym} 1000 2830 0 0 {name=l812 lab=vss}
 T {wire estimate} 1040 2800 0 0 0.2 0.2 {}
+T {The band switch sits between the ring node and its capacitor, so an off capacitor has no floating plate.
+A plate left floating behind an off switch is pumped by the switch junction and the frequency creeps for microseconds.} 1160 -140 0 0 0.25 0.25 {}
