@@ -15,7 +15,7 @@ The loop acquires at about 500 kHz bandwidth and then steps to an 8 kHz tracking
 
 ## Results
 
-Every figure below is from the schematic (xschem leaves with junction areas and estimated wire loads, simulated in ngspice with the kit's models) at the typical corner (tt, 1.8 V, 27 °C), unless it says otherwise. No figure comes from the model or an extracted layout yet. Block figures come from one run of `signoff sim signoff/karvel.toml ring_tuning pump pump_charge modulation pfd divider filter_buffer bias clock_buffer --corner tt --samples 0`, except where a row names another run.
+Every figure below is from the schematic (xschem leaves with junction areas and estimated wire loads, simulated in ngspice with the kit's models) at the typical corner (tt, 1.8 V, 27 °C), unless it says otherwise. No figure comes from the model or an extracted layout yet. Block figures come from one run of `signoff sim signoff/karvel.toml pump pump_charge modulation pfd divider filter_buffer bias clock_buffer --corner tt --samples 0`, and the ring's from `signoff sim signoff/karvel.toml ring_tuning --corner tt` after its band switches were moved, except where a row names another run.
 
 ### Closed loop
 
@@ -38,14 +38,14 @@ The run takes CPU_MINUTES CPU minutes at tt, more than the 30 minutes a corner t
 
 | block | figure | value |
 |---|---|---|
-| ring and v_to_i | lowest and highest frequency over 16 bands, control 0.5 to 1.3 V | 366 to 918 MHz |
-| | band 0, control 0.5 / 0.9 / 1.3 V | 366 / 405 / 434 MHz |
-| | band 8, control 0.5 / 0.9 / 1.3 V | 511 / 564 / 605 MHz |
-| | band 15, control 0.5 / 0.9 / 1.3 V | 777 / 857 / 918 MHz |
-| | smallest band width, smallest overlap, largest centre step | 16.5%, 10.3%, 7.3% |
-| | g = (df/dV)/f over the bands | 0.206 to 0.210 per volt |
-| | 800 MHz: band, control, Kv | band 14, 0.906 V, 163 MHz/V |
-| | power at 800 MHz | 1.97 mW |
+| ring and v_to_i | lowest and highest frequency over 16 bands, control 0.5 to 1.3 V | 360 to 925 MHz |
+| | band 0, control 0.5 / 0.9 / 1.3 V | 360 / 400 / 431 MHz |
+| | band 8, control 0.5 / 0.9 / 1.3 V | 518 / 575 / 618 MHz |
+| | band 15, control 0.5 / 0.9 / 1.3 V | 782 / 863 / 925 MHz |
+| | smallest band width, smallest overlap, largest centre step | 16.5%, 11.1%, 6.9% |
+| | g = (df/dV)/f over the bands | 0.206 to 0.222 per volt |
+| | 800 MHz: band, control, Kv | band 14, 0.836 V, 174 MHz/V |
+| | power at 800 MHz | 1.96 mW |
 | pump_proportional | up / down at code 15, acquisition | 14.15 / 13.93 µA (match 1.6%) |
 | | up / down at code 15, tracking | 485.1 / 484.0 nA (match 0.2%) |
 | | forced up current | 14.15 µA |
@@ -76,7 +76,7 @@ The run takes CPU_MINUTES CPU minutes at tt, more than the 30 minutes a corner t
 
 ![Ring tuning at tt](doc/tuning_tt.png)
 
-Only the typical corner has been run for the blocks, apart from one ring_tuning run at -40 °C and 125 °C (`--at temp=-40,125`): band 14 at 0.9 V runs at 843 MHz cold and 715 MHz hot, about -1000 ppm/°C, which the band choice cannot absorb (pending item band_drift). What is still open, with the reason, is in `signoff/pending`, which CI prints.
+Only the typical corner has been run for the blocks, apart from one ring_tuning run at -40 °C and 125 °C (`--at temp=-40,125`): band 14 at 0.9 V runs at 857 MHz cold, 811 MHz at 27 °C and 725 MHz hot, about -1000 ppm/°C, which the band choice cannot absorb (pending item band_drift). What is still open, with the reason, is in `signoff/pending`, which CI prints.
 
 ## Running it
 
