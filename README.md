@@ -21,18 +21,19 @@ Every figure below is from the schematic (xschem leaves with junction areas and 
 
 | figure | value | run |
 |---|---|---|
-| phase error over the last 20 reference cycles (row lock_typical, limit 100 ps) | LOCK_PHASE ps | `signoff run signoff/karvel.toml`, bench loop at tt |
-| phase error at the first comparison | INITIAL_PHASE ps | same run |
-| preset band and control voltage | band PRESET_BAND, PRESET_CONTROL V | same run |
-| CPU time of the corner | CPU_MINUTES min | same run |
+| phase error over the last 20 reference cycles (row lock_typical, limit 100 ps) | 65.6 ps | `signoff run signoff/karvel.toml` by `.ci/run` on a clean clone, bench loop at tt |
+| phase error at the first comparison | 2054 ps (feedback late) | same run |
+| preset band and control voltage, Kv there | band 14, 0.8085 V, 172 MHz/V | same run |
+| CPU time of the corner, preset included | 34.3 min | same run |
+| the same at ff (1.89 V, -40 °C) | 5.8 ps, from 2053 ps, band 9 at 1.006 V, 36.1 min | same run, bench loop at ff |
 
 ![Lock transient at tt](doc/lock_tt.png)
 
 The loop bench runs the whole analog core on transistors at N = 16 in acquisition mode, with the reference entering through 50 Ω with 100 ps edges. It first presets the band and the control voltage as the start-up calibration would, by binary search over the bands and a secant search on control, each point a free-running run of the open core. It then places the reference 2.1 ns ahead of the divider's first feedback edge after release and runs 4.5 µs. The phase error is taken at the PFD's inputs, edge by edge, by the product's own measurement code (`model/karvel/edges.py`). The output clock stays gated, as the sequencer keeps it until the lock flag.
 
-At ss (1.71 V, 125 °C) no band reaches 800 MHz within the usable control range, so the bench stops there after the preset, and row lock stays open. FF_RESULT
+At ss (1.71 V, 125 °C) no band reaches 800 MHz within the usable control range (band 15 would need 2.11 V), so the bench stops there after the preset, and row lock stays open. At ff the loop locks to 5.8 ps.
 
-The run takes CPU_MINUTES CPU minutes at tt, more than the 30 minutes a corner that the specification allows for the whole transistor loop. The split it permits is planned for when the model exists: the settling run with the ring and divider behavioural, fitted to their benches at each corner, and ten reference cycles on transistors alone, started in lock, showing the right count and a correction of the right sign.
+The run takes 34 CPU minutes at tt, more than the 30 minutes a corner that the specification allows for the whole transistor loop. The split it permits is planned for when the model exists: the settling run with the ring and divider behavioural, fitted to their benches at each corner, and ten reference cycles on transistors alone, started in lock, showing the right count and a correction of the right sign.
 
 ### Blocks
 

@@ -46,6 +46,7 @@ The loop was closed on behavioural stand-ins first (benches/behavioural), then b
 - The first phase error came out 2.97 ns for a planned 2.2 ns, since the divider's release waits for a falling input edge. The open preset run now also gives the time of the first feedback edge after release, and the reference is placed 2.1 ns ahead of it.
 - The full transistor loop took about 14 CPU minutes per microsecond. The output clock now stays gated during acquisition, as the sequencer keeps it until the lock flag, and ngspice's bypass of unchanging devices is on. Together they save about 30%.
 - With the preset measured from 70 ns and the reference placed from the open run, the reference still met the first feedback edge 1.35 ns early instead of 2.1 ns, so the bench refused the run. The ring starts from its metastable point, and the reference edges at 0 ns in the open run and at 18.5 ns in the closed run set different start-up phases. The reference now stays low until release in both runs, so the two are the same up to release.
-- Row lock_typical is still unmet at tt. Over three runs the loop locked every time, but the phase error was 338 ps (start 2.97 ns, 4 us), then 189 ps (start 1.35 ns, 4.5 us, a start the bench refuses) after the last 20 cycles. The error stalls instead of decaying, because the ring's frequency keeps creeping up. At a fixed control voltage the open core runs 799.97, 800.26, 800.86, 801.23 and 801.51 MHz at 70, 150, 300, 500 and 770 ns, while starve_n and starve_p stay within 40 uV. In a run of the ring alone the floating bottom plate of an off band capacitor (cap1_p3) rises from 0.39 to 0.50 V on average over 1 us, with its minimum near -0.4 V, so the switch junction rectifies the ring's swing and the effective load drifts. Tracking a drift of 0.3 MHz a microsecond takes 190 ps of static phase error at 14 uA into 75 pF. The fix is to hold the off-state plates inside the rails through a weak bias, so that no junction conducts. It goes into the ring next, and the row stays in the pending list until then.
+- Row lock_typical was still unmet at tt after these changes. Over two runs the loop locked every time, but the phase error was 338 ps (start 2.97 ns, 4 us), then 189 ps (start 1.35 ns, 4.5 us, a start the bench refuses) after the last 20 cycles. The error stalls instead of decaying, because the ring's frequency keeps creeping up. At a fixed control voltage the open core runs 799.97, 800.26, 800.86, 801.23 and 801.51 MHz at 70, 150, 300, 500 and 770 ns, while starve_n and starve_p stay within 40 uV. In a run of the ring alone the floating bottom plate of an off band capacitor (cap1_p3) rises from 0.39 to 0.50 V on average over 1 us, with its minimum near -0.4 V, so the switch junction rectifies the ring's swing and the effective load drifts. Tracking a drift of 0.3 MHz a microsecond takes 190 ps of static phase error at 14 uA into 75 pF. The fix is to hold the off-state plates inside the rails through a weak bias, so that no junction conducts.
 - A first fix held each off plate near mid-rail through a weak PMOS (W 0.42, L 4) to vdd and a weak NMOS (W 0.42, L 20) to vss, gated by the band bit. In a 1 us run of the ring alone the creep was gone (period flat within 0.005%, plate between 0.31 V and about 1.55 V), but band 14 at 0.87 V fell from about 818 to 661 MHz. The long channels put about 36 fF of gate-drain capacitance on each plate, which holds the off capacitors nearly on. The change was not kept. The bias needs a high resistance with little capacitance, for example a short device held near its threshold.
 - The fix that was kept moves each band switch to the ring node's side, with the capacitor from the switch to vss. An off capacitor then has no floating plate, and the ring node sees only the off switch's drain. In a 1 us run of the ring alone band 14 at 0.87 V held its period within 0.003%. Because an NMOS switch passes a high level poorly, the on capacitors load less than before, and the band floor rose from 366 to 459 MHz. The unit capacitor went from 1.5 to 2.1 um square, which brought the floor back to 360 MHz (ring_tuning at tt).
+- With the band switches moved, the loop locks at tt to 65.6 ps over the last 20 cycles from a 2.05 ns start, and at ff to 5.8 ps (`.ci/run` on a clean clone). Row lock_typical is met. At ss no band reaches 800 MHz within the usable control range, so row lock stays open.
