@@ -35,7 +35,7 @@ plots:
 	@test -n "$(LOOP_RUN)" || { echo "no loop run at tt: run make signoff first, or give LOOP_RUN"; exit 1; }
 	@test -n "$(RING_RUN)" || { echo "no ring_tuning run at tt: run signoff sim signoff/karvel.toml ring_tuning --corner tt, or give RING_RUN"; exit 1; }
 	$(PYTHON) benches/plots.py tuning $(RING_RUN) doc/tuning_tt.png --title "Ring tuning, schematic, tt"
-	$(PYTHON) benches/plots.py lock $(LOOP_RUN) doc/lock_tt.png --title "Closed loop on transistors, tt, N = 16"
+	$(PYTHON) benches/plots.py lock $(LOOP_RUN) doc/lock_tt.png --title "Closed loop on transistors, schematic, tt, N = 16"
 
 clean:
 	rm -rf build
