@@ -240,54 +240,54 @@ C {lab_pin.sym} 580 800 0 0 {name=l142 lab=state_feedback}
 C {lab_pin.sym} 620 830 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l144 lab=vss}
 T {series pair, 2x width} 560 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M37 W=0.84 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M37 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 830 0 0 {name=l145 lab=delay1}
 C {lab_pin.sym} 780 800 0 0 {name=l146 lab=coincide_b}
 C {lab_pin.sym} 820 770 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 820 800 0 0 {name=l148 lab=vdd}
-T {L 0.18 trims reset width} 760 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M38 W=0.42 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {four stages set reset width} 760 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M38 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l149 lab=delay1}
 C {lab_pin.sym} 980 800 0 0 {name=l150 lab=coincide_b}
 C {lab_pin.sym} 1020 830 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1020 800 0 0 {name=l152 lab=vss}
-T {L 0.18 trims reset width} 960 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M39 W=0.84 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {four stages set reset width} 960 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M39 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 830 0 0 {name=l153 lab=delay2}
 C {lab_pin.sym} 1180 800 0 0 {name=l154 lab=delay1}
 C {lab_pin.sym} 1220 770 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 1220 800 0 0 {name=l156 lab=vdd}
-T {L 0.18 trims reset width} 1160 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=M40 W=0.42 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {four stages set reset width} 1160 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=M40 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l157 lab=delay2}
 C {lab_pin.sym} 1380 800 0 0 {name=l158 lab=delay1}
 C {lab_pin.sym} 1420 830 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1420 800 0 0 {name=l160 lab=vss}
-T {L 0.18 trims reset width} 1360 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M41 W=0.84 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {four stages set reset width} 1360 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M41 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 0 {name=l161 lab=delay3}
 C {lab_pin.sym} -20 1000 0 0 {name=l162 lab=delay2}
 C {lab_pin.sym} 20 970 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 20 1000 0 0 {name=l164 lab=vdd}
-T {L 0.18 trims reset width} -40 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M42 W=0.42 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {four stages set reset width} -40 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M42 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l165 lab=delay3}
 C {lab_pin.sym} 180 1000 0 0 {name=l166 lab=delay2}
 C {lab_pin.sym} 220 1030 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 220 1000 0 0 {name=l168 lab=vss}
-T {L 0.18 trims reset width} 160 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M43 W=0.84 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {four stages set reset width} 160 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M43 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1030 0 0 {name=l169 lab=delay4}
 C {lab_pin.sym} 380 1000 0 0 {name=l170 lab=delay3}
 C {lab_pin.sym} 420 970 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 420 1000 0 0 {name=l172 lab=vdd}
-T {L 0.18 trims reset width} 360 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M44 W=0.42 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {four stages set reset width} 360 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M44 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l173 lab=delay4}
 C {lab_pin.sym} 580 1000 0 0 {name=l174 lab=delay3}
 C {lab_pin.sym} 620 1030 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l176 lab=vss}
-T {L 0.18 trims reset width} 560 1050 0 0 0.2 0.2 {}
+T {four stages set reset width} 560 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=M45 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1030 0 0 {name=l177 lab=reset}
 C {lab_pin.sym} 780 1000 0 0 {name=l178 lab=delay4}

@@ -177,100 +177,112 @@ C {lab_pin.sym} 980 800 0 0 {name=l98 lab=vss}
 T {one switch a unit, low leakage} 920 850 0 0 0.2 0.2 {}
 
 T {SOURCE AND SINK MIRRORS} -40 980 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M25 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M25 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l99 lab=mirror_p}
 C {lab_pin.sym} -20 1100 0 0 {name=l100 lab=mirror_p}
 C {lab_pin.sym} 20 1070 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 20 1100 0 0 {name=l102 lab=vdd}
-T {31 uA headroom at code 31} -40 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1100 0 0 {name=M26 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {wide for headroom at code 31} -40 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1100 0 0 {name=M26 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 1130 0 0 {name=l103 lab=source_mirror}
 C {lab_pin.sym} 220 1100 0 0 {name=l104 lab=mirror_p}
 C {lab_pin.sym} 260 1070 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 260 1100 0 0 {name=l106 lab=vdd}
 T {up source, matches M25} 200 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1100 0 0 {name=M27 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1100 0 0 {name=M27 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1130 0 0 {name=l107 lab=mirror_n}
 C {lab_pin.sym} 460 1100 0 0 {name=l108 lab=mirror_p}
 C {lab_pin.sym} 500 1070 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 500 1100 0 0 {name=l110 lab=vdd}
 T {copy for the sink} 440 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=M28 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 0 {name=l111 lab=sink_gate}
-C {lab_pin.sym} 700 1100 0 0 {name=l112 lab=sink_gate}
+C {lab_pin.sym} 740 1070 0 0 {name=l111 lab=sink_reference}
+C {lab_pin.sym} 700 1100 0 0 {name=l112 lab=mirror_n}
 C {lab_pin.sym} 740 1130 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 740 1100 0 0 {name=l114 lab=vss}
-T {low Vgs keeps cascode headroom} 680 1150 0 0 0.2 0.2 {}
+T {wide-swing, Vds set by M40} 680 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1100 0 0 {name=M29 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1070 0 0 {name=l115 lab=sink_cascode}
-C {lab_pin.sym} 940 1100 0 0 {name=l116 lab=sink_gate}
+C {lab_pin.sym} 940 1100 0 0 {name=l116 lab=mirror_n}
 C {lab_pin.sym} 980 1130 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 980 1100 0 0 {name=l118 lab=vss}
 T {down sink, matches M28} 920 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=M40 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=M40 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 0 {name=l200 lab=mirror_n}
-C {lab_pin.sym} 1180 1100 0 0 {name=l201 lab=mirror_n}
-C {lab_pin.sym} 1220 1130 0 0 {name=l202 lab=sink_gate}
+C {lab_pin.sym} 1180 1100 0 0 {name=l201 lab=cascode_bias}
+C {lab_pin.sym} 1220 1130 0 0 {name=l202 lab=sink_reference}
 C {lab_pin.sym} 1220 1100 0 0 {name=l203 lab=vss}
-T {wide, keeps M27 saturated} 1160 1150 0 0 0.2 0.2 {}
+T {holds M28 drain at M29 drain} 1160 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1100 0 0 {name=M41 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1070 0 0 {name=l204 lab=sink_down}
-C {lab_pin.sym} 1420 1100 0 0 {name=l205 lab=sink_cascode_gate}
+C {lab_pin.sym} 1420 1100 0 0 {name=l205 lab=cascode_bias}
 C {lab_pin.sym} 1460 1130 0 0 {name=l206 lab=sink_cascode}
 C {lab_pin.sym} 1460 1100 0 0 {name=l207 lab=vss}
 T {small drain, less switched charge} 1400 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1100 0 0 {name=M42 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1100 0 0 {name=M42 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1070 0 0 {name=l208 lab=source_mirror}
 C {lab_pin.sym} 1660 1100 0 0 {name=l209 lab=cascode_gate}
 C {lab_pin.sym} 1700 1130 0 0 {name=l210 lab=source_up}
 C {lab_pin.sym} 1700 1100 0 0 {name=l211 lab=vdd}
-T {hides M26 drain from switches} 1640 1150 0 0 0.2 0.2 {}
+T {hides M26 drain, wide for 31 uA} 1640 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 1100 0 0 {name=M43 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 1130 0 0 {name=l212 lab=cascode_gate}
 C {lab_pin.sym} 1900 1100 0 0 {name=l213 lab=bias}
 C {lab_pin.sym} 1940 1070 0 0 {name=l214 lab=vdd}
 C {lab_pin.sym} 1940 1100 0 0 {name=l215 lab=vdd}
 T {one unit, 1 uA} 1880 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1100 0 0 {name=M44 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1100 0 0 {name=M44 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 1070 0 0 {name=l216 lab=cascode_gate}
 C {lab_pin.sym} 2140 1100 0 0 {name=l217 lab=cascode_gate}
 C {lab_pin.sym} 2180 1130 0 0 {name=l218 lab=vss}
 C {lab_pin.sym} 2180 1100 0 0 {name=l219 lab=vss}
-T {about 0.82 V at 1 uA} 2120 1150 0 0 0.2 0.2 {}
+T {wide, leaves M26 saturated at ss and -40 C} 2120 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1100 0 0 {name=M45 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1070 0 0 {name=l220 lab=cascode_gate}
 C {lab_pin.sym} 2380 1100 0 0 {name=l221 lab=acquire}
 C {lab_pin.sym} 2420 1130 0 0 {name=l222 lab=vss}
 C {lab_pin.sym} 2420 1100 0 0 {name=l223 lab=vss}
 T {cascode fully on in acquisition} 2360 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 1100 0 0 {name=M46 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2660 1070 0 0 {name=l224 lab=mirror_n}
-C {lab_pin.sym} 2620 1100 0 0 {name=l225 lab=acquire_b}
-C {lab_pin.sym} 2660 1130 0 0 {name=l226 lab=sink_cascode_gate}
-C {lab_pin.sym} 2660 1100 0 0 {name=l227 lab=vss}
-T {gate line, no DC current} 2600 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 1100 0 0 {name=M47 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2900 1130 0 0 {name=l228 lab=sink_cascode_gate}
-C {lab_pin.sym} 2860 1100 0 0 {name=l229 lab=acquire_b}
-C {lab_pin.sym} 2900 1070 0 0 {name=l230 lab=vdd}
-C {lab_pin.sym} 2900 1100 0 0 {name=l231 lab=vdd}
-T {M41 fully on in acquisition} 2840 1150 0 0 0.2 0.2 {}
-T {M41 and M42 are biased for tracking currents only. In acquisition their gates go to the rails, so they work as closed switches and leave headroom for 31 uA.} 1640 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 1100 0 0 {name=M74 W=32 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2660 1130 0 0 {name=l390 lab=cascode_bias}
+C {lab_pin.sym} 2620 1100 0 0 {name=l391 lab=mirror_p}
+C {lab_pin.sym} 2660 1070 0 0 {name=l392 lab=vdd}
+C {lab_pin.sym} 2660 1100 0 0 {name=l393 lab=vdd}
+T {half of M25} 2600 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 1100 0 0 {name=M75 W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 1070 0 0 {name=l394 lab=cascode_bias}
+C {lab_pin.sym} 2860 1100 0 0 {name=l395 lab=cascode_bias}
+C {lab_pin.sym} 2900 1130 0 0 {name=l396 lab=vss}
+C {lab_pin.sym} 2900 1100 0 0 {name=l397 lab=vss}
+T {weak diode for tracking currents} 2840 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 1100 0 0 {name=M76 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3140 1070 0 0 {name=l398 lab=cascode_split}
+C {lab_pin.sym} 3100 1100 0 0 {name=l399 lab=acquire}
+C {lab_pin.sym} 3140 1130 0 0 {name=l400 lab=cascode_bias}
+C {lab_pin.sym} 3140 1100 0 0 {name=l401 lab=vss}
+T {adds M77 in acquisition} 3080 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 1100 0 0 {name=M77 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3380 1070 0 0 {name=l402 lab=cascode_split}
+C {lab_pin.sym} 3340 1100 0 0 {name=l403 lab=cascode_bias}
+C {lab_pin.sym} 3380 1130 0 0 {name=l404 lab=vss}
+C {lab_pin.sym} 3380 1100 0 0 {name=l405 lab=vss}
+T {lowers the bias at acquisition currents} 3320 1150 0 0 0.2 0.2 {}
+T {M42 is biased for tracking currents only. In acquisition its gate goes to vss, so it works as a closed switch and leaves headroom for 31 uA. The sink cascode bias drops in acquisition for the same reason, and rises in tracking to keep M28 and M29 saturated in weak inversion.} 1640 1190 0 0 0.2 0.2 {}
 
 T {STEERING} -40 1280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M30 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 0 {name=l119 lab=out}
 C {lab_pin.sym} -20 1400 0 0 {name=l120 lab=up_on_b}
 C {lab_pin.sym} 20 1370 0 0 {name=l121 lab=source_up}
 C {lab_pin.sym} 20 1400 0 0 {name=l122 lab=vdd}
-T {min L, small charge} -40 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1400 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {min L, wide for 31 uA at the top} -40 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1400 0 0 {name=M31 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 1430 0 0 {name=l123 lab=dump}
 C {lab_pin.sym} 220 1400 0 0 {name=l124 lab=up_on}
 C {lab_pin.sym} 260 1370 0 0 {name=l125 lab=source_up}
 C {lab_pin.sym} 260 1400 0 0 {name=l126 lab=vdd}
 T {matches M30} 200 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1400 0 0 {name=M32 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1400 0 0 {name=M32 W=0.75 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1430 0 0 {name=l127 lab=out}
 C {lab_pin.sym} 460 1400 0 0 {name=l128 lab=up_on}
 C {lab_pin.sym} 500 1370 0 0 {name=l129 lab=out}
@@ -304,23 +316,47 @@ C {lab_pin.sym} 1680 1460 0 0 {name=l146 lab=vss}
 T {wire estimate} 1640 1490 0 0 0.2 0.2 {}
 
 T {FIRE GATING} -40 1580 0 0 0.3 0.3 {}
-T {Up and down reach the switches only while fire is high. Otherwise no switch moves, so the steering nodes are not recharged through out.} -40 1620 0 0 0.2 0.2 {}
+T {Up and down reach the switches only while fire or acquire is high. Otherwise no switch moves, so the steering nodes are not recharged through out.} -40 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1720 0 0 {name=M50 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1750 0 0 {name=l300 lab=fire_b}
+C {lab_pin.sym} 20 1750 0 0 {name=l300 lab=fire_stack}
 C {lab_pin.sym} -20 1720 0 0 {name=l301 lab=fire}
 C {lab_pin.sym} 20 1690 0 0 {name=l302 lab=vdd}
 C {lab_pin.sym} 20 1720 0 0 {name=l303 lab=vdd}
-T {static inverter} -40 1770 0 0 0.2 0.2 {}
+T {nor of fire and acquire} -40 1770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 1720 0 0 {name=M51 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 1690 0 0 {name=l304 lab=fire_b}
 C {lab_pin.sym} 220 1720 0 0 {name=l305 lab=fire}
 C {lab_pin.sym} 260 1750 0 0 {name=l306 lab=vss}
 C {lab_pin.sym} 260 1720 0 0 {name=l307 lab=vss}
-T {static inverter} 200 1770 0 0 0.2 0.2 {}
+T {nor} 200 1770 0 0 0.2 0.2 {}
 C {capa.sym} 480 1750 0 0 {name=Cw4 value=2f m=1}
 C {lab_pin.sym} 480 1720 0 0 {name=l308 lab=fire_b}
 C {lab_pin.sym} 480 1780 0 0 {name=l309 lab=vss}
 T {wire estimate} 440 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1720 0 0 {name=M70 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1750 0 0 {name=l374 lab=fire_b}
+C {lab_pin.sym} 700 1720 0 0 {name=l375 lab=acquire}
+C {lab_pin.sym} 740 1690 0 0 {name=l376 lab=fire_stack}
+C {lab_pin.sym} 740 1720 0 0 {name=l377 lab=vdd}
+T {series stack} 680 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1720 0 0 {name=M71 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1690 0 0 {name=l378 lab=fire_b}
+C {lab_pin.sym} 940 1720 0 0 {name=l379 lab=acquire}
+C {lab_pin.sym} 980 1750 0 0 {name=l380 lab=vss}
+C {lab_pin.sym} 980 1720 0 0 {name=l381 lab=vss}
+T {nor} 920 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1720 0 0 {name=M72 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1750 0 0 {name=l382 lab=fire_on}
+C {lab_pin.sym} 1180 1720 0 0 {name=l383 lab=fire_b}
+C {lab_pin.sym} 1220 1690 0 0 {name=l384 lab=vdd}
+C {lab_pin.sym} 1220 1720 0 0 {name=l385 lab=vdd}
+T {static inverter} 1160 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1720 0 0 {name=M73 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1690 0 0 {name=l386 lab=fire_on}
+C {lab_pin.sym} 1420 1720 0 0 {name=l387 lab=fire_b}
+C {lab_pin.sym} 1460 1750 0 0 {name=l388 lab=vss}
+C {lab_pin.sym} 1460 1720 0 0 {name=l389 lab=vss}
+T {static inverter} 1400 1770 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=M52 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1930 0 0 {name=l310 lab=up_on_b}
@@ -330,7 +366,7 @@ C {lab_pin.sym} 20 1900 0 0 {name=l313 lab=vdd}
 T {nand, up input under 5 fF} -40 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1900 0 0 {name=M53 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 1930 0 0 {name=l314 lab=up_on_b}
-C {lab_pin.sym} 220 1900 0 0 {name=l315 lab=fire}
+C {lab_pin.sym} 220 1900 0 0 {name=l315 lab=fire_on}
 C {lab_pin.sym} 260 1870 0 0 {name=l316 lab=vdd}
 C {lab_pin.sym} 260 1900 0 0 {name=l317 lab=vdd}
 T {nand} 200 1950 0 0 0.2 0.2 {}
@@ -342,7 +378,7 @@ C {lab_pin.sym} 500 1900 0 0 {name=l321 lab=vss}
 T {series pair, 2x width} 440 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1900 0 0 {name=M55 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1870 0 0 {name=l322 lab=up_stack}
-C {lab_pin.sym} 700 1900 0 0 {name=l323 lab=fire}
+C {lab_pin.sym} 700 1900 0 0 {name=l323 lab=fire_on}
 C {lab_pin.sym} 740 1930 0 0 {name=l324 lab=vss}
 C {lab_pin.sym} 740 1900 0 0 {name=l325 lab=vss}
 T {series pair, 2x width} 680 1950 0 0 0.2 0.2 {}
@@ -379,7 +415,7 @@ C {lab_pin.sym} 20 2100 0 0 {name=l345 lab=vdd}
 T {nand, down input under 5 fF} -40 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 2100 0 0 {name=M61 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 2130 0 0 {name=l346 lab=down_on_b}
-C {lab_pin.sym} 220 2100 0 0 {name=l347 lab=fire}
+C {lab_pin.sym} 220 2100 0 0 {name=l347 lab=fire_on}
 C {lab_pin.sym} 260 2070 0 0 {name=l348 lab=vdd}
 C {lab_pin.sym} 260 2100 0 0 {name=l349 lab=vdd}
 T {nand} 200 2150 0 0 0.2 0.2 {}
@@ -391,7 +427,7 @@ C {lab_pin.sym} 500 2100 0 0 {name=l353 lab=vss}
 T {series pair, 2x width} 440 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2100 0 0 {name=M63 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2070 0 0 {name=l354 lab=down_stack}
-C {lab_pin.sym} 700 2100 0 0 {name=l355 lab=fire}
+C {lab_pin.sym} 700 2100 0 0 {name=l355 lab=fire_on}
 C {lab_pin.sym} 740 2130 0 0 {name=l356 lab=vss}
 C {lab_pin.sym} 740 2100 0 0 {name=l357 lab=vss}
 T {series pair, 2x width} 680 2150 0 0 0.2 0.2 {}

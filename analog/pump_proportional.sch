@@ -12,7 +12,8 @@ C {ipin.sym} -560 20 0 0 {name=p4 lab=up_b}
 C {ipin.sym} -560 60 0 0 {name=p5 lab=down}
 C {ipin.sym} -560 100 0 0 {name=p6 lab=down_b}
 C {ipin.sym} -560 140 0 0 {name=p7 lab=acquire}
-C {ipin.sym} -560 180 0 0 {name=p8 lab=force}
+C {ipin.sym} -560 180 0 0 {name=p8 lab=force_up}
+C {ipin.sym} -560 200 0 0 {name=p17 lab=force_down}
 C {ipin.sym} -560 220 0 0 {name=p9 lab=code0}
 C {ipin.sym} -560 260 0 0 {name=p10 lab=code1}
 C {ipin.sym} -560 300 0 0 {name=p11 lab=code2}
@@ -63,28 +64,64 @@ T {32 units, 31.25 nA each} 1160 50 0 0 0.2 0.2 {}
 T {MODE SELECT} -40 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M11 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l41 lab=reference_acquire}
-C {lab_pin.sym} -20 300 0 0 {name=l42 lab=acquire}
+C {lab_pin.sym} -20 300 0 0 {name=l42 lab=select}
 C {lab_pin.sym} 20 330 0 0 {name=l43 lab=dac_gate}
 C {lab_pin.sym} 20 300 0 0 {name=l44 lab=vss}
 T {gate line, no DC current} -40 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 300 0 0 {name=M12 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 270 0 0 {name=l45 lab=reference_track}
-C {lab_pin.sym} 220 300 0 0 {name=l46 lab=acquire_b}
+C {lab_pin.sym} 220 300 0 0 {name=l46 lab=select_b}
 C {lab_pin.sym} 260 330 0 0 {name=l47 lab=dac_gate}
 C {lab_pin.sym} 260 300 0 0 {name=l48 lab=vss}
 T {gate line, no DC current} 200 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 300 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 330 0 0 {name=l49 lab=acquire_b}
-C {lab_pin.sym} 460 300 0 0 {name=l50 lab=acquire}
+C {lab_pin.sym} 500 330 0 0 {name=l49 lab=select}
+C {lab_pin.sym} 460 300 0 0 {name=l50 lab=select_b}
 C {lab_pin.sym} 500 270 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 500 300 0 0 {name=l52 lab=vdd}
 T {static inverter} 440 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=M14 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 270 0 0 {name=l53 lab=acquire_b}
-C {lab_pin.sym} 700 300 0 0 {name=l54 lab=acquire}
+C {lab_pin.sym} 740 270 0 0 {name=l53 lab=select}
+C {lab_pin.sym} 700 300 0 0 {name=l54 lab=select_b}
 C {lab_pin.sym} 740 330 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 740 300 0 0 {name=l56 lab=vss}
 T {static inverter} 680 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M47 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 0 {name=l208 lab=select_stack1}
+C {lab_pin.sym} 1180 300 0 0 {name=l209 lab=acquire}
+C {lab_pin.sym} 1220 270 0 0 {name=l210 lab=vdd}
+C {lab_pin.sym} 1220 300 0 0 {name=l211 lab=vdd}
+T {nor of acquire and forces} 1160 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 300 0 0 {name=M48 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 330 0 0 {name=l212 lab=select_stack2}
+C {lab_pin.sym} 1420 300 0 0 {name=l213 lab=force_up}
+C {lab_pin.sym} 1460 270 0 0 {name=l214 lab=select_stack1}
+C {lab_pin.sym} 1460 300 0 0 {name=l215 lab=vdd}
+T {series stack} 1400 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 300 0 0 {name=M49 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 330 0 0 {name=l216 lab=select_b}
+C {lab_pin.sym} 1660 300 0 0 {name=l217 lab=force_down}
+C {lab_pin.sym} 1700 270 0 0 {name=l218 lab=select_stack2}
+C {lab_pin.sym} 1700 300 0 0 {name=l219 lab=vdd}
+T {series stack} 1640 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 300 0 0 {name=M50 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 270 0 0 {name=l220 lab=select_b}
+C {lab_pin.sym} 1900 300 0 0 {name=l221 lab=acquire}
+C {lab_pin.sym} 1940 330 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 1940 300 0 0 {name=l223 lab=vss}
+T {static gate} 1880 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 300 0 0 {name=M51 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 270 0 0 {name=l224 lab=select_b}
+C {lab_pin.sym} 2140 300 0 0 {name=l225 lab=force_up}
+C {lab_pin.sym} 2180 330 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 2180 300 0 0 {name=l227 lab=vss}
+T {static gate} 2120 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M52 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 0 {name=l228 lab=select_b}
+C {lab_pin.sym} 2380 300 0 0 {name=l229 lab=force_down}
+C {lab_pin.sym} 2420 330 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 2420 300 0 0 {name=l231 lab=vss}
+T {static gate} 2360 350 0 0 0.2 0.2 {}
 C {capa.sym} 960 330 0 0 {name=Cw3 value=2f m=1}
 C {lab_pin.sym} 960 300 0 0 {name=l57 lab=dac_gate}
 C {lab_pin.sym} 960 360 0 0 {name=l58 lab=vss}
@@ -153,48 +190,60 @@ C {lab_pin.sym} 980 800 0 0 {name=l98 lab=vss}
 T {one switch a unit, low leakage} 920 850 0 0 0.2 0.2 {}
 
 T {SOURCE AND SINK MIRRORS} -40 980 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M25 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M25 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l99 lab=mirror_p}
 C {lab_pin.sym} -20 1100 0 0 {name=l100 lab=mirror_p}
 C {lab_pin.sym} 20 1070 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 20 1100 0 0 {name=l102 lab=vdd}
-T {31 uA headroom at code 31} -40 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1100 0 0 {name=M26 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {wide for headroom at code 31} -40 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1100 0 0 {name=M26 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 1130 0 0 {name=l103 lab=source_up}
 C {lab_pin.sym} 220 1100 0 0 {name=l104 lab=mirror_p}
 C {lab_pin.sym} 260 1070 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 260 1100 0 0 {name=l106 lab=vdd}
 T {up source, matches M25} 200 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1100 0 0 {name=M27 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1100 0 0 {name=M27 W=64 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1130 0 0 {name=l107 lab=mirror_n}
 C {lab_pin.sym} 460 1100 0 0 {name=l108 lab=mirror_p}
 C {lab_pin.sym} 500 1070 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 500 1100 0 0 {name=l110 lab=vdd}
 T {copy for the sink} 440 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=M28 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 0 {name=l111 lab=sink_gate}
-C {lab_pin.sym} 700 1100 0 0 {name=l112 lab=sink_gate}
+C {lab_pin.sym} 740 1070 0 0 {name=l111 lab=sink_reference}
+C {lab_pin.sym} 700 1100 0 0 {name=l112 lab=mirror_n}
 C {lab_pin.sym} 740 1130 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 740 1100 0 0 {name=l114 lab=vss}
-T {low Vgs keeps cascode headroom} 680 1150 0 0 0.2 0.2 {}
+T {wide-swing, Vds set by M40} 680 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1100 0 0 {name=M29 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1070 0 0 {name=l115 lab=sink_cascode}
-C {lab_pin.sym} 940 1100 0 0 {name=l116 lab=sink_gate}
+C {lab_pin.sym} 940 1100 0 0 {name=l116 lab=mirror_n}
 C {lab_pin.sym} 980 1130 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 980 1100 0 0 {name=l118 lab=vss}
 T {down sink, matches M28} 920 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=M40 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=M40 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 0 {name=l200 lab=mirror_n}
-C {lab_pin.sym} 1180 1100 0 0 {name=l201 lab=mirror_n}
-C {lab_pin.sym} 1220 1130 0 0 {name=l202 lab=sink_gate}
+C {lab_pin.sym} 1180 1100 0 0 {name=l201 lab=cascode_bias}
+C {lab_pin.sym} 1220 1130 0 0 {name=l202 lab=sink_reference}
 C {lab_pin.sym} 1220 1100 0 0 {name=l203 lab=vss}
-T {sets M28 drain to M29 drain} 1160 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1100 0 0 {name=M41 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {holds M28 drain at M29 drain} 1160 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1100 0 0 {name=M41 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1070 0 0 {name=l204 lab=sink_down}
-C {lab_pin.sym} 1420 1100 0 0 {name=l205 lab=mirror_n}
+C {lab_pin.sym} 1420 1100 0 0 {name=l205 lab=cascode_bias}
 C {lab_pin.sym} 1460 1130 0 0 {name=l206 lab=sink_cascode}
 C {lab_pin.sym} 1460 1100 0 0 {name=l207 lab=vss}
 T {cascode, matches M40} 1400 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1100 0 0 {name=M53 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1130 0 0 {name=l248 lab=cascode_bias}
+C {lab_pin.sym} 1660 1100 0 0 {name=l249 lab=mirror_p}
+C {lab_pin.sym} 1700 1070 0 0 {name=l250 lab=vdd}
+C {lab_pin.sym} 1700 1100 0 0 {name=l251 lab=vdd}
+T {quarter of M25} 1640 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1100 0 0 {name=M54 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 1070 0 0 {name=l252 lab=cascode_bias}
+C {lab_pin.sym} 1900 1100 0 0 {name=l253 lab=cascode_bias}
+C {lab_pin.sym} 1940 1130 0 0 {name=l254 lab=vss}
+C {lab_pin.sym} 1940 1100 0 0 {name=l255 lab=vss}
+T {weak diode, about 0.25 V over M40} 1880 1150 0 0 0.2 0.2 {}
 
 T {STEERING} -40 1280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -222,7 +271,7 @@ C {lab_pin.sym} 740 1430 0 0 {name=l133 lab=sink_down}
 C {lab_pin.sym} 740 1400 0 0 {name=l134 lab=vss}
 T {min L, small charge} 680 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=M34 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1370 0 0 {name=l135 lab=dump}
+C {lab_pin.sym} 980 1370 0 0 {name=l135 lab=dump_series_down}
 C {lab_pin.sym} 940 1400 0 0 {name=l136 lab=down_b}
 C {lab_pin.sym} 980 1430 0 0 {name=l137 lab=sink_down}
 C {lab_pin.sym} 980 1400 0 0 {name=l138 lab=vss}
@@ -242,28 +291,54 @@ C {lab_pin.sym} 1680 1400 0 0 {name=l145 lab=dump}
 C {lab_pin.sym} 1680 1460 0 0 {name=l146 lab=vss}
 T {wire estimate} 1640 1490 0 0 0.2 0.2 {}
 
-T {FORCE} -40 1580 0 0 0.3 0.3 {}
+T {FORCE UP} -40 1580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=M36 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 0 {name=l147 lab=out}
-C {lab_pin.sym} -20 1700 0 0 {name=l148 lab=force_b}
+C {lab_pin.sym} -20 1700 0 0 {name=l148 lab=force_up_b}
 C {lab_pin.sym} 20 1670 0 0 {name=l149 lab=source_up}
 C {lab_pin.sym} 20 1700 0 0 {name=l150 lab=vdd}
 T {parallel to M30} -40 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1700 0 0 {name=M37 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 1730 0 0 {name=l151 lab=dump}
-C {lab_pin.sym} 220 1700 0 0 {name=l152 lab=force}
+C {lab_pin.sym} 220 1700 0 0 {name=l152 lab=force_up}
 C {lab_pin.sym} 260 1670 0 0 {name=l153 lab=dump_series}
 C {lab_pin.sym} 260 1700 0 0 {name=l154 lab=vdd}
 T {opens dump path, wide} 200 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1700 0 0 {name=M38 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1730 0 0 {name=l155 lab=force_b}
-C {lab_pin.sym} 460 1700 0 0 {name=l156 lab=force}
+C {lab_pin.sym} 500 1730 0 0 {name=l155 lab=force_up_b}
+C {lab_pin.sym} 460 1700 0 0 {name=l156 lab=force_up}
 C {lab_pin.sym} 500 1670 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 500 1700 0 0 {name=l158 lab=vdd}
 T {static inverter} 440 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1700 0 0 {name=M39 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1670 0 0 {name=l159 lab=force_b}
-C {lab_pin.sym} 700 1700 0 0 {name=l160 lab=force}
+C {lab_pin.sym} 740 1670 0 0 {name=l159 lab=force_up_b}
+C {lab_pin.sym} 700 1700 0 0 {name=l160 lab=force_up}
 C {lab_pin.sym} 740 1730 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 740 1700 0 0 {name=l162 lab=vss}
 T {static inverter} 680 1750 0 0 0.2 0.2 {}
+
+T {FORCE DOWN} -40 1880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M42 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l232 lab=out}
+C {lab_pin.sym} -20 2000 0 0 {name=l233 lab=force_down}
+C {lab_pin.sym} 20 2030 0 0 {name=l234 lab=sink_down}
+C {lab_pin.sym} 20 2000 0 0 {name=l235 lab=vss}
+T {parallel to M33} -40 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2000 0 0 {name=M43 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 1970 0 0 {name=l236 lab=dump}
+C {lab_pin.sym} 220 2000 0 0 {name=l237 lab=force_down_b}
+C {lab_pin.sym} 260 2030 0 0 {name=l238 lab=dump_series_down}
+C {lab_pin.sym} 260 2000 0 0 {name=l239 lab=vss}
+T {opens dump path, wide} 200 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 2000 0 0 {name=M44 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 2030 0 0 {name=l240 lab=force_down_b}
+C {lab_pin.sym} 460 2000 0 0 {name=l241 lab=force_down}
+C {lab_pin.sym} 500 1970 0 0 {name=l242 lab=vdd}
+C {lab_pin.sym} 500 2000 0 0 {name=l243 lab=vdd}
+T {static inverter} 440 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2000 0 0 {name=M45 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1970 0 0 {name=l244 lab=force_down_b}
+C {lab_pin.sym} 700 2000 0 0 {name=l245 lab=force_down}
+C {lab_pin.sym} 740 2030 0 0 {name=l246 lab=vss}
+C {lab_pin.sym} 740 2000 0 0 {name=l247 lab=vss}
+T {static inverter} 680 2050 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@ clock_buffer duty, power and enable gating at 800 MHz
 
 .param vdd=1.8
 .param period=1.25n
-.option method=trap
+.option method=trap bypass=0
 
 * SUPPLIES
 * The buffer has its own supply so that its power excludes the pad driver.
@@ -14,6 +14,12 @@ vin_p in_p_source 0 pulse(0 {vdd} 0 200p 200p 425p {period})
 vin_n in_n_source 0 pulse({vdd} 0 0 200p 200p 425p {period})
 rin_p in_p_source in_p 500
 rin_n in_n_source in_n 500
+cw_p in_p 0 3f
+cw_n in_n 0 3f
+
+* DIVIDER ON THE SAME RING OUTPUTS, HELD IN RESET
+xdivider vdd_load 0 in_p in_n 0 0 0 vdd_load 0 vdd_load feedback 0
++ count0 count1 count2 count3 count4 count5 divider
 
 * ENABLE
 * Toggled off and on twice, at times unrelated to the clock phase.

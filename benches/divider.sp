@@ -1,178 +1,201 @@
-divider bench with N of 8 and 16 at 850 MHz, and supply current at 800 MHz
+Divider at 900 MHz for every N from 8 to 16, with reset release, delays and the count prescaler
 
-.param fin=850e6 tin={1/fin} edge=200p release=10.3n
-.option method=trap
+.param fin=900e6 tin={1/fin} edge=200p release=5.3n
+.option method=trap bypass=0
 
 * SUPPLIES
+* The divider has its own supply so that its power excludes the loads.
 vdd vdd 0 {vdd}
-vdd8 vdd8 0 {vdd}
-vdd16 vdd16 0 {vdd}
+vdd_divider vdd_divider 0 {vdd}
 
-* RING-LIKE CLOCK, ONE DRIVE PER DIVIDER
-vp8 sp8 0 pulse(0 {vdd} 0 {edge} {edge} {tin/2-edge} {tin})
-vn8 sn8 0 pulse({vdd} 0 0 {edge} {edge} {tin/2-edge} {tin})
-rp8 sp8 in_p8 500
-rn8 sn8 in_n8 500
-cp8 in_p8 0 5f
-cn8 in_n8 0 5f
-vp16 sp16 0 pulse(0 {vdd} 0 {edge} {edge} {tin/2-edge} {tin})
-vn16 sn16 0 pulse({vdd} 0 0 {edge} {edge} {tin/2-edge} {tin})
-rp16 sp16 in_p16 500
-rn16 sn16 in_n16 500
-cp16 in_p16 0 5f
-cn16 in_n16 0 5f
+* RING-LIKE CLOCK
+* 500 ohm and 5 fF stand for the ring's output stage, 3 fF for the wire to the divider.
+vp source_p 0 pulse(0 {vdd} 0 {edge} {edge} {tin/2-edge} {tin})
+vn source_n 0 pulse({vdd} 0 0 {edge} {edge} {tin/2-edge} {tin})
+rp source_p in_p 500
+rn source_n in_n 500
+cp in_p 0 5f
+cn in_n 0 5f
+cw_p in_p 0 3f
+cw_n in_n 0 3f
 
-* clock_buffer inputs on the same ring outputs
-xcbp8 cbp8 in_p8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcbn8 cbp8 in_p8 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcbp8b cbn8 in_n8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcbn8b cbn8 in_n8 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcbp16 cbp16 in_p16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcbn16 cbp16 in_p16 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcbp16b cbn16 in_n16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcbn16b cbn16 in_n16 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* CLOCK BUFFER ON THE SAME RING OUTPUTS, GATED AS IN ACQUISITION
+xclock vdd 0 in_p in_n 0 ck_out clock_buffer
+cpad ck_out 0 100f
 
 * CONTROLS
-* reset and count_enable come from logic outputs, modelled as 1 kohm drivers
-vhi hi 0 {vdd}
-vrst rs 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
-rrst rs reset 1k
-ven es 0 pwl(0 0 2n 0 2.1n {vdd} 158n {vdd} 158.1n 0)
-ren es count_enable 1k
+* Logic outputs, modelled as 1 kohm drivers. Reset falls between input edges.
+vratio0 ratio0 0 0
+vratio1 ratio1 0 0
+vratio2 ratio2 0 0
+vratio3 ratio3 0 {vdd}
+vratio4 ratio4 0 0
+vreset reset_source 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+rreset reset_source reset 1k
+vcount count_source 0 pwl(0 0 1e-6 0)
+rcount count_source count_enable 1k
 
-* DIVIDERS
-x8 vdd8 0 in_p8 in_n8 0 0 0 hi 0 reset feedback8 count_enable
-+ c80 c81 c82 c83 c84 c85 divider
-x16 vdd16 0 in_p16 in_n16 0 0 0 0 hi reset feedback16 0
-+ c160 c161 c162 c163 c164 c165 divider
+xdivider vdd_divider 0 in_p in_n ratio0 ratio1 ratio2 ratio3 ratio4 reset feedback
++ count_enable count0 count1 count2 count3 count4 count5 divider
 
-* LOADS
-* PFD input stand-in with 2 fF of wire
-xfp8 fl8 feedback8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfn8 fl8 feedback8 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cf8 feedback8 0 2f
-xfp16 fl16 feedback16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfn16 fl16 feedback16 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cf16 feedback16 0 2f
+* FEEDBACK INTO THE PFD
+xpfd vdd 0 0 feedback 0 up up_b down down_b pfd
+cw_feedback feedback 0 5f
 
-* one standard-cell flop input on each count bit
+* ONE STANDARD-CELL FLOP INPUT ON EACH COUNT BIT
 .subckt flop_input in vdd
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn out in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+xn out in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .ends
-xl80 c80 vdd flop_input
-xl81 c81 vdd flop_input
-xl82 c82 vdd flop_input
-xl83 c83 vdd flop_input
-xl84 c84 vdd flop_input
-xl85 c85 vdd flop_input
-xl160 c160 vdd flop_input
-xl161 c161 vdd flop_input
-xl162 c162 vdd flop_input
-xl163 c163 vdd flop_input
-xl164 c164 vdd flop_input
-xl165 c165 vdd flop_input
+xload0 count0 vdd flop_input
+xload1 count1 vdd flop_input
+xload2 count2 vdd flop_input
+xload3 count3 vdd flop_input
+xload4 count4 vdd flop_input
+xload5 count5 vdd flop_input
 
 .control
-set ok = 1
+* Vectors made by let belong to the plot of the last run, so every value that must live across
+* runs is kept as a string variable.
+op
+let value = v(vdd)
+set high = "$&value"
+let value = $high / 2
+set half = "$&value"
+set wrong_ratios = 0
+set delay_max = 0
+set delay_min = 1e9
+set release_max = 0
+set release_min = 1e9
 
-* RUN AT 850 MHZ
-tran 20p 175n 0 20p
-let tin = 1/850e6
-meas tran vsup avg v(vdd)
-let half = vsup/2
+foreach n 8 9 10 11 12 13 14 15 16
+  * RATIO BITS
+  let value = ($n % 2) * $high
+  set bit = "$&value"
+  alter vratio0 dc = $bit
+  let value = (floor($n / 2) % 2) * $high
+  set bit = "$&value"
+  alter vratio1 dc = $bit
+  let value = (floor($n / 4) % 2) * $high
+  set bit = "$&value"
+  alter vratio2 dc = $bit
+  let value = (floor($n / 8) % 2) * $high
+  set bit = "$&value"
+  alter vratio3 dc = $bit
+  let value = (floor($n / 16) % 2) * $high
+  set bit = "$&value"
+  alter vratio4 dc = $bit
 
-* N = 8
-let t8a = -1
-let t8b = -1
-let t8c = -1
-meas tran t8a when v(feedback8)=half rise=1
-meas tran t8b when v(feedback8)=half rise=2
-meas tran t8c when v(feedback8)=half rise=12
-* N = 16
-let t16a = -1
-let t16b = -1
-let t16c = -1
-meas tran t16a when v(feedback16)=half rise=1
-meas tran t16b when v(feedback16)=half rise=2
-meas tran t16c when v(feedback16)=half rise=8
-* release is resolved on the first falling in_p edge after reset falls
-let trel = -1
-let tres = -1
-meas tran trel when v(reset)=half fall=1
-meas tran tres when v(in_p8)=half fall=1 from=trel
-* count prescaler
-let tc1 = -1
-let tc2 = -1
-let tc3 = -1
-meas tran tc1 when v(c85)=half rise=1
-meas tran tc2 when v(c85)=half rise=2
-meas tran tc3 when v(c80)=half cross=last
-meas tran h0a find v(c80) at=162n
-meas tran h1a find v(c81) at=162n
-meas tran h2a find v(c82) at=162n
-meas tran h3a find v(c83) at=162n
-meas tran h4a find v(c84) at=162n
-meas tran h5a find v(c85) at=162n
-meas tran h0b find v(c80) at=175n
-meas tran h1b find v(c81) at=175n
-meas tran h2b find v(c82) at=175n
-meas tran h3b find v(c83) at=175n
-meas tran h4b find v(c84) at=175n
-meas tran h5b find v(c85) at=175n
-meas tran i850 avg i(vdd8) from=20n to=155n
+  * Feedback first rises with the 8th rising in_p edge after release for N of 8 to 15
+  * and the 16th for N of 16, then every N edges. Four feedback edges are timed.
+  let value = 8
+  if $n eq 16
+    let value = 16
+  end
+  set first = "$&value"
+  let value = $first + 3 * $n
+  set fourth = "$&value"
 
-if t8a gt 0 and t8b gt 0 and t8c gt 0
-  let ratio8 = (t8c - t8b)/10/tin
-  let fb8 = 1e-6/((t8c - t8b)/10)
-  let exact8 = abs(ratio8 - 8) lt 1e-3
-  let lat8 = (t8a - tres)/tin
-  echo fb_n8_mhz = $&fb8
-  echo ratio_n8 = $&ratio8
-  echo exact_n8 = $&exact8
-  echo latency_n8_cycles = $&lat8
-else
-  echo ERROR: feedback8 measure failed
-  set ok = 0
+  * PRESCALER WINDOW, N OF 16 ONLY
+  * The gate opens and closes midway between rising in_p edges, so exactly sixty are
+  * counted between two reads of the frozen bits.
+  if $n eq 16
+    alter @vcount[pwl] = [ 0 0 3.94e-9 0 4.04e-9 $high 70.6e-9 $high 70.7e-9 0 ]
+  else
+    alter @vcount[pwl] = [ 0 0 1e-6 0 ]
+  end
+
+  let value = 5.3e-9 + ($fourth + 3) / 900e6 + 2e-9
+  set stop = "$&value"
+  tran 10p $stop 0 20p
+
+  let t_reset = -1
+  let t_release = -1
+  let t_first = -1
+  let t_second = -1
+  let t_fourth = -1
+  let t_in_first = -1
+  let t_in_fourth = -1
+  meas tran t_reset when v(reset)=$half fall=1
+  meas tran t_release when v(in_p)=$half fall=1 from=$&t_reset
+  meas tran t_first when v(feedback)=$half rise=1
+  meas tran t_second when v(feedback)=$half rise=2
+  meas tran t_fourth when v(feedback)=$half rise=4
+  meas tran t_in_first when v(in_p)=$half rise=$first from=$&t_release
+  meas tran t_in_fourth when v(in_p)=$half rise=$fourth from=$&t_release
+  meas tran supply avg i(vdd_divider) from=$&t_second to=$&t_fourth
+
+  let measured = t_reset gt 0 and t_release gt 0 and t_first gt 0 and t_second gt 0 and t_fourth gt 0 and t_in_first gt 0 and t_in_fourth gt 0
+  if measured
+    let ratio = (t_fourth - t_second) / 2 * 900e6
+    let delay = (t_fourth - t_in_fourth) * 1e12
+    let delay_first = (t_first - t_in_first) * 1e12
+    let release = (t_first - t_reset) * 1e9
+    let release_cycles = (t_first - t_release) * 900e6
+    let power = -supply * $high * 1e3
+    echo "ratio_n{$n} = $&ratio"
+    echo "feedback_delay_n{$n}_ps = $&delay"
+    echo "first_delay_n{$n}_ps = $&delay_first"
+    echo "release_delay_n{$n}_ns = $&release"
+    echo "release_cycles_n{$n} = $&release_cycles"
+    echo "power_n{$n}_mw = $&power"
+    * The first edge must come from the expected input edge, within 20 ps of steady state. The
+    * ratio is allowed 0.01 because the prescaler's own switching moves the delay by a few ps.
+    let good = abs(ratio - $n) lt 0.01 and delay gt 0 and delay lt 1e12 / 900e6 and abs(delay_first - delay) lt 20
+    if good = 0
+      let value = $wrong_ratios + 1
+      set wrong_ratios = "$&value"
+    end
+    if delay > $delay_max
+      set delay_max = "$&delay"
+    end
+    if delay < $delay_min
+      set delay_min = "$&delay"
+    end
+    if release > $release_max
+      set release_max = "$&release"
+    end
+    if release < $release_min
+      set release_min = "$&release"
+    end
+  else
+    echo "ERROR: a feedback edge at N of $n was not found"
+    let value = $wrong_ratios + 1
+    set wrong_ratios = "$&value"
+  end
+
+  * PRESCALER
+  if $n eq 16
+    let bits_before = 0
+    let bits_after = 0
+    let bits_held = 0
+    let weight = 1
+    foreach bit 0 1 2 3 4 5
+      meas tran before find v(count$bit) at=3e-9
+      meas tran after find v(count$bit) at=73e-9
+      meas tran held find v(count$bit) at=80e-9
+      let bits_before = bits_before + weight * (before gt $half)
+      let bits_after = bits_after + weight * (after gt $half)
+      let bits_held = bits_held + weight * (held gt $half)
+      let weight = weight * 2
+    end
+    let counted = bits_after - bits_before
+    if counted < 0
+      let counted = counted + 64
+    end
+    let count_error = abs(counted - 60) + abs(bits_held - bits_after)
+    echo "count_before = $&bits_before"
+    echo "count_after = $&bits_after"
+    echo "count_counted = $&counted"
+    echo "count_errors = $&count_error"
+  end
 end
-if t16a gt 0 and t16b gt 0 and t16c gt 0
-  let ratio16 = (t16c - t16b)/6/tin
-  let fb16 = 1e-6/((t16c - t16b)/6)
-  let exact16 = abs(ratio16 - 16) lt 1e-3
-  let lat16 = (t16a - tres)/tin
-  echo fb_n16_mhz = $&fb16
-  echo ratio_n16 = $&ratio16
-  echo exact_n16 = $&exact16
-  echo latency_n16_cycles = $&lat16
-else
-  echo ERROR: feedback16 measure failed
-  set ok = 0
-end
-if tc1 gt 0 and tc2 gt 0
-  let cp = (tc2 - tc1)/tin
-  echo count5_period_cycles = $&cp
-else
-  echo ERROR: count5 measure failed
-  set ok = 0
-end
-* bits must not move once count_enable is low
-let moved = abs(h0a-h0b) + abs(h1a-h1b) + abs(h2a-h2b) + abs(h3a-h3b) + abs(h4a-h4b) + abs(h5a-h5b)
-let held = moved lt 0.1 and tc3 lt 160e-9
-echo count_held = $&held
-let p850 = -i850*vsup*1e3
-echo power_850_mw = $&p850
 
-* RUN AT 800 MHZ FOR SUPPLY CURRENT
-alterparam fin=800e6
-reset
-tran 20p 45n 0 20p
-let i800 = 0
-meas tran i800 avg i(vdd8) from=15n to=45n
-meas tran vsup avg v(vdd)
-let i800_ua = -i800*1e6
-let p800 = -i800*vsup*1e3
-echo supply_800_ua = $&i800_ua
-echo power_800_mw = $&p800
-echo bench_ok = $ok
+echo "wrong_ratios = $wrong_ratios"
+echo "feedback_delay_max_ps = $delay_max"
+echo "feedback_delay_min_ps = $delay_min"
+echo "release_delay_max_ns = $release_max"
+echo "release_delay_min_ns = $release_min"
 .endc
+
 .end
