@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 from karvel.edges import MeasurementError, crossings  # noqa: E402
-from karvel.fitting import divider_timing, frequency_in_window, pulse_widths, settling_time  # noqa: E402
+from karvel.fitting import divider_timing, frequency_in_window, preset_fit, pulse_widths, settling_time  # noqa: E402
 from karvel.parameters import BANDS, TRIMS, Parameters  # noqa: E402
 
 PUMP_CODES = [1, 8, 15, 16, 24, 31]
@@ -139,10 +139,10 @@ def held_sweep(corner):
     return f"dc vheld {voltages[0]} {voltages[-1] + 1e-6} {voltages[1] - voltages[0]:.6g}"
 
 
-def dc_head(corner, title, bias_used):
+def dc_head(corner, title, bias_used, temp=None):
     """Each block alone with the bias block. The outputs and dumps sit on one held voltage, as the buffer holds
     every dump at C1; the held voltage is swept, so each point starts from the last."""
-    lines = head(corner, title)
+    lines = head(corner, title, temp)
     lines += [".option gmin=1e-15 reltol=1e-5 abstol=1e-15"]
     lines += bias_block({bias_used})
     lines += ["", f"vheld held 0 {round(corner.vdd / 2, 4)}", "vsense_out out held 0", "vsense_dump dump held 0"]
@@ -194,8 +194,9 @@ def pump_deck(corner, cell):
     return "\n".join(lines + [""] + control)
 
 
-def modulation_deck(corner):
-    lines = dc_head(corner, "Karvel model characterisation, modulation DAC and calibration leg", "bias_modulation")
+def modulation_deck(corner, temp=None):
+    title = "Karvel model characterisation, modulation DAC and calibration leg" + (f" at {temp:g} C" if temp is not None else "")
+    lines = dc_head(corner, title, "bias_modulation", temp)
     names = ["dac_enable", "raise", "chop", "calibrate_up", "calibrate_down"]
     lines += ["", "* CONTROLS"] + [f"v{name} {name} 0 0" for name in names]
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
@@ -250,6 +251,10 @@ def buffer_deck(corner):
 
 # FILTER, LEAKAGE INTO C1 AND PRESET
 
+def preset_voltages(corner):
+    return corner.voltages(9, 0.2)
+
+
 def filter_deck(corner, temp=None):
     middle = round(corner.vdd / 2, 4)
     title = "Karvel model characterisation, loop filter with every block on C1" + (f" at {temp} C" if temp else "")
@@ -286,9 +291,9 @@ def filter_deck(corner, temp=None):
                         f"alter vcontrol dc = {middle - 0.05}", "op",
                         "let value = (v(control) - v(buffer) - $across) / ($through - i(vcontrol))",
                         f"echo \"r1_{mode} = $&value\""]
-        control += ["", "* PRESET DIVIDER, FROM CURRENTS AT TWO VOLTAGES",
+        control += ["", "* PRESET DIVIDER, FROM CURRENTS OVER THE HELD VOLTAGE, SINCE ITS SWITCHES ARE NOT LINEAR",
                     "alter vacquire dc = 0", "alter vpreset dc = $high"]
-        for index, held in enumerate((round(corner.vdd / 3, 4), round(2 * corner.vdd / 3, 4))):
+        for index, held in enumerate(preset_voltages(corner)):
             control += [f"alter vintegral dc = {held}", f"alter vcontrol dc = {held}", "op",
                         "let value = i(vintegral)", f"echo \"preset_integral_{index} = $&value\"",
                         "let value = i(vcontrol)", f"echo \"preset_control_{index} = $&value\""]
@@ -327,12 +332,13 @@ def window(band):
     return 4.0 / (260e6 * 2 ** (band / 15))
 
 
-def ring_deck(corner, name, points, loaded):
+def ring_deck(corner, name, points, loaded, temp=None):
     """One run a point, each from its own operating point, because a step in control leaves the ring
     about 0.3% off for more than 10 ns. The divider costs five times the rest of the deck, so only the
     loaded deck carries it; the others see its input through a wire only, and are scaled to the loaded
     figures afterwards."""
-    lines = head(corner, f"Karvel model characterisation, ring over band, trim and control ({name})")
+    where = f", {temp:g} C" if temp is not None else ""
+    lines = head(corner, f"Karvel model characterisation, ring over band, trim and control ({name}{where})", temp)
     lines += bias_block({"bias_oscillator"})
     lines += ["", "* CONTROL, AND BAND AND TRIM BITS THROUGH 1 KOHM LOGIC DRIVERS",
               f"vcontrol control 0 {round(corner.vdd / 2, 4)}"]
@@ -494,7 +500,8 @@ def bias_figures(corner):
 
 # PARAMETERS
 
-def run_decks(corner):
+def corner_jobs(corner):
+    """Every deck of the corner's characterisation, and the ring points of each ring deck."""
     rings = {"ring_low": ring_points(corner, range(0, BANDS // 2), [band for band in TRIM_BANDS if band < BANDS // 2]),
              "ring_high": ring_points(corner, range(BANDS // 2, BANDS), [band for band in TRIM_BANDS if band >= BANDS // 2]),
              "ring_loaded": [(band, TRIM_REFERENCE, control) for band in TRIM_BANDS for control in loaded_controls(corner)]}
@@ -503,6 +510,11 @@ def run_decks(corner):
              "filter_hot": filter_deck(corner, 125), "modulation": modulation_deck(corner),
              "pump_proportional": pump_deck(corner, "pump_proportional"), "divider": divider_deck(corner),
              "pfd": pfd_deck(corner), "buffer": buffer_deck(corner), "bias": bias_deck(corner)}
+    return jobs, rings
+
+
+def run_jobs(corner, jobs):
+    """Runs the decks two at a time and returns each one's output."""
     outputs = {}
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
     futures = {pool.submit(ngspice, corner.folder, name, deck): name for name, deck in jobs.items()}
@@ -512,14 +524,114 @@ def run_decks(corner):
     finally:
         # a failed deck stops the ones not yet started
         pool.shutdown(cancel_futures=True)
+    return outputs
 
+
+def parse(corner, outputs, rings):
+    """Figures of the corner's decks, and the ring table scaled by the divider's load."""
     found = {name: figures(text, name) for name, text in outputs.items()}
     free = ring_frequencies(corner, "ring_low", rings["ring_low"]) | ring_frequencies(corner, "ring_high", rings["ring_high"])
     loaded = ring_frequencies(corner, "ring_loaded", rings["ring_loaded"])
     frequencies, factor = ring_table(corner, free, loaded)
     found["ring"] = {f"divider_load_b{band}_v{index}": value for band, row in zip(TRIM_BANDS, factor)
                      for index, value in enumerate(row)}
+    found["ring_factor"] = factor
     return found, frequencies
+
+
+def run_decks(corner):
+    jobs, rings = corner_jobs(corner)
+    return parse(corner, run_jobs(corner, jobs), rings)
+
+
+# TEMPERATURE ENDS
+
+def temperature_tag(temp):
+    return f"m{abs(temp):g}" if temp < 0 else f"{temp:g}"
+
+
+def temperature_jobs(corner, temp):
+    """The free-running ring at every band over the usable control range, and the modulation pump, at
+    another temperature with the corner's process and supply."""
+    tag = temperature_tag(temp)
+    controls = loaded_controls(corner)
+    halves = {f"ring_low_{tag}": range(0, BANDS // 2), f"ring_high_{tag}": range(BANDS // 2, BANDS)}
+    rings = {name: [(band, TRIM_REFERENCE, control) for band in bands for control in controls]
+             for name, bands in halves.items()}
+    jobs = {name: ring_deck(corner, name, points, False, temp) for name, points in rings.items()}
+    jobs[f"modulation_{tag}"] = modulation_deck(corner, temp)
+    return jobs, rings
+
+
+def at_temperature(corner, parameters, outputs, rings, factor, temp):
+    """A copy of the corner's Parameters with the ring, the modulation DAC and the calibration leg at
+    another temperature. The divider's load and the trim steps are the corner's, and the ring's points
+    outside the usable control range keep the corner's ratio to its nearest point inside. At 125 C the
+    hot leakage stands in for the corner's."""
+    tag = temperature_tag(temp)
+    free = {}
+    for name, points in rings.items():
+        free |= ring_frequencies(corner, name, points)
+    controls = loaded_controls(corner)
+
+    def scale(band, control):
+        along = [float(np.interp(control, controls, row)) for row in factor]
+        return float(np.interp(band, TRIM_BANDS, along))
+
+    everywhere = ring_controls(corner)
+    table = parameters.ring["frequency"]
+    frequency = []
+    for band in range(BANDS):
+        inside = {control: free[(band, TRIM_REFERENCE, control)] * scale(band, control) for control in controls}
+        row = []
+        for index, control in enumerate(everywhere):
+            if control in inside:
+                row.append(inside[control])
+            else:
+                nearest = min(controls, key=lambda value: abs(value - control))
+                row.append(table[band][index] * inside[nearest] / table[band][everywhere.index(nearest)])
+        frequency.append(row)
+    name = f"modulation_{tag}"
+    modulation, calibration = modulation_tables(corner, figures(outputs[name], name), name)
+    other = Parameters.from_dict(parameters.to_dict())
+    other.temperature = float(temp)
+    other.ring = dict(parameters.ring, frequency=frequency)
+    other.modulation = modulation
+    other.calibration = calibration
+    if temp >= 125 and parameters.leakage_hot is not None:
+        other.leakage = parameters.leakage_hot
+    other.source = (f"Generated by benches/characterise.py from ngspice runs of the block schematics at corner "
+                    f"{corner.name} ({corner.process}, {corner.vdd} V) with the ring, modulation DAC and calibration "
+                    f"leg at {temp:g} C; do not edit.")
+    other.runs = parameters.runs + [f"ring over the usable control range and modulation decks at {temp:g} C "
+                                    f"({', '.join(sorted(rings))}, {name}); the ring's outer points, trim steps and "
+                                    f"divider load and every other figure at {corner.temp:g} C"]
+    other.check(f"parameters at {temp:g} C")
+    return other
+
+
+def modulation_tables(corner, mod, where="modulation"):
+    count = len(held_voltages(corner))
+    modulation = {"codes": MODULATION_CODES,
+                  "up": [[take(mod, f"modulation_up_chop{chop}_c{code}", where)
+                          for code in MODULATION_CODES] for chop in (0, 1)],
+                  "down": [[take(mod, f"modulation_down_chop{chop}_c{code}", where)
+                            for code in MODULATION_CODES] for chop in (0, 1)]}
+    calibration = {"voltage": held_voltages(corner),
+                   "up": [take(mod, f"calibration_up_v{index}", where) for index in range(count)],
+                   "down": [take(mod, f"calibration_down_v{index}", where) for index in range(count)]}
+    return modulation, calibration
+
+
+def ring_tables(corner, frequencies):
+    controls = ring_controls(corner)
+    frequency = [[frequencies[(band, TRIM_REFERENCE, control)] for control in controls] for band in range(BANDS)]
+    middle = round(corner.vdd / 2, 4)
+    measured = {band: [frequencies[(band, trim, middle)] / frequencies[(band, TRIM_REFERENCE, middle)]
+                       for trim in range(TRIMS)] for band in TRIM_BANDS}
+    trim = [[float(np.interp(band, TRIM_BANDS, [measured[known][code] for known in TRIM_BANDS])) for code in range(TRIMS)]
+            for band in range(BANDS)]
+    return {"control": controls, "frequency": frequency, "trim": trim, "trim_reference": TRIM_REFERENCE}
 
 
 def build(corner, found, frequencies):
@@ -535,15 +647,7 @@ def build(corner, found, frequencies):
             if min(min(row) for row in pumps[table]) < 0:
                 raise SimulationError(f"{cell}: {table} runs the wrong way")
 
-    mod = found["modulation"]
-    modulation = {"codes": MODULATION_CODES,
-                  "up": [[take(mod, f"modulation_up_chop{chop}_c{code}", "modulation")
-                          for code in MODULATION_CODES] for chop in (0, 1)],
-                  "down": [[take(mod, f"modulation_down_chop{chop}_c{code}", "modulation")
-                            for code in MODULATION_CODES] for chop in (0, 1)]}
-    calibration = {"voltage": voltages,
-                   "up": [take(mod, f"calibration_up_v{index}", "modulation") for index in range(count)],
-                   "down": [take(mod, f"calibration_down_v{index}", "modulation") for index in range(count)]}
+    modulation, calibration = modulation_tables(corner, found["modulation"])
     buffer_voltages = corner.voltages(9, 0.2)
     buffer = {"voltage": buffer_voltages,
               "offset": [take(found["buffer"], f"buffer_offset_v{index}", "buffer") for index in range(len(buffer_voltages))],
@@ -555,27 +659,17 @@ def build(corner, found, frequencies):
     leakage_hot = {"voltage": leakage_voltages,
                    "current": [take(hot, f"leakage_v{index}", "filter_hot") for index in range(len(leakage_voltages))]}
 
-    # preset: I = G (V_preset - V) at both voltages
-    low, high = round(corner.vdd / 3, 4), round(2 * corner.vdd / 3, 4)
-    integral = [take(filt, f"preset_integral_{index}", "filter") for index in range(2)]
-    control = [take(filt, f"preset_control_{index}", "filter") for index in range(2)]
-    conductance = (integral[0] - integral[1]) / (high - low)
-    conductance_control = (control[0] - control[1]) / (high - low)
-    if conductance <= 0 or conductance_control < 0:
-        raise SimulationError("filter: the preset does not pull C1 and the control node towards its divider")
+    held = preset_voltages(corner)
+    integral = [take(filt, f"preset_integral_{index}", "filter") for index in range(len(held))]
+    control = [take(filt, f"preset_control_{index}", "filter") for index in range(len(held))]
+    try:
+        preset_voltage, conductance, control_ratio = preset_fit(held, integral, control)
+    except MeasurementError as error:
+        raise SimulationError(f"filter: preset: {error}") from None
     buffer_capacitance = take(filt, "buffer_capacitance", "filter")
     if buffer_capacitance <= 0:
         raise SimulationError("filter: the buffer's output does not look capacitive at 100 MHz")
-    preset_voltage = low + integral[0] / conductance
     c1 = take(filt, "c1", "filter")
-
-    controls = ring_controls(corner)
-    frequency = [[frequencies[(band, TRIM_REFERENCE, control)] for control in controls] for band in range(BANDS)]
-    middle = round(corner.vdd / 2, 4)
-    measured = {band: [frequencies[(band, trim, middle)] / frequencies[(band, TRIM_REFERENCE, middle)]
-                       for trim in range(TRIMS)] for band in TRIM_BANDS}
-    trim = [[float(np.interp(band, TRIM_BANDS, [measured[known][code] for known in TRIM_BANDS])) for code in range(TRIMS)]
-            for band in range(BANDS)]
 
     ready, settle = bias_figures(corner)
     pulse, _ = pfd_figures(corner)
@@ -589,8 +683,8 @@ def build(corner, found, frequencies):
         r1_acquire=take(filt, "r1_acquire", "filter"), r1_track=take(filt, "r1_track", "filter"),
         buffer_capacitance=buffer_capacitance,
         buffer=buffer, preset_voltage=preset_voltage, preset_time_constant=c1 / conductance,
-        preset_control_ratio=conductance_control / conductance,
-        ring={"control": controls, "frequency": frequency, "trim": trim, "trim_reference": TRIM_REFERENCE},
+        preset_control_ratio=control_ratio,
+        ring=ring_tables(corner, frequencies),
         pumps=pumps, modulation=modulation, calibration=calibration,
         pfd_reset=pulse,
         divider_delay=delay, divider_release_offset=extra, count_gate_delay=COUNT_GATE_DELAY,

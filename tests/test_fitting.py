@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from karvel.edges import MeasurementError
-from karvel.fitting import divider_timing, frequency_in_window, pulse_widths, settling_time
+from karvel.fitting import divider_timing, frequency_in_window, preset_fit, pulse_widths, settling_time
 
 
 def clock(frequency, stop, step=5e-12, vdd=1.8):
@@ -94,3 +94,32 @@ def test_a_value_that_never_settles_fails():
         settling_time(time, np.zeros_like(time), 0.0, 500e-9)
     with pytest.raises(MeasurementError):
         settling_time(time, np.ones_like(time), 0.0, 700e-9)
+
+
+def test_preset_fit_finds_the_zero_and_the_slowest_chord():
+    voltages = np.linspace(0.2, 1.6, 9)
+    # stiffer below the divider's 0.9 V than above it, as a switch pair that is not linear
+    integral = np.where(voltages < 0.9, 0.7e-3, 0.5e-3) * (0.9 - voltages)
+    control = 0.065 * integral
+    voltage, conductance, ratio = preset_fit(voltages, integral, control)
+    assert voltage == pytest.approx(0.9, abs=1e-9)
+    assert conductance == pytest.approx(0.5e-3)
+    assert ratio == pytest.approx(0.065)
+    # a point exactly at the divider's voltage is kept out of the chords
+    exact = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    assert preset_fit(exact, 0.6e-3 * (0.9 - exact), np.zeros(5))[:2] == (pytest.approx(0.9), pytest.approx(0.6e-3))
+    # the same currents read from the top down are a garbled record
+    with pytest.raises(MeasurementError):
+        preset_fit(voltages[::-1], integral[::-1], control[::-1])
+
+
+def test_preset_fit_refuses_a_switch_that_pushes_away_or_never_crosses():
+    voltages = np.linspace(0.2, 1.6, 9)
+    with pytest.raises(MeasurementError):
+        preset_fit(voltages, -1e-3 * (0.9 - voltages), np.zeros(9))
+    with pytest.raises(MeasurementError):
+        preset_fit(voltages, np.full(9, 1e-4), np.zeros(9))
+    with pytest.raises(MeasurementError):
+        preset_fit(voltages, np.where(voltages < 0.9, np.nan, -1e-4), np.zeros(9))
+    with pytest.raises(MeasurementError):
+        preset_fit(voltages, 1e-3 * (0.9 - voltages), -0.1 * 1e-3 * (0.9 - voltages))

@@ -94,3 +94,11 @@ def spread(parameters, ratio, deep=True, periods=8, reference_period=None, build
     trace = str(build_dir / ("spread_n{ratio}_" + ("deep" if deep else "shallow") + ".npz"))
     return _job("spread", parameters, build_dir, ratios=[ratio], deep=deep, periods=periods,
                 reference_period=reference_period, trace=trace)[0]
+
+
+def cases(parameters, cases, build_dir):
+    """Runs a list of cases (see test_model.run_cases) in one simulation; one result dict for each."""
+    results = _job("cases", parameters, build_dir, cases=list(cases))
+    if len(results) != len(cases):
+        raise RuntimeError(f"cosimulation gave {len(results)} results for {len(cases)} cases; see {build_dir}")
+    return results

@@ -74,6 +74,7 @@ class Record:
     fire: list = field(default_factory=list)
     band: list = field(default_factory=list)
     trim: list = field(default_factory=list)
+    cycles: list = field(default_factory=list)         # oscillator cycles since power-on
 
     def clear(self):
         for name in self.__dataclass_fields__:
@@ -168,6 +169,7 @@ class Loop:
                 r.fire.append(pins.fire)
                 r.band.append(pins.band)
                 r.trim.append(pins.trim)
+                r.cycles.append(reading.cycles)
             await Timer(1, unit="ns")
             dut.ready.value = int(reading.ready)
             dut.count.value = reading.count

@@ -1,7 +1,7 @@
 import math
 
-from .loop import (CONTROL, DEEP, ENABLE, LOCK_COUNTS, MODULATION_COUNTS, OUTPUT, PUMP_COUNTS, RATIO, SLEW,
-                   SPREAD, STANDBY, STATES)
+from .loop import (CONTROL, DEEP, ENABLE, LOCK_COUNTS, MODULATION_COUNTS, OUTPUT, OVERRIDE, PUMP_COUNTS, RATIO,
+                   SLEW, SPREAD, STANDBY, STATES)
 
 COLD_LIMIT = 1500          # reference cycles allowed for a cold start before it counts as no lock
 RELOCK_LIMIT = 800
@@ -51,12 +51,22 @@ async def registers(loop):
             "slew": slew - 256 if slew > 127 else slew}
 
 
-async def cold_start(loop, ratio, control=ENABLE | OUTPUT, reference_period=None, core=None, limit=COLD_LIMIT):
+def override_word(codes):
+    """OVERRIDE register value that holds band, trim, pump and modulation codes."""
+    return (codes["band"] | codes["trim"] << 4 | codes["pump_code"] << 8 | codes["modulation_code"] << 16
+            | 1 << 28 | 1 << 29 | 1 << 30)
+
+
+async def cold_start(loop, ratio, control=ENABLE | OUTPUT, reference_period=None, core=None, limit=COLD_LIMIT,
+                     override=None):
     """Power-on, N written, enable written; runs to the lock flag. Time is from the enable pin to the
-    lock flag in the model's time."""
+    lock flag in the model's time. With override (band, trim, pump_code, modulation_code) those codes
+    are held through the OVERRIDE register."""
     await loop.start(core)
     if reference_period is not None:
         loop.core.reference_period = reference_period
+    if override is not None:
+        await loop.write(OVERRIDE, override_word(override))
     await loop.write(RATIO, ratio)
     await loop.write(CONTROL, control)
     await loop.until(loop.locked, limit)
@@ -119,3 +129,16 @@ async def spread(loop, deep, periods):
     await loop.write(CONTROL, ENABLE | OUTPUT | SPREAD | (DEEP if deep else 0))
     await loop.cycles_pass(TRIANGLE * (16 + periods) + 200)
     return start
+
+
+async def spread_settings(loop, depths, periods, ramp=TRIANGLE * 16 + 300):
+    """From tracking, spread enabled at the first depth and moved to each next one. After each ramp the
+    given number of whole triangle periods is kept; returns the first and last record index of each."""
+    spans = []
+    for deep, count in zip(depths, periods):
+        await loop.write(CONTROL, ENABLE | OUTPUT | SPREAD | (DEEP if deep else 0))
+        await loop.cycles_pass(ramp)
+        start = len(loop.record.time)
+        await loop.cycles_pass(TRIANGLE * count + 2)
+        spans.append((start, start + TRIANGLE * count))
+    return spans

@@ -297,9 +297,13 @@ async def calibration_fails(dut):
     base = parameters()
     loop = Loop(dut, base)
 
-    # No band brackets the target, above the top band and below the bottom one
-    await expect_failure(checks, loop, "target above every band", 16, 1, reference_period=16 / 1.2e9)
-    await expect_failure(checks, loop, "target below every band", 8, 1, reference_period=8 / 250e6)
+    # No band brackets the target, above the top band and below the bottom one. The targets lie a fifth
+    # beyond what the ring reaches at the rails, so the loop cannot lock on a rail either.
+    probe = Core(base)
+    above = 1.2 * probe.oscillator(15, 7, base.vdd)
+    below = 0.8 * probe.oscillator(0, 0, 0.0)
+    await expect_failure(checks, loop, "target above every band", 16, 1, reference_period=16 / above)
+    await expect_failure(checks, loop, "target below every band", 8, 1, reference_period=8 / below)
     checks.expect(not loop.locked(), "no lock flag with no band")
 
     # A dead calibration leg leaves window B's difference near zero
@@ -411,7 +415,6 @@ async def standby_relock(dut):
                       f"{before['slew']} to {outcome['slew']}")
         if offset:
             checks.expect(abs(before["slew"]) >= 8, f"{label}: long slew stored", str(before["slew"]))
-            await loop.write(OVERRIDE, 0)
         if standby > 1e-3:
             rail = min(outcome["integral_at_exit"], base.vdd - outcome["integral_at_exit"])
             checks.expect(rail < 0.25, f"{label}: C1 near a rail at exit", f"{outcome['integral_at_exit']:.3f} V")
@@ -420,6 +423,10 @@ async def standby_relock(dut):
         await loop.cycles_pass(200)
         error = mean_frequency(loop) / (12 / 20e-9) - 1
         checks.expect(abs(error) <= FREQUENCY_TOLERANCE, f"{label}: frequency after relock", f"{error:+.2e}")
+        # The release puts the calibrated trim back at once, a step of two trim codes, so it waits
+        # until the frequency has been read.
+        if offset:
+            await loop.write(OVERRIDE, 0)
         checks.figures[label] = {"relock_us": outcome["relock_us"], "integral_at_exit": outcome["integral_at_exit"],
                                  "slew_before": before["slew"], "slew_after": outcome["slew"]}
         invariants(checks, loop, label)

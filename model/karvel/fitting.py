@@ -73,3 +73,32 @@ def settling_time(time, value, start, final_after, share=0.1):
     if outside[-1] + 1 >= time.size or time[outside[-1] + 1] > final_after:
         raise MeasurementError("the value does not settle before its final stretch")
     return max(time[outside[-1] + 1] - start, 0.0)
+
+
+def preset_fit(voltages, integral, control, nearest=0.02):
+    """Voltage, conductance and control share of a preset switch from the currents it drives into C1 and the
+    control node held together at each voltage (positive into the node).
+
+    The voltage is where the C1 current crosses zero. The switches are not linear, so the conductance is the
+    smallest chord to that voltage from the points further than nearest (V) from it, which gives the slowest
+    approach, and the control share is the median ratio of the two currents there."""
+    voltages = np.asarray(voltages, dtype=float)
+    integral = np.asarray(integral, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if voltages.ndim != 1 or voltages.size < 3 or integral.shape != voltages.shape or control.shape != voltages.shape:
+        raise MeasurementError("voltages and both currents must be equal arrays of three or more points")
+    if not (np.all(np.isfinite(integral)) and np.all(np.isfinite(control))) or np.any(np.diff(voltages) <= 0):
+        raise MeasurementError("the currents must be numbers and the voltages must rise")
+    pulling_up = integral > 0
+    low = int(np.count_nonzero(pulling_up)) - 1
+    if low < 0 or low == voltages.size - 1 or not np.all(pulling_up[:low + 1]):
+        raise MeasurementError("the current into C1 must fall through zero once as the held voltage rises")
+    voltage = voltages[low] + integral[low] * (voltages[low + 1] - voltages[low]) / (integral[low] - integral[low + 1])
+    away = np.abs(voltages - voltage) > nearest
+    if np.count_nonzero(away) < 2:
+        raise MeasurementError("too few points away from the preset voltage")
+    chords = integral[away] / (voltage - voltages[away])
+    ratios = control[away] / integral[away]
+    if np.any(chords <= 0) or np.any(ratios < 0):
+        raise MeasurementError("the preset pushes a node away from its voltage")
+    return float(voltage), float(chords.min()), float(np.median(ratios))

@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import characterise  # noqa: E402
+from karvel import analysis, spread  # noqa: E402
+from karvel.core import Core  # noqa: E402
+from karvel.edges import MeasurementError  # noqa: E402
+from karvel.parameters import BANDS, TRIMS, Parameters  # noqa: E402
+
+RATIOS = list(range(8, 17))
+EDGE_RATIOS = [8, 16]
+REFERENCE_PERIOD = 20e-9
+TRIANGLE_PERIOD = 512 * REFERENCE_PERIOD
+SETTINGS = {True: 0.01, False: 0.005}        # peak-to-peak share of +-0.5% and +-0.25%
+TEMPERATURE_ENDS = (-40.0, 125.0)
+STANDBYS = [1.0, 10e-6]                      # the first one lets C1 leak to a rail at 125 C
+SPREAD_PERIODS = [4, 2]                      # triangle periods kept at +-0.5%, then at +-0.25%
+PEAK_RATIO = 16
+PEAK_PERIODS = 8
+DRIFT_PERIODS = 2
+EDGE_SCAN = 0.08                             # targets searched within this share of N x 50 MHz
+EDGE_CANDIDATES = 6                          # targets tried at each end before the spread run
+EDGE_SPACING = 0.01                          # least difference of their lock points, V
+CENTRE_RANGE = (400e6, 800e6)                # centre frequencies the synthesizer can be asked for
+RAIL_MARGIN = 0.25                           # C1 within this of a rail counts as at the rail
+
+# Window lengths of the band search, as the sequencer has them
+SEARCH_WINDOWS = {8: 16, 9: 14, 10: 13, 11: 12, 12: 11, 13: 10, 14: 9, 15: 9, 16: 8}
+
+
+class BenchError(RuntimeError):
+    """A run that failed or left a figure out."""
+
+
+# BAND EDGE TARGETS
+
+def search(core, ratio, target, voltage):
+    """The sequencer's band and trim search on counts taken at the preset voltage, without the count's
+    phase. Returns band and trim, or None when the chosen count lies within a count of the sequencer's
+    failure limit, where the count's phase can tip it over."""
+    window = SEARCH_WINDOWS[ratio]
+    goal = ratio * window
+    scale = window * ratio / target
+
+    def count(band, trim):
+        return math.floor(core.oscillator(band, trim, voltage) * scale)
+
+    def field(top, measure):
+        keep, below, above = 0, None, {}
+        for bit in reversed(range(top.bit_length())):
+            trial = keep | 1 << bit
+            value = measure(trial)
+            if value <= goal:
+                keep, below = trial, value
+            else:
+                above[trial] = value
+        if below is None:
+            below = measure(keep)
+        if keep != top and keep + 1 not in above:
+            above[keep + 1] = measure(keep + 1)
+        if keep != top and abs(above[keep + 1] - goal) < abs(below - goal):
+            return keep + 1, above[keep + 1]
+        return keep, below
+
+    band, _ = field(BANDS - 1, lambda band: count(band, TRIMS // 2))
+    trim, chosen = field(TRIMS - 1, lambda trim: count(band, trim))
+    if abs(chosen - goal) > goal // 32:
+        return None
+    return band, trim
+
+
+def edge_targets(parameters, ratio, count=EDGE_CANDIDATES, spacing=EDGE_SPACING):
+    """Targets near N times the reference that leave the lock point highest and lowest on the control
+    range after the search, as lists of (target, band, trim, lock control) with the most extreme first
+    and lock points at least the spacing apart. The count's phase can move the sequencer's choice by a
+    count, about 40 mV of lock point, so the bench tries several at each end."""
+    core = Core(parameters)
+    nominal = ratio / REFERENCE_PERIOD
+    found = []
+    for target in nominal * np.linspace(1 - EDGE_SCAN, 1 + EDGE_SCAN, 801):
+        if not CENTRE_RANGE[0] <= target <= CENTRE_RANGE[1]:
+            continue
+        chosen = search(core, ratio, target, parameters.preset_voltage)
+        if chosen is None:
+            continue
+        try:
+            control = core.control_for(*chosen, target)
+        except ValueError:
+            continue
+        found.append((float(target), *chosen, control))
+    if not found:
+        raise BenchError(f"N = {ratio}: no target near {nominal / 1e6:.0f} MHz passes the search")
+
+    def spread_out(points):
+        kept = []
+        for point in points:
+            if all(abs(point[3] - other[3]) >= spacing for other in kept):
+                kept.append(point)
+            if len(kept) == count:
+                break
+        return kept
+
+    return (spread_out(sorted(found, key=lambda point: -point[3])),
+            spread_out(sorted(found, key=lambda point: point[3])))
+
+
+# CASES
+
+def case_lists(parameters, ends, folder):
+    trace = str(folder / "{name}_{depth}.npz")
+    main = [{"kind": "spread", "name": f"n{ratio}", "ratio": ratio, "depths": [True, False],
+             "periods": [PEAK_PERIODS if ratio == PEAK_RATIO else SPREAD_PERIODS[0], SPREAD_PERIODS[1]],
+             "trace": trace} for ratio in RATIOS]
+    others = []
+    for ratio in EDGE_RATIOS:
+        for side, points in zip(("top", "bottom"), edge_targets(parameters, ratio)):
+            others.append({"kind": "edge", "name": f"n{ratio}_{side}", "ratio": ratio, "side": side,
+                           "targets": [point[0] for point in points], "depths": [True, False],
+                           "periods": SPREAD_PERIODS, "trace": trace})
+    others += [{"kind": "relock", "name": f"relock_n{ratio}", "ratio": ratio, "standbys": STANDBYS}
+               for ratio in RATIOS]
+    cold, hot = ends
+    for first, second, label in ((cold, hot, "cold_to_hot"), (hot, cold, "hot_to_cold")):
+        others += [{"kind": "drift", "name": f"drift_n{ratio}_{label}", "ratio": ratio, "calibrate": str(first),
+                    "run": str(second), "depths": [True], "periods": [DRIFT_PERIODS], "trace": trace}
+                   for ratio in RATIOS]
+    return main, others
+
+
+def cosimulate(parameters_path, groups, folder):
+    """Each group of cases runs in its own process and simulator, two at once."""
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(run_group, str(parameters_path), group, str(folder / f"cosim{index}"))
+                   for index, group in enumerate(groups)]
+        return [result for future in futures for result in future.result()]
+
+
+def run_group(parameters_path, group, build_dir):
+    from cosim import harness
+    return harness.cases(parameters_path, group, build_dir)
+
+
+# FIGURES
+
+def spread_errors(outcome):
+    """Signed spread error of each depth that kept lock and tracking, as a share of its setting."""
+    errors = {}
+    for run in outcome.get("spreads", []):
+        if run["held"]:
+            data = np.load(run["trace"])
+            errors[run["deep"]] = spread.spread_error(data["time"], data["cycles"], SETTINGS[run["deep"]],
+                                                      TRIANGLE_PERIOD)
+    return errors
+
+
+def loop_figures(parameters, outcome):
+    reference_period = outcome["ratio"] / outcome["target_hz"]
+    figures = analysis.calibrated_loop(parameters, outcome["ratio"], outcome["band"], outcome["trim"],
+                                       outcome["pump_code"], reference_period)
+    return figures["acquire"], figures["track"]
+
+
+def emit(name, value, unit_scale=1.0):
+    print(f"{name} = {value * unit_scale:.6g}")
+
+
+def report(parameters, results):
+    """Prints the rows' figures, one line for each N and case under the row's name, and a table."""
+    problems = []
+    by_name = {outcome["name"]: outcome for outcome in results}
+    spreads = [outcome for outcome in results if outcome["kind"] in ("spread", "edge")]
+    relocks = [outcome for outcome in results if outcome["kind"] == "relock"]
+    drifts = [outcome for outcome in results if outcome["kind"] == "drift"]
+
+    print("# case, lock us, band, trim, pump code, modulation code, slew, control at lock (V), "
+          "acquisition kHz / margin, tracking kHz / margin, spread error +-0.5% / +-0.25%")
+    for outcome in spreads:
+        name = outcome["name"]
+        if not outcome["locked"]:
+            problems.append(f"{name}: no lock flag")
+            continue
+        if outcome["failed"]:
+            problems.append(f"{name}: calibration failed (cause {outcome['cause']})")
+        if outcome.get("pin_errors"):
+            problems.append(f"{name}: the model refused the sequencer's pins: {outcome['pin_errors'][0]}")
+        emit("cold_lock_us", outcome["lock_us"])
+        acquire, track = loop_figures(parameters, outcome)
+        emit("acq_bw_khz", acquire[0], 1e-3)
+        emit("track_bw_khz", track[0], 1e-3)
+        emit("phase_margin_deg", min(acquire[1], track[1]))
+        emit("step_phase_ps", outcome["step_phase_ps"])
+        if not outcome["tracking"]:
+            problems.append(f"{name}: no tracking, so no spread")
+            continue
+        errors = spread_errors(outcome)
+        if set(errors) != {True, False}:
+            problems.append(f"{name}: lock or tracking lost during a spread run")
+            continue
+        largest = max(abs(value) for value in errors.values())
+        emit("spread_error_pct", largest, 100)
+        print(f"# {name}: {outcome['lock_us']:.2f}, {outcome['band']}, {outcome['trim']}, {outcome['pump_code']}, "
+              f"{outcome['modulation_code']}, {outcome['slew']}, {outcome['control_at_lock']:.3f}, "
+              f"{acquire[0] / 1e3:.0f} / {acquire[1]:.1f}, {track[0] / 1e3:.2f} / {track[1]:.1f}, "
+              f"{errors[True]:+.2%} / {errors[False]:+.2%}")
+        if outcome["kind"] == "edge":
+            tried = ", ".join(f"{point['target_hz'] / 1e6:.2f} MHz {point['control']:.3f} V"
+                              for point in outcome["tried"])
+            print(f"#   target {outcome['target_hz'] / 1e6:.3f} MHz of those tried: {tried}")
+
+    peak = by_name.get(f"n{PEAK_RATIO}", {})
+    deep = [run for run in peak.get("spreads", []) if run["deep"]]
+    if deep and deep[0]["held"]:
+        data = np.load(deep[0]["trace"])
+        emit("peak_reduction_db", spread.spectral_peak(data["time"], data["cycles"]))
+    else:
+        problems.append(f"no spread run at N = {PEAK_RATIO} and +-0.5% for the spectral peak")
+
+    print("# relock: N, standby (s), us, C1 at exit (V)")
+    for outcome in relocks:
+        if not outcome["tracking"] or len(outcome["relocks"]) != len(STANDBYS):
+            problems.append(f"{outcome['name']}: no tracking before standby or a standby did not run")
+            continue
+        for relocked in outcome["relocks"]:
+            if not relocked["locked"]:
+                problems.append(f"{outcome['name']}: no lock flag after {relocked['standby']} s of standby")
+                continue
+            emit("relock_us", relocked["relock_us"])
+            print(f"# {outcome['ratio']}, {relocked['standby']:g}, {relocked['relock_us']:.2f}, "
+                  f"{relocked['integral_at_exit']:.3f}")
+        exit_voltage = outcome["relocks"][0]["integral_at_exit"]
+        if min(exit_voltage, parameters.vdd - exit_voltage) > RAIL_MARGIN:
+            problems.append(f"{outcome['name']}: C1 at {exit_voltage:.3f} V after the long standby, not at a rail")
+
+    print("# spread drift: case, calibrated band and trim, error at +-0.5%")
+    held = 0
+    for outcome in drifts:
+        if not outcome.get("tracking") or not outcome.get("spreads"):
+            print(f"# {outcome['name']}: no tracking with the codes of the other temperature end")
+            continue
+        errors = spread_errors(outcome)
+        if True not in errors:
+            print(f"# {outcome['name']}: lock lost during the spread run")
+            continue
+        error = errors[True]
+        held += 1
+        emit("spread_drift_pct", error, 100)
+        print(f"# {outcome['name']}: band {outcome['band']}, trim {outcome['trim']}, {error:+.2%}")
+    emit("spread_drift_held", held)
+    emit("spread_drift_runs", len(drifts))
+    return problems
+
+
+# CHARACTERISATION
+
+def characterise_all(corner):
+    jobs, rings = characterise.corner_jobs(corner)
+    extra = {}
+    for temp in TEMPERATURE_ENDS:
+        if temp != corner.temp:
+            more, more_rings = characterise.temperature_jobs(corner, temp)
+            jobs |= more
+            extra[temp] = more_rings
+    outputs = characterise.run_jobs(corner, jobs)
+    found, frequencies = characterise.parse(corner, outputs, rings)
+    parameters = characterise.build(corner, found, frequencies)
+    paths = {corner.temp: corner.folder / "parameters.json"}
+    parameters.save(paths[corner.temp])
+    for temp, more_rings in extra.items():
+        other = characterise.at_temperature(corner, parameters, outputs, more_rings, found["ring_factor"], temp)
+        paths[temp] = corner.folder / f"parameters_{characterise.temperature_tag(temp)}.json"
+        other.save(paths[temp])
+    characterise.report(parameters, found["ring"])
+    return parameters, paths
+
+
+def reuse(corner, folder):
+    paths = {corner.temp: folder / "parameters.json"}
+    for temp in TEMPERATURE_ENDS:
+        if temp != corner.temp:
+            paths[temp] = folder / f"parameters_{characterise.temperature_tag(temp)}.json"
+    for path in paths.values():
+        if not path.exists():
+            raise BenchError(f"{path} does not exist")
+    return Parameters.load(paths[corner.temp]), paths
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Model bench: characterise the corner, then run the sequencer RTL "
+                                                 "against the model for the model rows")
+    parser.add_argument("--parameters", type=Path,
+                        help="a folder that holds this corner's parameters.json files from an earlier run; "
+                             "the characterisation is skipped")
+    arguments = parser.parse_args()
+
+    corner = characterise.Corner()
+    started = time.time()
+    try:
+        if arguments.parameters:
+            parameters, paths = reuse(corner, arguments.parameters.resolve())
+        else:
+            parameters, paths = characterise_all(corner)
+        characterisation = children_cpu()
+
+        ends = (paths[TEMPERATURE_ENDS[0]], paths[TEMPERATURE_ENDS[1]])
+        groups = case_lists(parameters, ends, corner.folder)
+        results = cosimulate(paths[corner.temp], groups, corner.folder)
+        cosimulation = children_cpu() - characterisation
+
+        problems = report(parameters, results)
+    except (characterise.SimulationError, MeasurementError, BenchError, OSError, ValueError, RuntimeError) as error:
+        sys.exit(f"model bench: {error}")
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    emit("characterisation_cpu_s", characterisation)
+    emit("cosimulation_cpu_s", cosimulation)
+    emit("cpu_s", children_cpu() + own.ru_utime + own.ru_stime)
+    emit("wall_s", time.time() - started)
+    for problem in problems:
+        print(f"model bench: {problem}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
