@@ -12,6 +12,7 @@ C {iopin.sym} -600 160 0 0 {name=p5 lab=bias_proportional}
 C {iopin.sym} -600 200 0 0 {name=p6 lab=bias_integral}
 C {iopin.sym} -600 240 0 0 {name=p7 lab=bias_modulation}
 C {iopin.sym} -600 280 0 0 {name=p8 lab=bias_buffer}
+C {iopin.sym} -600 320 0 0 {name=p9 lab=bias_oscillator}
 T {ENABLE} -400 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 30 0 0 {name=l1 lab=enable_b}
@@ -146,3 +147,12 @@ C {capa.sym} 600 700 0 0 {name=Cw5 value=5f m=1}
 C {lab_pin.sym} 600 670 0 0 {name=l84 lab=bias_buffer}
 C {lab_pin.sym} 600 730 0 0 {name=l85 lab=vss}
 T {wire estimate} 20 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M19 W=2 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=l86 lab=bias_oscillator}
+C {lab_pin.sym} 780 500 0 0 {name=l87 lab=nbias}
+C {lab_pin.sym} 820 530 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 820 500 0 0 {name=l89 lab=vss}
+T {2x M6, rises with temperature} 840 480 0 0 0.2 0.2 {}
+C {capa.sym} 800 700 0 0 {name=Cw6 value=5f m=1}
+C {lab_pin.sym} 800 670 0 0 {name=l90 lab=bias_oscillator}
+C {lab_pin.sym} 800 730 0 0 {name=l91 lab=vss}
