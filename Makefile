@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist test signoff plots clean
+.PHONY: all setup netlist test signoff parameters logic loop-full plots clean
 
 all: netlist
 
@@ -28,14 +28,27 @@ test:
 signoff: netlist
 	signoff run signoff/karvel.toml -j $(JOBS)
 
-# The plots in doc/ are generated from bench runs at tt and committed with these rules
-LOOP_RUN ?= $(firstword $(wildcard build/signoff/karvel/spec/loop/tt*/loop.npz))
-RING_RUN ?= $(firstword $(wildcard build/signoff/karvel.sim.ring_tuning/spec/ring_tuning/tt*/run.log))
+# Committed typical parameters, from the model bench's characterisation at tt
+parameters: netlist
+	signoff sim signoff/karvel.toml model --corner tt
+	$(PYTHON) benches/characterise.py write build/signoff/karvel.sim.model/spec/model/tt/parameters.json model/karvel/data/tt.json
+
+logic:
+	$(PYTHON) benches/logic.py
+
+# The whole core on transistors from a 2 ns start until it settles, outside CI
+CORNER ?= tt
+loop-full: netlist
+	signoff sim signoff/loop_full.toml loop_full --corner $(CORNER)
+
+# The plots in doc/ are generated from the last whole sign-off run and committed with these rules
+RUN ?= build/signoff/karvel/spec
 plots:
-	@test -n "$(LOOP_RUN)" || { echo "no loop run at tt: run make signoff first, or give LOOP_RUN"; exit 1; }
-	@test -n "$(RING_RUN)" || { echo "no ring_tuning run at tt: run signoff sim signoff/karvel.toml ring_tuning --corner tt, or give RING_RUN"; exit 1; }
-	$(PYTHON) benches/plots.py tuning $(RING_RUN) doc/tuning_tt.png --title "Ring tuning, schematic, tt"
-	$(PYTHON) benches/plots.py lock $(LOOP_RUN) doc/lock_tt.png --title "Closed loop on transistors, schematic, tt, N = 16"
+	$(PYTHON) benches/ring.py plot doc/tuning.png $(RUN)/ring/tt/tuning.csv $(RUN)/ring/ss/tuning.csv $(RUN)/ring/ff/tuning.csv --title "Ring tuning over the usable control range, schematic, bench ring of make signoff"
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/plots.py lock $(RUN)/loop/$$corner doc/lock_$$corner.png --title "Loop bench at $$corner, schematic beside the model, N = 16, bench loop of make signoff" || exit 1; \
+	done
+	$(PYTHON) benches/plots.py spectrum $(RUN)/model/tt/n16_deep.npz doc/spectrum_tt.png --title "Spread spectrum, +-0.5% at 800 MHz, model at tt, bench model of make signoff"
 
 clean:
 	rm -rf build

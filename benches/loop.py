@@ -1,199 +1,722 @@
 #!/usr/bin/env python3
 import argparse
+import copy
+import dataclasses
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+from karvel import analysis  # noqa: E402
+from karvel.core import Core, Pins  # noqa: E402
 from karvel.edges import MeasurementError, crossings, lock_phase, phase_errors  # noqa: E402
+from karvel.parameters import PUMP_TABLES, ParameterError, Parameters  # noqa: E402
+import characterise  # noqa: E402
+from characterise import SimulationError  # noqa: E402
+from karvel.settling import (agreement, drift, edge_index, line, node_charge, settle_time, stall,  # noqa: E402
+                             whole)
 
 REFERENCE_PERIOD = 20e-9
 RATIO = 16
 TARGET = RATIO / REFERENCE_PERIOD
-PUMP_CODE = 15
-RELEASE = 60e-9          # divider reset, and PFD enable when closed
-START_ERROR = 2.1e-9     # feedback late at the first comparison
+BANDWIDTH = 500e3           # acquisition crossover that the pump code aims at
+USABLE = 0.5                # control range above vss and below vdd
+
+RELEASE = 60e-9             # divider reset, and PFD enable when closed
+START_ERROR = 2.2e-9        # feedback late at the first comparison of a phase step
+FREQUENCY_STEP = 2e-3       # reference faster than the preset ring by this share
+LOCK_OFFSET = 0.25e-9       # known phase offset of the ten cycles in lock
+LOCK_CYCLES = 10
 SETTLE = 4.5e-6
-OPEN_START = 70e-9       # leaves the ring's start-up out of the frequency count
-OPEN_STOP = 115e-9
-BANDS = 16
-USABLE = (0.5, 0.5)      # control range above vss and below vdd
+STEP = 1.5e-6
+OPEN_START = 70e-9          # leaves the ring's start-up out of the frequency count
+OPEN_PERIODS = 16
+OPEN_STOP = 105e-9
+PRESET_TOLERANCE = 1e-4
+PRESET_RUNS = 6
+KV_SPAN = 30e-3             # open runs this near the preset give the slope of the ring
+BEHAVIOURAL_EDGE = 80e-12
+EDGE = 100e-12              # reference and sequencer edges
+
+FAILURES = (MeasurementError, SimulationError, ParameterError, ValueError, OSError)
+FAILURE = re.compile(r"(?im)^\s*error\b|timestep too small|simulation interrupted|no such vector")
 
 
-def ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in done.stderr.lower():
-        sys.exit(f"ngspice failed on {path}; see {log}")
-    return done.stdout
+@dataclass
+class Setting:
+    band: int
+    trim: int
+    pump_code: int
+    control: float          # control node and buffer output at the start
+    integral: float         # C1 at the start
+    buffer: float = None
+
+    def __post_init__(self):
+        if self.buffer is None:
+            self.buffer = self.control
 
 
-def includes(behavioural):
-    lines = [f".include {os.environ['SIGNOFF_HEADER']}"]
-    # ngspice keeps the first definition of a subcircuit, so stand-ins go ahead of the cells
-    lines += [f".include {ROOT}/benches/behavioural/{name}.spice" for name in behavioural]
-    lines += [f".include {os.environ['SIGNOFF_NETLIST']}", f".include {ROOT}/analog/karvel_analog.spice"]
-    return "\n".join(lines)
+@dataclass
+class Reference:
+    first: float            # mid-swing time of the first rising edge
+    period: float = REFERENCE_PERIOD
 
 
-def bits(prefix, value, width):
-    return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
+# SIMULATOR
+
+class Simulator:
+    """Runs decks in the bench's folder, at most two at once, and keeps the CPU time of each part."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.cpu = {}
+        self.lock = threading.Lock()
+        self.pool = ThreadPoolExecutor(max_workers=2)
+        self.running = set()
+
+    def run(self, name, deck, part):
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+            with self.lock:
+                self.running.add(process)
+            _, status, usage = os.wait4(process.pid, 0)
+            with self.lock:
+                self.running.discard(process)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu[part] = self.cpu.get(part, 0.0) + usage.ru_utime + usage.ru_stime
+        text = log.read_text(errors="replace")
+        if process.returncode != 0 or FAILURE.search(text):
+            raise SimulationError(f"ngspice failed on {path}; see {log}")
+        return self.folder / f"{name}.dat"
+
+    def submit(self, name, deck, part):
+        return self.pool.submit(self.run, name, deck, part)
+
+    def stop(self):
+        """Ends the runs still going once the bench has failed."""
+        with self.lock:
+            for process in self.running:
+                process.kill()
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+
+def waveform(path):
+    try:
+        with open(path) as file:
+            names = file.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise MeasurementError(f"{path}: {problem}") from None
+    if not names or data.shape[1] != len(names) or data.shape[0] < 2:
+        raise MeasurementError(f"{path}: the columns do not match their names")
+    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 # DECK
 
-def core_deck(head, vdd, band, control, stop, delay=None):
-    """The whole analog core from a preset control voltage. With no reference delay given the PFD stays
-    off, so the ring runs free with every real load on it and the divider counts from its release."""
-    ties = bits("band", band, 4) | bits("ratio", RATIO, 5) | bits("pump_code", PUMP_CODE, 5) | bits("modulation_code", 0, 8)
-    tie = {name: "vdd" if level else "0" for name, level in ties.items()}
-    closed = delay is not None
-    enable = f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 100e-12:.4e} {vdd})" if closed else "0"
-    if closed:
-        reference = f"pulse(0 {vdd} {delay:.4e} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.4e} {REFERENCE_PERIOD:.4e})"
-        probes = "wrdata loop.dat v(ref) v(feedback) v(xcore.control) v(xcore.integral)"
+def bits(value, width):
+    return ["vdd" if (value >> bit) & 1 else "0" for bit in range(width)]
+
+
+def core_deck(name, title, vdd, setting, stop, probes, reference=None, count=None, behavioural=None):
+    """The whole analog core from a preset band, trim and control voltage, in acquisition. With no
+    reference the PFD stays off, so the ring runs free with every real load on it."""
+    lines = [f"{name}: {title}", f".include {os.environ['SIGNOFF_HEADER']}"]
+    if behavioural:
+        # ngspice keeps the first definition of a subcircuit, so the stand-ins go ahead of the cells
+        lines += [f".include {ROOT}/benches/behavioural/{name}.spice" for name in ("oscillator", "divider")]
+    lines += [f".include {os.environ['SIGNOFF_NETLIST']}", f".include {ROOT}/analog/karvel_analog.spice", ""]
+    if behavioural:
+        table = ", ".join(f"{control:.4f}, {frequency / 1e9:.9f}" for control, frequency in behavioural["ring"])
+        lines += [f".func ring_ghz(control) = pwl(control, {table})",
+                  f".param behavioural_edge = {BEHAVIOURAL_EDGE:.4e}",
+                  f".param behavioural_control_capacitance = {behavioural['capacitance']:.4e}",
+                  f".param divider_delay = {behavioural['delay']:.4e}",
+                  f".param divider_offset = {behavioural['offset']}", ""]
+
+    if reference is None:
+        source, enable = "0", "0"
     else:
-        reference = "0"
-        probes = "\n".join([
-            f"meas tran span trig v(xcore.out_p) val={vdd / 2} td={OPEN_START:.4e} rise=1 targ v(xcore.out_p) val={vdd / 2} td={OPEN_START:.4e} rise=17",
-            f"meas tran first_feedback when v(feedback)={vdd / 2} rise=1",
-            "print span first_feedback"])
-    return f"""karvel analog core, acquisition, N = {RATIO}
-{head}
-vdd vdd 0 {vdd}
+        start = reference.first - EDGE / 2
+        high = reference.period / 2 - EDGE
+        source = f"pulse(0 {vdd} {start:.5e} {EDGE:.1e} {EDGE:.1e} {high:.5e} {reference.period:.5e})"
+        enable = f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})"
+    if count is None:
+        gate = "0"
+    else:
+        gate = f"pwl(0 0 {count[0]:.5e} 0 {count[0] + EDGE:.5e} {vdd} {count[1]:.5e} {vdd} {count[1] + EDGE:.5e} 0)"
 
-* reference through its source impedance
-* Until release both decks are the same, so the ring starts up the same way: it starts from its
-* metastable point, where any earlier edge would set a different phase.
-vreference reference_source 0 {reference}
-rreference reference_source ref 50
+    pins = (["vdd", "0", "ref", "vdd", "ready", "pfd_enable", "vdd", "0", "0", "divider_reset", "0", "0"]
+            + bits(setting.pump_code, 5) + bits(setting.band, 4) + bits(setting.trim, 3) + bits(RATIO, 5)
+            + ["0"] * 5 + ["0"] * 8
+            + ["count_enable"] + [f"count{bit}" for bit in range(6)] + ["0", "ck_out", "feedback"])
+    saves = " ".join(probes)
+    # From its metastable point the ring's start-up phase followed the preset voltages by up to a ring
+    # period, so it starts from held outputs, and the first feedback edge of an open run holds for a
+    # closed run from a slightly different state.
+    kick = [] if behavioural else [f".ic v(xcore.out_p)=0 v(xcore.out_n)={vdd}"]
+    lines += [
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* REFERENCE",
+        "* It stays low until the first comparison, so the ring starts up exactly as in the open runs.",
+        f"vreference reference_source 0 {source}",
+        "rreference reference_source ref 50",
+        "",
+        "* SEQUENCER OUTPUTS",
+        "* The output clock stays gated, as the sequencer keeps it until the lock flag.",
+        f"venable enable_source 0 {enable}",
+        "renable enable_source pfd_enable 1k",
+        f"vreset reset_source 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + EDGE:.4e} 0)",
+        "rreset reset_source divider_reset 1k",
+        f"vcount count_source 0 {gate}",
+        "rcount count_source count_enable 1k",
+        "",
+        "* CORE",
+        "xcore " + " ".join(pins[:12]),
+        "+ " + " ".join(pins[12:29]),
+        "+ " + " ".join(pins[29:42]),
+        "+ " + " ".join(pins[42:]) + " karvel_analog",
+        "",
+        "* pad-driver input, about 100 fF",
+        "xpad_n pad_out ck_out 0 0 sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4",
+        "xpad_p pad_out ck_out vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=8",
+        "cpad pad_out 0 20f",
+        "",
+        f".ic v(xcore.integral)={setting.integral:.6f} v(xcore.control)={setting.control:.6f} "
+        f"v(xcore.buffer)={setting.buffer:.6f}",
+        *kick,
+        f".save {saves}",
+        "* Device bypass stays off: with it on, the buffer's output followed a slow ramp on C1 by half,",
+        "* and the loop settled in steps that no real loop makes.",
+        ".options method=trap bypass=0",
+        f".tran 20p {stop:.5e} 0 25p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {name}.dat {saves}",
+        "rusage time totiter traniter tranpoints tranaccept tranrejected",
+        ".endc",
+        ".end",
+        ""]
+    return "\n".join(lines)
 
-* sequencer outputs: the output clock stays gated until the lock flag
-venable enable_source 0 {enable}
-renable enable_source pfd_enable 1k
-vreset reset_source 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 100e-12:.4e} 0)
-rreset reset_source divider_reset 1k
 
-xcore vdd 0 ref vdd ready pfd_enable vdd vdd 0 divider_reset 0
-+ {' '.join(tie[f'pump_code{bit}'] for bit in range(5))}
-+ {' '.join(tie[f'band{bit}'] for bit in range(4))} {' '.join(tie[f'ratio{bit}'] for bit in range(5))}
-+ 0 0 0 0 {' '.join(tie[f'modulation_code{bit}'] for bit in range(8))}
-+ 0 count0 count1 count2 count3 count4 count5 0 ck_out feedback karvel_analog
+# MODEL
 
-* pad-driver input, about 100 fF
-xpad_n pad_out ck_out 0 0 sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4
-xpad_p pad_out ck_out vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=8
-cpad pad_out 0 20f
-
-.ic v(xcore.integral)={control:.5f} v(xcore.control)={control:.5f} v(xcore.buffer)={control:.5f}
-* Bypass skips devices whose terminals have not moved. Most of the divider,
-* the idle modulation pump and the count prescaler sit still, so it saves about 30%.
-.options method=trap bypass=1
-.tran 20p {stop:.4e} 0 25p
-.control
-run
-{probes}
-rusage time totiter traniter tranpoints tranaccept tranrejected
-.endc
-.end
-"""
+def fitted(parameters, band, scale):
+    """The corner's parameters with the preset band scaled to the ring measured in the whole core."""
+    result = copy.deepcopy(parameters)
+    result.ring["frequency"][band] = [value * scale for value in result.ring["frequency"][band]]
+    return result
 
 
-# OSCILLATOR PRESET
+def closed_fit(parameters, setting, points, frequency, shift=0.0):
+    """The corner's parameters with the preset band's ring fitted to the whole core near the preset: its
+    slope to the open runs, and its frequency to the open core's, moved by the given share."""
+    controls = np.array([point[0] for point in points])
+    frequencies = np.array([point[1] for point in points])
+    core = Core(parameters)
+    modelled = np.array([core.oscillator(setting.band, setting.trim, control) for control in controls])
+    measured_slope = np.polyfit(controls, frequencies, 1)[0]
+    model_slope = np.polyfit(controls, modelled, 1)[0]
+    if not (measured_slope > 0 and model_slope > 0):
+        raise MeasurementError(f"the open runs give no rising tuning slope near {setting.control:.3f} V")
 
-def ring_frequency(folder, head, vdd, band, control, seen={}):
-    """Free-running frequency at a held control voltage, and the first feedback edge after release."""
-    key = (band, round(control, 5))
-    if key not in seen:
-        text = ngspice(core_deck(head, vdd, band, control, OPEN_STOP), folder, f"ring_band{band}_{control:.4f}")
-        found = dict(re.findall(r"(?m)^(span|first_feedback)\s*=\s*(\S+)", text))
-        if len(found) != 2:
-            sys.exit(f"loop: no ring frequency or feedback edge at band {band}, control {control} V")
-        seen[key] = (16 / float(found["span"]), float(found["first_feedback"]))
-    return seen[key]
+    ring = parameters.ring
+    factor = ring["trim"][setting.band][setting.trim] / ring["trim"][setting.band][ring["trim_reference"]]
+    here = core.oscillator(setting.band, setting.trim, setting.control)
+    target = frequency * (1 + shift)
+    gain = measured_slope / model_slope
+    result = copy.deepcopy(parameters)
+    result.ring["frequency"][setting.band] = [(target + (value * factor - here) * gain) / factor
+                                              for value in ring["frequency"][setting.band]]
+    result.check()
+    return result, measured_slope, model_slope
 
 
-def preset(folder, head, vdd):
-    """Band and control voltage for the target, as the start-up calibration would leave them."""
-    def frequency_at(band, control):
-        return ring_frequency(folder, head, vdd, band, control)[0]
+def offset(parameters, voltage):
+    return float(np.interp(voltage, parameters.buffer["voltage"], parameters.buffer["offset"]))
 
+
+@dataclass
+class Response:
+    edge_time: np.ndarray       # reference edges with a feedback edge, from the first comparison
+    index: np.ndarray           # their numbers
+    error: np.ndarray
+    integral: np.ndarray        # C1 at every reference edge from the first comparison
+    control: np.ndarray
+
+
+def model_run(parameters, setting, first_error, cycles, period=REFERENCE_PERIOD):
+    """The model from the same preset, released so that its first comparison has the given phase error."""
+    core = Core(parameters)
+    core.set_state(integral=setting.integral, control=setting.control, buffer=setting.buffer)
+    held = Pins(enable=True, acquire=True, pump_code=setting.pump_code, band=setting.band, trim=setting.trim,
+                ratio=RATIO, divider_reset=True)
+    core.step(held, 5)
+    closed = dataclasses.replace(held, divider_reset=False, pfd_enable=True)
+
+    # the first reference edge that the PFD sees ends the first closed period
+    trial = copy.deepcopy(core)
+    trial.reference_period = period
+    natural = trial.run(closed, 3).phase_error
+    natural = natural[np.isfinite(natural)]
+    if natural.size == 0:
+        raise MeasurementError("the model gave no feedback edge in three reference cycles after release")
+    core.reference_period = period
+    core.shift_reference(natural[0] - first_error)
+    trace = core.run(closed, cycles)
+
+    # an early feedback edge pairs with the edge that ends its period, a late one with the edge that starts it
+    paired = np.isfinite(trace.phase_error)
+    edges = np.where(trace.phase_error >= 0, trace.time - period, trace.time)[paired]
+    return Response(edges, edge_index(edges, period), trace.phase_error[paired], trace.integral, trace.control)
+
+
+def loop_constant(parameters, setting):
+    """Per-cycle change of the phase error's step per unit of phase error, from the integral path."""
+    point = analysis.operating_point(parameters, True, setting.pump_code, setting.band, setting.trim, RATIO)
+    return point.kv * REFERENCE_PERIOD ** 2 * point.integral_pump / (RATIO * point.c1)
+
+
+# CHOICE OF PRESET
+
+def choose(parameters, vdd):
+    """Band and trim whose frequency at mid-control lies nearest the target, where the start-up search
+    ends, and the pump code whose acquisition crossover lies nearest 500 kHz."""
+    core = Core(parameters)
     middle = vdd / 2
-    low, high = 0, BANDS - 1
-    while low < high:
-        band = (low + high) // 2
-        if frequency_at(band, middle) < TARGET:
-            low = band + 1
-        else:
-            high = band
-    candidates = {band: frequency_at(band, middle) for band in {max(low - 1, 0), low}}
-    band = min(candidates, key=lambda key: abs(candidates[key] - TARGET))
+    band, trim = min(((band, trim) for band in range(16) for trim in range(8)),
+                     key=lambda choice: abs(core.oscillator(*choice, middle) - TARGET))
+    control = core.control_for(band, trim, TARGET)
+    if not USABLE <= control <= vdd - USABLE:
+        raise MeasurementError(f"band {band} trim {trim} reaches {TARGET / 1e6:.0f} MHz only at {control:.3f} V, "
+                               "outside the usable control range")
+    crossovers = {}
+    for code in range(1, 32):
+        try:
+            point = analysis.operating_point(parameters, True, code, band, trim, RATIO, core=core)
+            crossovers[code] = analysis.crossover(point)[0]
+        except ValueError:
+            continue
+    if not crossovers:
+        raise MeasurementError("no pump code gives the acquisition loop a unity-gain crossover")
+    code = min(crossovers, key=lambda key: abs(crossovers[key] - BANDWIDTH))
+    return Setting(band, trim, code, control, control - offset(parameters, control))
 
-    control, frequency = middle, candidates[band]
-    step = 0.1 if frequency < TARGET else -0.1
-    other = frequency_at(band, middle + step)
-    for _ in range(4):
-        slope = (other - frequency) / step
-        step = (TARGET - frequency) / slope
-        control, frequency, other = control + step, frequency_at(band, control + step), frequency
-        step = -step
-        if abs(frequency / TARGET - 1) < 2e-4 or not USABLE[0] - 0.2 < control < vdd - USABLE[1] + 0.2:
+
+# CONTROL INPUT
+
+def input_deck(vdd, setting):
+    """Small-signal capacitance of v_to_i's control input at the lock point, with the bias and ring on it."""
+    bands = " ".join(bits(setting.band, 4))
+    return "\n".join([
+        "control_input v_to_i control input",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f"vdd vdd 0 {vdd}",
+        "xbias vdd 0 vdd ready vdd vdd vdd vdd bias_oscillator bias",
+        f"xvtoi vdd 0 control vdd bias_oscillator {' '.join(bits(setting.trim, 3))} {bands} starve_p starve_n v_to_i",
+        f"xring vdd 0 starve_p starve_n {bands} out_p out_n ring",
+        f"vcontrol control 0 dc {setting.control:.5f} ac 1",
+        ".ac lin 1 1meg 1meg",
+        ".control",
+        "run",
+        "let capacitance = imag(-i(vcontrol)) / (2 * pi * 1e6)",
+        "print capacitance",
+        ".endc",
+        ".end",
+        ""])
+
+
+def input_capacitance(future):
+    path = future.result()
+    found = re.findall(r"(?m)^capacitance\s*=\s*(\S+)", path.with_suffix(".log").read_text())
+    if len(found) != 1:
+        raise MeasurementError(f"{path.with_suffix('.log')}: no control input capacitance")
+    value = float(found[0])
+    if not 0 < value < 1e-12:
+        raise MeasurementError(f"control input capacitance of {value:.3e} F is not believable")
+    return value
+
+
+# OPEN CORE
+
+def open_run(simulator, vdd, parameters, choice, control, name):
+    setting = dataclasses.replace(choice, control=control, integral=control - offset(parameters, control),
+                                  buffer=control)
+    deck = core_deck(name, f"Karvel analog core, open, N = {RATIO}", vdd, setting, OPEN_STOP,
+                     ["v(xcore.out_p)", "v(feedback)"])
+    return simulator.submit(name, deck, "preset")
+
+
+def open_reading(future, vdd):
+    wave = waveform(future.result())
+    rises = crossings(wave["time"], wave["v(xcore.out_p)"], vdd / 2)
+    rises = rises[rises > OPEN_START]
+    if rises.size < OPEN_PERIODS + 1:
+        raise MeasurementError(f"the open core ran only {rises.size} ring periods after {OPEN_START * 1e9:.0f} ns")
+    feedback = crossings(wave["time"], wave["v(feedback)"], vdd / 2)
+    feedback = feedback[feedback > RELEASE]
+    if feedback.size == 0:
+        raise MeasurementError("the open core gave no feedback edge after release")
+    return OPEN_PERIODS / (rises[OPEN_PERIODS] - rises[0]), feedback[0]
+
+
+def first_points(simulator, vdd, parameters, choice):
+    """The open core at the control voltage that the characterisation gives, and 10 mV towards mid-range."""
+    shifts = (0.0, 0.01 if choice.control < vdd / 2 else -0.01)
+    pair = [open_run(simulator, vdd, parameters, choice, choice.control + shift, f"open{index}")
+            for index, shift in enumerate(shifts)]
+    return [(choice.control + shift, *open_reading(future, vdd)) for future, shift in zip(pair, shifts)]
+
+
+def refine(simulator, vdd, parameters, choice, points):
+    """Secant steps on the whole open core, so the ring sees exactly the loads of the closed loop, until
+    it runs within 1e-4 of the target."""
+    points = list(points)
+    for index in range(len(points), PRESET_RUNS):
+        (control_a, frequency_a, _), (control_b, frequency_b, _) = points[-2:]
+        best = min(points, key=lambda point: abs(point[1] - TARGET))
+        if abs(best[1] / TARGET - 1) < PRESET_TOLERANCE:
             break
-    if not USABLE[0] <= control <= vdd - USABLE[1]:
-        sys.exit(f"loop: band {band} reaches {TARGET / 1e6:.0f} MHz only at {control:.3f} V, outside the usable control range")
-    return band, control, frequency, slope, ring_frequency(folder, head, vdd, band, control)[1]
+        control = best[0] + (TARGET - best[1]) * (control_b - control_a) / (frequency_b - frequency_a)
+        if not USABLE - 0.1 <= control <= vdd - USABLE + 0.1:
+            break
+        future = open_run(simulator, vdd, parameters, choice, control, f"open{index}")
+        points.append((control, *open_reading(future, vdd)))
+    control, frequency, first_feedback = min(points, key=lambda point: abs(point[1] - TARGET))
+    points = [point for point in points if abs(point[0] - control) <= KV_SPAN]
+    if np.ptp([point[0] for point in points]) < KV_SPAN / 6:
+        raise MeasurementError(f"the open runs near {control:.4f} V span too little control to give its slope")
+    if abs(frequency / TARGET - 1) > 10 * PRESET_TOLERANCE:
+        raise MeasurementError(f"the open core came no nearer the target than {frequency / 1e6:.3f} MHz")
+    if not USABLE <= control <= vdd - USABLE:
+        raise MeasurementError(f"the ring reaches the target only at {control:.4f} V, outside the usable range")
+    setting = dataclasses.replace(choice, control=control, integral=control - offset(parameters, control),
+                                  buffer=control)
+    return setting, frequency, first_feedback, points
+
+
+def scaled(parameters, setting, frequency):
+    """The model with the preset band's ring scaled to a frequency measured in the whole core."""
+    scale = frequency / Core(parameters).oscillator(setting.band, setting.trim, setting.control)
+    return fitted(parameters, setting.band, scale), scale
+
+
+# RUNS
+
+def closed_trajectory(path, vdd, reference_period, stop):
+    wave = waveform(path)
+    time = wave["time"]
+    reference = crossings(time, wave["v(ref)"], vdd / 2)
+    reference = reference[(reference > RELEASE) & (reference < stop - reference_period / 2)]
+    feedback = crossings(time, wave["v(feedback)"], vdd / 2)
+    times, error = phase_errors(reference, feedback, reference_period)
+    whole(times, reference_period)
+    return wave, reference, feedback, times, error
+
+
+def sample(wave, name, when):
+    return float(np.interp(when, wave["time"], wave[name]))
+
+
+def closed_deck(name, vdd, setting, reference, stop, behavioural=None, count=None, extra=()):
+    probes = ["v(ref)", "v(feedback)", "v(xcore.control)", "v(xcore.integral)", "v(xcore.buffer)", *extra]
+    return core_deck(name, f"Karvel analog core, acquisition, N = {RATIO}", vdd, setting, stop, probes,
+                     reference, count, behavioural)
+
+
+def place(first_feedback, error):
+    """The reference's first edge, which meets the first feedback edge with the given phase error; the PFD
+    must already be enabled, and no reference edge comes before it."""
+    first = first_feedback - error
+    if first < RELEASE + 2 * EDGE:
+        raise MeasurementError(f"the first feedback edge at {first_feedback * 1e9:.2f} ns leaves no room for a "
+                               f"phase error of {error * 1e12:.0f} ps after release")
+    return first
+
+
+def settling_run(simulator, vdd, model, setting, capacitance):
+    core = Core(model)
+    grid = np.linspace(0.0, vdd, 145)
+    ring = [(control, core.oscillator(setting.band, setting.trim, control)) for control in grid]
+    frequency = core.oscillator(setting.band, setting.trim, setting.control)
+    behavioural = {"ring": ring, "capacitance": capacitance, "delay": model.divider_delay,
+                   "offset": model.divider_release_offset}
+    # the stand-in divider starts counting as its reset crosses mid-swing
+    first_feedback = RELEASE + EDGE / 2 + (RATIO + model.divider_release_offset) / frequency + model.divider_delay
+    reference = Reference(place(first_feedback, START_ERROR))
+    stop = RELEASE + SETTLE
+    deck = closed_deck("settling", vdd, setting, reference, stop, behavioural)
+    return simulator.submit("settling", deck, "settling"), stop
+
+
+def step_runs(simulator, vdd, setting, first_feedback):
+    stop = RELEASE + STEP
+    phase = Reference(place(first_feedback, START_ERROR))
+    frequency = Reference(place(first_feedback, 0.0), REFERENCE_PERIOD / (1 + FREQUENCY_STEP))
+    runs = {}
+    for name, reference in (("phase_step", phase), ("frequency_step", frequency)):
+        deck = closed_deck(name, vdd, setting, reference, stop)
+        runs[name] = (simulator.submit(name, deck, "steps"), reference.period, stop)
+    return runs
+
+
+def lock_runs(simulator, vdd, setting, first_feedback, settled_error):
+    runs = {}
+    for name, error in (("lock_late", settled_error + LOCK_OFFSET), ("lock_early", settled_error - LOCK_OFFSET)):
+        reference = Reference(place(first_feedback, error))
+        opening = reference.first + 0.5e-9
+        closing = opening + LOCK_CYCLES * REFERENCE_PERIOD
+        stop = reference.first + LOCK_CYCLES * REFERENCE_PERIOD + 3e-9
+        deck = closed_deck(name, vdd, setting, reference, stop, count=(opening, closing),
+                           extra=[f"v(count{bit})" for bit in range(6)])
+        runs[name] = (simulator.submit(name, deck, "lock"), reference, closing)
+    return runs
+
+
+def prescaler(wave, vdd, before, after):
+    """Oscillator cycles that the gated prescaler counted between two times, as the logic reads them:
+    wraps by the falling edges of count5, then the frozen six bits."""
+    def value(when):
+        return sum((sample(wave, f"v(count{bit})", when) > vdd / 2) << bit for bit in range(6))
+
+    wraps = crossings(wave["time"], wave["v(count5)"], vdd / 2, rising=False)
+    wraps = np.count_nonzero((wraps > before) & (wraps < after))
+    return value(after) - value(before) + 64 * wraps
+
+
+# FIGURES
+
+def report(name, value, digits=2):
+    print(f"{name} = {value:.{digits}f}")
+
+
+def compare(model, setting, times, error, period):
+    """The model's response from the same start, and its largest difference from the run's, in percent."""
+    response = model_run(model, setting, error[0], error.size, period)
+    return response, agreement(response.index, response.error, whole(times, period), error)
+
+
+def save(folder, name, wave, times, error, response):
+    keep = slice(None, None, max(1, wave["time"].size // 20000))
+    np.savez_compressed(folder / f"{name}.npz", time=wave["time"][keep], control=wave["v(xcore.control)"][keep],
+                        integral=wave["v(xcore.integral)"][keep], edge_time=times, error=error,
+                        model_edge_time=response.edge_time, model_error=response.error,
+                        model_integral=response.integral, model_control=response.control)
+
+
+def corner_parameters(args, simulator):
+    if args.parameters:
+        return Parameters.load(args.parameters)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters, _ = characterise.characterise(characterise.Corner())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulator.cpu["characterise"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    parameters.save(simulator.folder / "parameters.json")
+    return parameters
+
+
+def presets(setting, frequency, scale, measured_slope, model_slope):
+    report("preset_band", setting.band, 0)
+    report("preset_trim", setting.trim, 0)
+    report("preset_pump_code", setting.pump_code, 0)
+    report("preset_control_v", setting.control, 4)
+    report("preset_frequency_mhz", frequency / 1e6, 3)
+    report("preset_kv_mhz_per_v", measured_slope / 1e6, 1)
+    report("model_kv_mhz_per_v", model_slope / 1e6, 1)
+    report("ring_scale", scale, 5)
+
+
+def static_charge(path, vdd, parameters, capacitance, stop):
+    """Charge that the proportional pump puts on the control node at the first comparison of a lock run."""
+    wave, _, _, times, error = closed_trajectory(path, vdd, REFERENCE_PERIOD, stop)
+    start = times[0] - 0.3e-9 + min(error[0], 0.0)
+    end = times[0] + max(error[0], 0.0) + 2e-9
+    charge = node_charge(wave["time"], wave["v(xcore.control)"], wave["v(xcore.buffer)"], start, end,
+                         parameters.c2 + capacitance, parameters.r1_acquire)
+    return wave, times, error, charge
+
+
+def proportional_pump(parameters, setting):
+    """The model's proportional pump in acquisition at the preset: its charge per unit of phase error,
+    and its own charge at zero phase error from the mismatch over the PFD reset."""
+    core = Core(parameters)
+    grid = np.linspace(0.0, parameters.vdd, core.pump_tables.shape[2])
+    up, down = (np.interp(setting.control, grid,
+                          core.pump_tables[PUMP_TABLES.index(name), setting.pump_code])
+                for name in ("proportional_acquire_up", "proportional_acquire_down"))
+    return (up + down) / 2, (up - down) * parameters.pfd_reset
+
+
+def pump_fit(parameters, gain):
+    """The corner's parameters with the proportional pump's acquisition current scaled by the given gain."""
+    result = copy.deepcopy(parameters)
+    for name in ("proportional_acquire_up", "proportional_acquire_down"):
+        result.pumps[name] = [[value * gain for value in row] for row in parameters.pumps[name]]
+    result.check()
+    return result
+
+
+def settling_figures(prefix, folder, name, path, vdd, stop, model, setting):
+    """Figures of a run from a phase error of at least 2 ns; lock_phase_ps only where it does not stall."""
+    wave, reference, feedback, times, error = closed_trajectory(path, vdd, REFERENCE_PERIOD, stop)
+    report(f"{prefix}initial_phase_ps", error[0] * 1e12, 1)
+    if abs(error[0]) < 2e-9:
+        raise MeasurementError(f"{name} started with {error[0] * 1e12:.0f} ps, under 2 ns")
+    stalled, first = stall(error, loop_constant(model, setting))
+    report(f"{prefix}settle_100ps_us", (settle_time(times, error, 100e-12) - times[0]) * 1e6, 3)
+    report(f"{prefix}settle_50ps_us", (settle_time(times, error, 50e-12) - times[0]) * 1e6, 3)
+    report(f"{prefix}lock_drift_ps", drift(times, error) * 1e12)
+    report(f"{prefix}stall_cycles", stalled, 0)
+    response, difference = compare(model, setting, times, error, REFERENCE_PERIOD)
+    report(f"{name}_model_error_pct", difference, 1)
+    save(folder, name, wave, times, error, response)
+    if stalled:
+        print(f"loop: the phase error of {name} stays flat for {stalled} edges from {times[first] * 1e6:.3f} us, "
+              "longer than a linear loop allows, so its lock phase is not given", file=sys.stderr)
+    else:
+        report(f"{prefix}lock_phase_ps", lock_phase(reference, feedback, REFERENCE_PERIOD, cycles=20) * 1e12)
+    return wave, times, error
+
+
+def run_split(args, folder, vdd, simulator):
+    parameters = corner_parameters(args, simulator)
+    choice = choose(parameters, vdd)
+    capacitance = input_capacitance(simulator.submit("control_input", input_deck(vdd, choice), "settling"))
+    points = first_points(simulator, vdd, parameters, choice)
+
+    # SETTLING RUN, STARTED AS SOON AS THE RING IS FITTED, WHILE THE PRESET IS REFINED
+    behavioural, _ = scaled(parameters, choice, points[0][1])
+    start = Core(behavioural).control_for(choice.band, choice.trim, TARGET)
+    start = dataclasses.replace(choice, control=start, integral=start - offset(parameters, start), buffer=start)
+    settling, stop = settling_run(simulator, vdd, behavioural, start, capacitance)
+
+    setting, frequency, first_feedback, near = refine(simulator, vdd, parameters, choice, points)
+    characterised, scale = scaled(parameters, setting, frequency)
+    _, measured_slope, model_slope = closed_fit(parameters, setting, near, frequency)
+    presets(setting, frequency, scale, measured_slope, model_slope)
+    steps = step_runs(simulator, vdd, setting, first_feedback)
+    wave, times, error = settling_figures("", folder, "settling", settling.result(), vdd, stop, behavioural, start)
+
+    # TEN CYCLES ON TRANSISTORS IN LOCK
+    end = times[-1] - 1e-9
+    state = dataclasses.replace(setting, control=sample(wave, "v(xcore.control)", end),
+                                integral=sample(wave, "v(xcore.integral)", end),
+                                buffer=sample(wave, "v(xcore.buffer)", end))
+    locks = lock_runs(simulator, vdd, state, first_feedback, error[-1])
+
+    # COUNT AND STATIC CHARGE IN LOCK
+    starts, moves, charges = {}, {}, {}
+    counts = []
+    for name, (future, reference, closing) in locks.items():
+        wave, times, error, charges[name] = static_charge(future.result(), vdd, parameters, capacitance, closing)
+        starts[name] = error[0]
+        counts.append(prescaler(wave, vdd, reference.first, closing + 1.5e-9) - LOCK_CYCLES * RATIO)
+        report(f"{name}_count", counts[-1] + LOCK_CYCLES * RATIO, 0)
+        before = reference.first - 1e-9
+        after = before + LOCK_CYCLES * REFERENCE_PERIOD
+        moves[name] = sample(wave, "v(xcore.integral)", after) - sample(wave, "v(xcore.integral)", before)
+    report("lock_count_error", max(abs(count) for count in counts), 0)
+
+    # MODEL FITTED TO THE LOCK RUNS
+    # The proportional pump's charge per unit of phase error at small errors is its own, and it leaves a
+    # standing charge on the control node at zero phase error, which the open runs never see. The model
+    # takes the first as its pump gain and the second as the frequency shift that its current in R1 makes.
+    slope, standing = line(*((starts[name], charges[name]) for name in locks))
+    current, _ = proportional_pump(parameters, setting)
+    pumped = pump_fit(parameters, slope / current)
+    _, modelled = proportional_pump(pumped, setting)
+    shift = (standing - modelled) / REFERENCE_PERIOD * parameters.r1_acquire * measured_slope / frequency
+    model, _, _ = closed_fit(pumped, setting, near, frequency, shift)
+    report("proportional_slope_ua", slope * 1e6, 2)
+    report("model_proportional_ua", current * 1e6, 2)
+    report("static_charge_fc", standing * 1e15, 3)
+    report("model_static_charge_fc", modelled * 1e15, 3)
+    report("closed_shift_ppm", shift * 1e6, 1)
+
+    # CORRECTION IN LOCK
+    model_moves = {}
+    for name in locks:
+        integral = model_run(model, state, starts[name], LOCK_CYCLES + 1).integral
+        model_moves[name] = integral[LOCK_CYCLES] - integral[0]
+    report("correction_offset_ps", (starts["lock_late"] - starts["lock_early"]) / 2 * 1e12, 1)
+    correction = (moves["lock_late"] - moves["lock_early"]) / 2
+    report("correction_mv", correction * 1e3, 3)
+    report("correction_model_mv", (model_moves["lock_late"] - model_moves["lock_early"]) / 2 * 1e3, 3)
+    report("correction_sign", np.sign(correction), 0)
+
+    # STEP RESPONSES AGAINST THE MODEL
+    for name, (future, period, stop) in steps.items():
+        wave, _, _, times, error = closed_trajectory(future.result(), vdd, period, stop)
+        short = "phase" if name == "phase_step" else "freq"
+        report(f"{short}_step_initial_ps", error[0] * 1e12, 1)
+        report(f"{short}_step_peak_ps", np.max(np.abs(error)) * 1e12, 1)
+        _, difference = compare(characterised, setting, times, error, period)
+        report(f"{short}_step_characterised_error_pct", difference, 1)
+        response, difference = compare(model, setting, times, error, period)
+        report(f"{short}_step_error_pct", difference, 1)
+        save(folder, name, wave, times, error, response)
+
+
+def run_full(args, folder, vdd, simulator):
+    parameters = corner_parameters(args, simulator)
+    choice = choose(parameters, vdd)
+    points = first_points(simulator, vdd, parameters, choice)
+    setting, frequency, first_feedback, near = refine(simulator, vdd, parameters, choice, points)
+    _, scale = scaled(parameters, setting, frequency)
+    model, measured_slope, model_slope = closed_fit(parameters, setting, near, frequency)
+    presets(setting, frequency, scale, measured_slope, model_slope)
+    stop = RELEASE + SETTLE
+    reference = Reference(place(first_feedback, START_ERROR))
+    future = simulator.submit("full", closed_deck("full", vdd, setting, reference, stop), "full")
+    settling_figures("full_", folder, "full", future.result(), vdd, stop, model, setting)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="", help="bring-up only: stand-in files from benches/behavioural")
-    parser.add_argument("--stop", type=float, default=RELEASE + SETTLE)
+    parser.add_argument("--parameters", help="a parameter file of this corner from the model bench, in place of "
+                        "characterising again while developing")
+    parser.add_argument("--full", action="store_true", help="the whole transistor core from a 2 ns start until it "
+                        "settles, in place of the split")
     args = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    behavioural = [name for name in args.behavioural.split(",") if name]
-    head = includes(behavioural)
-
-    if "oscillator" in behavioural:
-        band, control, frequency, slope, first_feedback = 8, vdd / 2, TARGET, 0.2 * TARGET, RELEASE + RATIO / TARGET
-    else:
-        band, control, frequency, slope, first_feedback = preset(folder, head, vdd)
-    print(f"preset_band = {band}")
-    print(f"preset_control_v = {control:.4f}")
-    print(f"preset_frequency_mhz = {frequency / 1e6:.3f}")
-    print(f"preset_kv_mhz_per_v = {slope / 1e6:.1f}")
-
-    delay = RELEASE + (first_feedback - START_ERROR - RELEASE) % REFERENCE_PERIOD
-    ngspice(core_deck(head, vdd, band, control, args.stop, delay), folder, "loop")
-    data = np.loadtxt(folder / "loop.dat")
-    time = data[:, 0]
-    reference = crossings(time, data[:, 1], vdd / 2)
-    feedback = crossings(time, data[:, 3], vdd / 2)
-    reference = reference[reference > RELEASE]
-    np.savez_compressed(folder / "loop.npz", time=time[::10], control=data[::10, 5], integral=data[::10, 7],
-                        reference=reference, feedback=feedback)
-
+    simulator = Simulator(folder)
+    start = clock.monotonic()
     try:
-        times, error = phase_errors(reference, feedback, REFERENCE_PERIOD)
-        settled = lock_phase(reference, feedback, REFERENCE_PERIOD, cycles=20)
-    except MeasurementError as problem:
+        (run_full if args.full else run_split)(args, folder, vdd, simulator)
+    except FAILURES as problem:
+        simulator.stop()
         sys.exit(f"loop: {problem}")
-    print(f"initial_phase_ps = {error[0] * 1e12:.1f}")
-    if abs(error[0]) < 2e-9:
-        sys.exit("loop: the run did not start with a phase error of at least 2 ns")
-    print(f"lock_phase_ps = {settled * 1e12:.2f}")
-    print(f"reference_cycles = {reference.size}")
-    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
+    except BaseException:
+        simulator.stop()
+        raise
+    simulator.pool.shutdown(wait=True)
+    for part, seconds in sorted(simulator.cpu.items()):
+        report(f"cpu_{part}_minutes", seconds / 60)
+    report("cpu_minutes", sum(simulator.cpu.values()) / 60)
+    report("wall_minutes", (clock.monotonic() - start) / 60)
 
 
 if __name__ == "__main__":

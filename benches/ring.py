@@ -323,7 +323,7 @@ def main():
 
 # PLOT
 
-def plot(image, tables):
+def plot(image, tables, title=""):
     """Frequency against control for every band, one panel a tuning CSV written by this bench."""
     import matplotlib
     matplotlib.use("Agg")
@@ -346,15 +346,23 @@ def plot(image, tables):
         axis.set_xlabel("control (V)")
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("frequency (MHz), trim 0 solid, top trim dashed")
+    if title:
+        figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(image, dpi=120)
 
 
 if __name__ == "__main__":
     if sys.argv[1:2] == ["plot"]:
-        if len(sys.argv) < 4:
-            sys.exit("usage: ring.py plot IMAGE TABLE.csv ...")
-        plot(sys.argv[2], sys.argv[3:])
+        arguments = sys.argv[2:]
+        title = ""
+        if "--title" in arguments:
+            index = arguments.index("--title")
+            title = " ".join(arguments[index + 1:index + 2])
+            del arguments[index:index + 2]
+        if len(arguments) < 2:
+            sys.exit("usage: ring.py plot IMAGE TABLE.csv ... [--title TEXT]")
+        plot(arguments[0], arguments[1:], title)
         sys.exit()
     try:
         main()

@@ -1,18 +1,30 @@
-* Behavioural stand-ins for v_to_i and ring, for loop bring-up benches only
-* The ring is a quadrature oscillator whose frequency is 800 MHz at 0.9 V in band 8, with g = 0.2 per volt
-.subckt v_to_i vdd vss control enable starve_p starve_n
-bn starve_n vss v = v(control, vss)
-bp starve_p vss v = v(enable, vss)
+* Stand-ins for v_to_i and ring in the settling run of the loop bench
+* The deck defines ring_ghz(control), the ring's frequency in GHz at the preset band and trim, and
+* behavioural_edge, the 10-90% time of the stand-ins' edges.
+
+.global behavioural_ring_ghz
+
+.subckt v_to_i vdd vss control enable bias trim0 trim1 trim2 band0 band1 band2 band3 starve_p starve_n
+ccontrol control vss {behavioural_control_capacitance}
+rbias vdd bias 80k
+bstarve_n starve_n vss v = v(control, vss)
+bstarve_p starve_p vss v = v(enable, vss)
 .ends v_to_i
 
 .subckt ring vdd vss starve_p starve_n band0 band1 band2 band3 out_p out_n
-.param fband=800e6
-bfrequency omega vss v = 6.2831853e-9 * fband * (1 + 0.2 * (v(starve_n) - 0.9))
-bx vss x i = -v(omega) * v(y) + 0.05 * v(x) * (1 - v(x)*v(x) - v(y)*v(y))
-by vss y i = v(omega) * v(x) + 0.05 * v(y) * (1 - v(x)*v(x) - v(y)*v(y))
-cx x vss 1n
-cy y vss 1n
-bp out_p vss v = 0.9 * (1 + tanh(6 * v(x)))
-bn out_n vss v = 0.9 * (1 - tanh(6 * v(x)))
-.ic v(x)=1 v(y)=0
+bfrequency behavioural_ring_ghz vss v = (v(starve_p, vss) > 0.5 * v(vdd, vss)) * ring_ghz(v(starve_n, vss))
+
+* phase in cycles: 1 nF charged by 1 A per GHz
+* The phase is integrated rather than taken from a resonator, because trapezoidal integration
+* warps a resonator's frequency by an amount that follows the time step.
+bphase vss phase i = v(behavioural_ring_ghz, vss)
+cphase phase vss 1n
+.ic v(phase)=0
+
+bdrive_p drive_p vss v = 0.5 * v(vdd, vss) * (1 + tanh(sharpness(v(behavioural_ring_ghz, vss)) * sin(6.283185307179586 * v(phase, vss))))
+bdrive_n drive_n vss v = 0.5 * v(vdd, vss) * (1 - tanh(sharpness(v(behavioural_ring_ghz, vss)) * sin(6.283185307179586 * v(phase, vss))))
+* a sine through tanh, so the edges keep their 10-90% time at every frequency
+.func sharpness(ghz) = 0.3497 / (behavioural_edge * 1e9 * ghz + 1e-3)
+rout_p drive_p out_p 1k
+rout_n drive_n out_n 1k
 .ends ring

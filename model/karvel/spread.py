@@ -57,9 +57,9 @@ def spread_error(times, cycles, setting, modulation_period):
 
 # SPECTRAL PEAK
 
-def spectral_peak(times, cycles, resolution=100e3):
-    """How far the largest peak of the clock's fundamental, seen in a Gaussian resolution bandwidth
-    (3 dB wide), lies under the same clock unspread, in dB.
+def analyser_sweep(times, cycles, resolution=100e3):
+    """The clock's fundamental as a swept analyser with a Gaussian resolution bandwidth (3 dB wide) shows
+    it: offsets from the mean frequency (Hz) and the power there against the same clock unspread (dB).
 
     The record is taken as one period of a repeating signal, so it should hold whole modulation periods."""
     times, cycles = phase_record(times, cycles)
@@ -84,9 +84,16 @@ def spectral_peak(times, cycles, resolution=100e3):
 
     # the analyser swept in steps of a fiftieth of its bandwidth
     sweep = np.arange(offsets.min() - 2 * resolution, offsets.max() + 2 * resolution, resolution / 50)
-    peak = 0.0
+    shown = np.empty(sweep.size)
     for start in range(0, sweep.size, 512):
         part = sweep[start:start + 512]
         weight = np.exp(-4 * math.log(2) * ((offsets[None, :] - part[:, None]) / resolution) ** 2)
-        peak = max(peak, float((weight @ power).max()))
-    return -10 * math.log10(peak / power.sum())
+        shown[start:start + 512] = weight @ power
+    return sweep, 10 * np.log10(np.maximum(shown, 1e-300) / power.sum())
+
+
+def spectral_peak(times, cycles, resolution=100e3):
+    """How far the largest peak of the clock's fundamental, seen in a Gaussian resolution bandwidth
+    (3 dB wide), lies under the same clock unspread, in dB."""
+    _, shown = analyser_sweep(times, cycles, resolution)
+    return -float(shown.max())
