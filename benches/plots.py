@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import re
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -8,9 +8,6 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-
-TUNING_FIGURE = re.compile(r"^f_band(\d+)_c(\d+)_mhz\s*=\s*(\S+)", re.M)
-
 
 # LOCK TRANSIENTS
 
@@ -44,36 +41,39 @@ def lock(run, figure):
     return axes[0]
 
 
-# TUNING CURVES
+# SPREAD SPECTRUM
 
-def tuning(log, figure):
-    curves = {}
-    for band, control, frequency in TUNING_FIGURE.findall(Path(log).read_text()):
-        curves.setdefault(int(band), []).append((int(control) / 100, float(frequency)))
-    if len(curves) != 16 or any(len(points) < 3 for points in curves.values()):
-        raise SystemExit(f"{log}: expected three points for each of 16 bands, found {sorted(curves)}")
+def spectrum(trace, figure):
+    """The clock's fundamental in a 100 kHz Gaussian bandwidth, spread against unspread, from a model trace."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    from karvel.spread import analyser_sweep
+
+    data = np.load(trace)
+    offsets, shown = analyser_sweep(data["time"], data["cycles"])
+    carrier = (data["cycles"][-1] - data["cycles"][0]) / (data["time"][-1] - data["time"][0])
     axes = figure.subplots()
-    for band, points in sorted(curves.items()):
-        controls, frequencies = zip(*sorted(points))
-        axes.plot(controls, frequencies, ".-", lw=0.8, ms=3, label=str(band) if band in (0, 8, 15) else None)
-    axes.axhspan(398, 804, color="grey", alpha=0.08)
-    axes.set_xlabel("control (V)")
-    axes.set_ylabel("frequency (MHz)")
-    axes.legend(title="band", fontsize=8, loc="upper left")
+    axes.plot(offsets / 1e6, shown, lw=0.9, label="spread, model")
+    axes.plot([0], [0], "v", color="grey", label="unspread carrier")
+    axes.axhline(-15, color="grey", lw=0.5, ls="--")
+    axes.set_xlim(-0.012 * carrier / 1e6, 0.012 * carrier / 1e6)
+    axes.set_ylim(-40, 2)
+    axes.set_xlabel(f"offset from {carrier / 1e6:.2f} MHz (MHz)")
+    axes.set_ylabel("power in 100 kHz against the unspread clock (dB)")
+    axes.legend(fontsize=8, loc="upper right")
     axes.grid(alpha=0.3)
     return axes
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["lock", "tuning"])
-    parser.add_argument("run", help="the loop bench's run folder, or run.log of the ring_tuning bench")
+    parser.add_argument("kind", choices=["lock", "spectrum"])
+    parser.add_argument("run", help="the loop bench's run folder, or a trace of the model bench (.npz)")
     parser.add_argument("png")
     parser.add_argument("--title", default="")
     args = parser.parse_args()
 
     figure = plt.figure(figsize=(6, 7.5 if args.kind == "lock" else 4.2), dpi=150)
-    axes = {"lock": lock, "tuning": tuning}[args.kind](args.run, figure)
+    axes = {"lock": lock, "spectrum": spectrum}[args.kind](args.run, figure)
     if args.title:
         axes.set_title(args.title, fontsize=9)
     figure.tight_layout()

@@ -329,7 +329,7 @@ def plot(image, tables, title=""):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, len(tables), figsize=(5 * len(tables), 5), squeeze=False, sharey=True)
+    figure, axes = plt.subplots(1, len(tables), figsize=(4 * len(tables), 4), squeeze=False, sharey=True)
     for axis, table in zip(axes[0], tables):
         text = Path(table).read_text()
         rows = np.loadtxt(table, delimiter=",", comments="#", skiprows=2, ndmin=2)
@@ -349,7 +349,7 @@ def plot(image, tables, title=""):
     if title:
         figure.suptitle(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(image, dpi=120)
+    figure.savefig(image, dpi=90)
 
 
 if __name__ == "__main__":

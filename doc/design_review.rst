@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults below, each with its failing case. The plan was fixed before any circuit was drawn, and no limit was eased. A second reading of the plan added cases 13 to 17. "Not yet" names the part of the work that will cover a case.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults below, each with its failing case. The plan was fixed before any circuit was drawn, and no limit was eased. A second reading of the plan added cases S1 to S5, and the review of the first transistor loop added findings 13 to 25.
+
+The last column names the bench, corner and row that cover each case, and says whether a figure comes from the schematic or from the model fitted to the schematic at that corner. No layout has been extracted yet. Model figures come from the model bench at tt, ss and ff in the CI run on the final schematics (`.ci/run` on a clean clone of commit 7acb4ee), except where a line names an earlier run. "Not yet" names what is still missing.
+
+Plan review
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -16,47 +21,47 @@ The plan was reviewed before design work by readers who had only the requirement
      - Pump code set from the capacitor step alone, so both bandwidths follow R1 x C1. At ss and 125 C tracking lands at 10.8 to 11.1 kHz (row 6 to 10 kHz) and acquisition reaches 658 kHz at ff and -40 C.
      - high
      - Window P forces pump_proportional on through R1, which measures Kv x Ip1 x R1, and pump_code is set from it.
-     - Not yet: model rows tracking_bandwidth and acquisition_bandwidth at every corner, with the sequencer.
+     - Model rows tracking_bandwidth and acquisition_bandwidth are met on the model bench at tt, ss and ff, with the codes the sequencer RTL chose. Tracking is 8.29 to 9.51 kHz and acquisition 403 to 479 kHz over nine N and four band-edge targets (model). With the planted tracking mirror slip (tests/faults/model_tracking_mirror.patch) tracking read 14.0 to 16.7 kHz at every corner on the ring before its final cut, and the row failed.
    * - 2
      - A switched 15 pF tracking C2 puts a pole at 403 kHz and takes 10.7% off the triangle's peak-to-peak.
      - high
      - C2 stays 3.8 pF in both modes, and tracking shorts one R1 segment, so the pole sits at 4 MHz.
-     - loop_filter schematic (C2 has no switch). Not yet: model rows spread_accuracy and spectral_peak.
+     - The loop_filter schematic has no switch on C2. Model rows spread_accuracy and spectral_peak are met on the model bench at tt, ss and ff, with a spread error of at most 2.91% and a peak of 15.64 to 15.94 dB (model).
    * - 3
      - A linear +-0.5% triangle gives 15.7 dB in a 100 kHz bandwidth, and only 15.2 dB at -10% depth. No reshaped profile reached 17 dB.
      - medium
      - Calibration aims at the setting, and 17 dB stays a stretch row.
-     - Not yet: model rows spectral_peak and spectral_peak_stretch.
+     - Model row spectral_peak is met on the model bench at N = 16 and +-0.5%, with 15.94 dB at tt, 15.76 dB at ss and 15.64 dB at ff (model). The stretch row spectral_peak_stretch is missed at every corner, as the case predicts.
    * - 4
      - Acquisition started up to 12.6% off target, and phase left at the mode step grows about 60-fold in tracking.
      - high
      - A signed slew after window B starts acquisition within 0.5%. The divider reset is released on a reference edge, and the step waits until the model shows under 50 ps.
-     - Not yet: model rows cold_start and relock, and the logic bench's sequence cases.
+     - Model rows cold_start and relock are met on the model bench at tt, ss and ff, with cold start in 11.2 to 17.9 us and relock in 3.9 to 4.2 us (model). On the ring before its final cut, acquisition started -0.13 to +0.14% off target, and the phase at the step to tracking was 0.1 to 39.0 ps, worst at ss. The logic bench's case cold_start_every_ratio passes at tt (model). Not yet: the model's phase swing after the step.
    * - 5
      - A one-sided band search keeps a band up to one step away. At ss, 125 C and N = 15 the control rails with no calibration failure.
      - high
      - The neighbour band is counted and the nearer kept. Bands are at least 14% wide with centres at most 12% apart. Loss of lock reruns the cold sequence.
-     - ring_tuning bench at tt. Not yet: ring rows at every corner, model row cold_start at every N, logic case at a band edge.
+     - Model row cold_start is met on the model bench at tt, ss and ff at every N and at targets moved to both ends of the control range (model). The logic bench's case band_edge checks that the nearer band is kept and passes at tt (model). Ring rows range_low, range_high and band_overlap are met on the ring bench at tt, ss and ff and at both crossings, with an overlap of at least 4.6% and a largest band step of 11.1% at mid-control (schematic).
    * - 6
      - Disabling +-0.5% spread at a triangle peak leaves C1 25 mV off, and the 9.5 nA integral pump needs milliseconds to remove it.
      - high
      - Enable, disable and depth changes ramp the amplitude over 16 triangle periods. A write of N reruns the cold sequence.
-     - Not yet: logic bench cases and the model's phase excursion.
+     - The logic bench's cases spread_ramp (enable, depth change and disable with lock held) and ratio_write pass at tt (model). Not yet: the model's phase excursion during a ramp.
    * - 7
      - The 30 uA calibration leg, steered to the dump node outside its window, moves the buffer's output by a different amount in each window, so the spread comes out 17% low at ss.
      - medium
      - The calibration leg is switched off outside its window.
-     - modulation bench (leg current with calibrate low). Not yet: model row spread_accuracy at ss.
+     - On the modulation bench at tt, ss and ff the leg carries at most 0.0004, 0.023 and 0.0005 nA with calibrate low (schematic). Model row spread_accuracy is met at ss with 0.48 to 2.87% (model).
    * - 8
      - At 125 C C1 leaks about 50 pA and drifts 0.67 V in a one-second standby.
      - medium
      - On standby exit the controller counts once and slews C1 to the count stored at entry before it acquires.
-     - Not yet: model row relock with a standby long enough to reach a rail.
+     - Model row relock is met on the model bench at tt, ss and ff, with 3.90 to 4.22 us after a 1 s standby at the corner's 125 C leakage and after a 10 us standby (model). On the ring before its final cut C1 was at 0.15 to 0.18 V at exit from the long one. The exit runs the sequence of finding 23. The logic bench's case standby_relock passes at tt (model).
    * - 9
      - Switch charge of about 130 aC a switch, 10 to 30% unbalanced, swamps the 2 aC that the integral pump moves in a tracking cycle.
      - high
      - Tracking uses one R1 segment, so Ip2 is 9.5 nA and the budget 20 aC a cycle. Dummy switches cancel channel charge. Above 20 aC the integral pump fires one cycle in 16.
-     - pump_charge bench (net charge per cycle into a held C1 at the tracking code).
+     - Row pump_charge_mismatch is met on the pump_charge bench at tt, with a worst of 10.62 aC over 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V (schematic). Without mismatch the same bench gives at most 5.72, 7.37 and 5.39 aC at tt, ss and ff.
    * - 10
      - Jitter was budgeted at 800 MHz only. The same ring gives 5.0 ps at 400 MHz and 5.4 ps with buffer and control path.
      - medium
@@ -66,34 +71,129 @@ The plan was reviewed before design work by readers who had only the requirement
      - A 20 MHz buffer into a 15 pF segment needed 0.46 mW against 0.4 mW for all small blocks.
      - low
      - With C2 at 3.8 pF the buffer is set by Gm (at least 0.5 mS) within 0.2 mW.
-     - filter_buffer bench (Gm and supply current). Not yet: power row.
+     - Row buffer_gm is met on the filter_buffer bench at tt, ss and ff, with a smallest Gm over the usable range of 0.59, 0.55 and 0.61 mS at 0.175, 0.166 and 0.187 mW (schematic). At the crossing of ff, 125 C and 1.71 V, run once outside CI, Gm at 0.5 V input is 0.389 mS. Not yet: power row.
    * - 12
      - The output clock ran ungated, so the DDR CK path saw up to 1.9 times the target frequency during start-up.
      - medium
      - clock_buffer has a glitch-free enable, released by the lock flag and a register bit.
-     - clock_buffer bench (enable toggled). Not yet: logic case with no output before lock.
-   * - 13
+     - On the clock_buffer bench at tt, ss and ff with the enable toggled, the shortest pulse is 609 to 618 ps and the output while disabled stays under 8 uV (schematic). The logic bench's case cold_start_every_ratio checks that no output enable and no output clock come before the lock flag, and passes at tt (model).
+
+Second reading
+--------------
+
+A second reading of the plan, before any circuit was drawn, added five cases. They are numbered S1 to S5 to keep them apart from the findings of the loop review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
      - A band chosen at one temperature has about 0.6% of control range left after spread, and the ring's fixed current follows supply and temperature, since v_to_i has no bias input. A start at -40 C and a warm-up to 125 C can then run out of range and drop lock.
      - high
-     - Still open. The fixed ring current must be compensated for temperature and supply, and the band width and spacing sized so that the drift left after selection fits.
-     - ring_tuning at tt, -40 C and 125 C: about -1000 ppm/C, so the case holds and is worse than estimated. Not yet: a run that selects the band at one temperature end and holds lock at the other (pending row band_drift).
-   * - 14
+     - Taken up by finding 19, whose fix replaces the one first planned here.
+     - ring_tuning on the first ring at tt, -40 C and 125 C gave about -1000 ppm/C, so the case held and was worse than estimated (schematic). Row band_hold is now met on the second ring at every corner, as under finding 19.
+   * - S2
      - Spread depth is set once at calibration, and Imod then follows the constant-gm bias. From 25 C to 85 C Imod rises about 20%, so the depth leaves its +-10% window.
      - high
-     - Still open. The modulation pump and calibration leg need a temperature-compensated current, and the drift of Imod and g goes into the spread budget.
-     - Not yet: spread measured at each temperature end with codes calibrated at the other (pending row spread_drift).
-   * - 15
+     - Still open. The modulation unit current must track 1/g over temperature, and the drift of Imod and g goes into the spread budget.
+     - In the model bench's drift cases at tt, ss and ff, with codes calibrated at one temperature end and run at the other, the spread moves -7.4 to +9.6% at tt, -17.6 to +27.2% at ss and -9.1 to +8.1% at ff, so the case holds (model). The DAC does not track 1/g (code 255 at tt gives 1.20, 1.47 and 1.81 uA at -40, 27 and 125 C). Still open: no row holds the drift (pending item spread_drift).
+   * - S3
      - A ramp that starts with a full 256-cycle half period and updates amplitude every period leaves net charge on C1, which the 9.5 nA integral pump cannot remove during the ramp.
      - high
      - The triangle starts and ends with a 128-cycle half-length segment, and the amplitude changes only where the triangle crosses its centre.
-     - Not yet: the triangle generator in the logic and its bench (pending row triangle_ramp).
-   * - 16
+     - The logic bench's case spread_ramp passes at tt (model). It checks 128-cycle first and last segments, amplitude changes only at the rising centre crossing in 16 steps, and lock held. Copies of the RTL without the half-length first segment, or with the amplitude changed at the peak, failed 9 and 12 checks.
+   * - S4
      - An exact count of 1024 for the lock flag can fail by one edge on a locked loop, when the gate lies close to a ring edge. A retry takes relock to 8.7 us.
      - medium
      - The lock flag accepts a count error of +-1, and loss of lock has its own wider limit that covers spread.
-     - Not yet: the logic bench sweeping the gate delay over one ring period (pending row lock_count).
-   * - 17
+     - The logic bench's case count_gate_delay steps the gate delay over one ring period in quarters at N = 8 and 16 and passes at tt (model). Loss of lock is flagged above N / 2 + 2 counts (about 1%).
+   * - S5
      - The buffer's offset and the steering nodes' capacitance move charge into C1 every cycle in lock. At 15 mV and 5 fF this is 150 aC, against 20 aC allowed. Measured on the first-cut pump: 3.4 to 87 aC over 10 mismatch samples.
      - high
-     - The integral pump fires one reference cycle in 16 at 16 times the current (input fire, gated ahead of the switches), and a cascode isolates its steering nodes. The worst of 10 samples is now 3.0 aC.
-     - Row pump_charge_mismatch (pump_charge bench, 10 mismatch samples at tt). Not yet: the worst value passed to the model's spread-on run.
+     - The integral pump fires one reference cycle in 16 at 16 times the current (input fire, gated ahead of the switches), and a cascode isolates its steering nodes. The worst of 10 samples was then 3.0 aC at one held voltage.
+     - Row pump_charge_mismatch is met on the pump_charge bench at tt, with a worst of 10.62 aC at vdd - 0.5 V over 10 mismatch samples and three held voltages on the present pump (schematic). The model bench carries the row's 20 aC bound, the worst the row allows, into its spread-on runs in place of the measured value.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns start) and at ff (5.8 ps), and could not be preset at ss. It was reviewed by reading every schematic and bench, by running each block bench at ss and ff and the ring at the crossings (ss at -40 C, ff at 125 C and 1.71 V), and by short decks run through ``signoff sim``. The revised plan was then worked through by arithmetic, which gave findings 21 to 24. Finding 25 came from the waveform of the lock run in a clean-clone CI run and was checked with two open-loop runs of the core. The plan carries every fix, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Two switches joined C1 to nodes near a rail when off, the calibration leg's switch and the preset gate. With the pumps idle in tracking, 0.05 nA flowed into C1 at tt, 3.8 to 5.9 nA at ss and 125 C, and 76 to 198 nA at ff, 125 C and 1.71 V, against a 9.5 nA tracking pump and a 0.1 nA budget. At ss that is 12 ns of static phase, and at ff hot the loop cannot hold.
+     - high
+     - T-switches whose middle is held at the buffer's output while off. Leakage under 0.3 nA at 125 C at every process.
+     - Row c1_leakage is met on the c1_leakage bench at 125 C at tt, ss and ff, with 0.088 nA at every corner, most of it junction leakage of the loop filter (schematic). The first loop filter gave 1.6 nA at ss and 63 nA at ff on the same bench. The planted plain preset switch (tests/faults/c1_plain_switch.patch) reads 33.0 nA at ff and fails the row.
+   * - 14
+     - In the lower half the DAC sank directly, so the idle PMOS mirror's gate drifted from 0.60 to 1.08 V and had to be pulled back before any up current flowed. Over a triangle period at code 128 this left -76 aC per reference cycle in both chop states, against 20 aC, about 8 ns of static phase in tracking. The DC bench could not see it.
+     - high
+     - Both currents run all the time, steered between out and dump, and a transient bench integrates the net charge over a whole period in both chop states.
+     - Row modulation_charge is met on the modulation_charge bench at tt, ss and ff, with at most 9.89, 7.50 and 10.69 aC per cycle at codes 16, 128 and 255 in both chop states (schematic). Not yet: mismatch samples, so chop's cancellation of DAC mismatch is not measured.
+   * - 15
+     - Band 8 ran 548.3, 561.8, 574.6 and 603.1 MHz at 0.70, 0.80, 0.90 and 1.15 V, so local g is 0.244 per volt at 0.75 V and the 0.9 to 1.15 V chord that window B sees is 0.194. A target 3.45% below a band's centre then gets a spread about 23% too deep.
+     - high
+     - The lock point is centred by a fine trim (finding 19), and windows P and B straddle it.
+     - Model row spread_accuracy is met on the model bench at tt, ss and ff with targets at both ends of the control range at N = 8 and 16 (model). The worst is 2.91% at tt (it was -4.66% at ss and N = 16 on the ring before its final cut, with the lock point at 0.977 V). The ring bench prints local g at every lock point of the final ring, 0.257 to 0.300 at tt, 0.185 to 0.239 at ss and 0.343 to 0.382 at ff (schematic). Still open: the plan's 0.2 to 0.3 is missed at ss and ff.
+   * - 16
+     - The calibration leg only sourced (29.5 uA), and nothing sank more than the 1.45 uA DAC. A target below the window's point needed a preset back to mid and then 7.8 us at 1.45 uA, so cold start took about 25 us.
+     - high
+     - A matched sink leg, T-switched as in finding 13.
+     - On the modulation bench at tt, ss and ff the leg's up and down currents are within 1.28, 1.62 and 1.18% of each other over the usable range, and under 0.03 nA while off (schematic). Model rows cold_start and relock are met with signed slews at tt, ss and ff, in 11.1 to 18.3 us and 3.9 to 4.3 us (model).
+   * - 17
+     - From a 0.5% frequency error the loop stayed above 50 ps for 4.8 us (linear model), against 3.5 us budgeted, and the transistor tail at tt still moved at 4.5 us (-65 ps). The loop bench preset the ring to 0.02%, 25 times closer than calibration would. Relock came to 8.7 us or more.
+     - high
+     - Slew to 0.1% before acquisition, raise the lock flag in acquisition on the count test, and step to tracking after a wait set by the model. The transistor loop gets a second run from a 0.2% frequency error.
+     - Model rows cold_start and relock are met at tt, ss and ff, with the figures under finding 4 (model). The 0.1% aim is not reached, because one cycle of the 30 uA leg moves the frequency about 0.17%. Acquisition starts within 0.14%, and after the 200-cycle wait the phase at the step is at most 39.0 ps (ss). Row frequency_step_agreement is met on the loop bench at tt, ss and ff with 2.9, 4.3 and 4.3%, against the model fitted to the bench's own open and ten-cycle runs (schematic against model). The model as characterised gives 24.3 to 30.3%. The settling run from 2.2 ns reaches 100 ps in 2.34 to 2.74 us and 50 ps in 2.76 to 3.76 us (ring and divider behavioural).
+   * - 18
+     - Over the usable control range the ring covered 278 to 700 MHz at ss (1.71 V, 125 C) and 463 to 1194 MHz at ff (1.89 V, -40 C), 15% short at the top and 16% high at the bottom, and 399 to 824 MHz at ff, 125 C and 1.71 V. A drawn ring will run slower again.
+     - high
+     - A second ring with at least 5% to spare at each end at every corner, on wire loads taken from a floorplan sketch.
+     - Rows range_low, range_high and band_overlap are met on the ring bench at tt, ss and ff and at both crossings (schematic). The lowest band runs at 241 to 354 MHz at 0.5 V (at most 379 MHz for 5% to spare) and the highest at 949 to 1523 MHz at vdd - 0.5 V (at least 844 MHz), with an overlap of at least 4.6%. At ss the top end keeps 12%, so a drawn ring slower than 0.89 of the schematic would miss it. Not yet: the extracted ring.
+   * - 19
+     - At a fixed control, band 14 ran 856.9, 811.0 and 724.6 MHz at -40, 27 and 125 C, about -1000 ppm/C. The first answer of +-2% drift with 3% band overlap also fails, because a target near a band's edge keeps only half the overlap less the search's resolution, and a 4% swing plus 0.5% of spread would need overlaps of about 10.6%.
+     - high
+     - The fixed ring current rises with temperature as the switching devices slow (drift within +-2%), and a fine trim in 1.2% steps lets the start-up search put the lock point within +-1% of mid-control.
+     - Row band_hold is met on the ring bench at tt, ss and ff and at both crossings in both directions, with a smallest margin of 6.37, 4.31 and 5.12% and 2.81% at ff, 125 C and 1.71 V (schematic, limit 0.5%). The lock point lies within 0.95% of mid-control at every N. Still open: the drift from -40 to 125 C is 2.08% at ss and 2.03% at ff, just over the plan's +-2%, because the high bands run fast when hot at ss and the low bands slow when hot at ff.
+   * - 20
+     - The pump bench measured match at 0.9 V only (3.3% at 0.5 V), and the modulation bench was DC only (finding 14). The ring bench reported a chord g, read its top at 1.3 V above the 1.21 V usable at 1.71 V, and could not time rings under 308 MHz. The divider ran N = 8 and 16 only, with a measure at the stop time. The PFD's reset pulse came to 500 ps at ss and 275 ps at ff, outside the 300 to 500 ps first budgeted.
+     - medium
+     - Every bench sweeps the usable control range at its corner, the divider runs every N at 900 MHz, no measure sits at a stop time, and windows fit the slowest band. The PFD budget is 250 to 550 ps at every corner.
+     - The block benches run at tt, ss and ff over 0.5 V to vdd - 0.5 V, and these rows are met (schematic). Pump match is at most 2.55% over every code and held voltage (rows pump_match_acquisition, pump_match_tracking, pump_match_forced, integral_match_acquisition and integral_match_tracking). The PFD pulse is 373, 500 and 293 ps (rows pfd_pulse_long and pfd_pulse_short). Every N from 8 to 16 is exact at 900 MHz (row divider_ratios). The ring bench runs at every corner with local g from a parabola at each lock point, count windows that hold two periods down to 235 MHz, and no measure at a stop time.
+   * - 21
+     - With both modulation currents running, the idle half's current would flow into the buffer's output, which is R1's foot. It reverses at each apex, so the control voltage would carry a square of 2 x Imod / Gm on top of the triangle (2.9 mV at 1 mS on a 50 mV triangle), +3 to 6% on the spread, which no calibration window sees.
+     - medium
+     - The modulation pump dumps into its own node, held at C1 by a small follower that drives nothing else.
+     - On the modulation_charge bench at tt, ss and ff the control triangle at code 128 is 2.48, 3.03 and 2.11% smaller than C1's, against the plan's 0.5% (schematic). The buffer's gain accounts for 1.2 to 1.3%, and the rest is lag in the R1 x C2 pole and the buffer, neither from the pump. A +-0.72 uA square at R1's foot moves the figure by 1.27 points, so the bench sees the case. Model row spread_accuracy is met (model). Still open: the 0.5% comparison is missed (best 2.11% at ff) and no specification row holds it.
+   * - 22
+     - Window P through both R1 segments swung +-0.32 V and window B +-0.25 V. A lock point 75 mV inside the range at ss put both windows below 0.5 V, where the ring barely moves, so Imod came out 21 to 54% high and both bandwidths about 1.6 times.
+     - high
+     - Window P through one segment (+-0.16 V), window B with Tw = 0.4 us (+-0.16 V) and 128-cycle counts, around a lock point centred by the trim.
+     - Model rows spread_accuracy, tracking_bandwidth and acquisition_bandwidth are met at tt, ss and ff with targets at both ends of the control range, with the figures under findings 1 and 15 (model). The logic bench's case band_edge checks room for windows P and B at both ends of band 8 and passes at tt (model). The RTL counts round(1024 / N) reference cycles a window, 128 at N = 8 and 64 at N = 16.
+   * - 23
+     - At 125 C C1 can leak to 0 V during a long standby, where g is about zero, so one count shows the distance to the range's edge, not to the rail. The slew stopped about 0.5 V short, some 10% off in frequency, and relock came to 8.1 to 8.6 us even before that.
+     - high
+     - Preset C1 to mid-range during the bias step, replay the signed slew stored at entry, then count and trim. About 6.2 us.
+     - Model row relock is met on the model bench at tt, ss and ff, with 3.90 to 4.22 us after a 1 s standby at the corner's 125 C leakage and after a 10 us standby (model). The stretch row relock_fast (4 us) is met at ff (4.00 us) and missed at tt (4.06 us) and ss (4.22 us). The logic bench's case standby_relock checks that the stored slew is replayed in full and passes at tt (model).
+   * - 24
+     - A 2 ns step needs about 2.7 us to fall under 100 ps and 3.7 us under 50 ps. The first loop's 4.5 us cost 34 CPU minutes at tt on one machine and 62 on another, over the 30 minutes a corner after which the specification asks for its split.
+     - medium
+     - The specification's split serves the lock rows at every corner (a settling run with the ring and divider behavioural and fitted at the corner, then ten reference cycles on transistors alone). The model is compared with two whole transistor loops of 1.5 us each a corner, a phase step and a frequency step, run at once. The full settling run at each corner is a recorded make target.
+     - The loop bench runs the split at tt, ss and ff (schematic). The settling run gives lock_phase_ps of 20.00, 41.15 and 8.33 ps (rows lock_typical and lock, limit 100 ps). In ten reference cycles on transistors alone the prescaler counts exactly 10 N = 160 oscillator cycles (row lock_count), and the loop corrects a 250 ps offset with the right sign (row correction_sign). The step runs give 6.7, 6.4 and 6.2% (row phase_step_agreement) and 2.9, 4.3 and 4.3% (row frequency_step_agreement). A corner costs 84 to 98 CPU minutes. Still open: a corner took 58 to 62 wall minutes with the machine loaded as in CI, against the aim of about 45. Not yet: the full transistor settling run. A run at tt was stopped after its preset, and ss and ff have not run. Runs of the bench at tt and ss on the final v_to_i ended without figures.
+   * - 25
+     - In the lock run at tt the phase error stayed flat for 0.3 to 0.6 us at a time and then jumped (-420 ps from 1.0 to 1.4 us), and the ff run stalled alike. The decks ran with device bypass on. In an open core at tt with 75 nA pushed into C1, the control node followed C1 by 0.57 mV instead of 1.13 mV with bypass on. The 65.6 ps of row lock_typical therefore partly measured a numerical stall.
+     - high
+     - No run in which a slow node steers a fast one uses device bypass (the loop, its split, the step runs, and the ring and buffer benches). The settling run's phase error is read for stalls.
+     - Rows lock_typical and lock are met on the loop bench's settling run at tt, ss and ff with bypass off, and its stall check finds no stalled cycle at any corner (schematic). The step runs and the ring bench also run with bypass off.

@@ -6,37 +6,33 @@ import numpy as np
 from karvel.edges import MeasurementError, crossings
 
 
-def window_frequencies(time, voltage, level, windows):
-    """Frequency in each (start, stop) window, from the rising crossings inside it."""
+def window_edges(time, voltage, level, windows, least):
+    """Rising crossings inside each (start, stop) window, at least `least` of them in every window."""
     time = np.asarray(time, dtype=float)
     edges = crossings(time, voltage, level)
-    result = []
     for start, stop in windows:
         if not start < stop:
             raise MeasurementError(f"window from {start} to {stop} is empty")
         if stop > time[-1]:
             raise MeasurementError(f"window ending at {stop} runs past the end of the run at {time[-1]}")
         inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < 2:
-            raise MeasurementError(f"fewer than two rising edges between {start} and {stop}: no oscillation")
-        result.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return np.array(result)
+        if inside.size < least:
+            raise MeasurementError(f"fewer than {least} rising edges between {start} and {stop}: "
+                                   f"{'no oscillation' if least == 2 else 'no two periods'}")
+        yield inside
+
+
+def window_frequencies(time, voltage, level, windows):
+    """Frequency in each (start, stop) window, from the rising crossings inside it."""
+    return np.array([(inside.size - 1) / (inside[-1] - inside[0])
+                     for inside in window_edges(time, voltage, level, windows, 2)])
 
 
 def window_settling(time, voltage, level, windows):
     """Change from the first to the last whole period inside each (start, stop) window, as a share of
     the last. A point that is still settling after its step shows here."""
-    time = np.asarray(time, dtype=float)
-    edges = crossings(time, voltage, level)
     result = []
-    for start, stop in windows:
-        if not start < stop:
-            raise MeasurementError(f"window from {start} to {stop} is empty")
-        if stop > time[-1]:
-            raise MeasurementError(f"window ending at {stop} runs past the end of the run at {time[-1]}")
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < 3:
-            raise MeasurementError(f"fewer than three rising edges between {start} and {stop}: no two periods")
+    for inside in window_edges(time, voltage, level, windows, 3):
         periods = np.diff(inside)
         result.append(periods[0] / periods[-1] - 1)
     return np.array(result)

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and its fix, in the order met. Figures are from the schematic at tt unless an entry says otherwise.
+Each entry gives what failed, its cause and its fix, in the order met, and names the bench and corner that showed it. Figures are from the schematic at tt unless an entry says otherwise, and none is from an extracted layout. Where a limit is still missed, its attempts are numbered and kept together with the best figure.
 
 ## Bias, buffer and loop filter
 
@@ -11,6 +11,12 @@ Each entry gives what failed, its cause and its fix, in the order met. Figures a
 - Buffer Gm was 0.42 mS at 0.5 V input, where only the PMOS pair conducts. The pair is now W 40 with a mirror ratio of 6 and tails of 10 uA (P) and 7.5 uA (N).
 - The preset left C1 25 mV low, because the divider's PMOS and NMOS switches were unbalanced. Switch widths are now 24 and 6 um with a 2 x 2.3 kohm divider.
 - Tracking R1 read 11.5 kohm, because a standard-threshold transmission gate barely conducts at 0.9 V. An LVT gate gives 10.93 kohm.
+- At ss and -40 C the filter_buffer bench's DC operating points failed to converge at gmin 1e-15, and ngspice fell back to its transient operating point, which read the +-30 uA output shifts as zero (filter_buffer bench, ss at -40 C). The deck now runs at the default gmin, since its currents are microamperes, and every operating point converges at every corner and crossing.
+- At ff, 125 C and 1.71 V the filter buffer's Gm at 0.5 V input is 0.389 mS, against the plan's 0.5 mS, with 30.6 mV of offset there (filter_buffer bench at that crossing, run outside CI). Sourcing 30 uA moves the output 95 mV and sinking it 59 mV. The NMOS pair is half on with its tail in triode (62 mV across it), and the output conductance of the L 1 mirrors at 125 C leaves a current error that only a large input difference balances. The 0.5 mS is met at tt, ss and ff (row buffer_gm, 0.59, 0.55 and 0.61 mS). At the crossing it is still missed, best 0.409 mS (attempt 2, not kept):
+  1. Every mirror device (M14 to M21) at L 2 with the same W gave 0.236 mS and 36.1 mV at the crossing, and the load step rang with 42 to 64% overshoot at every corner, because the mirror poles fell below the loop's unity gain. Not kept.
+  2. The NMOS tail and its diode twice as wide at the same current (M7 mult 4, M8 mult 6) gave 0.409 mS and 31.0 mV. Not kept.
+
+  A third attempt has not been made.
 
 ## Pumps
 
@@ -19,6 +25,29 @@ Each entry gives what failed, its cause and its fix, in the order met. Figures a
 - Acquisition match fell to 7.7% when the sink diode was narrowed with its cascode, because the PMOS copy went into triode at 15 uA. The diode went back to W 8 and only the cascode stayed small, giving 0.63%.
 - A modulation code of 0 read 0.39 nA and the LSB 7% high. ngspice's default gmin grows with the multiplier. The DC pump benches use gmin 1e-15.
 - The net-charge figure differed by a factor of three between the C1 voltage and the integrated current at reltol 1e-5, because the C1 step is a few microvolts. The bench runs at reltol 1e-6, abstol 1e-13, vntol 1e-8, where both agree within 5%.
+- Over the usable control range the old pumps missed their 3% match in acquisition. Match was 3.3% at 0.5 V and code 15 at tt, up to 5.2% at code 15 and 6.3% at code 16 at ss, and 16 to 29% at code 31 (pump bench, tt and ss). The PMOS copy that feeds the sink drove two stacked NMOS diodes, which sat at 1.39 V at ss and 125 C and left it 0.32 V, so it went into triode. The stacked diodes also held the sink's bottom device at a full Vgs, so its cascode was in triode below about 0.78 V. The sink is now a wide-swing cascode biased by a weak diode on a quarter copy of the DAC current, and the PMOS mirrors went from W 16 to W 64.
+- Sizing that cascode took five tries, judged on the worst match over codes and the range (pump bench, tt, ss and ff). PMOS W 32 with a W 1 L 4 bias diode gave 4.2% in tracking at ff. A W 0.5 L 4 diode gave 2.9% at ff but 5.8% at code 31 at ss. W 48 PMOS gave 3.3% at ss and code 31. A W 0.5 L 8 diode gave 13.7% in tracking at ff. W 16 L 1 cascodes with W 64 PMOS reached 2.3% and were kept.
+- In acquisition the integral pump's cascode gates went to the rails, so its sink had no cascode and the down current rose 6.5% over the range at code 1 (pump bench). It now uses the same wide-swing sink in both modes.
+- At code 31 and vdd - 0.5 V at ss the integral pump's up current fell 17.8% below its down current, through the W 1 PMOS cascode (a closed switch in acquisition) and the W 1 switch (pump bench, ss). The cascode was widened to W 2 (7.2%), W 4 (4.0%) and W 8 (3.0%), then the up switches to W 1.5 (1.5%), which was kept.
+- With the W 16 L 1 cascode directly on its steering node, the integral pump put 10.1 aC a cycle into a held C1 at 0.5 V, against 3.6 aC with the old pump, and up to 18.1 aC in the first 4 mismatch samples (pump_charge bench, tt). The buffer's offset is 8.6 mV at that end of the range, and the large cascode drain is recharged through out at every fired pulse. Restoring the small up-side devices alone gave 9.8 aC, and restoring the W 2 L 0.5 cascode on the steering node gave 4.6 aC. The small cascode, matched by M40, was kept.
+- The small cascode on the quarter-current W 0.5 L 4 diode matched to 9.5% in tracking at tt, because the bottom devices left saturation at tracking currents in weak inversion (pump bench). A W 0.42 L 16 diode gave 5.3% at ff, and with a half copy of the current 2.7% at ff but 2.9% at ss in acquisition at code 4. The bias now uses the half-current W 0.42 L 16 diode in tracking and switches a W 0.5 L 4 diode in parallel during acquisition (worst 2.7%).
+- With three held copies, 2 of 10 mismatch samples stopped on a time step too small at a pulse edge, at nodes xlow.fire and xlow.up with reltol 1e-6 (pump_charge bench, tt). Gear integration ran through, but its C1 and integrated-current figures differed by 13%. With the analog core's 4 fF wire estimates on up, up_b, down, down_b and fire, both samples ran with trap, and the two figures agreed within 1%.
+- At ss and -40 C the integral pump's fired up current in tracking fell 4% short of its down current at code 15 and 15% at code 31 (pump bench, ss at -40 C). The diode that biases the up cascode (M44, W 0.5 L 4) sat at 0.87 V and left the up mirror M26 43 mV. M44 is now W 2 L 1 (2.2% worst at that crossing), and W 4 L 1 gave about the same. The lower bias lets M42 leave saturation sooner near the top of the range, so the worst pump_charge sample at 1.3 V went from 9.17 to 10.62 aC.
+- After the M44 change another mismatch sample stopped the same way, at node xlow.xintegral.mirror_p at 970 ns (pump_charge bench, tt). itl4 = 100 alone did not help. Slightly damped trap (xmu = 0.45, itl4 = 100) ran that sample, but in the next run a different sample stopped at node xlow.down_a. The deck now uses Gear integration, which ran both failing samples (5.07 and 6.47 aC, against 5.07 and 6.45 aC from trap where trap ran), with its C1 and integrated-current figures within 0.38 aC a cycle. Gear costs about 5.6 CPU minutes a sample against 3.8 for trap.
+
+## Modulation pump and filter T-switches
+
+- The first mirror for the down current had NMOS bottoms W 4 L 4 and lvt cascodes W 8 L 1. The down current rose 0.39% at full code from 0.5 to 1.3 V, because the bottoms sat at 0.16 V and the cascode's gm x ro was about 100 (modulation bench, tt). The bottoms are now W 2 L 8 and the cascodes W 32 L 4, so the bottoms sit at 0.25 to 0.35 V and the down current moves 0.05%.
+- With chop swapping the two DAC outputs through transmission gates, the net charge was -44 aC per cycle at code 128 (modulation_charge bench, tt). The swap joined a DAC output charged to the dump voltage (0.93 V) to the mirror input (0.69 V). About 100 fF of cascode drains moved 20 to 24 fC into the mirror, which copied it into C1 at every chop edge. Chop now swaps the legs at their drains, which all sit at the same voltage, and each cascode set stays with its own output. A chop edge now costs 0.4 fC, and the charge is -4.6 aC per cycle.
+- The DC bench at gmin 1e-15, as in the earlier pump bench, failed to converge at ff (-40 C). 48 of its operating points fell back to the transient op and gave wrong currents, with code 16 reading 191 nA up and -4 nA down (modulation bench, ff). At gmin 1e-13 every point converges, and code 0 reads 0.07 to 0.09 nA at tt and ff.
+- The DC bench first read the current at the source that holds C1, which also carried the loop filter's own leakage (1.4 nA at ss with the first preset switch), so up and down looked 3% apart at code 16 (modulation bench, ss). The pump's current is now read at its own pin.
+- Longer DAC code switches (L 2 and L 4 against L 0.5) were tried to cut the 10 nA code-0 current at ss and 125 C (modulation bench, ss). Nothing changed, because the current is junction leakage of the PMOS legs and cascodes, not switch leakage. It is the same in both DACs, so it does not unbalance up and down, and L 0.5 was kept.
+- With both transmission gates of the C1 preset T-switch at W 24, the preset slowed from 532 to 558 ns at tt and to 687 ns at ss (a copy of the filter_buffer bench's preset measure, tt and ss). Widening the outer gate to W 40 brought it back to 537 ns (657 ns at ss) without adding junction on C1.
+- Comparing the control and C1 triangles by the apexes of lines fitted through each half was blind to a square wave at R1's foot. A +-0.72 uA square injected at the buffer output changed that figure by 0.000%, because a step in step with the triangle only shifts the fitted lines in time (modulation_charge bench, tt). The bench now reports the raw peak-to-peak mismatch, which the same square moved from -2.48% to -1.21%, together with the buffer's slope error.
+- The plan's 0.5% between the control and C1 triangles is missed as a raw peak-to-peak figure, at -2.48% at tt, -3.03% at ss and -2.11% at ff at code 128 (modulation_charge bench). The pump is not the cause, because its alternating dump current no longer reaches R1's foot. The buffer's own gain accounts for -1.2 to -1.3% (buffer_slope_error_pct), and the rest is lag in the R1 x C2 pole (about 1.1% at tt by arithmetic) and the buffer. No specification row holds the figure. Still missed, best -2.11% at ff. The attempts so far are on the measurement, not the design:
+  1. The raw peak-to-peak comparison.
+  2. The apex fit, rejected as blind to a square at R1's foot.
+  3. The slope ratio of the two triangles, which separates the buffer's gain.
 
 ## Oscillator
 
@@ -26,12 +55,25 @@ Each entry gives what failed, its cause and its fix, in the order met. Figures a
 - The native follower would not load at L 1, where the model's bins stop at 0.908 um. It is now L 0.6.
 - g fell to 0.12 to 0.16 with poor supply rejection, because the fixed current came from a resistor into starve_n and shrank as control rose. A second native follower from a vdd/2 divider now gives the fixed part.
 - Frequency came out 15% low against the first estimate, made without junction areas and wire loads. The v_to_i resistors were reduced.
+- The second ring's cut with additive trim legs (unit capacitor MIM 1.45 and MOS 1.11, R2 33 um) met the rows at every corner but missed the plan at ss, with band overlap 2.2%, g 0.151 to 0.215, drift up to 2.31% (band 13, trim 2) and a lock offset of 0.84% (ring bench, ss). At tt it met every plan figure with g 0.212 to 0.284, and at ff g ran 0.300 to 0.359. Each trim leg added a fixed current but no control current, so at trim 7 the fixed current was 16% higher, g fell by about a quarter at ss, and each band's control span fell with it (band 13 spanned 18.9% at trim 0 and 14.1% at trim 7). The legs also carried a larger constant-gm share than the base current, so the hot end ran fast at ss.
+- The trim legs were replaced by diode segments beside M71, so that the trim scales the whole ring current. In a short probe at ss (bands 1 and 13, trims 0 and 7, +-80 mV chords after 6 ns waits, so g read low) g no longer moved with trim at band 1 (0.252 and 0.253), and drift at trim 4 fell from 2.1% to 1.6%. Band 13 still lost g at trim 7 (0.199 to 0.171), because near its speed limit at ss the ring's frequency follows only about 0.45 of a current change. One trim step was 1.1% at ss and 1.96% at ff, too coarse for the +-1% lock point at ff, because the long segments (L 7) carry a larger share at ff and the ring follows a current change more closely there. The segments went to L 7.2 to 7.5.
+- The unit capacitor was cut to MIM 1.35 and MOS 1.0 to narrow the top band steps, and R2 went to 31 um (g +6.5%). A probe with band switches twice as wide lost 4% of fmax at ss and narrowed the overlap of bands 13 and 14, so it was dropped. With the full bench this cut met overlap (5.6%), drift (0.7%) and band_hold (4.4%) at ss, but at ff band 0 ran at 446 MHz at mid-control, so N = 8 locked at 0.69 V with g 0.48 and a lock offset of 11.6% (ring bench, ss and ff). The unit went back to MIM 1.5 and MOS 1.13, which puts band 0 at trim 0 at 387 MHz at mid-control at ff. R2 stayed at 31 um.
+- The first trim segments were switched at their gates by transmission gates. At ss and -40 C neither device of the gate could pass starve_n (about 1.0 V from a 1.71 V supply), so a segment switched on stayed partly off for microseconds (ring bench, ss at -40 C). Band 9 at trim 2 ran at 506.4 MHz after trim 7 and at 485.9 MHz from its DC point, and the bench's cold points at ss read up to 4% high, which hid up to 1.9% of drift. Each segment now has an NMOS switch at its source with the full supply on its gate, and band 9 at trim 2 repeats within 0.01%.
+- The bench's g at ss came out as low as 0.150 (N = 15, band 13, trim 7, ring bench, ss). A wait of 8 ns after a trim or control step left about 6% of the step, since the starve nodes settle with a time constant near 2.8 ns at ss. Lock points up to 1% off mid-control lay outside the +-40 mV gain points, so g was extrapolated from a parabola through points with about 0.05% of noise each. The trim switch fault above added its own error. A trim step now waits 13 ns and a control step of 70 mV or less 9 ns, the gain points sit at +-60 mV and run in a row for each pick, and the picks run in order of trim. N = 15 at ss now reads 0.194, and the bench prints the settling after each step (0.12 to 0.25% in the final runs).
+- Five earlier cuts of the second ring are known from their logs only, which cover N = 8 to 10, and what changed between them was not recorded. Their worst figures were an overlap of 1.65% (ss), g of 0.130 (tt, N = 9), drift of 2.65% (tt, N = 9) and a band_hold margin of 0.38% (tt, N = 8).
+- The plan's local g of 0.2 to 0.3 at every lock point and its drift within +-2% are still missed on the final ring (ring bench, schematic). g runs 0.185 to 0.239 at ss, 0.343 to 0.382 at ff, 0.267 to 0.319 at ss and -40 C and 0.198 to 0.214 at ff, 125 C and 1.71 V, and tt runs 0.257 to 0.3001, on the upper edge at N = 11. The ring's frequency follows about half of a change in its current at ss and 125 C and about 0.75 of it at ff and -40 C, while the current gain of v_to_i differs by only about 12% between ss and ff. Equal g at both ends needs a ring starved harder, which the plan avoids for flicker noise, or a control gain that rises at the slow corner. Drift is 2.08% at ss (N = 14, band 13) and 2.03% at ff (N = 10, band 3), because the high bands run fast when hot at ss and the low bands slow when hot at ff, and one current mix cannot centre both. Best figures are those of the final ring, after these attempts:
+  1. Additive trim legs gave g 0.151 to 0.215 and drift up to 2.31% at ss.
+  2. Ratio trim kept g flat with trim at band 1 and cut drift at trim 4 from 2.1% to 1.6% in a probe at ss.
+  3. A smaller unit capacitor with R2 at 31 um gave drift 0.7% at ss, but moved band 0 to 446 MHz at mid-control at ff. The unit capacitor was restored and R2 kept.
 
 ## PFD, divider and clock buffer
 
 - PFD pulses were 917 ps wide, because the reset-delay inverters at L 0.5 took 160 ps each. At L 0.18 the pulses are 416 ps.
 - Clock buffer duty was 48.5%, since the input inverter, limited by the ring's load budget, rises 27 ps slower than it falls. The output PMOS went from 14 to 18 um, giving 49.6%.
 - Releasing the divider's reset on a rising input edge would let the first TSPC stage update at the release rather than on a clock edge. The reset synchroniser is clocked on the falling edge. This was found by inspection and never seen in simulation.
+- With both pumps as the PFD's load and its 4 fF wire estimates, the in-phase pulse was 550.3 ps at ss, over the 550 ps limit (pfd bench, ss). The reset-delay inverters went from L 0.18 to L 0.15, giving 373 ps at tt, 500.5 ps at ss and 293 ps at ff.
+- The first PFD bench with real pumps held each pump's out and dump on one source, so every pump current reached the measured source whatever the switches did, and 0.009 uA read as the pump current (pfd bench). The dump node now has its own source.
+- An early reading of the clock buffer's duty under mismatch, on the clock_buffer bench alone with an ideal ring-like drive, gave 48.99 to 53.41% over 30 samples at ss (one above 53%) and 46.48 to 51.46% at ss and -40 C (two below 47%). The nominal duty at ss is 51.09%, so the spread is not centred. The buffer was not retuned, because rows duty_cycle_low and duty_cycle_high are judged on the outbuf bench with the ring, which is not built. The output PMOS (M37, W 18) moves the duty by about 0.27% per um at tt.
 
 ## Loop bring-up
 
@@ -50,3 +92,67 @@ The loop was closed on behavioural stand-ins first (benches/behavioural), then b
 - A first fix held each off plate near mid-rail through a weak PMOS (W 0.42, L 4) to vdd and a weak NMOS (W 0.42, L 20) to vss, gated by the band bit. In a 1 us run of the ring alone the creep was gone (period flat within 0.005%, plate between 0.31 V and about 1.55 V), but band 14 at 0.87 V fell from about 818 to 661 MHz. The long channels put about 36 fF of gate-drain capacitance on each plate, which holds the off capacitors nearly on. The change was not kept. The bias needs a high resistance with little capacitance, for example a short device held near its threshold.
 - The fix that was kept moves each band switch to the ring node's side, with the capacitor from the switch to vss. An off capacitor then has no floating plate, and the ring node sees only the off switch's drain. In a 1 us run of the ring alone band 14 at 0.87 V held its period within 0.003%. Because an NMOS switch passes a high level poorly, the on capacitors load less than before, and the band floor rose from 366 to 459 MHz. The unit capacitor went from 1.5 to 2.1 um square, which brought the floor back to 360 MHz (ring_tuning at tt).
 - With the band switches moved, the loop locks at tt to 65.6 ps over the last 20 cycles from a 2.05 ns start, and at ff to 5.8 ps (`.ci/run` on a clean clone). Row lock_typical is met. At ss no band reaches 800 MHz within the usable control range, so row lock stays open.
+- Device bypass, turned on above to save CPU time, made the loop settle in steps, so the 65.6 ps of row lock_typical partly measured a numerical stall (finding 25 of the design review). Every loop bench deck now runs with bypass off, and the settling run counts stall cycles.
+
+## Loop bench
+
+The loop bench runs the specification's split at N = 16 (a settling run with the ring, v_to_i and divider behavioural, then ten reference cycles on transistors alone), and two whole transistor step runs of 1.5 us compared with the model.
+
+- The bench first printed the signed worst count error of its two ten-cycle runs, which the `max = 0` of row lock_count would pass at one count short. lock_count_error is now the largest magnitude of the two, and the signed counts are printed beside it.
+- Row frequency_step_agreement was first missed, at 37.7% at tt and 40.8% at ss against 20%, with the phase step at 9.0% and 10.6% (loop bench, tt and ss, ring before its last changes, model as characterised). The attempts were first computed again from the saved waveforms of those two runs with the bench's own code, then run in the final runs:
+  1. Kept. The model's ring near the preset was off, and the open runs never see a standing charge. The characterised table gave 195.4 MHz/V at the tt preset where the open runs of the whole core gave 209.1 MHz/V (136.5 against 151.0 at ss), because the table has a point every 0.3 to 0.4 V. In lock the proportional pump also leaves 0.96 fC a cycle on the control node at zero phase error (0.93 fC at ss), and its mean current across R1 raises the ring by 272 ppm (233 ppm at ss) over the open core. Fitting the ring's slope to the open runs and its frequency to the open core plus that shift gave 14.2% at tt and 15.1% at ss, with the phase step at 2.4% at both.
+  2. Not kept. The integral path's standing charge from the C1 moves of the lock runs (-64 aC a cycle at tt), in place of the 20 aC bound of row pump_charge_mismatch, changed the figure by under 1%.
+  3. Kept. In the lock runs the proportional pump moves 15.26 uA times the phase error at tt (19.53 uA at ss), where its DC table at the preset code reads 12.89 uA (16.34 uA), and the transistors' frequency step turned sooner and peaked lower than the model's (413 against 454 ps at tt). Scaling the model's proportional acquisition tables by that ratio gave 4.1% at tt and 3.1% at ss. The phase step rose to 6.4% and 7.5%, since its 2 ns pulses see the DC current.
+
+  On the frozen ring (ff on the final schematics, tt and ss on the v_to_i before its last trim switch change) the characterised model already had the open core's Kv within 2%. Unfitted it gave 25.7%, 24.3% and 30.3% on the frequency step at tt, ss and ff and 4.5 to 6.0% on the phase step. With both fits it gives 2.9 to 4.3% and 6.2 to 6.7% (loop bench, tt, ss and ff).
+- The settling run's largest time step was raised from 25 ps to 50 and 100 ps, and its stand-in ring's outputs were held still, to cut its 20 CPU minutes. The quiet outputs changed nothing (lock phase 23.18 ps against 23.20 ps), but the larger steps moved every figure, with the lock phase at 47.6 ps (50 ps steps) and 32.2 ps (100 ps steps) and settling to 50 ps at 4.04 and 2.72 us against 3.28 us. At 15 ps steps the lock phase was 21.3 ps and the settling times were unchanged, so 25 ps is kept. These five settling decks ran by hand on the tt deck of an earlier run, outside signoff's start-up file, so they compare with each other only.
+- The bench's wall time is still missed. The aim is about 45 minutes a corner with two ngspice processes, and a corner took 58 to 62 minutes with the machine loaded as CI would load it (loop bench, tt, ss and ff, best 58.4 minutes at ss). The two step runs alone take 46 to 54 CPU minutes, and with the settling run's 20 minutes two processes cannot finish under about 50 minutes. Attempts:
+  1. The runs overlap on two processes, with the settling run beside the preset and the phase step, and the frequency step and lock runs after them. Kept.
+  2. A coarser time step and quiet outputs in the settling run (above). Not kept.
+
+  No further cut was found that keeps the runs as the plan fixes them (two 1.5 us step runs, a 4.5 us settling run, 25 ps steps).
+- Reruns of the bench at tt and ss on the final v_to_i were stopped at 21:51, after they had reached the phase-step and settling runs, to free the machine for the CI run, which runs the bench at every corner on the final schematics.
+- The full transistor settling run at tt (the make target) was stopped 50 minutes into its 4.5 us run to free the machine, and gave only its preset (band 12, trim 5, pump code 12, 0.9075 V, 799.975 MHz, open-core Kv 217.7 MHz/V against 220.8 MHz/V in the model). The target has given no settling figure at any corner. A second start of `make loop-full` at tt (22:05) was stopped at 22:45 to leave the cores to the CI run, again after its preset (band 12, trim 5, 0.9075 V).
+
+## Model
+
+- Ring characterisation first ran one transient per band group, stepping control, band and trim. A step left the ring 0.15 to 0.35% off for more than 10 ns (ring characterisation deck, schematic). Band 15 at 0.9 V read 865.3 MHz just after a step up from 0.2 V and 869.7 MHz after a step down, against 868.35 MHz settled. Each point now runs from its own operating point.
+- The same sweep with the real divider on every point would have cost about 450 s a corner, because the divider takes 4.5 of the 5.4 CPU seconds per 20 ns. The free-running sweep is now scaled by the divider's load, measured at 9 points (0.5 to 0.9% with band, under 0.04% with control).
+- Ring decks started from their operating point with the ring free took 192 000 iterations (230 s) for the divider's operating point at the ring's metastable point. An .ic on out_p and out_n brings it to 757.
+- All DC figures in one deck with an op a point took 392 s, and 500 s as DC sweeps, because pump_integral and pump_modulation need dynamic gmin stepping at every point (about 1400 Newton iterations each, which tolerances and iteration limits did not change). One deck a block, with five held voltages, six codes and the DAC at mid-supply only, takes about 60 s.
+- Pump currents from a transient staircase of 60 ns a state were not settled, and tracking currents read up to 8 times high at 0.3 V. The staircase was abandoned for DC decks.
+- Divider delays from two dividers at 400 and 800 MHz cost 120 s. One divider at 800 MHz, with the delay taken as under one input period, costs 11 s.
+- The linear check against the edge model with the PFD's half-period delay as a Pade state was worse than without it (3.1% of the step against 1.9%, model tests). The averaged loop is read half a period later instead, since the edge model's pump charge lands at the start of each period.
+- The model first applied every pin at the reference's rising edge except fire, while the RTL moves raise, chop, the modulation enable and the modulation code on the falling edge, so those four acted half a cycle early in the logic bench. Both edges of every segment moved alike, so no net charge followed. The model now applies them at the falling edge.
+- The first characterised tt parameters made the logic bench fail two checks, band_edge (-1.12% against 0.05%) and standby_relock (+1.04e-03 after relock), so the committed tt parameters stayed the typed-in ones until the causes were found (Model bench, below).
+
+## Model bench
+
+- The characterisation fitted the preset as I = G (Vp - V) from currents at vdd/3 and 2vdd/3, which gave 0.954 V at tt (0.900 V at ss, 1.004 V at ff). The T-switches are not linear (0.71 mS below mid-supply, 0.45 mS above), and a sweep puts the zero at 0.899 V. The model's search then centred every lock point about 54 mV high, and the logic bench failed band_edge (model, tt). The preset is now swept over nine voltages, with its voltage at the zero crossing and its conductance the smallest chord, the slowest approach.
+- K_mod was first refitted to 8500 on Parameters with the wrong preset voltage. After the preset fix the spread error was -4.4 to +0.9% (model bench, tt, ss and ff), and 8650 centres it.
+- The first band-edge targets took one target per end from the search emulated without the count's phase. The RTL's count often tipped the choice to the neighbouring code, so the lock points stayed within about 35 mV of the preset voltage, and at ff the emulated bottom target (398 MHz) failed calibration (cause 1), which voided every figure of that run (model bench, ff). Targets are now kept within 400 to 800 MHz and a count inside the failure limit, six are tried at each end 10 mV of lock point apart, and the most extreme lock point the RTL reaches is kept.
+- With the centre correction at -2 counts the phase error at the step to tracking reached 54.6 ps at ss and N = 8, against the plan's 50 ps (model bench, ss). At -1 count it is at most 39.0 ps.
+- The temperature ends first ran the full ring decks (five controls and the trim points) at both ends, about 60 s of analysis each and four of them at tt, and the tt run took 778 s. They now run every band at the three usable-range controls with the corner's trim steps, and the next tt run took 708 s.
+- Cached pin handles, a timer from rising edge to rising edge for long waits, and one timer a period in the core loop changed the cosimulation time by 0 to 15% in single runs, within the run-to-run spread, and were not kept. Most of the cost is Icarus and the per-cycle model step, and each process spends about 5 s starting.
+- In the logic bench's standby_relock case with the trim held two codes off, the test released OVERRIDE after the relock checks and before it read the frequency. The trim stepped back two codes (about 2.6% of frequency) in acquisition, and the loop was still recovering when the frequency was read (+1.04e-03). The release now follows the frequency check.
+- With the new ring in the Parameters, the logic bench's calibration_fails check "no lock flag with no band" failed. Its fixed target of 250 MHz lay within 4% of band 0 at 0 V (260 MHz in the model), and the model's pumps still sink with the control node below 0 V, so the loop locked on the rail. The targets are now a fifth beyond what the ring reaches at the rails (1.2 times band 15 at trim 7 and vdd, 0.8 times band 0 at trim 0 and 0 V), computed from the Parameters.
+
+Still missed on the model bench, with no attempt made yet:
+
+- Stretch row relock_fast (4 us) is missed at tt (4.12 us) and ss (4.32 us) and met at ff (4.00 us). The relock spends 30 cycles in preset, about 84 in the relock count and its division, and one 64-cycle lock window after an 8-cycle wait. A 20-cycle preset would leave C1 about 110 mV short after a standby on a rail at ss, against 43 mV with 30 cycles, by the model's slowest preset chord. It has not been run.
+- Stretch row spectral_peak_stretch (17 dB) is missed at every corner, best 15.84 dB at ff, as finding 3 of the design review expects of a linear triangle.
+- Spread drift over temperature has no row. With the codes of one temperature end run at the other, the spread moves -9.7 to +14.7% at tt, -21.1 to +31.7% at ss and -9.8 to +7.3% at ff (model bench drift cases), because the DAC and the calibration leg do not track 1/g over temperature.
+
+## Logic
+
+- Cold start at N = 8 first took 19.6 us against the 20 us limit, with trim windows twice the band's length and a 7-cycle gap between windows (logic bench, model at tt). The trim now uses the band's window (16 cycles at N = 8), the counter's result is read combinationally on its last drain cycle (a gap of 5), the return leg of window B runs as one signed pulse with the slew (20 cycles saved at every N), and the acquisition wait is 8 cycles. Cold start at N = 8 is now 17.84 us. Sharing window P's down count with window B's first was not taken, because the forced 15 uA loads the buffer by about 15 mV, some 5% of window B's step.
+- The slew left acquisition +0.16 to +0.19% high at every N, because the ring's gain falls with control and the mean of the two B counts lies below the frequency at C1's start (logic bench, model at tt). A fixed correction (TIMING bits 27:20, -2 counts) brought it to -0.15 to +0.02%. The plan's 0.1% is not reached, because one cycle of the 30 uA leg is about 0.17% at g = 0.22 and a count is 0.1%. The bench holds 0.25%.
+- With a 100-cycle wait from the lock flag to tracking, the phase error at the step was 37 to 101 ps (logic bench, model at tt). Most of it is the divider's 0.45 ns delay from its release. The wait is now 200 cycles, which leaves 0.4 to 5.3 ps at tt.
+- The bench first missed three planted slips (farther band kept, slew sign swapped, no replay at relock), because the trim and the relock count covered for them at tt. It now checks the band choice against the nearest band at mid-control, the frequency where acquisition starts, and the replayed cycles with a long stored slew.
+- The planted APB slip first crashed the bench, because the model refuses N = 0, and a fault run counts a crash as no catch. Refused pins are now kept as failed checks.
+- Two bench faults were met on the way. A second Loop in one test started a second clock and a second loop around the model on the same RTL, and a hot standby started before the enable pin had fallen missed the model's fast path and cost 36 s.
+
+## CI
+
+- The first whole CI run of this configuration (`.ci/run` on a clean clone of commit 7acb4ee, `signoff run -j 8`) ran up to 16 ngspice processes on 8 cores, because every command bench may run two. The ring bench, which takes 11 to 14 CPU minutes alone, took more than its 30 minutes at tt and ff and was stopped by signoff's time-out, so rows range_low, range_high, band_overlap and band_hold had no figure there. At ss it finished in 21.4 CPU minutes with the figures of the bench's own run to the last digit. The ring's time-out is now 60 minutes, the loop's 150 and the model's 45, and the configuration lists the longest benches first so that they start first. This has not been run whole yet.
+
