@@ -72,7 +72,7 @@ def main():
     parser.add_argument("--title", default="")
     args = parser.parse_args()
 
-    figure = plt.figure(figsize=(6, 7.5 if args.kind == "lock" else 4.2), dpi=150)
+    figure = plt.figure(figsize=(6, 7.5 if args.kind == "lock" else 4.2), dpi=100)
     axes = {"lock": lock, "spectrum": spectrum}[args.kind](args.run, figure)
     if args.title:
         axes.set_title(args.title, fontsize=9)

@@ -2,103 +2,184 @@
 
 Karvel is a spread-spectrum clock generator IP for the CK and strobe launch path of a DDR memory controller on SKY130. It multiplies a 50 MHz reference by N = 8 to 16 (400 to 800 MHz in 50 MHz steps) from a 1.8 V supply, and spreads the output by ±0.25% or ±0.5% about its centre with a 97.66 kHz triangle. The triangle comes from a third charge pump that drives a square-wave current into the grounded integrating capacitor of a dual-path loop filter, so the oscillator is modulated directly and the loop's high-pass leaves the triangle almost untouched.
 
-The loop acquires at about 500 kHz bandwidth and then steps to an 8 kHz tracking bandwidth, where the proportional pump runs fifty times the integral pump and the 75 pF MIM capacitor acts as 3.75 nF. A unity-gain buffer copies that capacitor's voltage to the resistor path and holds the dump node of every pump.
+The loop acquires at about 400 kHz bandwidth and then steps to an 8 to 9 kHz tracking bandwidth, where the proportional pump runs fifty times the integral pump and the 75 pF MIM capacitor acts as 3.75 nF. A unity-gain buffer copies that capacitor's voltage to the resistor path and holds the dump node of every pump. The controller (`rtl/`, SystemVerilog, clocked by the reference) calibrates the loop at start-up: bias with C1 preset, band and trim search with the neighbour band counted, window P for the pump code, window B for the spread codes with a signed slew of the calibration leg, acquisition, lock on a count within ±1 over 64 cycles, and the step to tracking.
 
 ```
  ref 50 MHz ──► pfd ──► pump_proportional ──────────────► control ──► v_to_i ──► ring ──► clock_buffer ──► ck_out
-                 ▲  └─► pump_integral ──► integral (C1)      ▲   (R1, C2)               │  (16 bands)  (gated, 100 fF)
+                 ▲  └─► pump_integral ──► integral (C1)      ▲   (R1, C2)    (trim)    │  (16 bands)  (gated, 100 fF)
                  │      pump_modulation ──►     │            │                          │
                  │                              └─► filter_buffer ──────────────────────┘
                  └──────────────────────── divider (÷N, N = 8..16) ◄──────────────────────┘
-                                           count prescaler (÷64, gated) ──► sequencer (50 MHz)
+                                           count prescaler (÷64, gated) ──► karvel_control (50 MHz, APB)
 ```
 
 ## Results
 
-Every figure below is from the schematic (xschem leaves with junction areas and estimated wire loads, simulated in ngspice with the kit's models) at the typical corner (tt, 1.8 V, 27 °C), unless it says otherwise. No figure comes from the model or an extracted layout yet. Block figures come from one run of `signoff sim signoff/karvel.toml pump pump_charge modulation pfd divider filter_buffer bias clock_buffer --corner tt --samples 0`, and the ring's from `signoff sim signoff/karvel.toml ring_tuning --corner tt` after its band switches were moved, except where a row names another run.
+Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads, simulated in ngspice with the kit's models) or from the model, as its table says. None comes from an extracted layout yet: the ring is drawn next, so rows range_low, range_high and band_overlap and the project row band_hold are met on the schematic only.
+
+The runs are named as follows.
+
+| run | what it is |
+|---|---|
+| CI | `.ci/run` on a clean clone of commit 7acb4ee (`signoff run signoff/karvel.toml -j 8`), started 2026-12-20 21:53 |
+| ring | `signoff sim signoff/karvel.toml ring --corner tt` and `--corner ff` on commit 66f2d61, which differs from 7acb4ee in bench time-outs and order, a rewrite of the ring's window measurements with the same results, plots and documents. The CI run's ring bench finished at ss, and hit its 30-minute time-out at tt and ff (see Not signed off). Runs of the same bench outside CI gave the same figures to the last digit at every corner |
+
+### Rows of the specification
+
+| row | limit | tt | ss | ff | source, run |
+|---|---|---|---|---|---|
+| range_low (MHz, lowest band at 0.5 V) | at most 398 | 280.8 | 250.4 | 312.8 | schematic; ss in CI, tt and ff in ring |
+| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1178.9 | 948.7 | 1522.5 | schematic; ss in CI, tt and ff in ring |
+| band_overlap (%) | at least 1 | 12.21 | 4.64 | 22.98 | schematic; ss in CI, tt and ff in ring |
+| cold_start (µs, worst of 13 cases) | at most 20 | 17.46 | 17.48 | 17.86 | model, CI |
+| relock (µs, worst) | at most 8 | 4.06 | 4.22 | 4.00 | model, CI |
+| relock_fast (stretch) | at most 4 | 4.06, missed | 4.22, missed | 4.00, met | model, CI |
+| spread_accuracy (%, worst) | at most 10 | 2.91 | 2.87 | 2.14 | model, CI |
+| spectral_peak (dB) | at least 15 | 15.94 | 15.76 | 15.64 | model, CI |
+| spectral_peak_stretch (stretch) | at least 17 | missed | missed | missed | model, CI |
+| tracking_bandwidth (kHz) | 6 to 10 | 8.29 to 9.07 | 8.36 to 9.32 | 8.47 to 9.51 | model, CI |
+| acquisition_bandwidth (kHz) | 350 to 650 | 411 to 452 | 403 to 448 | 421 to 479 | model, CI |
+| phase_margin (degrees, least) | at least 45 | 61.4 | 60.4 | 58.5 | model, CI |
+| lock_typical, lock (ps over the last 20 cycles) | at most 100 | 20.2 | 37.4 | 8.3 | schematic, settling run of the split, CI |
+| phase_step_agreement (%) | at most 20 | 6.8 | 7.5 | 6.2 | schematic against the model, CI |
+| frequency_step_agreement (%) | at most 20 | 3.3 | 5.3 | 4.3 | schematic against the model, CI |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI |
+
+Rows period_jitter, duty_cycle_low, duty_cycle_high, power and the three flow rows are not built yet (see Not signed off).
+
+### Project rows
+
+These rows are the project's own, in `signoff/karvel.toml`. They hold the budgets of the plan that the specification's rows rest on.
+
+| row | limit | tt | ss | ff | source, run |
+|---|---|---|---|---|---|
+| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 10.62 | | | schematic, CI |
+| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.088 | 0.088 | 0.088 | schematic, CI |
+| modulation_charge (aC a cycle over a triangle period) | at most 20 | 9.89 | 7.50 | 10.69 | schematic, CI |
+| band_hold (%, smallest margin) | at least 0.5 | 6.37 | 4.31 | 5.12 | schematic; ss in CI, tt and ff in ring |
+| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39 | 2.31 | 1.73 | schematic, CI |
+| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.64 | 1.70 | 2.55 | schematic, CI |
+| buffer_gm (mS) | at least 0.5 | 0.586 | 0.554 | 0.612 | schematic, CI |
+| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373 | 501 | 293 | schematic, CI |
+| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI |
+| divider_ratios, divider_prescaler (errors, N = 8 to 16 at 900 MHz) | 0 | 0 | 0 | 0 | schematic, CI |
+| lock_count (count error over ten transistor cycles) | 0 | 0 | 0 | 0 | schematic, CI |
+| correction_sign | at least 1 | 1 | 1 | 1 | schematic, CI |
+
+The three planted faults (`tests/faults/`) are [[fault]] entries: a plain switch where the loop filter's T-switch belongs (row c1_leakage), a tracking reference diode of half its size in the proportional pump (row tracking_bandwidth) and an ungated APB write (row logic_bench). All three were caught in the CI run (690 s for the three).
+
+### Oscillator
+
+The second ring keeps three pseudo-differential current-starved stages with four binary band bits on every ring node. Its current is the sum of a share that rises with temperature (the constant-gm bias_oscillator), a share that falls (a Vgs/R loop) and the control share, mixed so that the frequency at a fixed band, trim and control moves as little as it can from -40 to 125 °C. The trim scales the whole ring current in steps of 0.94 to 1.82%, so the start-up search at vdd/2 leaves every lock point within 1% of mid-control. Wire loads come from a floorplan sketch of the drawn ring: each net's length times 0.177 fF/µm, a dense metal 1 wire extracted by Magic with the kit's technology file. The drawn ring will run slower than this schematic, and fmax at ss leaves 12% over the 844 MHz that the plan asks at vdd - 0.5 V.
+
+| figure (bench ring) | tt | ss | ff |
+|---|---|---|---|
+| local g at the lock points (1/V; the plan asks 0.2 to 0.3) | 0.257 to 0.300 | 0.185 to 0.239 | 0.343 to 0.382 |
+| largest lock point offset from mid-control after the search (%) | 0.95 | 0.93 | 0.85 |
+| largest drift from -40 to 125 °C at a fixed band, trim and control (%) | 1.00 | 2.08 | 2.03 |
+| trim step (%) | 1.28 to 1.42 | 0.94 to 1.06 | 1.72 to 1.82 |
+| ring and v_to_i power at 800 MHz (mW) | 1.88 | 1.46 | 2.44 |
+
+At the crossings, run once with the same bench (`--at temp=-40` at ss, `--at temp=125 --at vdd=1.71` at ff), the range is 240.7 to 949.0 MHz and 353.8 to 1276.5 MHz, the smallest overlap 10.3% and 4.6%, and band_hold 4.09% and 2.81%.
+
+![Ring tuning at tt, ss and ff](doc/tuning.png)
 
 ### Closed loop
 
-| figure | value | run |
-|---|---|---|
-| phase error over the last 20 reference cycles (row lock_typical, limit 100 ps) | 65.6 ps | `signoff run signoff/karvel.toml` by `.ci/run` on a clean clone, bench loop at tt |
-| phase error at the first comparison | 2054 ps (feedback late) | same run |
-| preset band and control voltage, Kv there | band 14, 0.8085 V, 172 MHz/V | same run |
-| CPU time of the corner, preset included | 34.3 min | same run |
-| the same at ff (1.89 V, -40 °C) | 5.8 ps, from 2053 ps, band 9 at 1.006 V, 36.1 min | same run, bench loop at ff |
+Bench `loop` runs the specification's split at N = 16 (800 MHz) at every corner, with device bypass off:
 
-![Lock transient at tt](doc/lock_tt.png)
+- **Settling run**: 4.5 µs from a phase error of 2.2 ns, with v_to_i, ring and divider behavioural (fitted to the corner's characterisation and scaled to the open core's frequency) and every other block on transistors. It gives `lock_phase_ps` over the last 20 reference cycles (rows lock_typical and lock), the times to 100 ps and 50 ps, the drift over the last 20 cycles and a stall count (flat stretches with a non-zero error).
+- **Ten transistor cycles**: the whole core on transistors, started from the settled state with the phase error 250 ps late and 250 ps early. It gives the count against 10 N (row lock_count) and the sign of C1's correction (row correction_sign).
+- **Step runs**: two 1.5 µs runs of the whole core on transistors from the preset, at once, a 2.2 ns phase step and a 0.2% reference frequency step with the first edges aligned. The model runs from the same presets.
 
-The loop bench runs the whole analog core on transistors at N = 16 in acquisition mode, with the reference entering through 50 Ω with 100 ps edges. It first presets the band and the control voltage as the start-up calibration would, by binary search over the bands and a secant search on control, each point a free-running run of the open core. It then places the reference 2.1 ns ahead of the divider's first feedback edge after release and runs 4.5 µs. The phase error is taken at the PFD's inputs, edge by edge, by the product's own measurement code (`model/karvel/edges.py`). The output clock stays gated, as the sequencer keeps it until the lock flag.
+`phase_step_error_pct` is the largest difference, over the reference edges of the 1.5 µs run, between the phase error of the model and that of the transistor core started from the same preset, as a share of the transistors' largest phase error. `freq_step_error_pct` is the same for the frequency step. The model used there is the corner's characterised model with two fits made from the bench's own runs: the ring's slope and frequency at the preset from the open-core runs, and the proportional pump's gain and standing charge from the ten-cycle runs. Without the fits the frequency step gives about 25 to 30%.
 
-At ss (1.71 V, 125 °C) no band reaches 800 MHz within the usable control range (band 15 would need 2.11 V), so the bench stops there after the preset, and row lock stays open. At ff the loop locks to 5.8 ps.
+| figure (bench loop, CI run) | tt | ss | ff |
+|---|---|---|---|
+| preset band, trim and control | 12, 5, 0.908 V | 14, 4, 0.883 V | 10, 4, 0.938 V |
+| settling run: time to 100 ps and to 50 ps (µs) | 2.48, 3.18 | 2.58, 3.60 | 2.34, 2.76 |
+| settling run: drift over the last 20 cycles (ps), stalls | 9.2, 0 | 8.9, 0 | -0.3, 0 |
+| step runs against the model without its two fits (phase, frequency, %) | 4.6, 25.7 | 4.5, 22.7 | 6.0, 30.3 |
+| wall time of the corner in CI (minutes) | 87.7 | 85.9 | 76.7 |
 
-The run takes 34 CPU minutes at tt, more than the 30 minutes a corner that the specification allows for the whole transistor loop. The split it permits is planned for when the model exists: the settling run with the ring and divider behavioural, fitted to their benches at each corner, and ten reference cycles on transistors alone, started in lock, showing the right count and a correction of the right sign.
+![Loop bench at tt](doc/lock_tt.png)
+![Loop bench at ss](doc/lock_ss.png)
+![Loop bench at ff](doc/lock_ff.png)
 
-### Blocks
+The full transistor settling run (`make loop-full`) has no result yet at any corner. It was started twice at tt and stopped both times after its preset (band 12, trim 5, 0.9075 V, 799.975 MHz) to leave the cores to other runs.
 
-| block | figure | value |
-|---|---|---|
-| ring and v_to_i | lowest and highest frequency over 16 bands, control 0.5 to 1.3 V | 360 to 925 MHz |
-| | band 0, control 0.5 / 0.9 / 1.3 V | 360 / 400 / 431 MHz |
-| | band 8, control 0.5 / 0.9 / 1.3 V | 518 / 575 / 618 MHz |
-| | band 15, control 0.5 / 0.9 / 1.3 V | 782 / 863 / 925 MHz |
-| | smallest band width, smallest overlap, largest centre step | 16.5%, 11.1%, 6.9% |
-| | g = (df/dV)/f over the bands | 0.206 to 0.222 per volt |
-| | 800 MHz: band, control, Kv | band 14, 0.836 V, 174 MHz/V |
-| | power at 800 MHz | 1.96 mW |
-| pump_proportional | up / down at code 15, acquisition | 14.15 / 13.93 µA (match 1.6%) |
-| | up / down at code 15, tracking | 485.1 / 484.0 nA (match 0.2%) |
-| | forced up current | 14.15 µA |
-| pump_integral | up / down at code 15, acquisition | 14.11 / 14.02 µA (match 0.6%) |
-| | up / down at code 15, tracking, fired one cycle in 16 | 151.6 / 151.0 nA (match 0.4%) |
-| | net charge into a held C1 per reference cycle, tracking code 15, real buffer | 1.97 aC (limit 20 aC) |
-| | the same under mismatch, worst of 10 samples (row pump_charge_mismatch) | 2.99 aC, from `signoff sim signoff/karvel.toml pump_charge --corner tt --samples 10` |
-| pump_modulation | full scale, LSB | 1452 nA, 5.99 nA |
-| | up against down at code 128 | -0.09% |
-| | calibration leg on / off | 29.5 µA / 0.04 nA |
-| pfd | up and down pulse in phase, reset pulse | 416 / 415 ps, 368 ps |
-| | width difference at 20 ps offset (no dead zone) | 22.7 ps |
-| | up with feedback 1 ns late | 1410 ps |
-| divider | feedback at 850 MHz input, N = 8 / 16 | 106.25 / 53.125 MHz, exact over every period |
-| | reset release to first feedback edge, N = 16 | 15.9 input cycles |
-| | count prescaler bit 5 period | 64.0 input cycles |
-| | power at 800 MHz | 0.37 mW |
-| filter_buffer | offset at 0.5 / 0.9 / 1.3 V input | 8.6 / 0.75 / -4.3 mV |
-| | Gm at 0.5 / 0.9 / 1.3 V, from ±30 µA load steps | 0.59 / 0.98 / 0.88 mS |
-| | power | 0.18 mW |
-| loop_filter | R1 acquisition / tracking | 21.1 / 10.9 kΩ |
-| | preset of C1 to vdd/2 within 10 mV | 532 ns |
-| bias | each output, supply | 9.97 µA, 50.6 µA |
-| | enable to ready, to output within 10% | 38 ns, 76 ns |
-| clock_buffer | duty cycle at 800 MHz into a 100 fF pad-driver input | 49.6% |
-| | shortest pulse around asynchronous enable edges | 618 ps (49.4% of a period) |
-| | power at 800 MHz | 0.52 mW |
+### Model and controller
 
-![Ring tuning at tt](doc/tuning_tt.png)
+The model (`model/karvel`) advances the analog core one reference edge at a time in numba, with the block tables measured at the corner by the block characterisation (`benches/characterise.py`, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`). Bench `model` characterises the blocks at the corner and at the temperature ends, then runs the RTL sequencer against the model through cocotb and Icarus: cold start and spread at every N, targets at the top and bottom of a band's control range at N = 8 and 16, and relock after standbys of 10 µs and 1 s at the corner's 125 °C leakage. The bandwidths and phase margin come from the linear analysis at the codes the sequencer chose.
 
-Only the typical corner has been run for the blocks, apart from one ring_tuning run at -40 °C and 125 °C (`--at temp=-40,125`): band 14 at 0.9 V runs at 857 MHz cold, 811 MHz at 27 °C and 725 MHz hot, about -1000 ppm/°C, which the band choice cannot absorb (pending item band_drift). What is still open, with the reason, is in `signoff/pending`, which CI prints.
+| figure (bench model, CI run) | tt | ss | ff |
+|---|---|---|---|
+| cold start, fastest to slowest of 13 cases (µs) | 11.22 to 17.46 | 11.24 to 17.48 | 11.20 to 17.86 |
+| relock after standbys of 10 µs and 1 s (µs) | 3.94 to 4.06 | 4.00 to 4.22 | 3.90 to 4.00 |
+| spread error over 13 cases (%) | 0.07 to 2.91 | 0.48 to 2.87 | 0.10 to 2.14 |
+| spread error with the codes calibrated at the other temperature end (%, recorded, not a gate) | -7.4 to +9.6 | -17.6 to +27.2 | -9.1 to +8.1 |
+| CPU of the characterisation and of the cosimulation (minutes) | 14.2, 4.3 | 9.7, 3.9 | 13.1, 4.1 |
+
+![Spread spectrum, model at tt](doc/spectrum_tt.png)
+
+Bench `logic` runs karvel_control in Icarus around the model with the typical parameters (`model/karvel/data/tt.json`, generated by `make parameters`): cold start at every N, a target at a band edge, calibrations that cannot succeed, loss of lock, standby and relock, spread enable, disable and depth change, a write of N, bad register accesses and the count gate's delay swept over one ring period. An Icarus reset test checks that every output is known during and after reset, and Yosys maps the RTL onto sky130_fd_sc_hd. In the CI run it printed failures = 0 and unknown_outputs = 0, in 53 CPU seconds.
+
+### CPU time
+
+CPU time of one-thread ngspice and Python, in minutes a corner. The command benches count their own child processes and print it. "Alone" is a run with few other jobs on the machine, and "CI" the CI run, where up to 16 processes shared 8 cores and each ran about 1.5 to 2 times slower.
+
+| bench | tt | ss | ff | run |
+|---|---|---|---|---|
+| loop | 119.0 | 113.1 | 117.5 | CI |
+| ring | 13.2 | 21.4 | 15.7 | tt and ff in ring, ss in CI |
+| model | 18.7 | 13.6 | 17.3 | CI |
+| logic | 0.9 | | | CI, no corner |
+| pump_charge, 10 mismatch samples | 55.9 | | | alone, same deck and schematics |
+| pump, pfd, divider, filter_buffer, clock_buffer | 7.2 | 5.6 | 7.6 | same |
+| modulation, modulation_charge, c1_leakage | 2.1 | 2.6 | 2.6 | same |
+
+The whole CI run took 106 minutes of wall time (6349 s) and 603 CPU minutes on this machine (8 cores), against the aim of about 60 minutes. The loop bench sets it: its two 1.5 µs step runs on transistors take 46 to 54 CPU minutes a corner alone (57 to 59 in CI), and with the settling run two processes cannot finish a corner in under about 50 minutes.
+
+## Not signed off
+
+Only SIGNOFF PASS is signed off, and Karvel is not: the sign-off ends SIGNOFF OPEN at best, with every open item in `signoff/pending`. What is open:
+
+- Rows period_jitter, duty_cycle_low, duty_cycle_high and power, and the logic through the stock flow (logic_setup_slack, logic_hold_slack, logic_route), are not built.
+- The ring is not drawn, so no figure comes from an extracted layout, and the range rows hold the schematic with its wire estimates only.
+- Plan figures that are missed: local g of the ring (0.185 to 0.382 against 0.2 to 0.3), its drift at ss and ff (2.08% and 2.03% against 2%), the control triangle against C1's (-2.1 to -3.0% against 0.5%), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
+- CI is not green yet, and takes too long. In the CI run every row that is built was met and the three faults were caught, but the ring bench hit its 30-minute time-out at tt and ff, so the sign-off ended SIGNOFF FAIL. The time-outs are now 60 minutes for the ring (it takes 8 to 10 wall minutes alone), 150 for the loop and 45 for the model, and the longest benches start first. This configuration has not been run whole. The CI run took 106 minutes against the aim of about 60.
 
 ## Running it
 
-The project needs the `signoff` command, ngspice, xschem and the sky130A kit under `$PDK_ROOT`, all present on the project's machines, and Python 3 with the packages in `requirements.txt`. `signoff` is the project's sign-off: its last line gives the verdict, and only SIGNOFF PASS is signed off. Until every row is met it ends SIGNOFF OPEN, with each open item listed in `signoff/pending`.
+The project needs the `signoff` command, ngspice, xschem, Icarus Verilog, Yosys and the sky130A kit under `$PDK_ROOT`, all present on the project's machines, and Python 3 with the packages in `requirements.txt`. `signoff` is the project's sign-off: its last line gives the verdict, and only SIGNOFF PASS is signed off. Until every row is met it ends SIGNOFF OPEN, with each open item listed in `signoff/pending`.
 
 ```
 make setup signoff    # install the Python packages, netlist the schematics and run the whole sign-off
-make test             # unit tests of the measurement code
+make test             # unit tests of the model and the measurement code
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs both of these and prints the open items. The closed loop runs at every corner in the sign-off and takes the longest. A single bench can be run while designing, for example `signoff sim signoff/karvel.toml ring_tuning --corner tt`.
+CI runs `.ci/run`, which installs what it uses, runs both of these and prints the open items. Other targets:
+
+| target | what it does |
+|---|---|
+| `make parameters` | runs the model bench at tt and writes `model/karvel/data/tt.json` (generated, used by the logic bench) |
+| `make logic` | the logic bench alone |
+| `make loop-full CORNER=tt` | the whole core on transistors from a 2.2 ns start for 4.5 µs (outside CI, about an hour of CPU) |
+| `make plots` | the figures in `doc/` from the last `make signoff` |
+
+A single bench can be run while designing, for example `signoff sim signoff/karvel.toml ring --corner ss`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | analog/ | one xschem schematic a leaf block, and `karvel_analog.spice`, the hand-written level above them |
-| benches/ | ngspice testbenches of the blocks and the closed-loop bench `loop.py`; `behavioural/` holds the stand-ins used only to bring the loop up |
-| model/ | the Python package `karvel`: edge and phase-error measurements |
+| rtl/ | karvel_control: sequencer, counter, divider of the reference, triangle, synchronizer and APB registers |
+| benches/ | ngspice decks of the blocks, the command benches (`ring.py`, `model_bench.py`, `loop.py`, `logic.py`), the block characterisation for the model, the cocotb harness and the loop's behavioural stand-ins |
+| model/ | the Python package `karvel`: the edge-by-edge loop model, its linear analysis, and the edge, settling, spread and spectral-peak measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, failure log and plots |
-| tests/ | unit tests, with their inputs in tests/cases and tests/fixtures |
+| tests/ | unit tests, with their inputs in tests/cases, and the planted faults in tests/faults |
 
 Netlists, simulation output and waveforms are built into `build/` and never committed.

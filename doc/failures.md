@@ -154,5 +154,5 @@ Still missed on the model bench, with no attempt made yet:
 
 ## CI
 
-- The first whole CI run of this configuration (`.ci/run` on a clean clone of commit 7acb4ee, `signoff run -j 8`) ran up to 16 ngspice processes on 8 cores, because every command bench may run two. The ring bench, which takes 11 to 14 CPU minutes alone, took more than its 30 minutes at tt and ff and was stopped by signoff's time-out, so rows range_low, range_high, band_overlap and band_hold had no figure there. At ss it finished in 21.4 CPU minutes with the figures of the bench's own run to the last digit. The ring's time-out is now 60 minutes, the loop's 150 and the model's 45, and the configuration lists the longest benches first so that they start first. This has not been run whole yet.
+- The first whole CI run of this configuration (`.ci/run` on a clean clone of commit 7acb4ee, `signoff run -j 8`) ran up to 16 ngspice processes on 8 cores, because every command bench may run two. The ring bench, which takes 11 to 14 CPU minutes alone, took more than its 30 minutes at tt and ff and was stopped by signoff's time-out, so rows range_low, range_high, band_overlap and band_hold had no figure there. At ss it finished in 21.4 CPU minutes with the figures of the bench's own run to the last digit. The ring's time-out is now 60 minutes, the loop's 150 and the model's 45, and the configuration lists the longest benches first so that they start first. This has not been run whole yet. The CI run took 106 minutes (6349 s, 603 CPU minutes) against the aim of about 60, with every other built row met and the three planted faults caught. The loop bench sets the wall time (76.7 to 87.7 minutes a corner in that run).
 
