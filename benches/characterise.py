@@ -355,7 +355,7 @@ def ring_deck(corner, name, points, loaded, temp=None):
         lines += ["xdivider vdd 0 out_p out_n " + " ".join("vdd" if ratio[f"ratio{bit}"] else "0" for bit in range(5))
                   + " 0 feedback 0 count0 count1 count2 count3 count4 count5 divider", "cw_feedback feedback 0 5f"]
     lines += ["", "* The held outputs break the ring's symmetry, so it starts at once.",
-              f".ic v(out_p)=0 v(out_n)={corner.vdd}", ".options method=trap bypass=0"]
+              f".ic v(out_p)=0 v(out_n)={corner.vdd}", ".options method=trap bypass=0 klu"]
     control = [".control", "set noaskquit"]
     for index, (band, trim, level) in enumerate(points):
         control.append(f"* band {band}, trim {trim}, {level} V")
@@ -417,7 +417,7 @@ def pfd_deck(corner):
               f"vp_out p_out 0 {middle}", f"vi_out i_out 0 {middle}", f"vdump dump 0 {middle}",
               "xproportional vdd 0 up up_b down down_b vdd 0 0 vdd vdd vdd vdd 0 bias_proportional p_out dump pump_proportional",
               "xintegral vdd 0 up up_b down down_b vdd 0 vdd vdd vdd vdd 0 bias_integral i_out dump pump_integral",
-              ".options method=trap", f".tran 10p {PFD_EDGES[-1] + 12e-9:.4e} 0 10p",
+              ".options method=trap klu", f".tran 10p {PFD_EDGES[-1] + 12e-9:.4e} 0 10p",
               ".control", "run", "wrdata pfd.dat v(up) v(down)", "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -450,7 +450,7 @@ def divider_deck(corner):
               "xdivider vdd 0 in_p in_n " + " ".join("vdd" if ratio[f"ratio{bit}"] else "0" for bit in range(5))
               + " reset feedback 0 count0 count1 count2 count3 count4 count5 divider",
               "cw_feedback feedback 0 5f",
-              "", f".ic v(in_p)=0 v(in_n)={corner.vdd}", ".options method=trap",
+              "", f".ic v(in_p)=0 v(in_n)={corner.vdd}", ".options method=trap klu",
               f".tran 20p {DIVIDER_RELEASE + 34 * period:.4e} 0 20p", ".control", "run",
               "wrdata divider.dat v(in_p) v(reset) v(feedback)", "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -479,7 +479,7 @@ def bias_deck(corner):
               "xbias vdd 0 enable ready " + " ".join(BIAS_OUTPUTS) + " bias", "cready ready 0 2f"]
     for name in BIAS_OUTPUTS:
         lines += [f"xload_{name} load_{name} load_{name} vdd vdd {CONSUMER}", f"vsense_{name} load_{name} {name} 0"]
-    lines += [".options method=trap", ".tran 0.2n 600n 0 0.2n", ".control", "run",
+    lines += [".options method=trap klu", ".tran 0.2n 600n 0 0.2n", ".control", "run",
               "wrdata bias.dat v(enable) v(ready) " + " ".join(f"i(vsense_{name})" for name in BIAS_OUTPUTS),
               "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -1,8 +1,8 @@
 Integral pump net charge per reference cycle into held C1, tracking, locked, fired one cycle in 16
 * Gear integration, because with trap some mismatch samples stopped on a time step too small at a
 * pulse edge. In the tt mismatch run the C1 voltage and the integrated pump current agreed within
-* 0.4 aC a cycle.
-.option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8
+* 0.4 aC a cycle. KLU gave the same charges to 0.005 aC on the first tt mismatch sample, 10% faster.
+.option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8 klu
 
 .param period=20n width=400p edge=100p
 .param frame=16 cycles=64

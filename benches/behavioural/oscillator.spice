@@ -1,6 +1,6 @@
 * Stand-ins for v_to_i and ring in the settling run of the loop bench
 * The deck defines ring_ghz(control), the ring's frequency in GHz at the preset band and trim, and
-* behavioural_edge, the 10-90% time of the stand-ins' edges.
+* behavioural_edge, the 10-90% time of the stand-in divider's feedback edges.
 
 .global behavioural_ring_ghz
 
@@ -21,10 +21,12 @@ bphase vss phase i = v(behavioural_ring_ghz, vss)
 cphase phase vss 1n
 .ic v(phase)=0
 
-bdrive_p drive_p vss v = 0.5 * v(vdd, vss) * (1 + tanh(sharpness(v(behavioural_ring_ghz, vss)) * sin(6.283185307179586 * v(phase, vss))))
-bdrive_n drive_n vss v = 0.5 * v(vdd, vss) * (1 - tanh(sharpness(v(behavioural_ring_ghz, vss)) * sin(6.283185307179586 * v(phase, vss))))
-* a sine through tanh, so the edges keep their 10-90% time at every frequency
-.func sharpness(ghz) = 0.3497 / (behavioural_edge * 1e9 * ghz + 1e-3)
+* The outputs are held, out_p low and out_n high: the stand-in divider counts the phase above, and
+* the only other load, the clock buffer, is gated until lock and feeds nothing back. With 800 MHz
+* edges on them the first microsecond of the tt settling run gave the same phase errors to 0.1 ps
+* and took 18% longer.
+bdrive_p drive_p vss v = 0
+bdrive_n drive_n vss v = v(vdd, vss)
 rout_p drive_p out_p 1k
 rout_n drive_n out_n 1k
 .ends ring
