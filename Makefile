@@ -43,12 +43,13 @@ loop-full: netlist
 
 # The plots in doc/ are generated from the last whole sign-off run and committed with these rules
 RUN ?= build/signoff/karvel/spec
+RUN_NAME ?= make signoff
 plots:
-	$(PYTHON) benches/ring.py plot doc/tuning.png $(RUN)/ring/tt/tuning.csv $(RUN)/ring/ss/tuning.csv $(RUN)/ring/ff/tuning.csv --title "Ring tuning over the usable control range, schematic, bench ring of make signoff"
+	$(PYTHON) benches/ring.py plot doc/tuning.png $(RUN)/ring/tt/tuning.csv $(RUN)/ring/ss/tuning.csv $(RUN)/ring/ff/tuning.csv --title "Ring tuning over the usable control range, schematic, bench ring, $(RUN_NAME)"
 	for corner in tt ss ff; do \
-	  $(PYTHON) benches/plots.py lock $(RUN)/loop/$$corner doc/lock_$$corner.png --title "Loop bench at $$corner, schematic beside the model, N = 16, bench loop of make signoff" || exit 1; \
+	  $(PYTHON) benches/plots.py lock $(RUN)/loop/$$corner doc/lock_$$corner.png --title "Loop bench at $$corner, schematic and model, N = 16, $(RUN_NAME)" || exit 1; \
 	done
-	$(PYTHON) benches/plots.py spectrum $(RUN)/model/tt/n16_deep.npz doc/spectrum_tt.png --title "Spread spectrum, +-0.5% at 800 MHz, model at tt, bench model of make signoff"
+	$(PYTHON) benches/plots.py spectrum $(RUN)/model/tt/n16_deep.npz doc/spectrum_tt.png --title "Spread spectrum, +-0.5% at 800 MHz, model at tt, bench model, $(RUN_NAME)"
 
 clean:
 	rm -rf build

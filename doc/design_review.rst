@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults below, each with its failing case. The plan was fixed before any circuit was drawn, and no limit was eased. A second reading of the plan added cases S1 to S5, and the review of the first transistor loop added findings 13 to 25.
 
-The last column names the bench, corner and row that cover each case, and says whether a figure comes from the schematic or from the model fitted to the schematic at that corner. No layout has been extracted yet. Model figures come from the model bench at tt, ss and ff in the CI run on the final schematics (`.ci/run` on a clean clone of commit 7acb4ee), except where a line names an earlier run. "Not yet" names what is still missing.
+The last column names the bench, corner and row that cover each case, and says whether a figure comes from the schematic or from the model fitted to the schematic at that corner. No layout has been extracted yet. Model figures come from the model bench at tt, ss and ff in the CI run on the final schematics (`.ci/run` on a clean clone of commit 2a63a3f), except where a line names an earlier run. "Not yet" names what is still missing.
 
 Plan review
 -----------
@@ -101,7 +101,7 @@ A second reading of the plan, before any circuit was drawn, added five cases. Th
      - Spread depth is set once at calibration, and Imod then follows the constant-gm bias. From 25 C to 85 C Imod rises about 20%, so the depth leaves its +-10% window.
      - high
      - Still open. The modulation unit current must track 1/g over temperature, and the drift of Imod and g goes into the spread budget.
-     - In the model bench's drift cases at tt, ss and ff, with codes calibrated at one temperature end and run at the other, the spread moves -7.4 to +9.6% at tt, -17.6 to +27.2% at ss and -9.1 to +8.1% at ff, so the case holds (model). The DAC does not track 1/g (code 255 at tt gives 1.20, 1.47 and 1.81 uA at -40, 27 and 125 C). Still open: no row holds the drift (pending item spread_drift).
+     - In the model bench's drift cases at tt, ss and ff, with codes calibrated at one temperature end and run at the other, the spread moves -7.4 to +9.6% at tt, -17.6 to +27.2% at ss and -9.0 to +7.5% at ff, so the case holds (model). The DAC does not track 1/g (code 255 at tt gives 1.20, 1.47 and 1.81 uA at -40, 27 and 125 C). Still open: no row holds the drift (pending item spread_drift).
    * - S3
      - A ramp that starts with a full 256-cycle half period and updates amplitude every period leaves net charge on C1, which the 9.5 nA integral pump cannot remove during the ramp.
      - high
@@ -191,7 +191,7 @@ The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns star
      - A 2 ns step needs about 2.7 us to fall under 100 ps and 3.7 us under 50 ps. The first loop's 4.5 us cost 34 CPU minutes at tt on one machine and 62 on another, over the 30 minutes a corner after which the specification asks for its split.
      - medium
      - The specification's split serves the lock rows at every corner (a settling run with the ring and divider behavioural and fitted at the corner, then ten reference cycles on transistors alone). The model is compared with two whole transistor loops of 1.5 us each a corner, a phase step and a frequency step, run at once. The full settling run at each corner is a recorded make target.
-     - The loop bench runs the split at tt, ss and ff in the CI run (schematic). The settling run gives lock_phase_ps of 20.2, 37.4 and 8.3 ps (rows lock_typical and lock, limit 100 ps). In ten reference cycles on transistors alone the prescaler counts exactly 10 N = 160 oscillator cycles (row lock_count), and the loop corrects a 250 ps offset with the right sign (row correction_sign). The step runs give 6.8, 7.5 and 6.2% (row phase_step_agreement) and 3.3, 5.3 and 4.3% (row frequency_step_agreement). A corner cost 113 to 119 CPU minutes and 77 to 88 wall minutes in CI, against the aim of about 45 wall minutes, and the whole CI run took 106 minutes against about 60 (still open). Not yet: the full transistor settling run, started twice at tt and stopped after its preset; ss and ff have not run.
+     - The loop bench runs the split at tt, ss and ff in the CI run (schematic). The settling run gives lock_phase_ps of 20.2, 37.4 and 8.3 ps (rows lock_typical and lock, limit 100 ps). In ten reference cycles on transistors alone the prescaler counts exactly 10 N = 160 oscillator cycles (row lock_count), and the loop corrects a 250 ps offset with the right sign (row correction_sign). The step runs give 6.8, 7.5 and 6.2% (row phase_step_agreement) and 3.3, 5.3 and 4.2% (row frequency_step_agreement). With KLU a corner cost 77 to 82 CPU minutes and 54 to 59 wall minutes in CI, against the aim of about 45 wall minutes, and the whole CI run took 76 minutes against about 60 (still open, three attempts in the failure log). Not yet: the full transistor settling run, started twice at tt and stopped after its preset; ss and ff have not run.
    * - 25
      - In the lock run at tt the phase error stayed flat for 0.3 to 0.6 us at a time and then jumped (-420 ps from 1.0 to 1.4 us), and the ff run stalled alike. The decks ran with device bypass on. In an open core at tt with 75 nA pushed into C1, the control node followed C1 by 0.57 mV instead of 1.13 mV with bypass on. The 65.6 ps of row lock_typical therefore partly measured a numerical stall.
      - high

@@ -21,16 +21,17 @@ The runs are named as follows.
 
 | run | what it is |
 |---|---|
-| CI | `.ci/run` on a clean clone of commit 7acb4ee (`signoff run signoff/karvel.toml -j 8`), started 2026-12-20 21:53 |
-| ring | `signoff sim signoff/karvel.toml ring --corner tt` and `--corner ff` on commit 66f2d61, which differs from 7acb4ee in bench time-outs and order, a rewrite of the ring's window measurements with the same results, plots and documents. The CI run's ring bench finished at ss, and hit its 30-minute time-out at tt and ff (see Not signed off). Runs of the same bench outside CI gave the same figures to the last digit at every corner |
+| CI | `.ci/run` on a clean clone of commit 2a63a3f (`signoff run signoff/karvel.toml -j 8`), started 2026-12-21 01:58, 76 minutes, SIGNOFF OPEN |
+
+An earlier CI run, on commit 7acb4ee (2026-12-20), gave the same figures to the printed digits, except the frequency step at ff (4.3% there) and the model's spread figures at ff listed under Model and controller; its ring bench hit the 30-minute time-out it then had at tt and ff.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| range_low (MHz, lowest band at 0.5 V) | at most 398 | 280.8 | 250.4 | 312.8 | schematic; ss in CI, tt and ff in ring |
-| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1178.9 | 948.7 | 1522.5 | schematic; ss in CI, tt and ff in ring |
-| band_overlap (%) | at least 1 | 12.21 | 4.64 | 22.98 | schematic; ss in CI, tt and ff in ring |
+| range_low (MHz, lowest band at 0.5 V) | at most 398 | 280.8 | 250.4 | 312.8 | schematic, CI |
+| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1178.9 | 948.7 | 1522.5 | schematic, CI |
+| band_overlap (%) | at least 1 | 12.21 | 4.64 | 22.98 | schematic, CI |
 | cold_start (µs, worst of 13 cases) | at most 20 | 17.46 | 17.48 | 17.86 | model, CI |
 | relock (µs, worst) | at most 8 | 4.06 | 4.22 | 4.00 | model, CI |
 | relock_fast (stretch) | at most 4 | 4.06, missed | 4.22, missed | 4.00, met | model, CI |
@@ -42,7 +43,7 @@ The runs are named as follows.
 | phase_margin (degrees, least) | at least 45 | 61.4 | 60.4 | 58.5 | model, CI |
 | lock_typical, lock (ps over the last 20 cycles) | at most 100 | 20.2 | 37.4 | 8.3 | schematic, settling run of the split, CI |
 | phase_step_agreement (%) | at most 20 | 6.8 | 7.5 | 6.2 | schematic against the model, CI |
-| frequency_step_agreement (%) | at most 20 | 3.3 | 5.3 | 4.3 | schematic against the model, CI |
+| frequency_step_agreement (%) | at most 20 | 3.3 | 5.3 | 4.2 | schematic against the model, CI |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI |
 
@@ -57,7 +58,7 @@ These rows are the project's own, in `signoff/karvel.toml`. They hold the budget
 | pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 10.62 | | | schematic, CI |
 | c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.088 | 0.088 | 0.088 | schematic, CI |
 | modulation_charge (aC a cycle over a triangle period) | at most 20 | 9.89 | 7.50 | 10.69 | schematic, CI |
-| band_hold (%, smallest margin) | at least 0.5 | 6.37 | 4.31 | 5.12 | schematic; ss in CI, tt and ff in ring |
+| band_hold (%, smallest margin) | at least 0.5 | 6.37 | 4.31 | 5.12 | schematic, CI |
 | pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39 | 2.31 | 1.73 | schematic, CI |
 | integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.64 | 1.70 | 2.55 | schematic, CI |
 | buffer_gm (mS) | at least 0.5 | 0.586 | 0.554 | 0.612 | schematic, CI |
@@ -67,7 +68,7 @@ These rows are the project's own, in `signoff/karvel.toml`. They hold the budget
 | lock_count (count error over ten transistor cycles) | 0 | 0 | 0 | 0 | schematic, CI |
 | correction_sign | at least 1 | 1 | 1 | 1 | schematic, CI |
 
-The three planted faults (`tests/faults/`) are [[fault]] entries: a plain switch where the loop filter's T-switch belongs (row c1_leakage), a tracking reference diode of half its size in the proportional pump (row tracking_bandwidth) and an ungated APB write (row logic_bench). All three were caught in the CI run (690 s for the three).
+The three planted faults (`tests/faults/`) are [[fault]] entries: a plain switch where the loop filter's T-switch belongs (row c1_leakage), a tracking reference diode of half its size in the proportional pump (row tracking_bandwidth) and an ungated APB write (row logic_bench). All three were caught in the CI run (551 s for the three, after the rows).
 
 ### Oscillator
 
@@ -101,7 +102,7 @@ Bench `loop` runs the specification's split at N = 16 (800 MHz) at every corner,
 | settling run: time to 100 ps and to 50 ps (µs) | 2.48, 3.18 | 2.58, 3.60 | 2.34, 2.76 |
 | settling run: drift over the last 20 cycles (ps), stalls | 9.2, 0 | 8.9, 0 | -0.3, 0 |
 | step runs against the model without its two fits (phase, frequency, %) | 4.6, 25.7 | 4.5, 22.7 | 6.0, 30.3 |
-| wall time of the corner in CI (minutes) | 87.7 | 85.9 | 76.7 |
+| wall time of the corner in CI (minutes) | 59.1 | 58.0 | 53.6, started 12.8 minutes after tt and ss |
 
 ![Loop bench at tt](doc/lock_tt.png)
 ![Loop bench at ss](doc/lock_ss.png)
@@ -117,29 +118,29 @@ The model (`model/karvel`) advances the analog core one reference edge at a time
 |---|---|---|---|
 | cold start, fastest to slowest of 13 cases (µs) | 11.22 to 17.46 | 11.24 to 17.48 | 11.20 to 17.86 |
 | relock after standbys of 10 µs and 1 s (µs) | 3.94 to 4.06 | 4.00 to 4.22 | 3.90 to 4.00 |
-| spread error over 13 cases (%) | 0.07 to 2.91 | 0.48 to 2.87 | 0.10 to 2.14 |
-| spread error with the codes calibrated at the other temperature end (%, recorded, not a gate) | -7.4 to +9.6 | -17.6 to +27.2 | -9.1 to +8.1 |
-| CPU of the characterisation and of the cosimulation (minutes) | 14.2, 4.3 | 9.7, 3.9 | 13.1, 4.1 |
+| spread error over 13 cases (%) | 0.07 to 2.91 | 0.48 to 2.87 | 0.07 to 2.14 |
+| spread error with the codes calibrated at the other temperature end (%, recorded, not a gate) | -7.4 to +9.6 | -17.6 to +27.2 | -9.0 to +7.5 |
+| CPU of the characterisation and of the cosimulation (minutes) | 12.4, 2.6 | 8.0, 3.8 | 12.8, 2.7 |
 
 ![Spread spectrum, model at tt](doc/spectrum_tt.png)
 
-Bench `logic` runs karvel_control in Icarus around the model with the typical parameters (`model/karvel/data/tt.json`, generated by `make parameters`): cold start at every N, a target at a band edge, calibrations that cannot succeed, loss of lock, standby and relock, spread enable, disable and depth change, a write of N, bad register accesses and the count gate's delay swept over one ring period. An Icarus reset test checks that every output is known during and after reset, and Yosys maps the RTL onto sky130_fd_sc_hd. In the CI run it printed failures = 0 and unknown_outputs = 0, in 53 CPU seconds.
+Bench `logic` runs karvel_control in Icarus around the model with the typical parameters (`model/karvel/data/tt.json`, generated by `make parameters`): cold start at every N, a target at a band edge, calibrations that cannot succeed, loss of lock, standby and relock, spread enable, disable and depth change, a write of N, bad register accesses and the count gate's delay swept over one ring period. An Icarus reset test checks that every output is known during and after reset, and Yosys maps the RTL onto sky130_fd_sc_hd. In the CI run it printed failures = 0 and unknown_outputs = 0, in 52 CPU seconds.
 
 ### CPU time
 
-CPU time of one-thread ngspice and Python, in minutes a corner. The command benches count their own child processes and print it. "Alone" is a run with few other jobs on the machine, and "CI" the CI run, where up to 16 processes shared 8 cores and each ran about 1.5 to 2 times slower.
+CPU time of one-thread ngspice and Python, in minutes. The command benches count their own child processes and print it, a corner at a time. In the CI run up to 16 processes shared 8 cores, so a process ran about 1.3 to 1.5 times slower than alone. The block benches were timed together over their three corners with `signoff sim --corner tt,ss,ff -j 2` on commit 2a63a3f, while `make loop-full` kept the other cores busy.
 
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| loop | 119.0 | 113.1 | 117.5 | CI |
-| ring | 13.2 | 21.4 | 15.7 | tt and ff in ring, ss in CI |
-| model | 18.7 | 13.6 | 17.3 | CI |
+| loop (characterisation, preset, settling, ten cycles, step runs) | 81.3 (8.9, 5.1, 16.5, 8.4, 42.5) | 77.4 (6.3, 5.4, 17.3, 8.7, 39.7) | 82.4 (8.0, 4.6, 17.7, 6.8, 45.3) | CI |
+| ring | 20.9 | 17.5 | 23.6 | CI |
+| model (characterisation, cosimulation) | 15.1 (12.4, 2.6) | 11.8 (8.0, 3.8) | 15.6 (12.8, 2.7) | CI |
 | logic | 0.9 | | | CI, no corner |
-| pump_charge, 10 mismatch samples | 55.9 | | | alone, same deck and schematics |
-| pump, pfd, divider, filter_buffer, clock_buffer | 7.2 | 5.6 | 7.6 | same |
-| modulation, modulation_charge, c1_leakage | 2.1 | 2.6 | 2.6 | same |
+| pump_charge, 10 mismatch samples | 37.6 | | | timed apart |
+| pump, pfd, divider, filter_buffer, three corners together | 3.0, 8.7, 9.6, 0.1 | | | timed apart |
+| modulation_charge, c1_leakage, three corners together | 4.7, 0.2 | | | timed apart |
 
-The whole CI run took 106 minutes of wall time (6349 s) and 603 CPU minutes on this machine (8 cores), against the aim of about 60 minutes. The loop bench sets it: its two 1.5 µs step runs on transistors take 46 to 54 CPU minutes a corner alone (57 to 59 in CI), and with the settling run two processes cannot finish a corner in under about 50 minutes.
+The whole CI run took 76 minutes of wall time (4573 s) on this machine (8 cores), against the aim of about 60 minutes: 0.7 minutes to install and build, 66.4 minutes for the rows and 9.2 minutes for the three faults. The loop bench sets it. signoff starts the runs in the order of the locked rows, so with `-j 8` the loop at ff is the ninth run and started 12.8 minutes in, when the first model run ended; it ended last, at 66.4 minutes. On its two processes the bench does about 40 CPU minutes a process a corner, and the step runs on transistors are more than half of it.
 
 ## Not signed off
 
@@ -148,7 +149,7 @@ Only SIGNOFF PASS is signed off, and Karvel is not: the sign-off ends SIGNOFF OP
 - Rows period_jitter, duty_cycle_low, duty_cycle_high and power, and the logic through the stock flow (logic_setup_slack, logic_hold_slack, logic_route), are not built.
 - The ring is not drawn, so no figure comes from an extracted layout, and the range rows hold the schematic with its wire estimates only.
 - Plan figures that are missed: local g of the ring (0.185 to 0.382 against 0.2 to 0.3), its drift at ss and ff (2.08% and 2.03% against 2%), the control triangle against C1's (-2.1 to -3.0% against 0.5%), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
-- CI is not green yet, and takes too long. In the CI run every row that is built was met and the three faults were caught, but the ring bench hit its 30-minute time-out at tt and ff, so the sign-off ended SIGNOFF FAIL. The time-outs are now 60 minutes for the ring (it takes 8 to 10 wall minutes alone), 150 for the loop and 45 for the model, and the longest benches start first. This configuration has not been run whole. The CI run took 106 minutes against the aim of about 60.
+- CI takes too long. The CI run of 2a63a3f ended SIGNOFF OPEN, with every built row met at every corner it names and the three faults caught, in 76 minutes against the aim of about 60 (pending ci_time, with three attempts in `doc/failures.md`).
 
 ## Running it
 

@@ -109,8 +109,9 @@ The loop bench runs the specification's split at N = 16 (a settling run with the
 - The bench's wall time is still missed. The aim is about 45 minutes a corner with two ngspice processes, and a corner took 58 to 62 minutes with the machine loaded as CI would load it (loop bench, tt, ss and ff, best 58.4 minutes at ss). The two step runs alone take 46 to 54 CPU minutes, and with the settling run's 20 minutes two processes cannot finish under about 50 minutes. Attempts:
   1. The runs overlap on two processes, with the settling run beside the preset and the phase step, and the frequency step and lock runs after them. Kept.
   2. A coarser time step and quiet outputs in the settling run (above). Not kept.
+  3. KLU in place of Sparse in every transient deck of the bench and of the characterisation, and the settling run's stand-in ring with its outputs held. Kept. Over 30 ns of an open run at tt KLU gave the same ring edges to 1e-4 ps, 1.6 times faster; held outputs gave the same settling trajectory to 0.1 ps over its first microsecond at tt, 18% faster. In the CI run of 2a63a3f the bench took 77 to 82 CPU minutes a corner (113 to 119 before), the two step runs 40 to 45 together (46 to 54 each before), and 54 to 59 wall minutes a corner, with every figure as before except the frequency step at ff (4.2% against 4.3%).
 
-  No further cut was found that keeps the runs as the plan fixes them (two 1.5 us step runs, a 4.5 us settling run, 25 ps steps).
+  The bench is now near its floor on two processes: about 40 CPU minutes a process a corner, which CI's load stretches to 54 to 59 minutes. No further cut was found that keeps the runs as the plan fixes them (two 1.5 us step runs, a 4.5 us settling run, 25 ps steps); what would help is a cheaper whole core, whose divider holds 302 of its 873 transistors.
 - Reruns of the bench at tt and ss on the final v_to_i were stopped at 21:51, after they had reached the phase-step and settling runs, to free the machine for the CI run, which runs the bench at every corner on the final schematics.
 - The full transistor settling run at tt (the make target) was stopped 50 minutes into its 4.5 us run to free the machine, and gave only its preset (band 12, trim 5, pump code 12, 0.9075 V, 799.975 MHz, open-core Kv 217.7 MHz/V against 220.8 MHz/V in the model). The target has given no settling figure at any corner. A second start of `make loop-full` at tt (22:05) was stopped at 22:45 to leave the cores to the CI run, again after its preset (band 12, trim 5, 0.9075 V).
 
@@ -154,5 +155,9 @@ Still missed on the model bench, with no attempt made yet:
 
 ## CI
 
-- The first whole CI run of this configuration (`.ci/run` on a clean clone of commit 7acb4ee, `signoff run -j 8`) ran up to 16 ngspice processes on 8 cores, because every command bench may run two. The ring bench, which takes 11 to 14 CPU minutes alone, took more than its 30 minutes at tt and ff and was stopped by signoff's time-out, so rows range_low, range_high, band_overlap and band_hold had no figure there. At ss it finished in 21.4 CPU minutes with the figures of the bench's own run to the last digit. The ring's time-out is now 60 minutes, the loop's 150 and the model's 45, and the configuration lists the longest benches first so that they start first. This has not been run whole yet. The CI run took 106 minutes (6349 s, 603 CPU minutes) against the aim of about 60, with every other built row met and the three planted faults caught. The loop bench sets the wall time (76.7 to 87.7 minutes a corner in that run).
-
+- The first whole CI run of this configuration (`.ci/run` on a clean clone of commit 7acb4ee, `signoff run -j 8`) ran up to 16 ngspice processes on 8 cores, because every command bench may run two. The ring bench, which takes 11 to 14 CPU minutes alone, took more than its 30 minutes at tt and ff and was stopped by signoff's time-out, so rows range_low, range_high, band_overlap and band_hold had no figure there. At ss it finished in 21.4 CPU minutes with the figures of the bench's own run to the last digit. The ring's time-out is now 60 minutes, the loop's 150 and the model's 45, and the configuration lists the longest benches first so that they would start first (they did not; see below). The CI run took 106 minutes (6349 s, 603 CPU minutes) against the aim of about 60, with every other built row met and the three planted faults caught. The loop bench sets the wall time (76.7 to 87.7 minutes a corner in that run).
+- The order of the benches in the configuration does not decide which runs start first: signoff starts them in the order of the locked rows that need them. In the CI run of 2a63a3f (`signoff run -j 8`) the first eight runs were ring and model at every corner and loop at tt and ss; loop at ff, the ninth, started when the first model run ended, 12.8 minutes in, and ended last, 66.4 minutes in. The three faults then took 551 s, mostly the model bench rerun at every corner for row tracking_bandwidth.
+- CI time against the aim of about 60 minutes, attempts:
+  1. Time-outs of 60, 150 and 45 minutes for the ring, loop and model benches, and the longest benches listed first (commit 66f2d61). The ring no longer timed out; the order had no effect (above). The landing CI run of b8996c6 passed in 5259 s (88 minutes).
+  2. The loop bench's runs overlapped on its two processes (see Loop bench, attempt 1), before the first CI run: 106 minutes (6349 s) in the run of 7acb4ee.
+  3. KLU and the quiet stand-in ring (see Loop bench, attempt 3), with KLU in the pump charge deck too (the same charges to 0.005 aC on its first mismatch sample, 10% faster): 76 minutes (4573 s) in the CI run of 2a63a3f, SIGNOFF OPEN, every built row met and the three faults caught. Still missed. With the loop at ff started at once, and the 9 minutes of faults after the rows, the floor on this machine is about 70 minutes with the runs as the specification and the plan fix them.
