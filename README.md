@@ -108,7 +108,15 @@ Bench `loop` runs the specification's split at N = 16 (800 MHz) at every corner,
 ![Loop bench at ss](doc/lock_ss.png)
 ![Loop bench at ff](doc/lock_ff.png)
 
-The full transistor settling run (`make loop-full`) has no result yet at any corner. It was started twice at tt and stopped both times after its preset (band 12, trim 5, 0.9075 V, 799.975 MHz) to leave the cores to other runs.
+The full transistor settling run (`make loop-full CORNER=tt,ss,ff` on commit 2a63a3f, the commit of the CI run) runs the whole core on transistors from the same presets and a 2.2 ns start for 4.5 µs. It settles a little more slowly than the split's settling run, whose v_to_i, ring and divider are behavioural, and leaves a larger error over its last 20 cycles, still well inside row lock's 100 ps:
+
+| figure (make loop-full, schematic) | tt | ss | ff |
+|---|---|---|---|
+| phase error over the last 20 cycles (ps; the split's settling run in CI) | 27.5 (20.2) | 51.9 (37.4) | 13.3 (8.3) |
+| time to 100 ps and to 50 ps (µs; the split's) | 2.58, 3.58 (2.48, 3.18) | 2.84, 4.14 (2.58, 3.60) | 2.40, 2.84 (2.34, 2.76) |
+| drift over the last 20 cycles (ps), stalls | 6.1, 0 | 9.4, 0 | -0.1, 0 |
+| model, with its ring fitted to the open runs, against the run, measured as the step rows measure it (%) | 5.2 | 4.2 | 5.5 |
+| CPU of the 4.5 µs run, of the whole corner (minutes) | 47.3, 55.7 | 46.4, 53.7 | 55.5, 65.6 |
 
 ### Model and controller
 
@@ -166,7 +174,7 @@ CI runs `.ci/run`, which installs what it uses, runs both of these and prints th
 |---|---|
 | `make parameters` | runs the model bench at tt and writes `model/karvel/data/tt.json` (generated, used by the logic bench) |
 | `make logic` | the logic bench alone |
-| `make loop-full CORNER=tt` | the whole core on transistors from a 2.2 ns start for 4.5 µs (outside CI, about an hour of CPU) |
+| `make loop-full CORNER=tt` | the whole core on transistors from a 2.2 ns start for 4.5 µs (outside CI, 54 to 66 CPU minutes a corner; `CORNER=tt,ss,ff` runs all three at once) |
 | `make plots` | the figures in `doc/` from the last `make signoff` |
 
 A single bench can be run while designing, for example `signoff sim signoff/karvel.toml ring --corner ss`.

@@ -113,7 +113,8 @@ The loop bench runs the specification's split at N = 16 (a settling run with the
 
   The bench is now near its floor on two processes: about 40 CPU minutes a process a corner, which CI's load stretches to 54 to 59 minutes. No further cut was found that keeps the runs as the plan fixes them (two 1.5 us step runs, a 4.5 us settling run, 25 ps steps); what would help is a cheaper whole core, whose divider holds 302 of its 873 transistors.
 - Reruns of the bench at tt and ss on the final v_to_i were stopped at 21:51, after they had reached the phase-step and settling runs, to free the machine for the CI run, which runs the bench at every corner on the final schematics.
-- The full transistor settling run at tt (the make target) was stopped 50 minutes into its 4.5 us run to free the machine, and gave only its preset (band 12, trim 5, pump code 12, 0.9075 V, 799.975 MHz, open-core Kv 217.7 MHz/V against 220.8 MHz/V in the model). The target has given no settling figure at any corner. A second start of `make loop-full` at tt (22:05) was stopped at 22:45 to leave the cores to the CI run, again after its preset (band 12, trim 5, 0.9075 V).
+- The full transistor settling run at tt (the make target) was stopped 50 minutes into its 4.5 us run to free the machine, and gave only its preset (band 12, trim 5, pump code 12, 0.9075 V, 799.975 MHz, open-core Kv 217.7 MHz/V against 220.8 MHz/V in the model). The target gave no settling figure from these two starts. A second start of `make loop-full` at tt (22:05) was stopped at 22:45 to leave the cores to the CI run, again after its preset (band 12, trim 5, 0.9075 V).
+- With KLU `make loop-full CORNER=tt,ss,ff` (commit 2a63a3f) ran all three corners at once in 62 wall minutes, 54 to 66 CPU minutes a corner. The whole transistor core settled from 2.2 ns to 27.5, 51.9 and 13.3 ps over its last 20 cycles at tt, ss and ff (row lock: 100 ps), against 20.2, 37.4 and 8.3 ps from the split's settling run in CI, and reached 50 ps at 3.58, 4.14 and 2.84 us against 3.18, 3.60 and 2.76 us. The split's behavioural v_to_i, ring and divider thus read 27 to 37% less final error than the transistors; why has not been looked into. Both meet the row at every corner.
 
 ## Model
 
