@@ -23,6 +23,8 @@ The runs are named as follows.
 |---|---|
 | CI | `.ci/run` on a clean clone of commit 2a63a3f (`signoff run signoff/karvel.toml -j 8`), started 2026-12-21 01:58, 76 minutes, SIGNOFF OPEN |
 
+A second `.ci/run` on a clean clone of commit c63907c, which changes only documents, plots, the plot rule and comments after 2a63a3f, ended SIGNOFF OPEN with the same figures to the last digit, in 70 minutes (4198 s: 58.7 for the rows, 10.7 for the faults).
+
 An earlier CI run, on commit 7acb4ee (2026-12-20), gave the same figures to the printed digits, except the frequency step at ff (4.3% there) and the model's spread figures at ff listed under Model and controller; its ring bench hit the 30-minute time-out it then had at tt and ff.
 
 ### Rows of the specification
@@ -157,7 +159,7 @@ Only SIGNOFF PASS is signed off, and Karvel is not: the sign-off ends SIGNOFF OP
 - Rows period_jitter, duty_cycle_low, duty_cycle_high and power, and the logic through the stock flow (logic_setup_slack, logic_hold_slack, logic_route), are not built.
 - The ring is not drawn, so no figure comes from an extracted layout, and the range rows hold the schematic with its wire estimates only.
 - Plan figures that are missed: local g of the ring (0.185 to 0.382 against 0.2 to 0.3), its drift at ss and ff (2.08% and 2.03% against 2%), the control triangle against C1's (-2.1 to -3.0% against 0.5%), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
-- CI takes too long. The CI run of 2a63a3f ended SIGNOFF OPEN, with every built row met at every corner it names and the three faults caught, in 76 minutes against the aim of about 60 (pending ci_time, with three attempts in `doc/failures.md`).
+- CI takes too long. The CI run of 2a63a3f ended SIGNOFF OPEN, with every built row met at every corner it names and the three faults caught, in 76 minutes (70 in a second run) against the aim of about 60 (pending ci_time, with three attempts in `doc/failures.md`).
 
 ## Running it
 

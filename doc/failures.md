@@ -161,4 +161,4 @@ Still missed on the model bench, with no attempt made yet:
 - CI time against the aim of about 60 minutes, attempts:
   1. Time-outs of 60, 150 and 45 minutes for the ring, loop and model benches, and the longest benches listed first (commit 66f2d61). The ring no longer timed out; the order had no effect (above). The landing CI run of b8996c6 passed in 5259 s (88 minutes).
   2. The loop bench's runs overlapped on its two processes (see Loop bench, attempt 1), before the first CI run: 106 minutes (6349 s) in the run of 7acb4ee.
-  3. KLU and the quiet stand-in ring (see Loop bench, attempt 3), with KLU in the pump charge deck too (the same charges to 0.005 aC on its first mismatch sample, 10% faster): 76 minutes (4573 s) in the CI run of 2a63a3f, SIGNOFF OPEN, every built row met and the three faults caught. Still missed. With the loop at ff started at once, and the 9 minutes of faults after the rows, the floor on this machine is about 70 minutes with the runs as the specification and the plan fix them.
+  3. KLU and the quiet stand-in ring (see Loop bench, attempt 3), with KLU in the pump charge deck too (the same charges to 0.005 aC on its first mismatch sample, 10% faster): 76 minutes (4573 s) in the CI run of 2a63a3f, SIGNOFF OPEN, every built row met and the three faults caught. A second CI run, on c63907c (documents only since), took 70 minutes (4198 s) with the same figures. Still missed. With the loop at ff started at once, and the 9 minutes of faults after the rows, the floor on this machine is about 70 minutes with the runs as the specification and the plan fix them.
