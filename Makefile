@@ -13,7 +13,7 @@ netlist: $(NETLISTS)
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in xschem ngspice signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in xschem ngspice magic netgen signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
 
 # xschem can exit 1 without a netlist when HOME has no .xschem
@@ -45,11 +45,21 @@ loop-full: netlist
 RUN ?= build/signoff/karvel/spec
 RUN_NAME ?= make signoff
 plots:
-	$(PYTHON) benches/ring.py plot doc/tuning.png $(RUN)/ring/tt/tuning.csv $(RUN)/ring/ss/tuning.csv $(RUN)/ring/ff/tuning.csv --title "Ring tuning over the usable control range, schematic, bench ring, $(RUN_NAME)"
+	$(PYTHON) benches/ring.py plot doc/tuning.png $(RUN)/ring/tt/tuning.csv $(RUN)/ring/ss/tuning.csv $(RUN)/ring/ff/tuning.csv --title "Ring tuning over the usable control range, extracted ring, bench ring, $(RUN_NAME)"
 	for corner in tt ss ff; do \
-	  $(PYTHON) benches/plots.py lock $(RUN)/loop/$$corner doc/lock_$$corner.png --title "Loop bench at $$corner, schematic and model, N = 16, $(RUN_NAME)" || exit 1; \
+	  $(PYTHON) benches/plots.py lock $(RUN)/loop/$$corner doc/lock_$$corner.png --title "Loop bench at $$corner, extracted ring with schematic blocks, and model, N = 16, $(RUN_NAME)" || exit 1; \
 	done
 	$(PYTHON) benches/plots.py spectrum $(RUN)/model/tt/n16_deep.npz doc/spectrum_tt.png --title "Spread spectrum, +-0.5% at 800 MHz, model at tt, bench model, $(RUN_NAME)"
+
+# The ring's layout, drawn by layout/ring.tcl; Magic reads stdin after a script error, so give it none
+.PHONY: layout layout-png
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl < /dev/null
+	@test -s build/layout/ring.gds
+
+# KLayout's Python ($(PYTHON_EXE)) renders the committed picture from the GDS just built
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/ring.gds doc/ring_layout.png --title "Karvel ring oscillator, drawn in Magic, make layout-png"
 
 clean:
 	rm -rf build

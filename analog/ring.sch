@@ -16,12 +16,12 @@ C {ipin.sym} -560 180 0 0 {name=p8 lab=band3}
 C {opin.sym} -560 220 0 0 {name=p9 lab=out_p}
 C {opin.sym} -560 260 0 0 {name=p10 lab=out_n}
 T {STAGE 1 P} -40 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M101 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M101 W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=head1_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=starve_p}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {4x M73 in v_to_i} -40 50 0 0 0.2 0.2 {}
+T {4x M73 in v_to_i, two fingers on one drain} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M102 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l5 lab=phase1_p}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=out_p}
@@ -46,12 +46,12 @@ C {lab_pin.sym} 780 0 0 0 {name=l18 lab=phase1_n}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=foot1_p}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
 T {latch to the other side} 760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M106 W=16 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M106 W=16 L=0.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=foot1_p}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=starve_n}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
-T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V} 960 50 0 0 0.2 0.2 {}
+T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V, two fingers on one drain} 960 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M115 W=1.13 L=1.13 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 980 200 0 0 {name=l26 lab=phase1_p}
@@ -123,12 +123,12 @@ C {lab_pin.sym} 3420 30 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 3420 0 0 0 {name=l68 lab=vss}
 T {weight 8} 3360 50 0 0 0.2 0.2 {}
 T {STAGE 2 P} -40 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M201 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M201 W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l69 lab=head2_p}
 C {lab_pin.sym} -20 400 0 0 {name=l70 lab=starve_p}
 C {lab_pin.sym} 20 370 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l72 lab=vdd}
-T {4x M73 in v_to_i} -40 450 0 0 0.2 0.2 {}
+T {4x M73 in v_to_i, two fingers on one drain} -40 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M202 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l73 lab=phase2_p}
 C {lab_pin.sym} 180 400 0 0 {name=l74 lab=phase1_p}
@@ -153,12 +153,12 @@ C {lab_pin.sym} 780 400 0 0 {name=l86 lab=phase2_n}
 C {lab_pin.sym} 820 430 0 0 {name=l87 lab=foot2_p}
 C {lab_pin.sym} 820 400 0 0 {name=l88 lab=vss}
 T {latch to the other side} 760 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M206 W=16 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M206 W=16 L=0.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l89 lab=foot2_p}
 C {lab_pin.sym} 980 400 0 0 {name=l90 lab=starve_n}
 C {lab_pin.sym} 1020 430 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1020 400 0 0 {name=l92 lab=vss}
-T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V} 960 450 0 0 0.2 0.2 {}
+T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V, two fingers on one drain} 960 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M215 W=1.13 L=1.13 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 980 600 0 0 {name=l94 lab=phase2_p}
@@ -230,12 +230,12 @@ C {lab_pin.sym} 3420 430 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 3420 400 0 0 {name=l136 lab=vss}
 T {weight 8} 3360 450 0 0 0.2 0.2 {}
 T {STAGE 3 P} -40 640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M301 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M301 W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l137 lab=head3_p}
 C {lab_pin.sym} -20 800 0 0 {name=l138 lab=starve_p}
 C {lab_pin.sym} 20 770 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 20 800 0 0 {name=l140 lab=vdd}
-T {4x M73 in v_to_i} -40 850 0 0 0.2 0.2 {}
+T {4x M73 in v_to_i, two fingers on one drain} -40 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=M302 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 830 0 0 {name=l141 lab=out_p}
 C {lab_pin.sym} 180 800 0 0 {name=l142 lab=phase2_p}
@@ -260,12 +260,12 @@ C {lab_pin.sym} 780 800 0 0 {name=l154 lab=out_n}
 C {lab_pin.sym} 820 830 0 0 {name=l155 lab=foot3_p}
 C {lab_pin.sym} 820 800 0 0 {name=l156 lab=vss}
 T {latch to the other side} 760 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M306 W=16 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M306 W=16 L=0.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l157 lab=foot3_p}
 C {lab_pin.sym} 980 800 0 0 {name=l158 lab=starve_n}
 C {lab_pin.sym} 1020 830 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1020 800 0 0 {name=l160 lab=vss}
-T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V} 960 850 0 0 0.2 0.2 {}
+T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V, two fingers on one drain} 960 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=M315 W=1.13 L=1.13 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 980 1000 0 0 {name=l162 lab=out_p}
@@ -337,12 +337,12 @@ C {lab_pin.sym} 3420 830 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 3420 800 0 0 {name=l204 lab=vss}
 T {weight 8} 3360 850 0 0 0.2 0.2 {}
 T {STAGE 1 N} -40 1040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M401 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M401 W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l205 lab=head1_n}
 C {lab_pin.sym} -20 1200 0 0 {name=l206 lab=starve_p}
 C {lab_pin.sym} 20 1170 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l208 lab=vdd}
-T {4x M73 in v_to_i} -40 1250 0 0 0.2 0.2 {}
+T {4x M73 in v_to_i, two fingers on one drain} -40 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=M402 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1230 0 0 {name=l209 lab=phase1_n}
 C {lab_pin.sym} 180 1200 0 0 {name=l210 lab=out_n}
@@ -367,12 +367,12 @@ C {lab_pin.sym} 780 1200 0 0 {name=l222 lab=phase1_p}
 C {lab_pin.sym} 820 1230 0 0 {name=l223 lab=foot1_n}
 C {lab_pin.sym} 820 1200 0 0 {name=l224 lab=vss}
 T {latch to the other side} 760 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M406 W=16 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M406 W=16 L=0.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l225 lab=foot1_n}
 C {lab_pin.sym} 980 1200 0 0 {name=l226 lab=starve_n}
 C {lab_pin.sym} 1020 1230 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l228 lab=vss}
-T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V} 960 1250 0 0 0.2 0.2 {}
+T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V, two fingers on one drain} 960 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=M415 W=1.13 L=1.13 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1370 0 0 {name=l229 lab=vss}
 C {lab_pin.sym} 980 1400 0 0 {name=l230 lab=phase1_n}
@@ -444,12 +444,12 @@ C {lab_pin.sym} 3420 1230 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 3420 1200 0 0 {name=l272 lab=vss}
 T {weight 8} 3360 1250 0 0 0.2 0.2 {}
 T {STAGE 2 N} -40 1440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M501 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M501 W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l273 lab=head2_n}
 C {lab_pin.sym} -20 1600 0 0 {name=l274 lab=starve_p}
 C {lab_pin.sym} 20 1570 0 0 {name=l275 lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=l276 lab=vdd}
-T {4x M73 in v_to_i} -40 1650 0 0 0.2 0.2 {}
+T {4x M73 in v_to_i, two fingers on one drain} -40 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1600 0 0 {name=M502 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1630 0 0 {name=l277 lab=phase2_n}
 C {lab_pin.sym} 180 1600 0 0 {name=l278 lab=phase1_n}
@@ -474,12 +474,12 @@ C {lab_pin.sym} 780 1600 0 0 {name=l290 lab=phase2_p}
 C {lab_pin.sym} 820 1630 0 0 {name=l291 lab=foot2_n}
 C {lab_pin.sym} 820 1600 0 0 {name=l292 lab=vss}
 T {latch to the other side} 760 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=M506 W=16 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=M506 W=16 L=0.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1570 0 0 {name=l293 lab=foot2_n}
 C {lab_pin.sym} 980 1600 0 0 {name=l294 lab=starve_n}
 C {lab_pin.sym} 1020 1630 0 0 {name=l295 lab=vss}
 C {lab_pin.sym} 1020 1600 0 0 {name=l296 lab=vss}
-T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V} 960 1650 0 0 0.2 0.2 {}
+T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V, two fingers on one drain} 960 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=M515 W=1.13 L=1.13 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1770 0 0 {name=l297 lab=vss}
 C {lab_pin.sym} 980 1800 0 0 {name=l298 lab=phase2_n}
@@ -551,12 +551,12 @@ C {lab_pin.sym} 3420 1630 0 0 {name=l339 lab=vss}
 C {lab_pin.sym} 3420 1600 0 0 {name=l340 lab=vss}
 T {weight 8} 3360 1650 0 0 0.2 0.2 {}
 T {STAGE 3 N} -40 1840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M601 W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M601 W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 0 {name=l341 lab=head3_n}
 C {lab_pin.sym} -20 2000 0 0 {name=l342 lab=starve_p}
 C {lab_pin.sym} 20 1970 0 0 {name=l343 lab=vdd}
 C {lab_pin.sym} 20 2000 0 0 {name=l344 lab=vdd}
-T {4x M73 in v_to_i} -40 2050 0 0 0.2 0.2 {}
+T {4x M73 in v_to_i, two fingers on one drain} -40 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2000 0 0 {name=M602 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 2030 0 0 {name=l345 lab=out_n}
 C {lab_pin.sym} 180 2000 0 0 {name=l346 lab=phase2_n}
@@ -581,12 +581,12 @@ C {lab_pin.sym} 780 2000 0 0 {name=l358 lab=out_p}
 C {lab_pin.sym} 820 2030 0 0 {name=l359 lab=foot3_n}
 C {lab_pin.sym} 820 2000 0 0 {name=l360 lab=vss}
 T {latch to the other side} 760 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M606 W=16 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M606 W=16 L=0.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1970 0 0 {name=l361 lab=foot3_n}
 C {lab_pin.sym} 980 2000 0 0 {name=l362 lab=starve_n}
 C {lab_pin.sym} 1020 2030 0 0 {name=l363 lab=vss}
 C {lab_pin.sym} 1020 2000 0 0 {name=l364 lab=vss}
-T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V} 960 2050 0 0 0.2 0.2 {}
+T {8x the M71 diode at trim 0, long for a stiff source at 1.71 V, two fingers on one drain} 960 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=M615 W=1.13 L=1.13 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2170 0 0 {name=l365 lab=vss}
 C {lab_pin.sym} 980 2200 0 0 {name=l366 lab=out_n}
@@ -707,197 +707,5 @@ C {lab_pin.sym} 1420 2430 0 0 {name=l439 lab=vss}
 C {lab_pin.sym} 1420 2400 0 0 {name=l440 lab=vss}
 T {static, minimum size} 1360 2450 0 0 0.2 0.2 {}
 T {WIRE LOADS} -40 2640 0 0 0.3 0.3 {}
-T {Net lengths come from a floorplan sketch: six half-stage cells of about 12 x 14 um in two rows of three,\nwith the band capacitors over each cell. A 0.14 um metal 1 wire between two neighbours extracts at 0.177 fF/um\nwith the ngspice() extraction style of sky130A.tech (libs.tech/magic), counting the coupling as load.} -40 2680 0 0 0.25 0.25 {}
-C {capa.sym} 0 2800 0 0 {name=Cw1 value=6.73f m=1}
-C {lab_pin.sym} 0 2770 0 0 {name=l441 lab=phase1_p}
-C {lab_pin.sym} 0 2830 0 0 {name=l442 lab=vss}
-T {38 um x 0.177 fF/um} -40 2850 0 0 0.2 0.2 {}
-C {capa.sym} 200 2800 0 0 {name=Cw2 value=6.73f m=1}
-C {lab_pin.sym} 200 2770 0 0 {name=l443 lab=phase2_p}
-C {lab_pin.sym} 200 2830 0 0 {name=l444 lab=vss}
-T {38 um x 0.177 fF/um} 160 2850 0 0 0.2 0.2 {}
-C {capa.sym} 400 2800 0 0 {name=Cw3 value=9.91f m=1}
-C {lab_pin.sym} 400 2770 0 0 {name=l445 lab=out_p}
-C {lab_pin.sym} 400 2830 0 0 {name=l446 lab=vss}
-T {56 um x 0.177 fF/um} 360 2850 0 0 0.2 0.2 {}
-C {capa.sym} 600 2800 0 0 {name=Cw4 value=6.73f m=1}
-C {lab_pin.sym} 600 2770 0 0 {name=l447 lab=phase1_n}
-C {lab_pin.sym} 600 2830 0 0 {name=l448 lab=vss}
-T {38 um x 0.177 fF/um} 560 2850 0 0 0.2 0.2 {}
-C {capa.sym} 800 2800 0 0 {name=Cw5 value=6.73f m=1}
-C {lab_pin.sym} 800 2770 0 0 {name=l449 lab=phase2_n}
-C {lab_pin.sym} 800 2830 0 0 {name=l450 lab=vss}
-T {38 um x 0.177 fF/um} 760 2850 0 0 0.2 0.2 {}
-C {capa.sym} 1000 2800 0 0 {name=Cw6 value=9.91f m=1}
-C {lab_pin.sym} 1000 2770 0 0 {name=l451 lab=out_n}
-C {lab_pin.sym} 1000 2830 0 0 {name=l452 lab=vss}
-T {56 um x 0.177 fF/um} 960 2850 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2800 0 0 {name=Cw7 value=0.71f m=1}
-C {lab_pin.sym} 1200 2770 0 0 {name=l453 lab=head1_p}
-C {lab_pin.sym} 1200 2830 0 0 {name=l454 lab=vss}
-T {4 um x 0.177 fF/um} 1160 2850 0 0 0.2 0.2 {}
-C {capa.sym} 1400 2800 0 0 {name=Cw8 value=0.71f m=1}
-C {lab_pin.sym} 1400 2770 0 0 {name=l455 lab=foot1_p}
-C {lab_pin.sym} 1400 2830 0 0 {name=l456 lab=vss}
-T {4 um x 0.177 fF/um} 1360 2850 0 0 0.2 0.2 {}
-C {capa.sym} 1600 2800 0 0 {name=Cw9 value=0.71f m=1}
-C {lab_pin.sym} 1600 2770 0 0 {name=l457 lab=head2_p}
-C {lab_pin.sym} 1600 2830 0 0 {name=l458 lab=vss}
-T {4 um x 0.177 fF/um} 1560 2850 0 0 0.2 0.2 {}
-C {capa.sym} 1800 2800 0 0 {name=Cw10 value=0.71f m=1}
-C {lab_pin.sym} 1800 2770 0 0 {name=l459 lab=foot2_p}
-C {lab_pin.sym} 1800 2830 0 0 {name=l460 lab=vss}
-T {4 um x 0.177 fF/um} 1760 2850 0 0 0.2 0.2 {}
-C {capa.sym} 2000 2800 0 0 {name=Cw11 value=0.71f m=1}
-C {lab_pin.sym} 2000 2770 0 0 {name=l461 lab=head3_p}
-C {lab_pin.sym} 2000 2830 0 0 {name=l462 lab=vss}
-T {4 um x 0.177 fF/um} 1960 2850 0 0 0.2 0.2 {}
-C {capa.sym} 2200 2800 0 0 {name=Cw12 value=0.71f m=1}
-C {lab_pin.sym} 2200 2770 0 0 {name=l463 lab=foot3_p}
-C {lab_pin.sym} 2200 2830 0 0 {name=l464 lab=vss}
-T {4 um x 0.177 fF/um} 2160 2850 0 0 0.2 0.2 {}
-C {capa.sym} 2400 2800 0 0 {name=Cw13 value=0.71f m=1}
-C {lab_pin.sym} 2400 2770 0 0 {name=l465 lab=head1_n}
-C {lab_pin.sym} 2400 2830 0 0 {name=l466 lab=vss}
-T {4 um x 0.177 fF/um} 2360 2850 0 0 0.2 0.2 {}
-C {capa.sym} 2600 2800 0 0 {name=Cw14 value=0.71f m=1}
-C {lab_pin.sym} 2600 2770 0 0 {name=l467 lab=foot1_n}
-C {lab_pin.sym} 2600 2830 0 0 {name=l468 lab=vss}
-T {4 um x 0.177 fF/um} 2560 2850 0 0 0.2 0.2 {}
-C {capa.sym} 2800 2800 0 0 {name=Cw15 value=0.71f m=1}
-C {lab_pin.sym} 2800 2770 0 0 {name=l469 lab=head2_n}
-C {lab_pin.sym} 2800 2830 0 0 {name=l470 lab=vss}
-T {4 um x 0.177 fF/um} 2760 2850 0 0 0.2 0.2 {}
-C {capa.sym} 3000 2800 0 0 {name=Cw16 value=0.71f m=1}
-C {lab_pin.sym} 3000 2770 0 0 {name=l471 lab=foot2_n}
-C {lab_pin.sym} 3000 2830 0 0 {name=l472 lab=vss}
-T {4 um x 0.177 fF/um} 2960 2850 0 0 0.2 0.2 {}
-C {capa.sym} 0 3000 0 0 {name=Cw17 value=0.71f m=1}
-C {lab_pin.sym} 0 2970 0 0 {name=l473 lab=head3_n}
-C {lab_pin.sym} 0 3030 0 0 {name=l474 lab=vss}
-T {4 um x 0.177 fF/um} -40 3050 0 0 0.2 0.2 {}
-C {capa.sym} 200 3000 0 0 {name=Cw18 value=0.71f m=1}
-C {lab_pin.sym} 200 2970 0 0 {name=l475 lab=foot3_n}
-C {lab_pin.sym} 200 3030 0 0 {name=l476 lab=vss}
-T {4 um x 0.177 fF/um} 160 3050 0 0 0.2 0.2 {}
-C {capa.sym} 400 3000 0 0 {name=Cw19 value=0.71f m=1}
-C {lab_pin.sym} 400 2970 0 0 {name=l477 lab=cap1_p0}
-C {lab_pin.sym} 400 3030 0 0 {name=l478 lab=vss}
-T {4 um x 0.177 fF/um} 360 3050 0 0 0.2 0.2 {}
-C {capa.sym} 600 3000 0 0 {name=Cw20 value=0.71f m=1}
-C {lab_pin.sym} 600 2970 0 0 {name=l479 lab=cap1_p1}
-C {lab_pin.sym} 600 3030 0 0 {name=l480 lab=vss}
-T {4 um x 0.177 fF/um} 560 3050 0 0 0.2 0.2 {}
-C {capa.sym} 800 3000 0 0 {name=Cw21 value=0.71f m=1}
-C {lab_pin.sym} 800 2970 0 0 {name=l481 lab=cap1_p2}
-C {lab_pin.sym} 800 3030 0 0 {name=l482 lab=vss}
-T {4 um x 0.177 fF/um} 760 3050 0 0 0.2 0.2 {}
-C {capa.sym} 1000 3000 0 0 {name=Cw22 value=0.71f m=1}
-C {lab_pin.sym} 1000 2970 0 0 {name=l483 lab=cap1_p3}
-C {lab_pin.sym} 1000 3030 0 0 {name=l484 lab=vss}
-T {4 um x 0.177 fF/um} 960 3050 0 0 0.2 0.2 {}
-C {capa.sym} 1200 3000 0 0 {name=Cw23 value=0.71f m=1}
-C {lab_pin.sym} 1200 2970 0 0 {name=l485 lab=cap2_p0}
-C {lab_pin.sym} 1200 3030 0 0 {name=l486 lab=vss}
-T {4 um x 0.177 fF/um} 1160 3050 0 0 0.2 0.2 {}
-C {capa.sym} 1400 3000 0 0 {name=Cw24 value=0.71f m=1}
-C {lab_pin.sym} 1400 2970 0 0 {name=l487 lab=cap2_p1}
-C {lab_pin.sym} 1400 3030 0 0 {name=l488 lab=vss}
-T {4 um x 0.177 fF/um} 1360 3050 0 0 0.2 0.2 {}
-C {capa.sym} 1600 3000 0 0 {name=Cw25 value=0.71f m=1}
-C {lab_pin.sym} 1600 2970 0 0 {name=l489 lab=cap2_p2}
-C {lab_pin.sym} 1600 3030 0 0 {name=l490 lab=vss}
-T {4 um x 0.177 fF/um} 1560 3050 0 0 0.2 0.2 {}
-C {capa.sym} 1800 3000 0 0 {name=Cw26 value=0.71f m=1}
-C {lab_pin.sym} 1800 2970 0 0 {name=l491 lab=cap2_p3}
-C {lab_pin.sym} 1800 3030 0 0 {name=l492 lab=vss}
-T {4 um x 0.177 fF/um} 1760 3050 0 0 0.2 0.2 {}
-C {capa.sym} 2000 3000 0 0 {name=Cw27 value=0.71f m=1}
-C {lab_pin.sym} 2000 2970 0 0 {name=l493 lab=cap3_p0}
-C {lab_pin.sym} 2000 3030 0 0 {name=l494 lab=vss}
-T {4 um x 0.177 fF/um} 1960 3050 0 0 0.2 0.2 {}
-C {capa.sym} 2200 3000 0 0 {name=Cw28 value=0.71f m=1}
-C {lab_pin.sym} 2200 2970 0 0 {name=l495 lab=cap3_p1}
-C {lab_pin.sym} 2200 3030 0 0 {name=l496 lab=vss}
-T {4 um x 0.177 fF/um} 2160 3050 0 0 0.2 0.2 {}
-C {capa.sym} 2400 3000 0 0 {name=Cw29 value=0.71f m=1}
-C {lab_pin.sym} 2400 2970 0 0 {name=l497 lab=cap3_p2}
-C {lab_pin.sym} 2400 3030 0 0 {name=l498 lab=vss}
-T {4 um x 0.177 fF/um} 2360 3050 0 0 0.2 0.2 {}
-C {capa.sym} 2600 3000 0 0 {name=Cw30 value=0.71f m=1}
-C {lab_pin.sym} 2600 2970 0 0 {name=l499 lab=cap3_p3}
-C {lab_pin.sym} 2600 3030 0 0 {name=l500 lab=vss}
-T {4 um x 0.177 fF/um} 2560 3050 0 0 0.2 0.2 {}
-C {capa.sym} 2800 3000 0 0 {name=Cw31 value=0.71f m=1}
-C {lab_pin.sym} 2800 2970 0 0 {name=l501 lab=cap1_n0}
-C {lab_pin.sym} 2800 3030 0 0 {name=l502 lab=vss}
-T {4 um x 0.177 fF/um} 2760 3050 0 0 0.2 0.2 {}
-C {capa.sym} 3000 3000 0 0 {name=Cw32 value=0.71f m=1}
-C {lab_pin.sym} 3000 2970 0 0 {name=l503 lab=cap1_n1}
-C {lab_pin.sym} 3000 3030 0 0 {name=l504 lab=vss}
-T {4 um x 0.177 fF/um} 2960 3050 0 0 0.2 0.2 {}
-C {capa.sym} 0 3200 0 0 {name=Cw33 value=0.71f m=1}
-C {lab_pin.sym} 0 3170 0 0 {name=l505 lab=cap1_n2}
-C {lab_pin.sym} 0 3230 0 0 {name=l506 lab=vss}
-T {4 um x 0.177 fF/um} -40 3250 0 0 0.2 0.2 {}
-C {capa.sym} 200 3200 0 0 {name=Cw34 value=0.71f m=1}
-C {lab_pin.sym} 200 3170 0 0 {name=l507 lab=cap1_n3}
-C {lab_pin.sym} 200 3230 0 0 {name=l508 lab=vss}
-T {4 um x 0.177 fF/um} 160 3250 0 0 0.2 0.2 {}
-C {capa.sym} 400 3200 0 0 {name=Cw35 value=0.71f m=1}
-C {lab_pin.sym} 400 3170 0 0 {name=l509 lab=cap2_n0}
-C {lab_pin.sym} 400 3230 0 0 {name=l510 lab=vss}
-T {4 um x 0.177 fF/um} 360 3250 0 0 0.2 0.2 {}
-C {capa.sym} 600 3200 0 0 {name=Cw36 value=0.71f m=1}
-C {lab_pin.sym} 600 3170 0 0 {name=l511 lab=cap2_n1}
-C {lab_pin.sym} 600 3230 0 0 {name=l512 lab=vss}
-T {4 um x 0.177 fF/um} 560 3250 0 0 0.2 0.2 {}
-C {capa.sym} 800 3200 0 0 {name=Cw37 value=0.71f m=1}
-C {lab_pin.sym} 800 3170 0 0 {name=l513 lab=cap2_n2}
-C {lab_pin.sym} 800 3230 0 0 {name=l514 lab=vss}
-T {4 um x 0.177 fF/um} 760 3250 0 0 0.2 0.2 {}
-C {capa.sym} 1000 3200 0 0 {name=Cw38 value=0.71f m=1}
-C {lab_pin.sym} 1000 3170 0 0 {name=l515 lab=cap2_n3}
-C {lab_pin.sym} 1000 3230 0 0 {name=l516 lab=vss}
-T {4 um x 0.177 fF/um} 960 3250 0 0 0.2 0.2 {}
-C {capa.sym} 1200 3200 0 0 {name=Cw39 value=0.71f m=1}
-C {lab_pin.sym} 1200 3170 0 0 {name=l517 lab=cap3_n0}
-C {lab_pin.sym} 1200 3230 0 0 {name=l518 lab=vss}
-T {4 um x 0.177 fF/um} 1160 3250 0 0 0.2 0.2 {}
-C {capa.sym} 1400 3200 0 0 {name=Cw40 value=0.71f m=1}
-C {lab_pin.sym} 1400 3170 0 0 {name=l519 lab=cap3_n1}
-C {lab_pin.sym} 1400 3230 0 0 {name=l520 lab=vss}
-T {4 um x 0.177 fF/um} 1360 3250 0 0 0.2 0.2 {}
-C {capa.sym} 1600 3200 0 0 {name=Cw41 value=0.71f m=1}
-C {lab_pin.sym} 1600 3170 0 0 {name=l521 lab=cap3_n2}
-C {lab_pin.sym} 1600 3230 0 0 {name=l522 lab=vss}
-T {4 um x 0.177 fF/um} 1560 3250 0 0 0.2 0.2 {}
-C {capa.sym} 1800 3200 0 0 {name=Cw42 value=0.71f m=1}
-C {lab_pin.sym} 1800 3170 0 0 {name=l523 lab=cap3_n3}
-C {lab_pin.sym} 1800 3230 0 0 {name=l524 lab=vss}
-T {4 um x 0.177 fF/um} 1760 3250 0 0 0.2 0.2 {}
-C {capa.sym} 2000 3200 0 0 {name=Cw43 value=15.93f m=1}
-C {lab_pin.sym} 2000 3170 0 0 {name=l525 lab=starve_p}
-C {lab_pin.sym} 2000 3230 0 0 {name=l526 lab=vss}
-T {90 um x 0.177 fF/um} 1960 3250 0 0 0.2 0.2 {}
-C {capa.sym} 2200 3200 0 0 {name=Cw44 value=15.93f m=1}
-C {lab_pin.sym} 2200 3170 0 0 {name=l527 lab=starve_n}
-C {lab_pin.sym} 2200 3230 0 0 {name=l528 lab=vss}
-T {90 um x 0.177 fF/um} 2160 3250 0 0 0.2 0.2 {}
-C {capa.sym} 2400 3200 0 0 {name=Cw45 value=15.22f m=1}
-C {lab_pin.sym} 2400 3170 0 0 {name=l529 lab=band0_b}
-C {lab_pin.sym} 2400 3230 0 0 {name=l530 lab=vss}
-T {86 um x 0.177 fF/um} 2360 3250 0 0 0.2 0.2 {}
-C {capa.sym} 2600 3200 0 0 {name=Cw46 value=15.22f m=1}
-C {lab_pin.sym} 2600 3170 0 0 {name=l531 lab=band1_b}
-C {lab_pin.sym} 2600 3230 0 0 {name=l532 lab=vss}
-T {86 um x 0.177 fF/um} 2560 3250 0 0 0.2 0.2 {}
-C {capa.sym} 2800 3200 0 0 {name=Cw47 value=15.22f m=1}
-C {lab_pin.sym} 2800 3170 0 0 {name=l533 lab=band2_b}
-C {lab_pin.sym} 2800 3230 0 0 {name=l534 lab=vss}
-T {86 um x 0.177 fF/um} 2760 3250 0 0 0.2 0.2 {}
-C {capa.sym} 3000 3200 0 0 {name=Cw48 value=15.22f m=1}
-C {lab_pin.sym} 3000 3170 0 0 {name=l535 lab=band3_b}
-C {lab_pin.sym} 3000 3230 0 0 {name=l536 lab=vss}
-T {86 um x 0.177 fF/um} 2960 3250 0 0 0.2 0.2 {}
+T {None drawn here. The wiring comes with the extracted layout (layout/ring.tcl, make layout),\nwhich is the netlist the ring is judged on.} -40 2680 0 0 0.25 0.25 {}
 T {A band switch sits between the ring node and its capacitors, so an off capacitor has no floating plate.\nA plate left floating behind an off switch is pumped by the switch junction and the frequency creeps for microseconds.} 3700 -140 0 0 0.25 0.25 {}

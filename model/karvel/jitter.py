@@ -1,0 +1,335 @@
+import math
+from dataclasses import dataclass
+from typing import Callable, Optional
+
+import numpy as np
+
+from . import analysis
+from .edges import MeasurementError
+
+MINIMUM_KICKS = 20
+WIDEST_GAP = 0.25           # of a period, between neighbouring kicks
+TOP = 10.0                  # the grid must reach this many times 1/T
+BOTTOM = 0.05               # and start below this many times 1/T
+BELOW_GRID = 0.01           # largest share of the variance that may come from below the grid
+FLOOR = 0.01                # largest |1 - H|^2 at the grid's first frequency
+TAIL_SLOPE = -1.95          # flattest log-log slope of S_x at the grid's top
+
+
+def finite(name, value, positive=False):
+    array = np.asarray(value, dtype=float)
+    if array.size == 0:
+        raise MeasurementError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds a value that is not a number")
+    if positive and np.any(array <= 0):
+        raise MeasurementError(f"{name} must be positive")
+    return array
+
+
+def non_negative(name, value):
+    array = finite(name, value)
+    if np.any(array < 0):
+        raise MeasurementError(f"{name} must not be negative")
+    return array
+
+
+# IMPULSE SENSITIVITY
+
+def periodic_spline(knots, values, points):
+    """Periodic cubic spline through values at knots (sorted phases in [0, 1)), at the given phases."""
+    count = knots.size
+    width = np.diff(np.append(knots, knots[0] + 1.0))
+    slope = np.diff(np.append(values, values[0])) / width
+    system = np.zeros((count, count))
+    right = np.zeros(count)
+    for index in range(count):
+        before = index - 1
+        system[index, before] += width[before]
+        system[index, index] += 2.0 * (width[before] + width[index])
+        system[index, (index + 1) % count] += width[index]
+        right[index] = 6.0 * (slope[index] - slope[before])
+    curvature = np.linalg.solve(system, right)
+
+    phase = np.where(points < knots[0], points + 1.0, points)
+    segment = np.clip(np.searchsorted(knots, phase, side="right") - 1, 0, count - 1)
+    left = knots[segment]
+    span = width[segment]
+    after = (segment + 1) % count
+    into = phase - left
+    remaining = span - into
+    return (curvature[segment] * remaining ** 3 / (6 * span) + curvature[after] * into ** 3 / (6 * span)
+            + (values[segment] / span - curvature[segment] * span / 6) * remaining
+            + (values[after] / span - curvature[after] * span / 6) * into)
+
+
+def impulse_sensitivity(kick_phases, shifts, charge, points=64):
+    """h (s/C) on points uniform phases from 0, from the lasting edge shift after each charge kick.
+    Kicks at the same phase are averaged, so a bench can kick both ways to cancel the second order."""
+    phases = finite("kick phases", kick_phases).ravel()
+    shifts = finite("shifts", shifts).ravel()
+    charge = finite("charge", charge).ravel()
+    if shifts.size != phases.size:
+        raise MeasurementError(f"{phases.size} kick phases but {shifts.size} shifts")
+    if charge.size == 1:
+        charge = np.full(phases.size, charge[0])
+    if charge.size != phases.size:
+        raise MeasurementError(f"{phases.size} kick phases but {charge.size} charges")
+    if np.any(charge == 0):
+        raise MeasurementError("a kick carries no charge")
+    if np.any((phases < 0) | (phases >= 1)):
+        raise MeasurementError("a kick phase lies outside 0 <= p < 1")
+    if phases.size < MINIMUM_KICKS:
+        raise MeasurementError(f"{phases.size} kicks, fewer than {MINIMUM_KICKS}")
+    if int(points) != points or points < 4:
+        raise MeasurementError("at least 4 output phases are needed")
+
+    sensitivity = shifts / charge
+    order = np.argsort(phases, kind="stable")
+    phases, sensitivity = phases[order], sensitivity[order]
+    knots, where = np.unique(np.round(phases, 12), return_inverse=True)
+    values = np.bincount(where, weights=sensitivity) / np.bincount(where)
+    gaps = np.diff(np.append(knots, knots[0] + 1.0))
+    if gaps.max() > WIDEST_GAP:
+        raise MeasurementError(f"a gap of {gaps.max():.3f} of a period between kicks, wider than {WIDEST_GAP}")
+    return periodic_spline(knots, values, np.arange(int(points)) / points)
+
+
+# NOISE RATES
+
+def difference(h_a, h_b):
+    """h_b - h_a, where either may be 0 for a supply rail."""
+    a = finite("h_a", h_a)
+    b = finite("h_b", h_b)
+    for name, array in (("h_a", a), ("h_b", b)):
+        if array.ndim == 0 and array != 0:
+            raise MeasurementError(f"{name} must be an array over the cycle, or 0 for a supply rail")
+        if array.ndim > 1:
+            raise MeasurementError(f"{name} must be one-dimensional")
+    if a.ndim == 0 and b.ndim == 0:
+        raise MeasurementError("both nodes are supply rails")
+    if a.ndim and b.ndim and a.size != b.size:
+        raise MeasurementError(f"h_a has {a.size} phases but h_b has {b.size}")
+    return b - a
+
+
+def over_cycle(name, value, size):
+    array = non_negative(name, value)
+    if array.ndim == 0:
+        return np.full(size, float(array))
+    if array.shape != (size,):
+        raise MeasurementError(f"{name} has {array.size} phases but h has {size}")
+    return array
+
+
+def white_rate(h_a, h_b, psd):
+    """c (s) of a white current from node a to node b, one-sided PSD psd (A^2/Hz) at each phase."""
+    step = difference(h_a, h_b)
+    psd = over_cycle("psd", psd, step.size)
+    return float(np.mean(step ** 2 * psd) / 2)
+
+
+def flicker_rate(h_a, h_b, coefficient):
+    """k of a flicker current K / f (K in A^2 at each phase) from node a to node b, S_x = k / (4 pi^2 f^3)."""
+    step = difference(h_a, h_b)
+    coefficient = over_cycle("coefficient", coefficient, step.size)
+    return float(np.mean(step * np.sqrt(coefficient)) ** 2)
+
+
+# SPECTRA
+
+@dataclass
+class Source:
+    name: str
+    c: float = 0.0                                  # white, s
+    k: float = 0.0                                  # flicker, S_x = k / (4 pi^2 f^3)
+    control_psd: Optional[Callable] = None          # V^2/Hz on the control node
+    gain: float = 0.0                               # (df/dV) / f, 1/V
+    edge: float = 0.0                               # rms of each output edge, independent edge to edge, s
+
+    def check(self):
+        if not isinstance(self.name, str) or not self.name:
+            raise MeasurementError("a noise source has no name")
+        non_negative(f"{self.name}: c", self.c)
+        non_negative(f"{self.name}: k", self.k)
+        non_negative(f"{self.name}: edge", self.edge)
+        finite(f"{self.name}: gain", self.gain)
+        if self.control_psd is not None and not callable(self.control_psd):
+            raise MeasurementError(f"{self.name}: the control PSD is not a function of frequency")
+        if (self.control_psd is None) != (self.gain == 0):
+            raise MeasurementError(f"{self.name}: a control PSD needs a gain, and a gain needs a control PSD")
+
+    @property
+    def spectral(self):
+        return self.c > 0 or self.k > 0 or self.control_psd is not None
+
+
+def frequencies(f, least=1):
+    f = finite("frequency grid", f, positive=True)
+    if f.ndim != 1 or f.size < least:
+        raise MeasurementError(f"the frequency grid must be one-dimensional with {least} or more points")
+    if np.any(np.diff(f) <= 0):
+        raise MeasurementError("the frequency grid must rise")
+    return f
+
+
+def time_psd(source, f):
+    """Free-running one-sided PSD of the time deviation (s^2/Hz) that one source gives. A source's edge
+    term has no place here because it is not accumulated by the oscillator."""
+    source.check()
+    f = frequencies(f)
+    sx = source.c / (2 * math.pi ** 2 * f ** 2) + source.k / (4 * math.pi ** 2 * f ** 3)
+    if source.control_psd is not None:
+        control = non_negative(f"{source.name}: control PSD", source.control_psd(f))
+        if control.shape not in ((), f.shape):
+            raise MeasurementError(f"{source.name}: the control PSD does not match the grid")
+        sx = sx + source.gain ** 2 * control / (4 * math.pi ** 2 * f ** 2)
+    return sx
+
+
+def loop_shaping(f, parameters, point, sampling=True):
+    """|1 - H(f)|^2 = 1 / |1 + G(f)|^2 for noise that enters at the oscillator or its control node.
+    point is an analysis.Operating (parameters may then be None) or a dict of operating_point's
+    arguments after parameters."""
+    f = frequencies(f)
+    if not isinstance(point, analysis.Operating):
+        if parameters is None:
+            raise MeasurementError("an operating point needs the parameters")
+        point = analysis.operating_point(parameters, **point)
+    gain = analysis.open_loop(point, f, sampling)
+    return 1.0 / np.abs(1.0 + gain) ** 2
+
+
+def phase_noise_dbc(f, sx, f0):
+    f = frequencies(f)
+    sx = non_negative("S_x", sx)
+    if sx.shape != f.shape:
+        raise MeasurementError("S_x does not match the frequency grid")
+    f0 = float(finite("f0", f0, positive=True))
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10((2 * math.pi * f0) ** 2 * sx / 2)
+
+
+# PERIOD JITTER
+
+def power_law(f, sx, points):
+    """sx between grid points as a power law, or a straight line where an end is zero."""
+    segment = np.clip(np.searchsorted(f, points, side="right") - 1, 0, f.size - 2)
+    low, high = f[segment], f[segment + 1]
+    start, end = sx[segment], sx[segment + 1]
+    share = (points - low) / (high - low)
+    linear = start + share * (end - start)
+    both = (start > 0) & (end > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        exponent = np.log(end / start) / np.log(high / low)
+        curved = start * (points / low) ** exponent
+    return np.where(both, curved, linear)
+
+
+def remaining_sine(z):
+    """pi/2 - Si(z) by its asymptotic series, good to a part in 1e8 for z above 60."""
+    f = (1 - 2 / z ** 2 + 24 / z ** 4 - 720 / z ** 6) / z
+    g = (1 - 6 / z ** 2 + 120 / z ** 4 - 5040 / z ** 6) / z ** 2
+    return f * math.cos(z) + g * math.sin(z)
+
+
+def slope(f, sx, index, other):
+    if sx[index] <= 0 or sx[other] <= 0:
+        return None
+    return math.log(sx[index] / sx[other]) / math.log(f[index] / f[other])
+
+
+def period_jitter(f, sx, period, bandwidth=None):
+    """rms period jitter (s) of a time deviation with one-sided PSD sx on the grid f.
+
+    The grid must run from below 0.05/T to 10/T or more, and from a tenth of the loop bandwidth when one
+    is given. Above the grid S_x is taken as falling as f^-2, and below it as the power law of its
+    first two points."""
+    f = frequencies(f, 3)
+    sx = non_negative("S_x", sx)
+    if sx.shape != f.shape:
+        raise MeasurementError(f"S_x has {sx.size} points but the grid has {f.size}")
+    period = float(finite("period", period, positive=True))
+    if f[-1] < TOP / period:
+        raise MeasurementError(f"the grid stops at {f[-1]:.4g} Hz, below {TOP:g}/T = {TOP / period:.4g} Hz")
+    if f[0] > BOTTOM / period:
+        raise MeasurementError(f"the grid starts at {f[0]:.4g} Hz, above {BOTTOM:g}/T")
+    if bandwidth is not None and f[0] > 0.1 * float(finite("bandwidth", bandwidth, positive=True)):
+        raise MeasurementError(f"the grid starts at {f[0]:.4g} Hz, above a tenth of the loop bandwidth")
+
+    # on the grid
+    dense = np.unique(np.concatenate([
+        np.geomspace(f[0], f[-1], int(math.ceil(2000 * math.log10(f[-1] / f[0]))) + 2),
+        np.arange(0.25 / period, f[-1], 1 / (32 * period)),
+        f]))
+    integrand = power_law(f, sx, dense) * 4 * np.sin(math.pi * dense * period) ** 2
+    variance = float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(dense)))
+
+    # above the grid
+    top = slope(f, sx, f.size - 1, int(np.searchsorted(f, f[-1] / 2)) - 1)
+    if top is not None and top > TAIL_SLOPE:
+        raise MeasurementError(f"S_x falls as f^{top:.2f} at the grid's top, slower than f^-2")
+    b = math.pi * period
+    x = f[-1]
+    variance += 4 * sx[-1] * x ** 2 * (math.sin(b * x) ** 2 / x + b * remaining_sine(2 * b * x))
+
+    # below the grid
+    bottom = slope(f, sx, 1, 0)
+    below = 0.0
+    if bottom is not None:
+        if bottom <= -3:
+            raise MeasurementError(f"S_x rises as f^{bottom:.2f} at the grid's foot, so the period jitter "
+                                   "is unbounded (flicker noise without a loop)")
+        below = 4 * math.pi ** 2 * period ** 2 * sx[0] * f[0] ** 3 / (bottom + 3)
+    variance += below
+    if variance <= 0:
+        raise MeasurementError("the time deviation holds no noise")
+    if below > BELOW_GRID * variance:
+        raise MeasurementError(f"{below / variance:.1%} of the variance lies below the grid's first frequency")
+    return math.sqrt(variance)
+
+
+# BUDGET
+
+def budget(sources, f, period, shaping=None):
+    """Period jitter (s) of each source, shaped by |1 - H|^2 when given, and their root sum of squares
+    under "total". An edge term adds sqrt(2) times itself, unshaped."""
+    sources = list(sources)
+    if not sources:
+        raise MeasurementError("no noise source")
+    f = frequencies(f, 3)
+    if shaping is not None:
+        shaping = non_negative("loop shaping", shaping)
+        if shaping.shape != f.shape:
+            raise MeasurementError("the loop shaping does not match the frequency grid")
+        if shaping[0] > FLOOR:
+            raise MeasurementError(f"|1 - H|^2 is {shaping[0]:.3g} at {f[0]:.4g} Hz, so the grid starts "
+                                   "above the loop bandwidth")
+
+    figures = {}
+    for source in sources:
+        source.check()
+        if source.name in figures or source.name == "total":
+            raise MeasurementError(f"the source name {source.name!r} is taken")
+        if not source.spectral and source.edge == 0:
+            raise MeasurementError(f"{source.name}: the source holds no noise")
+        variance = 2 * source.edge ** 2
+        if source.spectral:
+            sx = time_psd(source, f)
+            if shaping is not None:
+                sx = sx * shaping
+            variance += period_jitter(f, sx, period) ** 2
+        figures[source.name] = math.sqrt(variance)
+    figures["total"] = math.sqrt(sum(value ** 2 for value in figures.values()))
+    return figures
+
+
+def worst(figures):
+    """Key and value of the largest figure in a mapping, for example {(corner, MHz): sigma}."""
+    figures = dict(figures)
+    if not figures:
+        raise MeasurementError("no figure to pick from")
+    for key, value in figures.items():
+        non_negative(f"figure {key}", value)
+    key = max(figures, key=lambda name: figures[name])
+    return key, figures[key]

@@ -1,0 +1,261 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from karvel import analysis, jitter
+from karvel.edges import MeasurementError
+from karvel.parameters import Parameters
+
+TT = Path(__file__).parent.parent / "model" / "karvel" / "data" / "tt.json"
+PERIOD = 1 / 800e6
+C = 6.4e-15                 # ceiling on the ring's phase-noise constant in the budget
+GRID = np.geomspace(1e3, 20 / PERIOD, 600)
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    return Parameters.load(TT)
+
+
+def tracking(parameters, pump_code=16):
+    # 800 MHz from the 50 MHz reference at N = 16
+    return analysis.operating_point(parameters, False, pump_code, 12, 4, 16)
+
+
+def known_h(phase, h0=3e3, h1=1e3):
+    return h0 * np.sin(2 * math.pi * phase) + h1
+
+
+# WHITE NOISE
+
+def test_white_noise_gives_the_plans_figures():
+    # Karvel architecture, "Budgets": c = 6.4e-15 s is 2.8 ps at 800 MHz and about -84 dBc/Hz at 1 MHz
+    sx = jitter.time_psd(jitter.Source("ring", c=C), GRID)
+    sigma = jitter.period_jitter(GRID, sx, PERIOD)
+    assert sigma == pytest.approx(2.83e-12, rel=0.02, abs=0)
+    assert sigma == pytest.approx(math.sqrt(C * PERIOD), rel=1e-4, abs=0)
+    level = jitter.phase_noise_dbc(np.array([1e6]), jitter.time_psd(jitter.Source("ring", c=C), [1e6]), 800e6)
+    assert level[0] == pytest.approx(-84.0, abs=0.3)
+
+
+def test_white_noise_below_the_grid_is_added():
+    # 2 c T^2 f per unit of bandwidth below f, 0.8% of the variance here
+    f = np.geomspace(0.004 / PERIOD, 20 / PERIOD, 600)
+    sx = jitter.time_psd(jitter.Source("ring", c=C), f)
+    assert jitter.period_jitter(f, sx, PERIOD) == pytest.approx(math.sqrt(C * PERIOD), rel=1e-4, abs=0)
+    with pytest.raises(MeasurementError, match="below the grid"):
+        jitter.period_jitter(f * 5, sx / 25, PERIOD)
+
+
+def test_period_jitter_of_a_band_sees_the_sine():
+    # S_x = A from f1 to f2 gives A (2 (f2 - f1) - (sin(2 pi f2 T) - sin(2 pi f1 T)) / (pi T))
+    level = 1e-30
+    for low, high, share in ((0.3, 0.7, 1.4055), (0.8, 1.2, 0.1945), (2.3, 2.7, 1.4055)):
+        edges = np.array([low, high]) / PERIOD
+        f = np.unique(np.concatenate([GRID, edges, edges * np.array([1 - 1e-6, 1 + 1e-6])]))
+        sx = np.where((f >= edges[0]) & (f <= edges[1]), level, 0.0)
+        assert jitter.period_jitter(f, sx, PERIOD) ** 2 == pytest.approx(share * level / PERIOD, rel=0.005,
+                                                                         abs=0)
+
+
+# IMPULSE SENSITIVITY
+
+def test_impulse_sensitivity_returns_the_kicked_function():
+    rng = np.random.default_rng(7)
+    phases = (np.arange(24) + rng.uniform(-0.3, 0.3, 24)) / 24 % 1.0
+    charge = np.where(np.arange(24) % 2, 5e-15, -5e-15)
+    h = jitter.impulse_sensitivity(phases, known_h(phases) * charge, charge, points=64)
+    expected = known_h(np.arange(64) / 64)
+    assert np.max(np.abs(h - expected)) < 1e-3 * 3e3
+
+    flipped = jitter.impulse_sensitivity(phases, -known_h(phases) * charge, charge, points=64)
+    assert flipped == pytest.approx(-h)
+
+
+def test_kicks_at_one_phase_are_averaged():
+    phases = np.repeat(np.arange(20) / 20, 2)
+    shifts = np.repeat(known_h(np.arange(20) / 20) * 1e-15, 2) * np.tile([0.9, 1.1], 20)
+    h = jitter.impulse_sensitivity(phases, shifts, 1e-15, points=20)
+    assert h == pytest.approx(known_h(np.arange(20) / 20), rel=1e-9, abs=0)
+
+
+def test_white_rate_against_its_analytic_value():
+    h = known_h(np.arange(64) / 64)
+    psd = 4e-24
+    # (1/2) S (h0^2 / 2 + h1^2), the 1/2 from the one-sided PSD
+    assert jitter.white_rate(0, h, psd) == pytest.approx(0.5 * psd * (3e3 ** 2 / 2 + 1e3 ** 2), rel=0.01, abs=0)
+    assert jitter.white_rate(h, 0, psd) == jitter.white_rate(0, h, psd)
+    assert jitter.white_rate(h, h, psd) == 0
+    shifted = h + 2e3
+    assert jitter.white_rate(np.full(64, 2e3), shifted, np.full(64, psd)) == pytest.approx(
+        jitter.white_rate(0, h, psd), rel=1e-9, abs=0)
+
+
+def test_white_rate_weights_each_phase_by_its_own_psd():
+    phase = np.arange(64) / 64
+    h = known_h(phase)
+    psd = np.where(phase < 0.5, 8e-24, 0.0)
+    # the first half of sin^2 holds half its mean square, and its mean of sin is 2 / pi
+    expected = 0.5 * 8e-24 * 0.5 * (3e3 ** 2 / 2 + 2 * 3e3 * 1e3 * 2 / math.pi + 1e3 ** 2)
+    assert jitter.white_rate(0, h, psd) == pytest.approx(expected, rel=0.01, abs=0)
+
+
+# FLICKER
+
+def test_flicker_spectrum_falls_as_the_cube():
+    sx = jitter.time_psd(jitter.Source("ring flicker", k=2e-12), [1e3, 1e4])
+    assert sx == pytest.approx(2e-12 / (4 * math.pi ** 2 * np.array([1e9, 1e12])), rel=1e-12, abs=0)
+
+
+def test_flicker_rate_against_its_analytic_value():
+    h = known_h(np.arange(64) / 64)
+    assert jitter.flicker_rate(0, h, 9e-20) == pytest.approx((1e3 * 3e-10) ** 2, rel=1e-9, abs=0)
+    phase = np.arange(64) / 64
+    coefficient = np.where(phase < 0.5, 4e-20, 0.0)
+    expected = (0.5 * 2e-10 * (3e3 * 2 / math.pi + 1e3)) ** 2
+    assert jitter.flicker_rate(0, h, coefficient) == pytest.approx(expected, rel=0.01, abs=0)
+
+
+def test_flicker_needs_the_loop_and_grows_as_its_bandwidth_falls(parameters):
+    source = jitter.Source("ring flicker", k=1e-12)
+    f = np.geomspace(1.0, 20 / PERIOD, 1200)
+    with pytest.raises(MeasurementError, match="unbounded"):
+        jitter.period_jitter(f, jitter.time_psd(source, f), PERIOD)
+
+    sigmas = []
+    for code in (31, 16, 4):
+        point = tracking(parameters, code)
+        sx = jitter.time_psd(source, f) * jitter.loop_shaping(f, None, point)
+        sigmas.append(jitter.period_jitter(f, sx, PERIOD, bandwidth=analysis.crossover(point)[0]))
+    assert all(np.isfinite(sigmas))
+    assert sigmas[0] < sigmas[1] < sigmas[2]
+
+
+# LOOP SHAPING
+
+def test_loop_shaping_with_the_committed_parameters(parameters):
+    point = tracking(parameters)
+    bandwidth, margin = analysis.crossover(point)
+    f = np.array([bandwidth / 100, bandwidth / 10, 100 * bandwidth, 1e4 * bandwidth])
+    shaping = jitter.loop_shaping(f, parameters, point)
+    assert shaping[0] < 1e-6
+    assert shaping[1] < 1e-2
+    assert shaping[2] == pytest.approx(1, abs=0.01)
+    assert shaping[3] == pytest.approx(1, abs=1e-3)
+    # |G| = 1 at the crossover, so |1 + G|^2 = 2 - 2 cos(margin)
+    at_crossover = jitter.loop_shaping([bandwidth], parameters, point)[0]
+    assert at_crossover == pytest.approx(1 / (2 - 2 * math.cos(math.radians(margin))), rel=1e-6, abs=0)
+    assert jitter.loop_shaping(np.geomspace(bandwidth / 10, bandwidth * 10, 400), parameters, point).max() < 1.25
+    arguments = {"acquire": False, "pump_code": 16, "band": 12, "trim": 4, "ratio": 16}
+    assert jitter.loop_shaping(f, parameters, arguments) == pytest.approx(shaping, rel=1e-12, abs=0)
+
+
+# CONTROL PATH
+
+def test_white_control_noise_matches_an_oscillator_rate():
+    gain, level = 0.35, 2e-16
+    control = jitter.Source("filter", control_psd=lambda f: np.full_like(f, level), gain=gain)
+    ring = jitter.Source("ring", c=gain ** 2 * level / 2)
+    assert jitter.time_psd(control, GRID) == pytest.approx(jitter.time_psd(ring, GRID), rel=1e-12, abs=0)
+    sigma = jitter.period_jitter(GRID, jitter.time_psd(control, GRID), PERIOD)
+    assert sigma == pytest.approx(math.sqrt(gain ** 2 * level / 2 * PERIOD), rel=1e-4, abs=0)
+
+
+# BUDGET
+
+def test_budget_adds_in_quadrature(parameters):
+    sources = [jitter.Source("ring", c=C), jitter.Source("buffer", edge=1.5e-12 / math.sqrt(2)),
+               jitter.Source("control", control_psd=lambda f: 1e-15 * np.ones_like(f), gain=0.3)]
+    figures = jitter.budget(sources, GRID, PERIOD)
+    assert figures["ring"] == pytest.approx(math.sqrt(C * PERIOD), rel=1e-4, abs=0)
+    assert figures["buffer"] == pytest.approx(1.5e-12, rel=1e-12, abs=0)
+    assert figures["total"] == pytest.approx(math.sqrt(sum(figures[source.name] ** 2 for source in sources)),
+                                              rel=1e-12, abs=0)
+
+    # with the loop, white noise barely changes and the buffer not at all
+    f = np.geomspace(1.0, 20 / PERIOD, 1200)
+    shaped = jitter.budget(sources, f, PERIOD, jitter.loop_shaping(f, parameters, tracking(parameters)))
+    assert shaped["ring"] == pytest.approx(figures["ring"], rel=1e-3, abs=0)
+    assert shaped["buffer"] == figures["buffer"]
+
+    flicker = jitter.Source("flicker", k=1e-12)
+    shaping = jitter.loop_shaping(f, parameters, tracking(parameters))
+    with pytest.raises(MeasurementError, match="unbounded"):
+        jitter.budget([flicker], f, PERIOD)
+    expected = jitter.period_jitter(f, jitter.time_psd(flicker, f) * shaping, PERIOD)
+    assert jitter.budget([flicker], f, PERIOD, shaping)["flicker"] == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_worst_is_picked_in_either_order():
+    assert jitter.worst({"400 MHz": 4.1e-12, "800 MHz": 2.9e-12}) == ("400 MHz", 4.1e-12)
+    assert jitter.worst({"800 MHz": 2.9e-12, "400 MHz": 4.1e-12}) == ("400 MHz", 4.1e-12)
+    assert jitter.worst({"400 MHz": 2.9e-12, "800 MHz": 4.1e-12}) == ("800 MHz", 4.1e-12)
+
+
+# GARBLED INPUT
+
+def kicks(count=32):
+    phases = np.arange(count) / count
+    return phases, known_h(phases) * 1e-15, 1e-15
+
+
+@pytest.mark.parametrize("garble", [
+    lambda p, s, q: (p[:19], s[:19], q),
+    lambda p, s, q: (p, np.where(np.arange(p.size) == 3, np.nan, s), q),
+    lambda p, s, q: (p, s[:-1], q),
+    lambda p, s, q: (p, s, np.full(p.size - 1, q)),
+    lambda p, s, q: (p, s, 0.0),
+    lambda p, s, q: (p[(p < 0.4) | (p > 0.7)], s[(p < 0.4) | (p > 0.7)], q),
+    lambda p, s, q: (p + 0.5, s, q),
+    lambda p, s, q: ([], [], q),
+])
+def test_garbled_kicks_raise(garble):
+    with pytest.raises(MeasurementError):
+        jitter.impulse_sensitivity(*garble(*kicks()))
+
+
+def test_garbled_rates_raise():
+    h = known_h(np.arange(64) / 64)
+    for arguments in ((h, h[:-1], 1e-24), (0, h, -1e-24), (0, h, np.full(63, 1e-24)), (0, 0, 1e-24),
+                      (1.0, h, 1e-24), (0, np.where(h > 0, h, np.nan), 1e-24)):
+        with pytest.raises(MeasurementError):
+            jitter.white_rate(*arguments)
+        with pytest.raises(MeasurementError):
+            jitter.flicker_rate(*arguments)
+
+
+def test_garbled_spectra_raise(parameters):
+    sx = jitter.time_psd(jitter.Source("ring", c=C), GRID)
+    short = np.geomspace(1e3, 0.9 / PERIOD, 300)
+    cases = [
+        (short, jitter.time_psd(jitter.Source("ring", c=C), short), PERIOD),
+        (GRID, sx[:-1], PERIOD),
+        (GRID, np.where(np.arange(GRID.size) == 9, np.nan, sx), PERIOD),
+        (GRID, -sx, PERIOD),
+        (GRID[::-1], sx[::-1], PERIOD),
+        (GRID, sx, 0.0),
+        (GRID, sx + 1e-32, PERIOD),                 # a flat floor above the grid
+    ]
+    for arguments in cases:
+        with pytest.raises(MeasurementError):
+            jitter.period_jitter(*arguments)
+    with pytest.raises(MeasurementError, match="bandwidth"):
+        jitter.period_jitter(GRID, sx, PERIOD, bandwidth=5e3)
+
+    point = tracking(parameters)
+    high = np.geomspace(1e5, 20 / PERIOD, 600)
+    with pytest.raises(MeasurementError, match="bandwidth"):
+        jitter.budget([jitter.Source("ring", c=C)], high, PERIOD, jitter.loop_shaping(high, parameters, point))
+    for sources in ([], [jitter.Source("ring", c=C), jitter.Source("ring", c=C)], [jitter.Source("ring")],
+                    [jitter.Source("ring", c=-C)], [jitter.Source("ring", c=math.nan)],
+                    [jitter.Source("total", c=C)], [jitter.Source("control", c=C, gain=0.3)],
+                    [jitter.Source("control", c=C, control_psd=lambda f: 1e-15 * np.ones_like(f))],
+                    [jitter.Source("control", gain=0.3, control_psd=lambda f: np.full(3, 1e-15))],
+                    [jitter.Source("control", gain=0.3, control_psd=lambda f: np.full_like(f, -1e-15))]):
+        with pytest.raises(MeasurementError):
+            jitter.budget(sources, GRID, PERIOD)
+    for figures in ({}, {"400 MHz": math.nan}, {"400 MHz": -1e-12}):
+        with pytest.raises(MeasurementError):
+            jitter.worst(figures)
