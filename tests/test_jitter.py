@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from karvel import analysis, jitter
-from karvel.edges import MeasurementError
+from karvel.edges import MeasurementError, crossings
 from karvel.parameters import Parameters
 
 TT = Path(__file__).parent.parent / "model" / "karvel" / "data" / "tt.json"
@@ -192,6 +192,165 @@ def test_worst_is_picked_in_either_order():
     assert jitter.worst({"400 MHz": 4.1e-12, "800 MHz": 2.9e-12}) == ("400 MHz", 4.1e-12)
     assert jitter.worst({"800 MHz": 2.9e-12, "400 MHz": 4.1e-12}) == ("400 MHz", 4.1e-12)
     assert jitter.worst({"400 MHz": 2.9e-12, "800 MHz": 4.1e-12}) == ("800 MHz", 4.1e-12)
+
+
+# KICKED RUNS
+
+RING_PERIOD = 1 / 400e6
+SAMPLE = RING_PERIOD / 200
+DURATION = 20e-12
+CHARGE = 2e-15
+SETTLE = 2
+
+
+def ring_starts(count=20, first=10):
+    # kick j centred at phase (7 j mod 20) / 20 of the reference run, four periods apart
+    return np.array([(first + 4 * index + (7 * index % 20) / 20) * RING_PERIOD - DURATION / 2
+                     for index in range(count)])
+
+
+def ramps(time, starts, sizes, width=DURATION):
+    return sum(size * np.clip((time - start) / width, 0.0, 1.0) for start, size in zip(starts, sizes))
+
+
+def ring_runs(starts, shifts):
+    time = np.arange(0.1 * RING_PERIOD, starts[-1] + 8 * RING_PERIOD, SAMPLE)
+    delay = ramps(time, starts, shifts)
+    return (time, np.sin(2 * math.pi * time / RING_PERIOD)), (time, np.sin(2 * math.pi * (time - delay) / RING_PERIOD))
+
+
+def test_lasting_shifts_come_back_with_their_sign():
+    starts = ring_starts()
+    shifts = np.array([3e-15, -5e-15, 2e-12, -1.5e-12, 8e-15] * 4)
+    reference, kicked = ring_runs(starts, shifts)
+    found, spread = jitter.lasting_shifts(jitter.crossings_both(*reference, 0.0), jitter.crossings_both(*kicked, 0.0),
+                                          starts, RING_PERIOD, SETTLE)
+    assert found == pytest.approx(shifts, rel=0.01, abs=0)
+    assert spread < 1e-16
+
+    # a later edge is a positive shift
+    later = crossings(*kicked, 0.0)[-1] - crossings(*reference, 0.0)[-1]
+    assert later == pytest.approx(shifts.sum(), rel=0.01, abs=0)
+    assert later > 0
+
+
+def test_kick_phases_from_known_times():
+    rising = np.arange(40) * RING_PERIOD + 3e-12
+    centres = rising[[2, 5, 9, 20]] + np.array([0.0, 0.25, 0.5, 0.95]) * RING_PERIOD
+    phases = jitter.kick_phases(rising, centres, RING_PERIOD)
+    assert phases == pytest.approx([0.0, 0.25, 0.5, 0.95], abs=1e-9)
+
+    # falling edges taken for rising ones move every phase by half a period
+    falling = rising + RING_PERIOD / 2
+    swapped = jitter.kick_phases(falling, centres, RING_PERIOD)
+    assert np.all(np.abs((swapped - phases) % 1.0 - 0.5) < 1e-9)
+
+    with pytest.raises(MeasurementError, match="no rising crossing"):
+        jitter.kick_phases(rising, [rising[0] - 1e-12], RING_PERIOD)
+
+
+def test_ring_sensitivity_returns_the_kicked_function():
+    starts = ring_starts()
+    phases = (7 * np.arange(20) % 20) / 20
+    shifts = CHARGE * known_h(phases)
+    reference, kicked = ring_runs(starts, shifts)
+    h, spread = jitter.ring_sensitivity(reference, kicked, starts, DURATION, CHARGE, RING_PERIOD, SETTLE, 24)
+
+    # each kick's phase is read after the kicked run's own rising edge, which the earlier kicks have moved
+    moved = phases - np.concatenate([[0.0], np.cumsum(shifts)[:-1]]) / RING_PERIOD
+    expected = jitter.impulse_sensitivity(moved, shifts, CHARGE, 24)
+    assert h == pytest.approx(expected, rel=0.01, abs=0)
+
+    # the outputs swapped: the same shifts at phases half a period away
+    inverted = (kicked[0], -kicked[1])
+    wrong, _ = jitter.ring_sensitivity(reference, inverted, starts, DURATION, CHARGE, RING_PERIOD, SETTLE, 24)
+    assert np.max(np.abs(wrong - h)) > 0.5 * np.max(np.abs(h))
+
+
+def test_buffer_sensitivity_takes_the_ring_shift_away():
+    count = 20
+    starts = np.array([(10 + index * (1 + 1 / count)) * RING_PERIOD for index in range(count)]) - DURATION / 2
+    centres = starts + DURATION / 2
+    phases = (centres / RING_PERIOD) % 1.0
+    buffer_shifts = CHARGE * known_h(phases)
+    ring_shift = 0.7e-12
+    delay = 0.37 * RING_PERIOD
+    time = np.arange(0.1 * RING_PERIOD, starts[-1] + 6 * RING_PERIOD, SAMPLE)
+
+    # each kick moves the next buffer edge only, by a pulse one period long
+    pulse = ramps(time, centres, buffer_shifts, 1e-12) - ramps(time, centres + RING_PERIOD, buffer_shifts, 1e-12)
+    reference = (time, np.sin(2 * math.pi * time / RING_PERIOD),
+                 0.9 + 0.9 * np.sin(2 * math.pi * (time - delay) / RING_PERIOD))
+    kicked = (time, np.sin(2 * math.pi * (time - ring_shift) / RING_PERIOD),
+              0.9 + 0.9 * np.sin(2 * math.pi * (time - delay - ring_shift - pulse) / RING_PERIOD))
+    h = jitter.buffer_sensitivity(reference, kicked, starts, DURATION, CHARGE, RING_PERIOD, 0.9, 24)
+    expected = jitter.impulse_sensitivity((phases - ring_shift / RING_PERIOD) % 1.0, buffer_shifts, CHARGE, 24)
+    assert h == pytest.approx(expected, rel=0.01, abs=0)
+
+    # a kick after the last buffer edge has nothing to read
+    with pytest.raises(MeasurementError, match="no buffer output edge"):
+        jitter.buffer_sensitivity(reference, kicked, np.append(starts, time[-1] - 1e-12), DURATION, CHARGE,
+                                  RING_PERIOD, 0.9, 24)
+
+
+def test_a_missing_or_wrong_edge_fails():
+    starts = ring_starts()
+    shifts = np.full(20, 1e-12)
+    reference, kicked = ring_runs(starts, shifts)
+    edges = jitter.crossings_both(*reference, 0.0)
+    moved = jitter.crossings_both(*kicked, 0.0)
+
+    # the kicked run begins on a falling edge
+    with pytest.raises(MeasurementError, match="missing or of the other direction"):
+        jitter.lasting_shifts(edges, moved[1:], starts, RING_PERIOD, SETTLE)
+
+    # one cycle flattened in the middle of the run
+    held = kicked[1].copy()
+    held[(kicked[0] > starts[7]) & (kicked[0] < starts[7] + RING_PERIOD)] = -1.0
+    with pytest.raises(MeasurementError):
+        jitter.ring_sensitivity(reference, (kicked[0], held), starts, DURATION, CHARGE, RING_PERIOD, SETTLE, 24)
+
+    # the run stops before the last kick is read
+    stop = kicked[0] < starts[-1] + RING_PERIOD
+    with pytest.raises(MeasurementError, match="fewer than two crossings"):
+        jitter.ring_sensitivity(reference, (kicked[0][stop], kicked[1][stop]), starts, DURATION, CHARGE,
+                                RING_PERIOD, SETTLE, 24)
+
+    garbled = [
+        (reference, (kicked[0], kicked[1][:-1]), starts),
+        (reference, (kicked[0], np.where(np.arange(kicked[0].size) == 500, np.nan, kicked[1])), starts),
+        (reference, kicked, np.where(np.arange(20) == 4, np.nan, starts)),
+        (reference, kicked, starts[::-1]),
+        (reference, (kicked[0][:3], kicked[1][:3]), starts),
+    ]
+    for first, second, times in garbled:
+        with pytest.raises(MeasurementError):
+            jitter.ring_sensitivity(first, second, times, DURATION, CHARGE, RING_PERIOD, SETTLE, 24)
+
+
+# TIME ERROR
+
+def test_time_error_against_closed_forms():
+    f = np.geomspace(10.0, 3e10, 381)
+    level = 1e-20
+    low, high = f[0], f[-1]
+    assert jitter.time_error(f, level / f ** 2) == pytest.approx(math.sqrt(level * (1 / low - 1 / high)), rel=1e-9,
+                                                                  abs=0)
+    assert jitter.time_error(f, level / f) == pytest.approx(math.sqrt(level * math.log(high / low)), rel=1e-9,
+                                                             abs=0)
+    assert jitter.time_error(f, np.full(f.size, level)) == pytest.approx(math.sqrt(level * (high - low)), rel=1e-9,
+                                                                          abs=0)
+
+    # three decades at f^-2, falling linearly to zero over the grid step at either end
+    band = (f >= f[120]) & (f <= f[240])
+    ends = level / f[120] ** 2 * (f[120] - f[119]) / 2 + level / f[240] ** 2 * (f[241] - f[240]) / 2
+    expected = math.sqrt(level * (1 / f[120] - 1 / f[240]) + ends)
+    assert jitter.time_error(f, np.where(band, level / f ** 2, 0.0)) == pytest.approx(expected, rel=1e-9, abs=0)
+
+    for arguments in ((f, level / f[:-1] ** 2), (f[::-1], level / f ** 2), (f, np.zeros(f.size)),
+                      (f, -level / f ** 2), (f, np.where(f > 1e6, np.nan, level / f ** 2))):
+        with pytest.raises(MeasurementError):
+            jitter.time_error(*arguments)
 
 
 # GARBLED INPUT

@@ -5,7 +5,7 @@ from typing import Callable, Optional
 import numpy as np
 
 from . import analysis
-from .edges import MeasurementError
+from .edges import MeasurementError, crossings
 
 MINIMUM_KICKS = 20
 WIDEST_GAP = 0.25           # of a period, between neighbouring kicks
@@ -93,6 +93,113 @@ def impulse_sensitivity(kick_phases, shifts, charge, points=64):
     if gaps.max() > WIDEST_GAP:
         raise MeasurementError(f"a gap of {gaps.max():.3f} of a period between kicks, wider than {WIDEST_GAP}")
     return periodic_spline(knots, values, np.arange(int(points)) / points)
+
+
+# EDGE SHIFTS FROM KICKED RUNS
+
+def times_of(name, value):
+    array = finite(name, value).ravel()
+    if np.any(np.diff(array) <= 0):
+        raise MeasurementError(f"{name} must rise")
+    return array
+
+
+def crossings_both(time, voltage, level):
+    """Rising and falling crossings of level, in time order."""
+    return np.sort(np.concatenate([crossings(time, voltage, level), crossings(time, voltage, level, rising=False)]))
+
+
+def edge_pairs(reference, kicked, period):
+    """The two runs' edges paired in order, up to the shorter run's last edge.
+    A pair more than a quarter period apart means an edge is missing or of the wrong kind, so it raises."""
+    reference = finite("reference edges", reference).ravel()
+    kicked = finite("kicked edges", kicked).ravel()
+    period = float(finite("period", period, positive=True))
+    count = min(reference.size, kicked.size)
+    if count < 4:
+        raise MeasurementError("fewer than four output crossings in a kick run")
+    reference, kicked = reference[:count], kicked[:count]
+    apart = np.abs(kicked - reference)
+    if apart.max() > period / 4:
+        index = int(np.argmax(apart > period / 4))
+        raise MeasurementError(f"edge {index} of the kicked run lies {apart[index]:.4e} s from the reference's, "
+                               "so a crossing is missing or of the other direction")
+    return reference, kicked
+
+
+def lasting_shifts(reference, kicked, starts, period, settle):
+    """Lasting edge shift after each kick (s, positive when the kicked run's edges come later).
+    Each is the mean offset of the kicked run's edges from the reference's, read from settle periods
+    after the kick up to the next kick, less the mean offset before it. Also returns the largest spread
+    of the offsets inside one reading window, which shows a kick that has not yet died out."""
+    reference, kicked = edge_pairs(reference, kicked, period)
+    starts = times_of("kick times", starts)
+    offset = kicked - reference
+    ends = list(starts[1:]) + [reference[-1] + 1e-15]
+    before = offset[reference < starts[0]]
+    if before.size < 2:
+        raise MeasurementError("no output crossing before the first kick")
+    level, spread, shifts = float(np.mean(before[-4:])), 0.0, []
+    for start, end in zip(starts, ends):
+        inside = offset[(reference > start + settle * period) & (reference < end)]
+        if inside.size < 2:
+            raise MeasurementError(f"fewer than two crossings to read the kick at {start:.4e} s")
+        mean = float(np.mean(inside))
+        shifts.append(mean - level)
+        spread = max(spread, float(np.ptp(inside)))
+        level = mean
+    return np.array(shifts), spread
+
+
+def kick_centres(starts, duration):
+    return times_of("kick times", starts) + float(finite("kick duration", duration, positive=True)) / 2
+
+
+def kick_phases(rising, centres, period):
+    """Phase of each kick centre after the last rising edge before it, in [0, 1)."""
+    rising = finite("rising edges", rising).ravel()
+    centres = finite("kick centres", centres).ravel()
+    period = float(finite("period", period, positive=True))
+    phases = []
+    for centre in centres:
+        earlier = rising[rising <= centre]
+        if earlier.size == 0:
+            raise MeasurementError(f"no rising crossing before the kick at {centre:.4e} s")
+        phases.append(((centre - earlier[-1]) / period) % 1.0)
+    return np.array(phases)
+
+
+def ring_sensitivity(reference, kicked, starts, duration, charge, period, settle, points=64):
+    """h (s/C) of a ring node and the largest unsettled spread (s). reference and kicked are
+    (time, differential output) pairs of an unkicked run and a run kicked at starts, each kick
+    lasting duration. The kicks' phases are taken from the kicked run's rising crossings."""
+    time, voltage = kicked
+    rising = crossings(time, voltage, 0.0)
+    shifts, spread = lasting_shifts(crossings_both(*reference, 0.0), crossings_both(time, voltage, 0.0),
+                                    starts, period, settle)
+    phases = kick_phases(rising, kick_centres(starts, duration), period)
+    return impulse_sensitivity(phases, shifts, charge, points), spread
+
+
+def buffer_sensitivity(reference, kicked, starts, duration, charge, period, level, points=64):
+    """h (s/C) of a clock buffer node. reference and kicked are (time, differential ring output,
+    buffer output) triples. Each kick is read as the shift of the first rising buffer edge after its
+    centre, less the ring's own shift at the ring edge before that buffer edge."""
+    ring_reference, ring_kicked = edge_pairs(crossings_both(reference[0], reference[1], 0.0),
+                                             crossings_both(kicked[0], kicked[1], 0.0), period)
+    out_reference, out_kicked = edge_pairs(crossings(reference[0], reference[2], level),
+                                           crossings(kicked[0], kicked[2], level), period)
+    centres = kick_centres(starts, duration)
+    shifts = []
+    for centre in centres:
+        index = np.searchsorted(out_reference, centre)
+        if index >= out_reference.size:
+            raise MeasurementError(f"no buffer output edge after the kick at {centre:.4e} s")
+        near = np.searchsorted(ring_reference, out_reference[index]) - 1
+        ring = ring_kicked[near] - ring_reference[near] if near >= 0 else 0.0
+        shifts.append(out_kicked[index] - out_reference[index] - ring)
+    phases = kick_phases(crossings(kicked[0], kicked[1], 0.0), centres, period)
+    return impulse_sensitivity(phases, np.array(shifts), charge, points)
 
 
 # NOISE RATES
@@ -322,6 +429,29 @@ def budget(sources, f, period, shaping=None):
         figures[source.name] = math.sqrt(variance)
     figures["total"] = math.sqrt(sum(value ** 2 for value in figures.values()))
     return figures
+
+
+def time_error(f, sx):
+    """rms time error (s) against an ideal clock, the square root of the integral of sx over the grid
+    from its first to its last point. sx is taken as a power law between grid points."""
+    f = frequencies(f, 2)
+    sx = non_negative("S_x", sx)
+    if sx.shape != f.shape:
+        raise MeasurementError(f"S_x has {sx.size} points but the grid has {f.size}")
+    low, high = f[:-1], f[1:]
+    start, end = sx[:-1], sx[1:]
+    ratio = high / low
+    trapezoid = 0.5 * (start + end) * (high - low)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        exponent = np.log(end / start) / np.log(ratio)
+        near_minus_one = np.abs(exponent + 1) < 1e-9
+        curved = np.where(near_minus_one, start * low * np.log(ratio),
+                          start * low * (ratio ** (exponent + 1) - 1) / (exponent + 1))
+    both = (start > 0) & (end > 0)
+    variance = float(np.sum(np.where(both, curved, trapezoid)))
+    if variance <= 0:
+        raise MeasurementError("the time deviation holds no noise")
+    return math.sqrt(variance)
 
 
 def worst(figures):

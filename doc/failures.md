@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and its fix, in the order met, and names the bench and corner that showed it. Figures are from the schematic at tt unless an entry says otherwise, and none is from an extracted layout. Where a limit is still missed, its attempts are numbered and kept together with the best figure.
+Each entry gives what failed, its cause and its fix, in the order met, and names the bench and corner that showed it. Figures are from the schematic at tt unless an entry says otherwise. Entries under Ring layout and later name the extracted ring where they use it. Where a limit is still missed, its attempts are numbered and kept together with the best figure.
 
 ## Bias, buffer and loop filter
 
@@ -65,6 +65,20 @@ Each entry gives what failed, its cause and its fix, in the order met, and names
   1. Additive trim legs gave g 0.151 to 0.215 and drift up to 2.31% at ss.
   2. Ratio trim kept g flat with trim at band 1 and cut drift at trim 4 from 2.1% to 1.6% in a probe at ss.
   3. A smaller unit capacitor with R2 at 31 um gave drift 0.7% at ss, but moved band 0 to 446 MHz at mid-control at ff. The unit capacitor was restored and R2 kept.
+
+## Ring layout
+
+Entries from drawing the ring with layout/ring.tcl and from the first benches on its extracted netlist. Checks are those of `signoff run signoff/ring.toml`.
+
+- Every device of the first drawing came out twice its size. Magic's `box values` takes lambda (10 nm), not internal units. Boxes are now given in um.
+- The first full drawing had 30 errors in Magic's rules: metal 1 pads under the minimum area, the gate ends of the input and latch devices 0.04 um apart, and n-well taps at the array ends and in the band cell outside the n-well. Pads were enlarged, the latch device moved and the n-well closed at the ends.
+- A rebuild showed spacing errors in both decks, because Magic loaded the cells of the previous run and painted over them. The script now deletes its cells before drawing.
+- The kit's KLayout deck found an n implant 0.38 um wide in the band cell, where the n-well tap sat close to the last n-channel device. The tap was moved up.
+- After the cells were narrowed from 18 to 14 um, the n-well closures at both array ends still sat at the old well edge (nwell.1). They now follow the cell's well edge.
+- Metal 3 straps on starve_p and starve_n added 0.5 fF to each phase node and a metal 2 notch at the input line, so they were dropped. The starve lines run on poly through the three columns, about 3 kohm from the spine to the far column, which capacitance-only extraction does not see.
+- The extracted ring carries 13.3 to 13.9 fF of wiring on the phase nodes and about 15 fF on the outputs, against the 6.7 and 9.9 fF estimated from the floorplan sketch, and 2.7 to 12 fF on the capacitor nodes that the sketch put at 0.7 fF. The band steps are therefore no longer exactly binary. The top band at mid-control runs at 0.76 of the bare schematic and the bottom band at 0.88 (ring bench, tt, ss and ff). Every range row is still met, with 5.8% to spare at the top at ss (850.4 MHz).
+- The ring bench failed on the extracted ring at ss with no edges in a 5 ns window (bands 8 to 11 at -40 C). Its windows held two periods at the schematic's speed, and these bands ran under 400 MHz when drawn. The windows now hold two periods at 215, 270, 360 and 480 MHz for the four quarters of the bands.
+- Bench ring_alone first drove the ring through v_to_i and bias as cells with no layout in the ring's configuration. signoff then judges the row as met on the schematic, so the bench now builds v_to_i's output stage from kit devices, fed by a table of currents for each corner, with the divider's and clock buffer's input stages as loads. The first copy left out the trim segments' multipliers and the schematic's stress values, and the ring ran 5% fast. With them it agrees with the whole chain of the ring bench within 0.6% in frequency and 13 mV in swing at every corner. Bench ring_alone_currents holds the table to bias and v_to_i at every corner.
 
 ## PFD, divider and clock buffer
 
