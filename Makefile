@@ -25,11 +25,12 @@ build/netlist/%.spice: analog/%.sch
 test:
 	PYTHONPATH=model $(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/ring.toml -j 2
 	signoff run signoff/karvel.toml -j $(JOBS)
 
 # Committed typical parameters, from the model bench's characterisation at tt
-parameters: netlist
+parameters: netlist layout
 	signoff sim signoff/karvel.toml model --corner tt
 	$(PYTHON) benches/characterise.py write build/signoff/karvel.sim.model/spec/model/tt/parameters.json model/karvel/data/tt.json
 
@@ -38,7 +39,7 @@ logic:
 
 # The whole core on transistors from a 2 ns start until it settles, outside CI
 CORNER ?= tt
-loop-full: netlist
+loop-full: netlist layout
 	signoff sim signoff/loop_full.toml loop_full --corner $(CORNER)
 
 # The plots in doc/ are generated from the last whole sign-off run and committed with these rules
