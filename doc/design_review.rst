@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults below, each with its failing case. The plan was fixed before any circuit was drawn, and no limit was eased. A second reading of the plan added cases S1 to S5, and the review of the first transistor loop added findings 13 to 25.
 
-The last column names the bench, corner and row that cover each case, and says whether a figure comes from the schematic or from the model fitted to the schematic at that corner. No layout has been extracted yet. Model figures come from the model bench at tt, ss and ff in the CI run on the final schematics (`.ci/run` on a clean clone of commit 2a63a3f), except where a line names an earlier run. "Not yet" names what is still missing.
+The last column names the bench, corner and row that cover each case, and says whether a figure comes from the schematic or from the model fitted to the schematic at that corner. The ring is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). Model figures come from the model bench at tt, ss and ff in the CI run on the final schematics (`.ci/run` on a clean clone of commit 2a63a3f), except where a line names an earlier run. Findings 10, 18, 19, 24 and 26 give the figures of the CI run of commit 2ef04ff on the extracted ring. "Not yet" names what is still missing.
 
 Plan review
 -----------
@@ -66,7 +66,7 @@ Plan review
      - Jitter was budgeted at 800 MHz only. The same ring gives 5.0 ps at 400 MHz and 5.4 ps with buffer and control path.
      - medium
      - Jitter is budgeted and benched at 400 and 800 MHz, with the ring's phase-noise constant under 6.4e-15 s.
-     - Not yet: jitter row period_jitter.
+     - Row period_jitter is met on the jitter bench at tt, ss and ff on the extracted ring, with 3.33, 2.87 and 3.71 ps at 400 MHz and 1.56, 1.34 and 1.88 ps at 800 MHz (estimate from kicks and .noise, CI run). The ring's c is 4.0e-17 to 9.4e-17 s, far under 6.4e-15 s. The flicker noise of the bias block and v_to_i sets 84 to 98% of the variance, which finding 26 takes up.
    * - 11
      - A 20 MHz buffer into a 15 pF segment needed 0.46 mW against 0.4 mW for all small blocks.
      - low
@@ -121,7 +121,7 @@ A second reading of the plan, before any circuit was drawn, added five cases. Th
 Review of the first transistor loop
 -----------------------------------
 
-The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns start) and at ff (5.8 ps), and could not be preset at ss. It was reviewed by reading every schematic and bench, by running each block bench at ss and ff and the ring at the crossings (ss at -40 C, ff at 125 C and 1.71 V), and by short decks run through ``signoff sim``. The revised plan was then worked through by arithmetic, which gave findings 21 to 24. Finding 25 came from the waveform of the lock run in a clean-clone CI run and was checked with two open-loop runs of the core. The plan carries every fix, and no limit was eased.
+The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns start) and at ff (5.8 ps), and could not be preset at ss. It was reviewed by reading every schematic and bench, by running each block bench at ss and ff and the ring at the crossings (ss at -40 C, ff at 125 C and 1.71 V), and by short decks run through ``signoff sim``. The revised plan was then worked through by arithmetic, which gave findings 21 to 24. Finding 25 came from the waveform of the lock run in a clean-clone CI run and was checked with two open-loop runs of the core. The plan carries every fix to 25, and no limit was eased. Finding 26 came from the jitter bench on the extracted ring, and its fix is not made yet.
 
 .. list-table::
    :header-rows: 1
@@ -161,12 +161,12 @@ The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns star
      - Over the usable control range the ring covered 278 to 700 MHz at ss (1.71 V, 125 C) and 463 to 1194 MHz at ff (1.89 V, -40 C), 15% short at the top and 16% high at the bottom, and 399 to 824 MHz at ff, 125 C and 1.71 V. A drawn ring will run slower again.
      - high
      - A second ring with at least 5% to spare at each end at every corner, on wire loads taken from a floorplan sketch.
-     - Rows range_low, range_high and band_overlap are met on the ring bench at tt, ss and ff and at both crossings (schematic). The lowest band runs at 241 to 354 MHz at 0.5 V (at most 379 MHz for 5% to spare) and the highest at 949 to 1523 MHz at vdd - 0.5 V (at least 844 MHz), with an overlap of at least 4.6%. At ss the top end keeps 12%, so a drawn ring slower than 0.89 of the schematic would miss it. Not yet: the extracted ring.
+     - Rows range_low, range_high and band_overlap are met on the ring bench at tt, ss and ff and at both crossings (schematic). The lowest band runs at 241 to 354 MHz at 0.5 V (at most 379 MHz for 5% to spare) and the highest at 949 to 1523 MHz at vdd - 0.5 V (at least 844 MHz), with an overlap of at least 4.6%. On the drawn ring (extracted, CI run) the rows are met at tt, ss and ff, with the lowest band at 261.1, 233.7 and 290.6 MHz and the highest at 1060.9, 850.4 and 1371.2 MHz, and an overlap of at least 5.99%. The top band runs at 0.76 of the bare schematic and 0.90 of the schematic with its wire estimates at ss, so the top end keeps 5.8% there. The crossings have not been run on the extracted ring.
    * - 19
      - At a fixed control, band 14 ran 856.9, 811.0 and 724.6 MHz at -40, 27 and 125 C, about -1000 ppm/C. The first answer of +-2% drift with 3% band overlap also fails, because a target near a band's edge keeps only half the overlap less the search's resolution, and a 4% swing plus 0.5% of spread would need overlaps of about 10.6%.
      - high
      - The fixed ring current rises with temperature as the switching devices slow (drift within +-2%), and a fine trim in 1.2% steps lets the start-up search put the lock point within +-1% of mid-control.
-     - Row band_hold is met on the ring bench at tt, ss and ff and at both crossings in both directions, with a smallest margin of 6.37, 4.31 and 5.12% and 2.81% at ff, 125 C and 1.71 V (schematic, limit 0.5%). The lock point lies within 0.95% of mid-control at every N. Still open: the drift from -40 to 125 C is 2.08% at ss and 2.03% at ff, just over the plan's +-2%, because the high bands run fast when hot at ss and the low bands slow when hot at ff.
+     - Row band_hold is met on the ring bench at tt, ss and ff on the extracted ring in both directions, with a smallest margin of 7.65, 4.33 and 6.67% (CI run, limit 0.5%), and on the schematic at both crossings (2.81% at ff, 125 C and 1.71 V). The lock point lies within 1.0% of mid-control at every N. Still open: the drift from -40 to 125 C is 2.29% at ss on the extracted ring, over the plan's +-2%, because the high bands run fast when hot at ss.
    * - 20
      - The pump bench measured match at 0.9 V only (3.3% at 0.5 V), and the modulation bench was DC only (finding 14). The ring bench reported a chord g, read its top at 1.3 V above the 1.21 V usable at 1.71 V, and could not time rings under 308 MHz. The divider ran N = 8 and 16 only, with a measure at the stop time. The PFD's reset pulse came to 500 ps at ss and 275 ps at ff, outside the 300 to 500 ps first budgeted.
      - medium
@@ -191,9 +191,14 @@ The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns star
      - A 2 ns step needs about 2.7 us to fall under 100 ps and 3.7 us under 50 ps. The first loop's 4.5 us cost 34 CPU minutes at tt on one machine and 62 on another, over the 30 minutes a corner after which the specification asks for its split.
      - medium
      - The specification's split serves the lock rows at every corner (a settling run with the ring and divider behavioural and fitted at the corner, then ten reference cycles on transistors alone). The model is compared with two whole transistor loops of 1.5 us each a corner, a phase step and a frequency step, run at once. The full settling run at each corner is a recorded make target.
-     - The loop bench runs the split at tt, ss and ff in the CI run (schematic). The settling run gives lock_phase_ps of 20.2, 37.4 and 8.3 ps (rows lock_typical and lock, limit 100 ps). In ten reference cycles on transistors alone the prescaler counts exactly 10 N = 160 oscillator cycles (row lock_count), and the loop corrects a 250 ps offset with the right sign (row correction_sign). The step runs give 6.8, 7.5 and 6.2% (row phase_step_agreement) and 3.3, 5.3 and 4.2% (row frequency_step_agreement). With KLU a corner cost 77 to 82 CPU minutes and 54 to 59 wall minutes in CI, against the aim of about 45 wall minutes, and the whole CI run took 76 minutes against about 60 (still open, three attempts in the failure log). The full transistor settling run (`make loop-full`, outside CI, 54 to 66 CPU minutes a corner) settles to 27.5, 51.9 and 13.3 ps over its last 20 cycles at tt, ss and ff, against the split's 20.2, 37.4 and 8.3 ps (schematic).
+     - The loop bench runs the split at tt, ss and ff with the extracted ring in the CI run of 2ef04ff, where the settling run gives lock_phase_ps of 20.8, 40.3 and 9.2 ps and the step runs 7.3, 6.7 and 6.2% (phase) and 4.6 and 3.1% (frequency; ff had not ended when this was written). The figures below are those of the schematic ring in the CI run of 2a63a3f. The settling run gives lock_phase_ps of 20.2, 37.4 and 8.3 ps (rows lock_typical and lock, limit 100 ps). In ten reference cycles on transistors alone the prescaler counts exactly 10 N = 160 oscillator cycles (row lock_count), and the loop corrects a 250 ps offset with the right sign (row correction_sign). The step runs give 6.8, 7.5 and 6.2% (row phase_step_agreement) and 3.3, 5.3 and 4.2% (row frequency_step_agreement). With KLU a corner cost 77 to 82 CPU minutes and 54 to 59 wall minutes in CI, against the aim of about 45 wall minutes, and the whole CI run took 76 minutes against about 60 (still open, three attempts in the failure log). The full transistor settling run (`make loop-full`, outside CI, 54 to 66 CPU minutes a corner) settles to 27.5, 51.9 and 13.3 ps over its last 20 cycles at tt, ss and ff, against the split's 20.2, 37.4 and 8.3 ps (schematic).
    * - 25
      - In the lock run at tt the phase error stayed flat for 0.3 to 0.6 us at a time and then jumped (-420 ps from 1.0 to 1.4 us), and the ff run stalled alike. The decks ran with device bypass on. In an open core at tt with 75 nA pushed into C1, the control node followed C1 by 0.57 mV instead of 1.13 mV with bypass on. The 65.6 ps of row lock_typical therefore partly measured a numerical stall.
      - high
      - No run in which a slow node steers a fast one uses device bypass (the loop, its split, the step runs, and the ring and buffer benches). The settling run's phase error is read for stalls.
      - Rows lock_typical and lock are met on the loop bench's settling run at tt, ss and ff with bypass off, and its stall check finds no stalled cycle at any corner (schematic). The step runs and the ring bench also run with bypass off.
+   * - 26
+     - The jitter bench on the extracted ring finds the ring quiet (c of 4.0e-17 to 9.4e-17 s) and the control path loud. The flicker noise of the bias block's NMOS diode, v_to_i's starve_n diode and the mirrors after them enters the ring's current directly and is removed by the loop only below its 9.8 kHz tracking bandwidth. It gives 2.75 to 3.67 ps of period jitter at 400 MHz against the plan's 1.4 ps for the control path, -74.6 dBc/Hz at 1 MHz from 800 MHz against the plan's -84, and a long-term time error of 2.8 to 4.8 ns rms near the tracking bandwidth (linear estimate, no row).
+     - medium
+     - Larger gate areas in the bias diode, the starve_n diode and the mirrors, or a filter on starve_n and starve_p, so that the control path meets its share. Not yet made.
+     - Row period_jitter is met on the jitter bench at tt, ss and ff with 3.71 ps at worst (estimate, extracted ring, CI run). The bench prints each source's share and phase_rms_400_ps and phase_rms_800_ps. Not yet: the fix, and a figure for the long-term error in the specification's terms (pending control_noise).

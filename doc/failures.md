@@ -80,6 +80,16 @@ Entries from drawing the ring with layout/ring.tcl and from the first benches on
 - The ring bench failed on the extracted ring at ss with no edges in a 5 ns window (bands 8 to 11 at -40 C). Its windows held two periods at the schematic's speed, and these bands ran under 400 MHz when drawn. The windows now hold two periods at 215, 270, 360 and 480 MHz for the four quarters of the bands.
 - Bench ring_alone first drove the ring through v_to_i and bias as cells with no layout in the ring's configuration. signoff then judges the row as met on the schematic, so the bench now builds v_to_i's output stage from kit devices, fed by a table of currents for each corner, with the divider's and clock buffer's input stages as loads. The first copy left out the trim segments' multipliers and the schematic's stress values, and the ring ran 5% fast. With them it agrees with the whole chain of the ring bench within 0.6% in frequency and 13 mV in swing at every corner. Bench ring_alone_currents holds the table to bias and v_to_i at every corner.
 
+## Jitter bench
+
+- The first estimate, on the schematic ring at tt and 800 MHz, gave 6.2 ps from v_to_i alone. Its noise had been referred to the control input through the whole transfer, which falls above the starve nodes' pole near 100 MHz, so the input-referred PSD rose without bound. It is now referred through the low-frequency gain, which agrees with the lock search's g within 3.3% at every point.
+- On the first extracted run the kicks on out_p went to a new dangling node inside the ring, because out_p is a port, and the output stage read zero sensitivity. The starve gains also summed to about zero, because half of each tail and head device's fingers are drawn with drain and source swapped. Port nets are now kicked on the top-level net, and the sign of each device's gate step follows its sensed current.
+- The whole divider in every kick run took nine tenths of the run time (127 s for 100 ns at tt). Its input stages with every gate they drive now stand in for it, and give the same frequency to 1e-5.
+- At 1 fC a kick the reading windows drifted by up to 0.1 ps against shifts near 1 ps. Kicks are now 2 fC, four periods apart, read from two periods after each kick, where runs with kicks 16 periods apart showed the shift settled within 0.01 ps.
+- `pytest.approx` passed period-jitter checks that were off by up to 1 ps, because its default absolute tolerance of 1e-12 is larger than the values under test. Every comparison of a value in seconds now passes `abs=0`.
+- The bench takes 36 to 46 CPU minutes a corner on two processes, against an aim of 12. Each point needs 13 to 17 transients of the extracted ring, which runs about 1.7 times slower a step than the schematic.
+- The control path misses the plan's 1.4 ps at 400 MHz: the flicker noise of the bias block's NMOS diode, v_to_i's starve_n diode and the mirrors after them gives 2.75 to 3.67 ps (jitter bench, extracted ring). Row period_jitter is still met, with 3.71 ps at worst. No design attempt has been made yet.
+
 ## PFD, divider and clock buffer
 
 - PFD pulses were 917 ps wide, because the reset-delay inverters at L 0.5 took 160 ps each. At L 0.18 the pulses are 416 ps.
@@ -172,6 +182,8 @@ Still missed on the model bench, with no attempt made yet:
 
 - The first whole CI run of this configuration (`.ci/run` on a clean clone of commit 7acb4ee, `signoff run -j 8`) ran up to 16 ngspice processes on 8 cores, because every command bench may run two. The ring bench, which takes 11 to 14 CPU minutes alone, took more than its 30 minutes at tt and ff and was stopped by signoff's time-out, so rows range_low, range_high, band_overlap and band_hold had no figure there. At ss it finished in 21.4 CPU minutes with the figures of the bench's own run to the last digit. The ring's time-out is now 60 minutes, the loop's 150 and the model's 45, and the configuration lists the longest benches first so that they would start first (they did not; see below). The CI run took 106 minutes (6349 s, 603 CPU minutes) against the aim of about 60, with every other built row met and the three planted faults caught. The loop bench sets the wall time (76.7 to 87.7 minutes a corner in that run).
 - The order of the benches in the configuration does not decide which runs start first: signoff starts them in the order of the locked rows that need them. In the CI run of 2a63a3f (`signoff run -j 8`) the first eight runs were ring and model at every corner and loop at tt and ss; loop at ff, the ninth, started when the first model run ended, 12.8 minutes in, and ended last, 66.4 minutes in. The three faults then took 551 s, mostly the model bench rerun at every corner for row tracking_bandwidth.
+- The first CI run with the drawn ring (`.ci/run` on a clean clone of commit b0d7693, started 09:42) passed the tests and ended SIGNOFF PASS on the ring's own configuration, with the range, model and ring_alone_currents rows met at every corner. Its jitter bench, which had run in 25 to 28 wall minutes a corner alone, ran past its 40-minute time-out at every corner beside the loop and model runs (about 12 processes on 8 cores), so row period_jitter would have had no figure. The run was stopped at 63 minutes, the jitter bench's time-out raised to 120 minutes and the model's to 60, and CI run again on commit 2ef04ff.
+- signoff starts the jitter runs before the loop runs, because row period_jitter precedes the lock rows in the locked limits. With `-j 8` the loop at every corner therefore starts only when the ring runs end, about 20 minutes in, and the loop sets the end of the run.
 - CI time against the aim of about 60 minutes, attempts:
   1. Time-outs of 60, 150 and 45 minutes for the ring, loop and model benches, and the longest benches listed first (commit 66f2d61). The ring no longer timed out; the order had no effect (above). The landing CI run of b8996c6 passed in 5259 s (88 minutes).
   2. The loop bench's runs overlapped on its two processes (see Loop bench, attempt 1), before the first CI run: 106 minutes (6349 s) in the run of 7acb4ee.
