@@ -191,7 +191,7 @@ The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns star
      - A 2 ns step needs about 2.7 us to fall under 100 ps and 3.7 us under 50 ps. The first loop's 4.5 us cost 34 CPU minutes at tt on one machine and 62 on another, over the 30 minutes a corner after which the specification asks for its split.
      - medium
      - The specification's split serves the lock rows at every corner (a settling run with the ring and divider behavioural and fitted at the corner, then ten reference cycles on transistors alone). The model is compared with two whole transistor loops of 1.5 us each a corner, a phase step and a frequency step, run at once. The full settling run at each corner is a recorded make target.
-     - The loop bench runs the split at tt, ss and ff with the extracted ring in the CI run of 2ef04ff, where the settling run gives lock_phase_ps of 20.8, 40.3 and 9.2 ps and the step runs 7.3, 6.7 and 6.2% (phase) and 4.6 and 3.1% (frequency; ff had not ended when this was written). The figures below are those of the schematic ring in the CI run of 2a63a3f. The settling run gives lock_phase_ps of 20.2, 37.4 and 8.3 ps (rows lock_typical and lock, limit 100 ps). In ten reference cycles on transistors alone the prescaler counts exactly 10 N = 160 oscillator cycles (row lock_count), and the loop corrects a 250 ps offset with the right sign (row correction_sign). The step runs give 6.8, 7.5 and 6.2% (row phase_step_agreement) and 3.3, 5.3 and 4.2% (row frequency_step_agreement). With KLU a corner cost 77 to 82 CPU minutes and 54 to 59 wall minutes in CI, against the aim of about 45 wall minutes, and the whole CI run took 76 minutes against about 60 (still open, three attempts in the failure log). The full transistor settling run (`make loop-full`, outside CI, 54 to 66 CPU minutes a corner) settles to 27.5, 51.9 and 13.3 ps over its last 20 cycles at tt, ss and ff, against the split's 20.2, 37.4 and 8.3 ps (schematic).
+     - The loop bench runs the split at tt, ss and ff with the extracted ring in the CI run of 2ef04ff, where the settling run gives lock_phase_ps of 20.8, 40.3 and 9.2 ps and the step runs 7.3, 6.7 and 6.2% (phase) and 4.6, 3.1 and 4.3% (frequency). The figures below are those of the schematic ring in the CI run of 2a63a3f. The settling run gives lock_phase_ps of 20.2, 37.4 and 8.3 ps (rows lock_typical and lock, limit 100 ps). In ten reference cycles on transistors alone the prescaler counts exactly 10 N = 160 oscillator cycles (row lock_count), and the loop corrects a 250 ps offset with the right sign (row correction_sign). The step runs give 6.8, 7.5 and 6.2% (row phase_step_agreement) and 3.3, 5.3 and 4.2% (row frequency_step_agreement). With KLU a corner cost 77 to 82 CPU minutes and 54 to 59 wall minutes in CI, against the aim of about 45 wall minutes, and the whole CI run took 76 minutes against about 60 (still open, three attempts in the failure log). The full transistor settling run (`make loop-full`, outside CI, 54 to 66 CPU minutes a corner) settles to 27.5, 51.9 and 13.3 ps over its last 20 cycles at tt, ss and ff, against the split's 20.2, 37.4 and 8.3 ps (schematic).
    * - 25
      - In the lock run at tt the phase error stayed flat for 0.3 to 0.6 us at a time and then jumped (-420 ps from 1.0 to 1.4 us), and the ff run stalled alike. The decks ran with device bypass on. In an open core at tt with 75 nA pushed into C1, the control node followed C1 by 0.57 mV instead of 1.13 mV with bypass on. The 65.6 ps of row lock_typical therefore partly measured a numerical stall.
      - high

@@ -21,7 +21,7 @@ The runs are named as follows.
 
 | run | what it is |
 |---|---|
-| CI | `.ci/run` on a clean clone of commit 2ef04ff (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), started 2026-12-21 10:46; signoff/ring.toml ended SIGNOFF PASS; the main configuration had not ended when these figures were read (80 minutes in), so its verdict is not recorded here |
+| CI | `.ci/run` on a clean clone of commit 2ef04ff (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), started 2026-12-21 10:46; signoff/ring.toml ended SIGNOFF PASS; the main configuration had not ended when these figures were read (87 minutes in), so its verdict is not recorded here |
 | bare schematic | bench ring on the ring's schematic without wire loads (`signoff sim ... ring --schematic` at tt, ss and ff on the schematic of commit 795ff7e) |
 
 ### Rows of the specification
@@ -43,7 +43,7 @@ The runs are named as follows.
 | period_jitter (ps rms, worst of 400 and 800 MHz) | at most 5 | 3.33 | 2.87 | 3.71 | estimate from the extracted ring's kicks and .noise, CI |
 | lock_typical, lock (ps over the last 20 cycles) | at most 100 | 20.8 | 40.3 | 9.2 | extracted ring and schematic blocks, settling run of the split, CI |
 | phase_step_agreement (%) | at most 20 | 7.3 | 6.7 | 6.2 | extracted ring and schematic blocks against the model, CI |
-| frequency_step_agreement (%) | at most 20 | 4.6 | 3.1 | not read | extracted ring and schematic blocks against the model, CI |
+| frequency_step_agreement (%) | at most 20 | 4.6 | 3.1 | 4.3 | extracted ring and schematic blocks against the model, CI |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI |
 
@@ -156,8 +156,8 @@ Bench `loop` runs the specification's split at N = 16 (800 MHz) at every corner,
 | preset band, trim and control | 13, 6, 0.923 V | 15, 7, 0.859 V | 11, 5, 0.928 V |
 | settling run: time to 100 ps and to 50 ps (µs) | 2.56, 3.24 | 2.72, 3.72 | 2.30, 2.72 |
 | settling run: drift over the last 20 cycles (ps), stalls | 9.41, 0 | 9.34, 0 | -0.11, 0 |
-| step runs against the model without its two fits (phase, frequency, %) | 2.8, 19.0 | 3.0, 19.0 | 4.5, not read |
-| wall time of the corner in CI (minutes) | 59, started 17 minutes in | 57, started 18 minutes in | over 59, started 20 minutes in |
+| step runs against the model without its two fits (phase, frequency, %) | 2.8, 19.0 | 3.0, 19.0 | 4.5, 26.1 |
+| wall time of the corner in CI (minutes) | 59, started 17 minutes in | 57, started 18 minutes in | 62, started 20 minutes in |
 
 The three lock plots below are still those of the CI run of 2a63a3f on the schematic ring, as their titles say; they were not redrawn from the run of 2ef04ff, which had not ended.
 
@@ -198,7 +198,7 @@ CPU time of one-thread ngspice and Python, in minutes. The command benches count
 
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| loop (characterisation, preset, settling, ten cycles, step runs) | 81.2 (7.1, 4.6, 15.4, 8.8, 45.4) | 77.0 (5.4, 4.5, 16.1, 8.2, 42.8) | not read | CI |
+| loop (characterisation, preset, settling, ten cycles, step runs) | 81.2 (7.1, 4.6, 15.4, 8.8, 45.4) | 77.0 (5.4, 4.5, 16.1, 8.2, 42.8) | 86.2 (8.7, 3.6, 16.9, 7.8, 49.1) | CI |
 | ring | 22.1 | 18.4 | 24.5 | CI |
 | model (characterisation, cosimulation) | 22.3 (18.9, 3.4) | 17.7 (14.2, 3.4) | 21.7 (18.0, 3.6) | CI of b0d7693 |
 | jitter | 49.5 | 37.8 | 47.2 | CI |
@@ -209,7 +209,7 @@ CPU time of one-thread ngspice and Python, in minutes. The command benches count
 | pump, pfd, divider, filter_buffer, three corners together | 3.0, 8.7, 9.6, 0.1 | | | timed apart |
 | modulation_charge, c1_leakage, three corners together | 4.7, 0.2 | | | timed apart |
 
-The CI run of 2ef04ff started at 10:46. The ring's own configuration ended SIGNOFF PASS early in the run. In the main configuration signoff starts the jitter runs before the loop runs, because row period_jitter precedes the lock rows in the locked limits, so the loop started 17 to 20 minutes in and its corners took 57 to 59 wall minutes. At 12:06 (80 minutes in) the loop at ff was still on its frequency step and the faults had not started, so the run's last line and its total time were not read here. The aim is about 60 minutes (pending ci_time).
+The CI run of 2ef04ff started at 10:46. The ring's own configuration ended SIGNOFF PASS early in the run. In the main configuration signoff starts the jitter runs before the loop runs, because row period_jitter precedes the lock rows in the locked limits, so the loop started 17 to 20 minutes in and its corners took 57 to 59 wall minutes. The loop at ff ended about 82 minutes in. At 12:13 (87 minutes in) the faults had not ended, so the run's last line and its total time were not read here. The aim is about 60 minutes (pending ci_time).
 
 ## Not signed off
 
@@ -218,7 +218,7 @@ Only SIGNOFF PASS is signed off. The drawn ring's own configuration (`signoff/ri
 - Rows duty_cycle_low, duty_cycle_high and power, and the logic through the stock flow (logic_setup_slack, logic_hold_slack, logic_route), are not built, nor is the datasheet.
 - Plan figures that are missed: local g of the ring on the extracted ring (0.203 to 0.397 against 0.2 to 0.3), its drift at ss (2.29% against 2%), the lock point's offset from mid-control after the search (1.004% at ff against 1%), the control path's share of the period jitter (2.75 to 3.67 ps at 400 MHz against 1.4 ps, finding 26 of the design review), the control triangle against C1's (-2.1 to -3.0% against 0.5%), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
 - The crossings (slow and cold, fast and hot at 1.71 V) have not been run on the extracted ring.
-- CI takes too long: the CI run of 2ef04ff had run 80 minutes when its rows were read and had not ended, against the aim of about 60 (pending ci_time, with its attempts in `doc/failures.md`).
+- CI takes too long: the CI run of 2ef04ff had run 87 minutes when its rows were read and had not ended, against the aim of about 60 (pending ci_time, with its attempts in `doc/failures.md`).
 
 ## Running it
 
