@@ -21,7 +21,7 @@ The runs are named as follows.
 
 | run | what it is |
 |---|---|
-| CI | `.ci/run` on a clean clone of commit 2ef04ff (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), started 2026-12-21 10:46; signoff/ring.toml ended SIGNOFF PASS; the main configuration had not ended when these figures were read (87 minutes in), so its verdict is not recorded here |
+| CI | `.ci/run` on a clean clone of commit 2ef04ff (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), started 2026-12-21 10:46; signoff/ring.toml ended SIGNOFF PASS; signoff/karvel.toml ended SIGNOFF OPEN with the three faults caught; exit 0 at 12:21, 95 minutes |
 | bare schematic | bench ring on the ring's schematic without wire loads (`signoff sim ... ring --schematic` at tt, ss and ff on the schematic of commit 795ff7e) |
 
 ### Rows of the specification
@@ -71,7 +71,7 @@ These rows are the project's own, in `signoff/karvel.toml`. They hold the budget
 
 The rows marked "CI of 2a63a3f" come from block benches that hold neither the ring nor any schematic changed since that run; their figures in the CI run of 2ef04ff had not been read when this table was written.
 
-The four planted faults are [[fault]] entries: a plain switch where the loop filter's T-switch belongs (row c1_leakage), a tracking reference diode of half its size in the proportional pump (row tracking_bandwidth) and an ungated APB write (row logic_bench) in `signoff/karvel.toml`, and the band select lines handed to the band switches in reverse order in the layout script (lvs) in `signoff/ring.toml`. The layout fault was caught in the CI run. The other three were caught in the CI run of 2a63a3f; in the CI run of 2ef04ff the faults had not run when this was written.
+The four planted faults are [[fault]] entries: a plain switch where the loop filter's T-switch belongs (row c1_leakage), a tracking reference diode of half its size in the proportional pump (row tracking_bandwidth) and an ungated APB write (row logic_bench) in `signoff/karvel.toml`, and the band select lines handed to the band switches in reverse order in the layout script (lvs) in `signoff/ring.toml`. The layout fault was caught in the CI run. The other three were caught in the CI run of 2a63a3f; they were caught again in the CI run of 2ef04ff.
 
 ### Oscillator
 
@@ -209,7 +209,7 @@ CPU time of one-thread ngspice and Python, in minutes. The command benches count
 | pump, pfd, divider, filter_buffer, three corners together | 3.0, 8.7, 9.6, 0.1 | | | timed apart |
 | modulation_charge, c1_leakage, three corners together | 4.7, 0.2 | | | timed apart |
 
-The CI run of 2ef04ff started at 10:46. The ring's own configuration ended SIGNOFF PASS early in the run. In the main configuration signoff starts the jitter runs before the loop runs, because row period_jitter precedes the lock rows in the locked limits, so the loop started 17 to 20 minutes in and its corners took 57 to 59 wall minutes. The loop at ff ended about 82 minutes in. At 12:13 (87 minutes in) the faults had not ended, so the run's last line and its total time were not read here. The aim is about 60 minutes (pending ci_time).
+The CI run of 2ef04ff started at 10:46. The ring's own configuration ended SIGNOFF PASS early in the run. In the main configuration signoff starts the jitter runs before the loop runs, because row period_jitter precedes the lock rows in the locked limits, so the loop started 17 to 20 minutes in and its corners took 57 to 59 wall minutes. The loop at ff ended about 82 minutes in, and the three faults took 767 s after the rows. The run ended SIGNOFF OPEN with exit 0 at 12:21, 95 minutes in all. The aim is about 60 minutes (pending ci_time).
 
 ## Not signed off
 
@@ -218,7 +218,7 @@ Only SIGNOFF PASS is signed off. The drawn ring's own configuration (`signoff/ri
 - Rows duty_cycle_low, duty_cycle_high and power, and the logic through the stock flow (logic_setup_slack, logic_hold_slack, logic_route), are not built, nor is the datasheet.
 - Plan figures that are missed: local g of the ring on the extracted ring (0.203 to 0.397 against 0.2 to 0.3), its drift at ss (2.29% against 2%), the lock point's offset from mid-control after the search (1.004% at ff against 1%), the control path's share of the period jitter (2.75 to 3.67 ps at 400 MHz against 1.4 ps, finding 26 of the design review), the control triangle against C1's (-2.1 to -3.0% against 0.5%), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
 - The crossings (slow and cold, fast and hot at 1.71 V) have not been run on the extracted ring.
-- CI takes too long: the CI run of 2ef04ff had run 87 minutes when its rows were read and had not ended, against the aim of about 60 (pending ci_time, with its attempts in `doc/failures.md`).
+- CI takes too long: the CI run of 2ef04ff took 95 minutes, against the aim of about 60 (pending ci_time, with its attempts in `doc/failures.md`).
 
 ## Running it
 

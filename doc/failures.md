@@ -182,7 +182,7 @@ Still missed on the model bench, with no attempt made yet:
 
 - The first whole CI run of this configuration (`.ci/run` on a clean clone of commit 7acb4ee, `signoff run -j 8`) ran up to 16 ngspice processes on 8 cores, because every command bench may run two. The ring bench, which takes 11 to 14 CPU minutes alone, took more than its 30 minutes at tt and ff and was stopped by signoff's time-out, so rows range_low, range_high, band_overlap and band_hold had no figure there. At ss it finished in 21.4 CPU minutes with the figures of the bench's own run to the last digit. The ring's time-out is now 60 minutes, the loop's 150 and the model's 45, and the configuration lists the longest benches first so that they would start first (they did not; see below). The CI run took 106 minutes (6349 s, 603 CPU minutes) against the aim of about 60, with every other built row met and the three planted faults caught. The loop bench sets the wall time (76.7 to 87.7 minutes a corner in that run).
 - The order of the benches in the configuration does not decide which runs start first: signoff starts them in the order of the locked rows that need them. In the CI run of 2a63a3f (`signoff run -j 8`) the first eight runs were ring and model at every corner and loop at tt and ss; loop at ff, the ninth, started when the first model run ended, 12.8 minutes in, and ended last, 66.4 minutes in. The three faults then took 551 s, mostly the model bench rerun at every corner for row tracking_bandwidth.
-- The first CI run with the drawn ring (`.ci/run` on a clean clone of commit b0d7693, started 09:42) passed the tests and ended SIGNOFF PASS on the ring's own configuration, with the range, model and ring_alone_currents rows met at every corner. Its jitter bench, which had run in 25 to 28 wall minutes a corner alone, ran past its 40-minute time-out at every corner beside the loop and model runs (about 12 processes on 8 cores), so row period_jitter would have had no figure. The run was stopped at 63 minutes, the jitter bench's time-out raised to 120 minutes and the model's to 60, and CI run again on commit 2ef04ff.
+- The first CI run with the drawn ring (`.ci/run` on a clean clone of commit b0d7693, started 09:42) passed the tests and ended SIGNOFF PASS on the ring's own configuration, with the range, model and ring_alone_currents rows met at every corner. Its jitter bench, which had run in 25 to 28 wall minutes a corner alone, ran past its 40-minute time-out at every corner beside the loop and model runs (about 12 processes on 8 cores), so row period_jitter would have had no figure. The run was stopped at 63 minutes, the jitter bench's time-out raised to 120 minutes and the model's to 60, and CI run again on commit 2ef04ff, which ended SIGNOFF OPEN with exit 0 in 95 minutes, every built row met and the four faults caught.
 - signoff starts the jitter runs before the loop runs, because row period_jitter precedes the lock rows in the locked limits. With `-j 8` the loop at every corner therefore starts only when the ring runs end, about 20 minutes in, and the loop sets the end of the run.
 - CI time against the aim of about 60 minutes, attempts:
   1. Time-outs of 60, 150 and 45 minutes for the ring, loop and model benches, and the longest benches listed first (commit 66f2d61). The ring no longer timed out; the order had no effect (above). The landing CI run of b8996c6 passed in 5259 s (88 minutes).
