@@ -14,6 +14,7 @@ BOTTOM = 0.05               # and start below this many times 1/T
 BELOW_GRID = 0.01           # largest share of the variance that may come from below the grid
 FLOOR = 0.01                # largest |1 - H|^2 at the grid's first frequency
 TAIL_SLOPE = -1.95          # flattest log-log slope of S_x at the grid's top
+SLOPE_TOLERANCE = 1e-6      # of a log-log slope, so an exact power law reads the same on every host
 
 
 def finite(name, value, positive=False):
@@ -384,7 +385,7 @@ def period_jitter(f, sx, period, bandwidth=None):
     bottom = slope(f, sx, 1, 0)
     below = 0.0
     if bottom is not None:
-        if bottom <= -3:
+        if bottom <= -3 + SLOPE_TOLERANCE:
             raise MeasurementError(f"S_x rises as f^{bottom:.2f} at the grid's foot, so the period jitter "
                                    "is unbounded (flicker noise without a loop)")
         below = 4 * math.pi ** 2 * period ** 2 * sx[0] * f[0] ** 3 / (bottom + 3)
