@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist test signoff parameters logic loop-full plots clean
+.PHONY: all setup netlist test signoff parameters logic loop-full spread-drift plots clean
 
 all: netlist
 
@@ -37,10 +37,14 @@ parameters: netlist layout
 logic:
 	$(PYTHON) benches/logic.py
 
-# The whole core on transistors from a 2 ns start until it settles, outside CI
+# Recorded runs outside CI: the whole core on transistors from a 2 ns start until it settles, and the
+# spread with the codes calibrated at the other temperature end
 CORNER ?= tt
 loop-full: netlist layout
-	signoff sim signoff/loop_full.toml loop_full --corner $(CORNER)
+	signoff sim benches/records.toml loop_full --corner $(CORNER)
+
+spread-drift: netlist layout
+	signoff sim benches/records.toml spread_drift --corner $(CORNER)
 
 # The plots in doc/ are generated from the last whole sign-off run and committed with these rules
 RUN ?= build/signoff/karvel/spec

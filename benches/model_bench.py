@@ -117,7 +117,7 @@ def edge_targets(parameters, ratio, count=EDGE_CANDIDATES, spacing=EDGE_SPACING)
 
 # CASES
 
-def case_lists(parameters, ends, folder):
+def case_lists(parameters, folder):
     trace = str(folder / "{name}_{depth}.npz")
     main = [{"kind": "spread", "name": f"n{ratio}", "ratio": ratio, "depths": [True, False],
              "periods": [PEAK_PERIODS if ratio == PEAK_RATIO else SPREAD_PERIODS[0], SPREAD_PERIODS[1]],
@@ -130,12 +130,20 @@ def case_lists(parameters, ends, folder):
                            "periods": SPREAD_PERIODS, "trace": trace})
     others += [{"kind": "relock", "name": f"relock_n{ratio}", "ratio": ratio, "standbys": STANDBYS}
                for ratio in RATIOS]
-    cold, hot = ends
-    for first, second, label in ((cold, hot, "cold_to_hot"), (hot, cold, "hot_to_cold")):
-        others += [{"kind": "drift", "name": f"drift_n{ratio}_{label}", "ratio": ratio, "calibrate": str(first),
-                    "run": str(second), "depths": [True], "periods": [DRIFT_PERIODS], "trace": trace}
-                   for ratio in RATIOS]
     return main, others
+
+
+def drift_cases(ends, folder):
+    """Spread calibrated at one temperature end and run at the other, every N, both directions."""
+    trace = str(folder / "{name}_{depth}.npz")
+    cold, hot = ends
+    cases = []
+    for first, second, label in ((cold, hot, "cold_to_hot"), (hot, cold, "hot_to_cold")):
+        cases += [{"kind": "drift", "name": f"drift_n{ratio}_{label}", "ratio": ratio, "calibrate": str(first),
+                   "run": str(second), "depths": [True], "periods": [DRIFT_PERIODS], "trace": trace}
+                  for ratio in RATIOS]
+    half = len(cases) // 2
+    return cases[:half], cases[half:]
 
 
 def cosimulate(parameters_path, groups, folder):
@@ -181,7 +189,6 @@ def report(parameters, results):
     by_name = {outcome["name"]: outcome for outcome in results}
     spreads = [outcome for outcome in results if outcome["kind"] in ("spread", "edge")]
     relocks = [outcome for outcome in results if outcome["kind"] == "relock"]
-    drifts = [outcome for outcome in results if outcome["kind"] == "drift"]
 
     print("# case, lock us, band, trim, pump code, modulation code, slew, control at lock (V), "
           "acquisition kHz / margin, tracking kHz / margin, spread error +-0.5% / +-0.25%")
@@ -242,9 +249,14 @@ def report(parameters, results):
         if min(exit_voltage, parameters.vdd - exit_voltage) > RAIL_MARGIN:
             problems.append(f"{outcome['name']}: C1 at {exit_voltage:.3f} V after the long standby, not at a rail")
 
+    return problems
+
+
+def drift_report(results):
+    """Spread depth with the codes of the other temperature end; recorded, no row reads it."""
     print("# spread drift: case, calibrated band and trim, error at +-0.5%")
     held = 0
-    for outcome in drifts:
+    for outcome in results:
         if not outcome.get("tracking") or not outcome.get("spreads"):
             print(f"# {outcome['name']}: no tracking with the codes of the other temperature end")
             continue
@@ -257,16 +269,17 @@ def report(parameters, results):
         emit("spread_drift_pct", error, 100)
         print(f"# {outcome['name']}: band {outcome['band']}, trim {outcome['trim']}, {error:+.2%}")
     emit("spread_drift_held", held)
-    emit("spread_drift_runs", len(drifts))
-    return problems
+    emit("spread_drift_runs", len(results))
+    return []
 
 
 # CHARACTERISATION
 
-def characterise_all(corner):
+def characterise_all(corner, ends=()):
+    """The corner's parameters, and with ends those at each other temperature end too."""
     jobs, rings = characterise.corner_jobs(corner)
     extra = {}
-    for temp in TEMPERATURE_ENDS:
+    for temp in ends:
         if temp != corner.temp:
             more, more_rings = characterise.temperature_jobs(corner, temp)
             jobs |= more
@@ -284,9 +297,9 @@ def characterise_all(corner):
     return parameters, paths
 
 
-def reuse(corner, folder):
+def reuse(corner, folder, ends=()):
     paths = {corner.temp: folder / "parameters.json"}
-    for temp in TEMPERATURE_ENDS:
+    for temp in ends:
         if temp != corner.temp:
             paths[temp] = folder / f"parameters_{characterise.temperature_tag(temp)}.json"
     for path in paths.values():
@@ -306,23 +319,28 @@ def main():
     parser.add_argument("--parameters", type=Path,
                         help="a folder that holds this corner's parameters.json files from an earlier run; "
                              "the characterisation is skipped")
+    parser.add_argument("--drift", action="store_true",
+                        help="only the spread drift between the temperature ends, a recorded run that no row reads")
     arguments = parser.parse_args()
+    ends = TEMPERATURE_ENDS if arguments.drift else ()
 
     corner = characterise.Corner()
     started = time.time()
     try:
         if arguments.parameters:
-            parameters, paths = reuse(corner, arguments.parameters.resolve())
+            parameters, paths = reuse(corner, arguments.parameters.resolve(), ends)
         else:
-            parameters, paths = characterise_all(corner)
+            parameters, paths = characterise_all(corner, ends)
         characterisation = children_cpu()
 
-        ends = (paths[TEMPERATURE_ENDS[0]], paths[TEMPERATURE_ENDS[1]])
-        groups = case_lists(parameters, ends, corner.folder)
+        if arguments.drift:
+            groups = drift_cases((paths[TEMPERATURE_ENDS[0]], paths[TEMPERATURE_ENDS[1]]), corner.folder)
+        else:
+            groups = case_lists(parameters, corner.folder)
         results = cosimulate(paths[corner.temp], groups, corner.folder)
         cosimulation = children_cpu() - characterisation
 
-        problems = report(parameters, results)
+        problems = drift_report(results) if arguments.drift else report(parameters, results)
     except (characterise.SimulationError, MeasurementError, BenchError, OSError, ValueError, RuntimeError) as error:
         sys.exit(f"model bench: {error}")
 
