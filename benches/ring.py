@@ -32,7 +32,74 @@ SETTLE_WIDE = 15e-9      # a control step over 70 mV
 WINDOWS = (9.3e-9, 7.4e-9, 5.6e-9, 4.2e-9)   # per quarter of the bands: two periods at 215, 270, 360 and 480 MHz
 WINDOW_PERIODS = 2.2     # of a band's slowest tuned frequency, less 15% for temperature and trim
 EDGE = 100e-12
-PROCESSES = 2
+PROCESSES = 4
+LOCK_DECK = 30           # points, above which a temperature's lock points run as two decks
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
+
+
+# DIVIDER INPUT
+
+def subcircuit(path, name):
+    """Ports and element lines of one subcircuit of a netlist, continuation lines joined."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, body = None, []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and words[1].lower() == name:
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+        elif key == ".ends" and ports is not None:
+            return ports, body
+        elif ports is not None:
+            body.append(line)
+    raise RuntimeError(f"the netlist has no subcircuit {name}")
+
+
+def divider_input(path):
+    """The divider's input inverters, with every device whose gate they drive, as subcircuit divider_input
+    on vdd, vss, in_p and in_n. The ring sees the same gates on the same nets as in the whole divider, and
+    the counter behind them, which cost more than half of every time point, is left out."""
+    ports, body = subcircuit(path, "divider")
+    if ports[:4] != ["vdd", "vss", "in_p", "in_n"]:
+        raise RuntimeError(f"divider ports begin {ports[:4]}, not vdd vss in_p in_n")
+    devices = {}
+    for line in body:
+        words = line.split()
+        position = next((index for index, word in enumerate(words) if MOS.fullmatch(word)), None)
+        if words[0].lower().startswith("x") and position == 5:
+            devices[words[0].lower()] = [word.lower() for word in words[1:5]]
+        elif words[0].lower().startswith("x") and position is not None:
+            raise RuntimeError(f"divider: {words[0]} has {position - 1} nodes, not four")
+    inputs = {"in_p", "in_n"}
+    for name, (drain, gate, source, body_node) in devices.items():
+        if inputs & {drain, source, body_node}:
+            raise RuntimeError(f"divider: {name} has a channel on the divider's input, which the input stages leave out")
+    first = {name for name, nodes in devices.items() if nodes[1] in inputs}
+    if not first:
+        raise RuntimeError("divider: no device has its gate on in_p or in_n")
+    inner = {devices[name][0] for name in first}
+    second = {name for name, nodes in devices.items() if nodes[1] in inner} - first
+    kept = first | second
+    driven = {"vdd", "vss"} | inputs | {devices[name][0] for name in kept}
+    for name in kept:
+        for node in devices[name][2:]:
+            if node not in driven:
+                raise RuntimeError(f"divider input: {name} has its source or body on {node}, which the input stages do not drive")
+    lines = [".subckt divider_input vdd vss in_p in_n"]
+    for line in body:
+        words = line.split()
+        if words[0].lower() in kept:
+            lines.append(line)
+        elif words[0].lower().startswith("c") and all(word.lower() in driven for word in words[1:3]):
+            lines.append(line)
+    return "\n".join(lines + [".ends divider_input"])
 
 
 # DECK
@@ -71,7 +138,7 @@ def schedule(points, slowest=None):
     return windows, start
 
 
-def deck(header, vdd, temp, points, name, slowest=None):
+def deck(header, divider, vdd, temp, points, name, slowest=None):
     windows, stop = schedule(points, slowest)
     times = [0.0] + [window[0] for window in windows]
     padded = [points[0]] + list(points)
@@ -88,6 +155,7 @@ def deck(header, vdd, temp, points, name, slowest=None):
     return f"""Karvel ring bench, {name}
 {header}
 .include {os.environ['SIGNOFF_NETLIST']}
+{divider}
 
 * SUPPLIES
 * The bias block has a supply of its own, so i(vdd) holds v_to_i and the ring alone.
@@ -110,11 +178,7 @@ xvtoi vdd 0 control enable bias_oscillator trim0 trim1 trim2 band0 band1 band2 b
 xring vdd 0 starve_p starve_n band0 band1 band2 band3 out_p out_n ring
 
 * NEXT STAGES
-* The divider is held in reset: the ring sees only its input inverters, which switch as in operation,
-* and the held counter saves a tenth of the run. The clock buffer drives the pad-driver input.
-vreset reset_drive 0 {vdd}
-rreset reset_drive divider_reset 1k
-xdivider load_supply 0 out_p out_n 0 0 0 0 load_supply divider_reset feedback 0 count0 count1 count2 count3 count4 count5 divider
+xdivider load_supply 0 out_p out_n divider_input
 xclock load_supply 0 out_p out_n load_supply ck_out clock_buffer
 xpad_n pad_out ck_out 0 0 sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4
 xpad_p pad_out ck_out load_supply load_supply sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=8
@@ -127,6 +191,7 @@ cw_out_n out_n 0 3f
 .ic v(out_p)=0 v(out_n)={vdd}
 .nodeset v(xbias.nbias)=0.77 v(xbias.pbias)={vdd - 0.9} v(xvtoi.falling_mirror)={vdd - 0.7} v(xvtoi.falling_gate)=0.6 v(xvtoi.falling_source)=0.6
 .options method=trap bypass=0 klu
+.save v(out_p) i(vdd)
 .tran 20p {stop + 0.5e-9:.6e} 0 25p
 .control
 run
@@ -172,23 +237,20 @@ def simulate(job):
 def run_all(jobs, slowest=None):
     """Each job is (temperature, name, points); returns {(temperature, band, trim, control): (Hz, W)}.
     Given the bands' lowest frequencies, the windows are cut to fit them and the settling share
-    follows the power."""
+    follows the power. The longest decks start first."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    divider = divider_input(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    prepared = [(name, deck(at_temperature(header, temp), vdd, temp, points, name, slowest), points, vdd, slowest)
-                for temp, name, points in jobs if points]
-    temps = [temp for temp, _, points in jobs if points]
+    jobs = sorted((job for job in jobs if job[2]), key=lambda job: schedule(job[2], slowest)[1], reverse=True)
+    prepared = [(name, deck(at_temperature(header, temp), divider, vdd, temp, points, name, slowest), points, vdd, slowest)
+                for temp, name, points in jobs]
     with ThreadPoolExecutor(PROCESSES) as pool:
         found = list(pool.map(simulate, prepared))
     result = {}
-    for temp, values in zip(temps, found):
+    for (temp, _, _), values in zip(jobs, found):
         for (band, trim, control), value in values.items():
             result[(temp, band, trim, round(control, 4))] = value
     return result
-
-
-def split(points, parts):
-    return [points[index::parts] for index in range(parts)]
 
 
 # SEARCH WITH MEASURED TRIMS
@@ -223,12 +285,14 @@ def main():
     temps = sorted({corner_temp, *map(float, ENDS)})
 
     # TUNING AND SEARCH POINTS
-    # Bands are swept at a fixed trim and control, so most steps are band steps alone.
+    # Bands are swept at a fixed trim and control, so most steps are band steps alone. Two sweeps make a
+    # deck, and with the other temperatures the decks keep four processes busy.
     up, down = list(range(BANDS)), list(reversed(range(BANDS)))
-    sweeps = [[(band, 0, low) for band in up] + [(band, 0, middle) for band in down] + [(band, 0, high) for band in up],
-              [(band, TRIMS - 1, high) for band in down] + [(band, TRIMS - 1, middle) for band in up]
-              + [(band, TRIMS - 1, low) for band in down] + [(band, TRIM_MIDDLE, middle) for band in up]]
-    jobs = [(corner_temp, f"tuning_{corner_temp:g}_{index}", sweep) for index, sweep in enumerate(sweeps)]
+    sweeps = [[(band, 0, low) for band in up], [(band, 0, middle) for band in down], [(band, 0, high) for band in up],
+              [(band, TRIMS - 1, high) for band in down], [(band, TRIMS - 1, middle) for band in up],
+              [(band, TRIMS - 1, low) for band in down], [(band, TRIM_MIDDLE, middle) for band in up]]
+    jobs = [(corner_temp, f"tuning_{corner_temp:g}_{index // 2}", sweeps[index] + (sweeps[index + 1] if index + 1 < len(sweeps) else []))
+            for index in range(0, len(sweeps), 2)]
     jobs += [(temp, f"tuning_{temp:g}", [(band, TRIM_MIDDLE, middle) for band in up]) for temp in temps if temp != corner_temp]
     frequency = run_all(jobs)
 
@@ -244,20 +308,24 @@ def main():
 
     jobs = []
     for temp in temps:
-        points = []
+        own, ends = [], []
         if temp == corner_temp:
             # Every other triple runs downwards, so a new band and trim start at the control the last one ended on.
             for index, (band, trim) in enumerate(by_trim(temp)):
                 triple = [(band, trim, round(middle - GAIN_STEP, 4)), (band, trim, middle), (band, trim, round(middle + GAIN_STEP, 4))]
-                points += triple[::-1] if index % 2 else triple
+                own += triple[::-1] if index % 2 else triple
         else:
-            points += [(*pick, middle) for pick in by_trim(corner_temp)]
+            own += [(*pick, middle) for pick in by_trim(corner_temp)]
         if temp in ENDS:
             other = float(ENDS[1] if temp == ENDS[0] else ENDS[0])
-            points += [(*pick, low) for pick in by_trim(other)]
-            points += [(*pick, high) for pick in by_trim(other, descending=True)]
-        points = list(dict.fromkeys(points))
-        jobs += [(temp, f"lock_{temp:g}", points)]
+            ends += [(*pick, low) for pick in by_trim(other)]
+            ends += [(*pick, high) for pick in by_trim(other, descending=True)]
+        own = list(dict.fromkeys(own))
+        ends = [point for point in dict.fromkeys(ends) if point not in own]
+        if len(own) + len(ends) > LOCK_DECK:
+            jobs += [(temp, f"lock_{temp:g}", own), (temp, f"hold_{temp:g}", ends)]
+        else:
+            jobs += [(temp, f"lock_{temp:g}", own + ends)]
     slowest = {band: min(value[0] for (temp, code, _, _), value in frequency.items() if code == band) for band in range(BANDS)}
     locked = run_all(jobs, slowest)
     frequency |= {key: value[:2] for key, value in locked.items()}
@@ -327,7 +395,8 @@ def main():
     for (temp, band, trim, control), (value, power) in sorted(frequency.items()):
         lines.append(f"{temp:g},{band},{trim},{control},{value / 1e6:.3f},{power * 1e3:.4f}")
     (folder / "points.csv").write_text("\n".join(lines) + "\n")
-    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
 # PLOT
