@@ -33,7 +33,6 @@ WINDOWS = (9.3e-9, 7.4e-9, 5.6e-9, 4.2e-9)   # per quarter of the bands: two per
 WINDOW_PERIODS = 2.2     # of a band's slowest tuned frequency, less 15% for temperature and trim
 EDGE = 100e-12
 PROCESSES = 4
-LOCK_DECK = 30           # points, above which a temperature's lock points run as two decks
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
 
 
@@ -285,14 +284,14 @@ def main():
     temps = sorted({corner_temp, *map(float, ENDS)})
 
     # TUNING AND SEARCH POINTS
-    # Bands are swept at a fixed trim and control, so most steps are band steps alone. Two sweeps make a
-    # deck, and with the other temperatures the decks keep four processes busy.
+    # Bands are swept at a fixed trim and control, so most steps are band steps alone. range_low and
+    # range_high are read at the first point of a deck, which settles from the DC solution. After a trim
+    # step inside a deck the top point read 0.2% low, so these sweeps must start their decks.
     up, down = list(range(BANDS)), list(reversed(range(BANDS)))
-    sweeps = [[(band, 0, low) for band in up], [(band, 0, middle) for band in down], [(band, 0, high) for band in up],
-              [(band, TRIMS - 1, high) for band in down], [(band, TRIMS - 1, middle) for band in up],
-              [(band, TRIMS - 1, low) for band in down], [(band, TRIM_MIDDLE, middle) for band in up]]
-    jobs = [(corner_temp, f"tuning_{corner_temp:g}_{index // 2}", sweeps[index] + (sweeps[index + 1] if index + 1 < len(sweeps) else []))
-            for index in range(0, len(sweeps), 2)]
+    sweeps = [[(band, 0, low) for band in up] + [(band, 0, middle) for band in down] + [(band, 0, high) for band in up],
+              [(band, TRIMS - 1, high) for band in down] + [(band, TRIMS - 1, middle) for band in up]
+              + [(band, TRIMS - 1, low) for band in down] + [(band, TRIM_MIDDLE, middle) for band in up]]
+    jobs = [(corner_temp, f"tuning_{corner_temp:g}_{index}", sweep) for index, sweep in enumerate(sweeps)]
     jobs += [(temp, f"tuning_{temp:g}", [(band, TRIM_MIDDLE, middle) for band in up]) for temp in temps if temp != corner_temp]
     frequency = run_all(jobs)
 
@@ -308,24 +307,20 @@ def main():
 
     jobs = []
     for temp in temps:
-        own, ends = [], []
+        points = []
         if temp == corner_temp:
             # Every other triple runs downwards, so a new band and trim start at the control the last one ended on.
             for index, (band, trim) in enumerate(by_trim(temp)):
                 triple = [(band, trim, round(middle - GAIN_STEP, 4)), (band, trim, middle), (band, trim, round(middle + GAIN_STEP, 4))]
-                own += triple[::-1] if index % 2 else triple
+                points += triple[::-1] if index % 2 else triple
         else:
-            own += [(*pick, middle) for pick in by_trim(corner_temp)]
+            points += [(*pick, middle) for pick in by_trim(corner_temp)]
         if temp in ENDS:
             other = float(ENDS[1] if temp == ENDS[0] else ENDS[0])
-            ends += [(*pick, low) for pick in by_trim(other)]
-            ends += [(*pick, high) for pick in by_trim(other, descending=True)]
-        own = list(dict.fromkeys(own))
-        ends = [point for point in dict.fromkeys(ends) if point not in own]
-        if len(own) + len(ends) > LOCK_DECK:
-            jobs += [(temp, f"lock_{temp:g}", own), (temp, f"hold_{temp:g}", ends)]
-        else:
-            jobs += [(temp, f"lock_{temp:g}", own + ends)]
+            points += [(*pick, low) for pick in by_trim(other)]
+            points += [(*pick, high) for pick in by_trim(other, descending=True)]
+        points = list(dict.fromkeys(points))
+        jobs += [(temp, f"lock_{temp:g}", points)]
     slowest = {band: min(value[0] for (temp, code, _, _), value in frequency.items() if code == band) for band in range(BANDS)}
     locked = run_all(jobs, slowest)
     frequency |= {key: value[:2] for key, value in locked.items()}
