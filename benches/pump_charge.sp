@@ -2,10 +2,12 @@ Integral pump net charge per reference cycle into held C1, tracking, locked, fir
 * Gear integration, because with trap some mismatch samples stopped on a time step too small at a
 * pulse edge. In the tt mismatch run the C1 voltage and the integrated pump current agreed within
 * 0.4 aC a cycle. KLU gave the same charges to 0.005 aC on the first tt mismatch sample, 10% faster.
+* Between pulses the step may grow to 500 ps, and two fire frames are measured after one of settling,
+* which together halve the run.
 .option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8 klu
 
 .param period=20n width=400p edge=100p
-.param frame=16 cycles=64
+.param frame=16 cycles=32
 .param settle={frame*period}
 
 vdd vdd 0 {vdd}
@@ -80,7 +82,9 @@ vsense_high pump_out_high integral_high 0
 .ic v(integral_middle)={vdd/2} v(control_middle)={vdd/2}
 .ic v(integral_high)={vdd-0.5} v(control_high)={vdd-0.5}
 
-.tran 5p {settle + cycles*period + 5n} 0 50p
+.save v(integral_low) v(integral_middle) v(integral_high) v(buffer_low) v(buffer_middle) v(buffer_high)
+.save i(vsense_low) i(vsense_middle) i(vsense_high) v(xmiddle.fire)
+.tran 5p {settle + cycles*period + 5n} 0 500p
 
 * MEASUREMENTS, both ends at the start of a frame, far from any fire edge
 .meas tran low_start_v find v(integral_low) at={settle}
