@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from karvel.edges import MeasurementError
-from karvel.ring import (drift, hold_margin, lock_point, overlap, search, window_frequencies, window_means,
-                         window_settling)
+from karvel.ring import (drift, hold_margin, lock_point, overlap, search, transition_times, window_frequencies,
+                         window_means, window_settling)
 
 
 def clock(frequency, stop, step=5e-12, vdd=1.8):
@@ -154,3 +154,38 @@ def test_drift_is_half_the_spread():
     assert drift([790e6, 810e6]) == pytest.approx(0.0125)
     with pytest.raises(MeasurementError):
         drift([800e6])
+
+
+# TRANSITION TIMES
+
+def ramps(rise, fall, period=1e-9, step=1e-12, low=0.1, high=1.7, stop=6e-9):
+    """A trapezoid clock with linear edges of the given 0-100% durations."""
+    time = np.arange(0, stop, step)
+    phase = np.mod(time, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / fall, 0, 1)
+    return time, low + (high - low) * np.where(phase < period / 2, up, 1 - down)
+
+
+def test_transition_times_of_linear_edges():
+    time, voltage = ramps(100e-12, 250e-12)
+    rises = transition_times(time, voltage, 0.1, 1.7)
+    falls = transition_times(time, voltage, 0.1, 1.7, rising=False)
+    assert np.median(rises) == pytest.approx(80e-12, rel=0.02)
+    assert np.median(falls) == pytest.approx(200e-12, rel=0.02)
+    assert rises.size >= 5 and falls.size >= 5
+
+
+def test_transition_times_need_a_swing():
+    time, voltage = ramps(100e-12, 100e-12)
+    with pytest.raises(MeasurementError):
+        transition_times(time, voltage, 1.7, 0.1)
+    with pytest.raises(MeasurementError):
+        transition_times(time, np.full_like(time, 0.9), 0.1, 1.7)
+
+
+def test_transition_times_refuse_a_garbled_waveform():
+    time, voltage = ramps(100e-12, 100e-12)
+    voltage[50] = np.nan
+    with pytest.raises(MeasurementError):
+        transition_times(time, voltage, 0.1, 1.7)

@@ -1,5 +1,5 @@
 """Oscillator figures: frequency over count windows, the band and trim search, local gain, band overlap,
-band hold over temperature and temperature drift."""
+band hold over temperature, temperature drift and the output's edge times."""
 
 import numpy as np
 
@@ -132,3 +132,23 @@ def drift(values):
     if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise MeasurementError("drift needs two or more positive frequencies")
     return float((values.max() - values.min()) / (values.max() + values.min()))
+
+
+def transition_times(time, voltage, low, high, rising=True):
+    """10-90% transition time of every whole edge of a clock that swings from low to high, each taken from
+    a crossing of the 10% level to the next crossing of the 90% level (rising), or the other way round."""
+    if not (np.isfinite(low) and np.isfinite(high) and high > low):
+        raise MeasurementError(f"a swing from {low} to {high} is not a swing")
+    first, last = low + 0.1 * (high - low), low + 0.9 * (high - low)
+    if not rising:
+        first, last = last, first
+    starts = crossings(time, voltage, first, rising)
+    stops = crossings(time, voltage, last, rising)
+    durations = []
+    for start in starts:
+        later = stops[stops > start]
+        if later.size and not np.any((starts > start) & (starts < later[0])):
+            durations.append(later[0] - start)
+    if not durations:
+        raise MeasurementError(f"no whole {'rising' if rising else 'falling'} edge between {low} and {high}")
+    return np.array(durations)
