@@ -1,9 +1,15 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from karvel.edges import MeasurementError
 from karvel.ring import (drift, hold_margin, lock_point, overlap, search, transition_times, window_frequencies,
                          window_means, window_settling)
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import ring as ring_bench  # noqa: E402
 
 
 def clock(frequency, stop, step=5e-12, vdd=1.8):
@@ -189,3 +195,44 @@ def test_transition_times_refuse_a_garbled_waveform():
     voltage[50] = np.nan
     with pytest.raises(MeasurementError):
         transition_times(time, voltage, 0.1, 1.7)
+
+
+# DIVIDER INPUT STAGES OF THE RING BENCH
+
+DIVIDER = """* netlist
+.subckt divider vdd vss in_p in_n ratio0 reset feedback
+XM1 a_p in_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XM2 a_p in_p vss vss sky130_fd_pr__nfet_01v8 L=0.15
++ W=0.5
+XM5 a_n a_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XM9 fin a_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XM20 q fin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+XM30 feedback q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+Cw1 fin vss 5f
+Cw2 q vss 2f
+.ends
+"""
+
+
+def cut(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return ring_bench.divider_input(path)
+
+
+def test_divider_input_keeps_two_stages_and_their_wires(tmp_path):
+    text = cut(tmp_path, DIVIDER)
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names == ["XM1", "XM2", "XM5", "XM9", "Cw1"]
+    assert "W=0.5" in text.splitlines()[2]
+    assert text.startswith(".subckt divider_input vdd vss in_p in_n")
+
+
+def test_divider_input_needs_a_divider(tmp_path):
+    with pytest.raises(RuntimeError):
+        cut(tmp_path, DIVIDER.replace("subckt divider ", "subckt counter "))
+
+
+def test_divider_input_refuses_a_channel_on_the_input(tmp_path):
+    with pytest.raises(RuntimeError):
+        cut(tmp_path, DIVIDER.replace("XM30 feedback q vss", "XM30 feedback q in_n"))
