@@ -16,7 +16,7 @@ from karvel.edges import MeasurementError, crossings  # noqa: E402
 from karvel.ring import transition_times, window_frequencies  # noqa: E402
 
 RATIOS = range(8, 17)
-GROUPS = ((8, 11, 14), (9, 12, 15), (10, 13, 16))   # one deck each, the longest ratio in every deck
+GROUPS = ((8, 11, 14), (9, 12, 15), (10, 13, 16))   # one deck each, so the long ratios run side by side
 TOP_BAND = 15
 TOP_TRIM = 7
 OVERDRIVE = 1.1          # drive above the ring's highest frequency
