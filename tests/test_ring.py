@@ -1,9 +1,15 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from karvel.edges import MeasurementError
-from karvel.ring import (drift, hold_margin, lock_point, overlap, search, window_frequencies, window_means,
-                         window_settling)
+from karvel.ring import (drift, hold_margin, lock_point, overlap, search, transition_times, window_frequencies,
+                         window_means, window_settling)
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import ring as ring_bench  # noqa: E402
 
 
 def clock(frequency, stop, step=5e-12, vdd=1.8):
@@ -154,3 +160,79 @@ def test_drift_is_half_the_spread():
     assert drift([790e6, 810e6]) == pytest.approx(0.0125)
     with pytest.raises(MeasurementError):
         drift([800e6])
+
+
+# TRANSITION TIMES
+
+def ramps(rise, fall, period=1e-9, step=1e-12, low=0.1, high=1.7, stop=6e-9):
+    """A trapezoid clock with linear edges of the given 0-100% durations."""
+    time = np.arange(0, stop, step)
+    phase = np.mod(time, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / fall, 0, 1)
+    return time, low + (high - low) * np.where(phase < period / 2, up, 1 - down)
+
+
+def test_transition_times_of_linear_edges():
+    time, voltage = ramps(100e-12, 250e-12)
+    rises = transition_times(time, voltage, 0.1, 1.7)
+    falls = transition_times(time, voltage, 0.1, 1.7, rising=False)
+    assert np.median(rises) == pytest.approx(80e-12, rel=0.02)
+    assert np.median(falls) == pytest.approx(200e-12, rel=0.02)
+    assert rises.size >= 5 and falls.size >= 5
+
+
+def test_transition_times_need_a_swing():
+    time, voltage = ramps(100e-12, 100e-12)
+    with pytest.raises(MeasurementError):
+        transition_times(time, voltage, 1.7, 0.1)
+    with pytest.raises(MeasurementError):
+        transition_times(time, np.full_like(time, 0.9), 0.1, 1.7)
+
+
+def test_transition_times_refuse_a_garbled_waveform():
+    time, voltage = ramps(100e-12, 100e-12)
+    voltage[50] = np.nan
+    with pytest.raises(MeasurementError):
+        transition_times(time, voltage, 0.1, 1.7)
+
+
+# DIVIDER INPUT STAGES OF THE RING BENCH
+
+DIVIDER = """* netlist
+.subckt divider vdd vss in_p in_n ratio0 reset feedback
+XM1 a_p in_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XM2 a_p in_p vss vss sky130_fd_pr__nfet_01v8 L=0.15
++ W=0.5
+XM5 a_n a_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XM9 fin a_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XM20 q fin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+XM30 feedback q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+Cw1 fin vss 5f
+Cw2 q vss 2f
+.ends
+"""
+
+
+def cut(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return ring_bench.divider_input(path)
+
+
+def test_divider_input_keeps_two_stages_and_their_wires(tmp_path):
+    text = cut(tmp_path, DIVIDER)
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names == ["XM1", "XM2", "XM5", "XM9", "Cw1"]
+    assert "W=0.5" in text.splitlines()[2]
+    assert text.startswith(".subckt divider_input vdd vss in_p in_n")
+
+
+def test_divider_input_needs_a_divider(tmp_path):
+    with pytest.raises(RuntimeError):
+        cut(tmp_path, DIVIDER.replace("subckt divider ", "subckt counter "))
+
+
+def test_divider_input_refuses_a_channel_on_the_input(tmp_path):
+    with pytest.raises(RuntimeError):
+        cut(tmp_path, DIVIDER.replace("XM30 feedback q vss", "XM30 feedback q in_n"))
