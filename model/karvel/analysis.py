@@ -5,7 +5,6 @@ import numpy as np
 
 from . import engine
 from .core import Core
-from .parameters import PUMP_TABLES
 
 
 @dataclass
@@ -17,8 +16,8 @@ class Operating:
     control: float
     integral: float
     kv: float                   # Hz/V at the lock point
-    proportional: float         # mean of up and down, A
-    integral_pump: float        # mean over a reference cycle, A
+    proportional: float         # charge per unit phase error at small errors, A
+    integral_pump: float        # the same, mean over a reference cycle, A
     r1: float
     c1: float
     c2: float
@@ -40,18 +39,15 @@ def operating_point(parameters, acquire, pump_code, band, trim, ratio, reference
     integral = control - offset
     gm = float(np.interp(integral, parameters.buffer["voltage"], parameters.buffer["gm"]))
 
-    def pump(name, voltage):
-        table = core.pump_tables[PUMP_TABLES.index(name), pump_code]
-        return float(np.interp(voltage, grid, table))
-
+    # PFD and pumps together, from the transient charge tables where the parameters hold them
     if acquire:
-        proportional = 0.5 * (pump("proportional_acquire_up", control) + pump("proportional_acquire_down", control))
-        integral_pump = 0.5 * (pump("integral_acquire_up", integral) + pump("integral_acquire_down", integral))
+        proportional = core.charge_gain("proportional_acquire", pump_code, control)
+        integral_pump = core.charge_gain("integral_acquire", pump_code, integral)
         r1 = parameters.r1_acquire
     else:
-        proportional = 0.5 * (pump("proportional_track_up", control) + pump("proportional_track_down", control))
+        proportional = core.charge_gain("proportional_track", pump_code, control)
         # fired one reference cycle in 16
-        integral_pump = 0.5 * (pump("integral_fire_up", integral) + pump("integral_fire_down", integral)) / 16
+        integral_pump = core.charge_gain("integral_fire", pump_code, integral) / 16
         r1 = parameters.r1_track
     return Operating(acquire, ratio, reference_period, control, integral, kv, proportional, integral_pump, r1,
                      parameters.c1, parameters.c2, parameters.buffer_capacitance, gm)

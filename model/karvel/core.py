@@ -4,9 +4,16 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 from . import engine
-from .parameters import BANDS, MODULATION_CODES, PUMP_CODES, PUMP_TABLES, TRIMS, Parameters
+from .parameters import BANDS, CHARGE_TABLES, MODULATION_CODES, PUMP_CODES, PUMP_TABLES, TRIMS, Parameters
 
 GRID_POINTS = 73
+
+# DC currents of each charge table's pump, up and down
+CHARGE_PUMPS = {"proportional_acquire": ("proportional_acquire_up", "proportional_acquire_down"),
+                "integral_acquire": ("integral_acquire_up", "integral_acquire_down"),
+                "proportional_track": ("proportional_track_up", "proportional_track_down"),
+                "integral_fire": ("integral_fire_up", "integral_fire_down")}
+LOCK_KEEP_OUT = 0.1         # table points this near a lock point give way to the lock points
 
 
 @dataclass
@@ -144,6 +151,54 @@ def over_codes(codes, rows, count):
     return result
 
 
+def ring_lock_curve(p, grid):
+    """The ring at the lock point's band and trim: the points run with the core's loads, and the table's
+    points further out, on one monotone cubic."""
+    lock = p.ring_lock
+    if lock is None:
+        return None
+    ring = p.ring
+    band, trim = lock["band"], lock["trim"]
+    scale = ring["trim"][band][trim] / ring["trim"][band][ring["trim_reference"]]
+    low, high = lock["control"][0] - LOCK_KEEP_OUT, lock["control"][-1] + LOCK_KEEP_OUT
+    knots = [(control, value * scale) for control, value in zip(ring["control"], ring["frequency"][band])
+             if not low < control < high]
+    knots = sorted(knots + list(zip(lock["control"], lock["frequency"])))
+    x = [knot[0] for knot in knots]
+    y = [knot[1] for knot in knots]
+    values, slopes = hermite(x, y, pchip_slopes(x, y), grid)
+    return band, trim, values, slopes
+
+
+def dc_charge(source, sink, reset, phase):
+    """Charge of one comparison from the DC currents over the PFD's pulses, feedback late positive."""
+    return source * (reset + max(phase, 0.0)) - sink * (reset + max(-phase, 0.0))
+
+
+def excess_tables(p, grid, pumps):
+    """Charge of each comparison beyond what the DC currents give over the PFD's pulses, over code, grid
+    voltage and phase. The integral pump's fired table keeps only its change with phase, since its charge
+    in phase is the pump_charge bound under mismatch."""
+    if p.charge is None:
+        return np.array([-1e-9, 1e-9]), np.zeros((len(CHARGE_TABLES), PUMP_CODES, GRID_POINTS, 2))
+    charge = p.charge
+    phases = np.asarray(charge["phase"], float)
+    result = np.zeros((len(CHARGE_TABLES), PUMP_CODES, GRID_POINTS, phases.size))
+    for index, name in enumerate(CHARGE_TABLES):
+        measured = np.asarray(charge[name], float)
+        up, down = (pumps[PUMP_TABLES.index(table)] for table in CHARGE_PUMPS[name])
+        for column, phase in enumerate(phases):
+            rows = [np.interp(grid, charge["voltage"], measured[code, :, column])
+                    for code in range(len(charge["codes"]))]
+            total = over_codes(charge["codes"], rows, PUMP_CODES)
+            pulses = up * (p.pfd_reset + max(phase, 0.0)) - down * (p.pfd_reset + max(-phase, 0.0))
+            result[index, :, :, column] = total - pulses
+        if name == "integral_fire":
+            zero = int(np.argmin(np.abs(phases)))
+            result[index] -= result[index, :, :, zero:zero + 1]
+    return phases, result
+
+
 # CORE
 
 class Core:
@@ -163,6 +218,8 @@ class Core:
         self.state[engine.X_RESET_LEFT] = engine.NEVER
         self.state[engine.X_FEEDBACK_LEFT] = engine.NEVER
         self.state[engine.X_BIAS_TIME] = engine.NEVER
+        for index in (engine.X_AGE, engine.X_TAIL_P, engine.X_TAIL_I):
+            self.state[index] = engine.NEVER
         self.state[engine.X_DIVIDER_ON] = 1.0
         self.state[engine.X_TARGET] = Pins().ratio + parameters.divider_release_offset
         self.active = self._pin_array(Pins())
@@ -225,8 +282,13 @@ class Core:
                 scale = ring["trim"][band][trim] / reference
                 values[band, trim] = base * scale
                 slopes[band, trim] = base_slope * scale
+        lock = ring_lock_curve(p, grid)
+        if lock is not None:
+            band, trim, values[band, trim], slopes[band, trim] = lock
         self.ring_values = values
         self.ring_slopes = slopes
+
+        self.charge_phases, self.excess = excess_tables(p, grid, pumps)
 
     # REFERENCE
 
@@ -288,7 +350,7 @@ class Core:
             duration = cycles * self._period + self._shift
             self._shift = 0.0
             engine.idle(state, self.active, array, duration, self.scalars, self.voltage_tables,
-                        self.pump_tables, self.modulation_table, self._period)
+                        self.pump_tables, self.modulation_table, self._period, self.excess, self.charge_phases)
             state[engine.X_FEEDBACK_SEEN] = 0.0
             self.time += duration
             return self.reading()
@@ -309,7 +371,7 @@ class Core:
         first = self._period + self._shift
         self._shift = 0.0
         tables = (self.scalars, self.voltage_tables, self.pump_tables, self.modulation_table,
-                  self.ring_values, self.ring_slopes)
+                  self.ring_values, self.ring_slopes, self.excess, self.charge_phases)
         if first != self._period:
             engine.run_periods(self.state, self.active, array, first, 1, *tables, record)
             if cycles > 1:
@@ -347,6 +409,25 @@ class Core:
             else:
                 low = middle
         return 0.5 * (low + high)
+
+    def charge(self, table, code, voltage, phase):
+        """Charge of one comparison into the pump's node (C), feedback late positive: the DC currents over
+        the PFD's pulses and the measured excess."""
+        index = CHARGE_TABLES.index(table)
+        up, down = (float(engine.linear(self.pump_tables[PUMP_TABLES.index(name), code], self.scalars, voltage))
+                    for name in CHARGE_PUMPS[table])
+        extra = engine.table_excess(self.excess[index, code], self.scalars, float(voltage), float(phase),
+                                    self.charge_phases)
+        return dc_charge(up, down, self.parameters.pfd_reset, phase) + float(extra)
+
+    def charge_gain(self, table, code, voltage, span=20e-12):
+        """Charge per unit phase error (A) across +-span about zero, the small-signal gain of PFD and pump."""
+        return (self.charge(table, code, voltage, span) - self.charge(table, code, voltage, -span)) / (2 * span)
+
+    def dc_gain(self, table, code, voltage):
+        """Mean of the pump's DC up and down currents (A)."""
+        return 0.5 * sum(float(engine.linear(self.pump_tables[PUMP_TABLES.index(name), code], self.scalars, voltage))
+                         for name in CHARGE_PUMPS[table])
 
     def reading(self):
         state = self.state

@@ -30,11 +30,15 @@ PINS = 20
 # The logic drives these from the reference's falling edge, away from the PFD pulses.
 FALLING_PINS = np.array([P_FIRE, P_MOD_ENABLE, P_MOD_RAISE, P_CHOP, P_MOD_CODE])
 
+# CHARGE TABLES, in the order of parameters.CHARGE_TABLES
+C_PROP_ACQ, C_INT_ACQ, C_PROP_TRK, C_INT_FIRE = 0, 1, 2, 3
+
 # STATE
 X_V1, X_VC, X_VB, X_PHASE, X_UP, X_DOWN, X_RESET_LEFT = 0, 1, 2, 3, 4, 5, 6
 X_TARGET, X_DIVIDER_ON, X_FEEDBACK_LEFT, X_PRESCALER, X_GATE_PHASE = 7, 8, 9, 10, 11
 X_BIAS_TIME, X_LAST_ERROR, X_FEEDBACK_SEEN, X_CYCLES = 12, 13, 14, 15
-STATES = 16
+X_AGE, X_TAIL_P, X_TAIL_P_SIGN, X_TAIL_I, X_TAIL_I_SIGN = 16, 17, 18, 19, 20
+STATES = 21
 
 # INTERVAL COEFFICIENTS
 # control and buffer output are a[i] + c[i] t + d[i] exp(-kappa t) + alpha[i] exp(l1 t) + beta[i] exp(l2 t)
@@ -44,9 +48,10 @@ K_L1, K_L2, K_KAPPA, K_P0, K_P1, K_PE, K_RUNNING = 10, 11, 12, 13, 14, 15, 16
 COEFFICIENTS = 17
 
 # EVENTS
-E_END, E_RESET, E_FEEDBACK, E_FALL, E_GATE, E_SETTLE, E_CROSS = 0, 1, 2, 3, 4, 5, 6
+E_END, E_RESET, E_FEEDBACK, E_FALL, E_GATE, E_SETTLE, E_CROSS, E_TAIL = 0, 1, 2, 3, 4, 5, 6, 7
 
 NEVER = -1.0
+SHORTEST_TAIL = 1e-15
 LONGEST_SEGMENT = 5e-9
 LOWEST_FREQUENCY = 1e6
 
@@ -129,6 +134,11 @@ def coefficients(state, active, scalars, voltage_tables, pump_tables, modulation
         mode_down = T_PROP_ACQ_DOWN if acquire else T_PROP_TRK_DOWN
         up_on = up
         down_on = down
+        if state[X_TAIL_P] > 0.0:
+            if state[X_TAIL_P_SIGN] > 0.0:
+                up_on = 1.0
+            else:
+                down_on = 1.0
         if active[P_FORCE_UP] != 0:
             mode_up = T_PROP_FORCED_UP
             up_on = 1.0
@@ -146,8 +156,15 @@ def coefficients(state, active, scalars, voltage_tables, pump_tables, modulation
             table_down = T_INT_ACQ_DOWN if acquire else T_INT_FIRE_DOWN
             source = linear(pump_tables[table_up, code], scalars, v1)
             sink = linear(pump_tables[table_down, code], scalars, v1)
-            integral_current += up * source - down * sink
-            dump_current += (1.0 - up) * source - (1.0 - down) * sink
+            up_on = up
+            down_on = down
+            if state[X_TAIL_I] > 0.0:
+                if state[X_TAIL_I_SIGN] > 0.0:
+                    up_on = 1.0
+                else:
+                    down_on = 1.0
+            integral_current += up_on * source - down_on * sink
+            dump_current += (1.0 - up_on) * source - (1.0 - down_on) * sink
 
         # modulation pump and calibration leg into C1
         if active[P_MOD_ENABLE] != 0:
@@ -358,13 +375,73 @@ def advance(state, k, length):
 
 
 @njit(cache=True)
-def apply_pins(state, active, pins, scalars):
+def table_excess(table, scalars, voltage, phase, phases):
+    """Excess charge of a comparison from its table over voltage grid and phase, held beyond both."""
+    last = phases.shape[0] - 1
+    if phase <= phases[0]:
+        return linear(table[:, 0], scalars, voltage)
+    if phase >= phases[last]:
+        return linear(table[:, last], scalars, voltage)
+    index = 0
+    while phases[index + 1] < phase:
+        index += 1
+    share = (phase - phases[index]) / (phases[index + 1] - phases[index])
+    low = linear(table[:, index], scalars, voltage)
+    high = linear(table[:, index + 1], scalars, voltage)
+    return low + share * (high - low)
+
+
+@njit(cache=True)
+def set_tail(state, left, sign, excess, source, sink, reset):
+    """The pump that owes charge after the reset runs on for the time its current takes to deliver it."""
+    state[left] = NEVER
+    if excess > 0.0 and source > 0.0 and excess / source > SHORTEST_TAIL:
+        state[left] = reset + excess / source
+        state[sign] = 1.0
+    elif excess < 0.0 and sink > 0.0 and -excess / sink > SHORTEST_TAIL:
+        state[left] = reset - excess / sink
+        state[sign] = -1.0
+
+
+@njit(cache=True)
+def start_tails(state, active, phase, scalars, pump_tables, excess, phases):
+    """At the second PFD edge of a comparison, with the phase error it closes (feedback late positive), the
+    charge that the pumps deliver beyond their DC currents over the PFD's pulses becomes a tail."""
+    if active[P_ENABLE] == 0 or state[X_BIAS_TIME] < scalars[S_SETTLE_DELAY]:
+        return
+    code = active[P_PUMP_CODE]
+    acquire = active[P_ACQUIRE] != 0
+    reset = scalars[S_PFD_RESET]
+    vc = state[X_VC]
+    v1 = state[X_V1]
+    if active[P_FORCE_UP] == 0 and active[P_FORCE_DOWN] == 0:
+        table = C_PROP_ACQ if acquire else C_PROP_TRK
+        up = T_PROP_ACQ_UP if acquire else T_PROP_TRK_UP
+        down = T_PROP_ACQ_DOWN if acquire else T_PROP_TRK_DOWN
+        extra = table_excess(excess[table, code], scalars, vc, phase, phases)
+        set_tail(state, X_TAIL_P, X_TAIL_P_SIGN, extra, linear(pump_tables[up, code], scalars, vc),
+                 linear(pump_tables[down, code], scalars, vc), reset)
+    if acquire or active[P_FIRE] != 0:
+        table = C_INT_ACQ if acquire else C_INT_FIRE
+        up = T_INT_ACQ_UP if acquire else T_INT_FIRE_UP
+        down = T_INT_ACQ_DOWN if acquire else T_INT_FIRE_DOWN
+        extra = table_excess(excess[table, code], scalars, v1, phase, phases)
+        set_tail(state, X_TAIL_I, X_TAIL_I_SIGN, extra, linear(pump_tables[up, code], scalars, v1),
+                 linear(pump_tables[down, code], scalars, v1), reset)
+
+
+@njit(cache=True)
+def apply_pins(state, active, pins, scalars, pump_tables, excess, phases):
     """Pins change just after the reference rising edge, as the logic's flip-flops drive them."""
+    trailing = False
     if active[P_PFD] != 0:
         if state[X_UP] == 0.0:
             state[X_UP] = 1.0
             if state[X_DOWN] != 0.0 and state[X_RESET_LEFT] < 0.0:
                 state[X_RESET_LEFT] = scalars[S_PFD_RESET]
+                trailing = True
+            elif state[X_DOWN] == 0.0:
+                state[X_AGE] = 0.0
 
     if pins[P_ENABLE] != 0 and active[P_ENABLE] == 0:
         state[X_BIAS_TIME] = 0.0
@@ -374,6 +451,10 @@ def apply_pins(state, active, pins, scalars):
         state[X_UP] = 0.0
         state[X_DOWN] = 0.0
         state[X_RESET_LEFT] = NEVER
+        state[X_AGE] = NEVER
+        state[X_TAIL_P] = NEVER
+        state[X_TAIL_I] = NEVER
+        trailing = False
     if pins[P_DIVIDER_RESET] != 0:
         state[X_DIVIDER_ON] = 0.0
         state[X_FEEDBACK_LEFT] = NEVER
@@ -390,6 +471,10 @@ def apply_pins(state, active, pins, scalars):
     for i in range(len(FALLING_PINS)):
         active[FALLING_PINS[i]] = held[i]
     active[P_COUNT_ENABLE] = gate
+
+    # the down pulse led, so the feedback was early by the pulse's age
+    if trailing:
+        start_tails(state, active, -state[X_AGE], scalars, pump_tables, excess, phases)
 
 
 @njit(cache=True)
@@ -409,8 +494,8 @@ def set_gate(state, active, value):
 
 @njit(cache=True)
 def run_period(state, active, pins, period, scalars, voltage_tables, pump_tables, modulation_table,
-               ring_values, ring_slopes):
-    apply_pins(state, active, pins, scalars)
+               ring_values, ring_slopes, excess, phases):
+    apply_pins(state, active, pins, scalars, pump_tables, excess, phases)
     values = ring_values[active[P_BAND], active[P_TRIM]]
     slopes = ring_slopes[active[P_BAND], active[P_TRIM]]
     k = np.empty(COEFFICIENTS)
@@ -429,6 +514,10 @@ def run_period(state, active, pins, period, scalars, voltage_tables, pump_tables
         if state[X_FEEDBACK_LEFT] >= 0.0 and t + state[X_FEEDBACK_LEFT] < when:
             when = t + state[X_FEEDBACK_LEFT]
             kind = E_FEEDBACK
+        for tail in (X_TAIL_P, X_TAIL_I):
+            if state[tail] >= 0.0 and t + state[tail] < when:
+                when = t + state[tail]
+                kind = E_TAIL
         if not gate_done and gate_delay < when:
             when = max(gate_delay, t)
             kind = E_GATE
@@ -458,6 +547,11 @@ def run_period(state, active, pins, period, scalars, voltage_tables, pump_tables
             state[X_RESET_LEFT] = max(state[X_RESET_LEFT] - length, 0.0)
         if state[X_FEEDBACK_LEFT] >= 0.0:
             state[X_FEEDBACK_LEFT] = max(state[X_FEEDBACK_LEFT] - length, 0.0)
+        for timer in (X_TAIL_P, X_TAIL_I):
+            if state[timer] >= 0.0:
+                state[timer] = max(state[timer] - length, 0.0)
+        if state[X_AGE] >= 0.0:
+            state[X_AGE] += length
         if state[X_BIAS_TIME] >= 0.0:
             state[X_BIAS_TIME] += length
         t = when
@@ -468,6 +562,12 @@ def run_period(state, active, pins, period, scalars, voltage_tables, pump_tables
             state[X_UP] = 0.0
             state[X_DOWN] = 0.0
             state[X_RESET_LEFT] = NEVER
+            state[X_AGE] = NEVER
+        elif kind == E_TAIL:
+            # a remainder under the time resolution would stop the period here for good
+            for tail in (X_TAIL_P, X_TAIL_I):
+                if 0.0 <= state[tail] <= SHORTEST_TAIL:
+                    state[tail] = NEVER
         elif kind == E_FEEDBACK:
             state[X_FEEDBACK_LEFT] = NEVER
             state[X_LAST_ERROR] = t if t <= 0.5 * period else t - period
@@ -476,6 +576,10 @@ def run_period(state, active, pins, period, scalars, voltage_tables, pump_tables
                 state[X_DOWN] = 1.0
                 if state[X_UP] != 0.0 and state[X_RESET_LEFT] < 0.0:
                     state[X_RESET_LEFT] = scalars[S_PFD_RESET]
+                    # the up pulse led, so the feedback was late by its age
+                    start_tails(state, active, state[X_AGE], scalars, pump_tables, excess, phases)
+                elif state[X_UP] == 0.0:
+                    state[X_AGE] = 0.0
         elif kind == E_CROSS:
             state[X_PHASE] = state[X_TARGET]
             state[X_TARGET] += active[P_RATIO]
@@ -499,13 +603,13 @@ def run_period(state, active, pins, period, scalars, voltage_tables, pump_tables
 
 @njit(cache=True)
 def run_periods(state, active, pins, period, cycles, scalars, voltage_tables, pump_tables, modulation_table,
-                ring_values, ring_slopes, record):
+                ring_values, ring_slopes, excess, phases, record):
     """Whole reference periods with the pins held; record[i] takes the phase error, C1, control and the
     oscillator's cycles at the end of period i when record has rows."""
     for i in range(cycles):
         state[X_FEEDBACK_SEEN] = 0.0
         run_period(state, active, pins, period, scalars, voltage_tables, pump_tables, modulation_table,
-                   ring_values, ring_slopes)
+                   ring_values, ring_slopes, excess, phases)
         if i < record.shape[0]:
             record[i, 0] = state[X_LAST_ERROR] if state[X_FEEDBACK_SEEN] != 0.0 else np.nan
             record[i, 1] = state[X_V1]
@@ -514,9 +618,10 @@ def run_periods(state, active, pins, period, cycles, scalars, voltage_tables, pu
 
 
 @njit(cache=True)
-def idle(state, active, pins, duration, scalars, voltage_tables, pump_tables, modulation_table, period):
+def idle(state, active, pins, duration, scalars, voltage_tables, pump_tables, modulation_table, period, excess,
+         phases):
     """Bias off for a long time: only leakage and the preset move C1, in steps of at most 1 mV."""
-    apply_pins(state, active, pins, scalars)
+    apply_pins(state, active, pins, scalars, pump_tables, excess, phases)
     apply_falling(active, pins)
     set_gate(state, active, pins[P_COUNT_ENABLE])
     k = np.empty(COEFFICIENTS)

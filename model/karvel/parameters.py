@@ -17,6 +17,10 @@ PUMP_TABLES = (
     "proportional_forced_up", "proportional_forced_down",
 )
 
+# Charge of one PFD comparison into the pump's node, by pump and mode; the integral pump's tracking table
+# is taken in a fired cycle
+CHARGE_TABLES = ("proportional_acquire", "integral_acquire", "proportional_track", "integral_fire")
+
 
 def layout(value, depth):
     """JSON with one line for each list of numbers."""
@@ -28,6 +32,9 @@ def layout(value, depth):
         pad = " " * (depth + 1)
         return "[\n" + ",\n".join(pad + layout(item, depth + 1) for item in value) + "\n" + " " * depth + "]"
     return json.dumps(value)
+
+
+OPTIONAL = ("leakage_hot", "runs", "charge", "ring_lock")
 
 
 class ParameterError(ValueError):
@@ -81,6 +88,10 @@ class Parameters:
     leakage: dict                             # voltage, current into C1
     leakage_hot: dict = field(default=None)   # the same at 125 C
 
+    # transient figures
+    charge: dict = field(default=None)        # codes, voltage, phase, table[code][voltage][phase] for CHARGE_TABLES
+    ring_lock: dict = field(default=None)     # band, trim, control, frequency, run with the core's loads
+
     runs: list = field(default_factory=list)  # the runs the figures come from
 
     # FILE
@@ -103,7 +114,7 @@ class Parameters:
         if unknown:
             raise ParameterError(f"{where}: unknown keys {sorted(unknown)}")
         missing = [item.name for item in fields(cls)
-                   if item.name not in data and item.name not in ("leakage_hot", "runs")]
+                   if item.name not in data and item.name not in OPTIONAL]
         if missing:
             raise ParameterError(f"{where}: missing keys {missing}")
         parameters = cls(**copy.deepcopy(data))
@@ -241,6 +252,37 @@ class Parameters:
             value = table(name, ("voltage", "current"))
             grid(f"{name}.voltage", value["voltage"], 1)
             row(f"{name}.current", value["current"], len(value["voltage"]))
+
+        if self.charge is not None:
+            charge = table("charge", ("codes", "voltage", "phase") + CHARGE_TABLES)
+            grid("charge.codes", charge["codes"], 1)
+            if charge["codes"][0] < 1 or charge["codes"][-1] > PUMP_CODES - 1:
+                fail("charge.codes must lie in 1 to 31")
+            grid("charge.voltage", charge["voltage"], 1)
+            grid("charge.phase", charge["phase"], 3)
+            if 0.0 not in charge["phase"]:
+                fail("charge.phase must hold zero")
+            for name in CHARGE_TABLES:
+                values = charge[name]
+                if not isinstance(values, list) or len(values) != len(charge["codes"]):
+                    fail(f"charge.{name} must hold a table for each code")
+                for code, at_code in zip(charge["codes"], values):
+                    if not isinstance(at_code, list) or len(at_code) != len(charge["voltage"]):
+                        fail(f"charge.{name}[{code}] must hold a row for each voltage")
+                    for row_values in at_code:
+                        row(f"charge.{name}[{code}]", row_values, len(charge["phase"]))
+                    for row_values in at_code:
+                        if not row_values[-1] > row_values[0]:
+                            fail(f"charge.{name}[{code}] must rise from the earliest feedback to the latest")
+
+        if self.ring_lock is not None:
+            lock = table("ring_lock", ("band", "trim", "control", "frequency"))
+            if lock["band"] not in range(BANDS) or lock["trim"] not in range(TRIMS):
+                fail("ring_lock must name a band and a trim")
+            grid("ring_lock.control", lock["control"], 2)
+            row("ring_lock.frequency", lock["frequency"], len(lock["control"]))
+            if min(lock["frequency"]) <= 0:
+                fail("ring_lock.frequency must be positive")
 
         if not isinstance(self.runs, list) or not all(isinstance(run, str) for run in self.runs):
             fail("runs must be a list of run descriptions")
