@@ -16,7 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 from karvel.edges import MeasurementError, crossings  # noqa: E402
 from karvel.fitting import divider_timing, frequency_in_window, preset_fit, pulse_widths, settling_time  # noqa: E402
-from karvel.parameters import BANDS, TRIMS, Parameters  # noqa: E402
+from karvel.analysis import SMALL_SIGNAL  # noqa: E402
+from karvel.core import Core  # noqa: E402
+from karvel.parameters import BANDS, CHARGE_TABLES, TRIMS, Parameters  # noqa: E402
 
 PUMP_CODES = [1, 8, 15, 16, 24, 31]
 MODULATION_CODES = [1, 16, 64, 128, 192, 255]
@@ -27,6 +29,24 @@ CONSUMER = "sky130_fd_pr__pfet_01v8 W=2 L=1"   # a block's bias diode, for outpu
 STEP = 25e-12                                   # 50 steps a cycle at 800 MHz
 EDGE = 100e-12
 SETTLE = 3e-9                                   # ring start-up from its held outputs
+LOCAL_SPAN = 0.06                               # ring points either side of mid-control and of a lock point
+REFERENCE_PERIOD = 20e-9
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
+
+# Ring at a lock point: the start-up drift is under 1e-4 of frequency by 15 ns
+LOCK_RELEASE = 1e-9
+LOCK_SETTLE = 20e-9
+LOCK_DIVIDER_CYCLES = 2
+
+# PFD and pumps together by transient
+CHARGE_CODES = [4, 8, 16]
+CHARGE_PHASES = [0.0, 20e-12, -20e-12, 50e-12, -50e-12, 200e-12, -200e-12, 500e-12, -500e-12, 1e-9, -1e-9]
+CHARGE_FIRST = 3e-9                             # first reference edge; one cycle in phase comes first
+CHARGE_PHASE_TOLERANCE = 3e-12
+CHARGE_MODES = {"acquire": {"acquire": 1, "fire": 0, "tables": ("proportional_acquire", "integral_acquire"),
+                            "options": "reltol=3e-4 trtol=1"},
+                "track": {"acquire": 0, "fire": 1, "tables": ("proportional_track", "integral_fire"),
+                          "options": "reltol=1e-4 trtol=1"}}
 COUNT_GATE_DELAY = 0.5e-9                       # the logic bench sweeps it over one ring period
 
 # Net charge into C1 per reference cycle: the bounds of project rows pump_charge_mismatch (integral pump
@@ -60,15 +80,21 @@ class Corner:
 
 # NGSPICE
 
+DECK_CPU = {}                                    # CPU seconds of each deck run, by name
+
+
 def ngspice(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", text):
-        raise SimulationError(f"ngspice failed on {path}; see {path.with_suffix('.log')}")
-    return done.stdout
+    log = path.with_suffix(".log")
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    DECK_CPU[name] = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"(?im)^\s*error", text):
+        raise SimulationError(f"ngspice failed on {path}; see {log}")
+    return text
 
 
 def figures(text, where):
@@ -139,11 +165,16 @@ def held_sweep(corner):
     return f"dc vheld {voltages[0]} {voltages[-1] + 1e-6} {voltages[1] - voltages[0]:.6g}"
 
 
-def dc_head(corner, title, bias_used, temp=None):
+# Every operating point of the modulation pump failed Newton and dynamic gmin stepping and took about 6 s
+# of true gmin stepping. Source stepping reaches the same currents to 5e-4 in a third of the time.
+SOURCE_STEPPING = "gminsteps=0"
+
+
+def dc_head(corner, title, bias_used, temp=None, options=""):
     """Each block alone with the bias block. The outputs and dumps sit on one held voltage, as the buffer holds
     every dump at C1; the held voltage is swept, so each point starts from the last."""
     lines = head(corner, title, temp)
-    lines += [".option gmin=1e-15 reltol=1e-5 abstol=1e-15"]
+    lines += [f".option gmin=1e-15 reltol=1e-5 abstol=1e-15 {options}".rstrip()]
     lines += bias_block({bias_used})
     lines += ["", f"vheld held 0 {round(corner.vdd / 2, 4)}", "vsense_out out held 0", "vsense_dump dump held 0"]
     return lines
@@ -196,7 +227,7 @@ def pump_deck(corner, cell):
 
 def modulation_deck(corner, temp=None):
     title = "Karvel model characterisation, modulation DAC and calibration leg" + (f" at {temp:g} C" if temp is not None else "")
-    lines = dc_head(corner, title, "bias_modulation", temp)
+    lines = dc_head(corner, title, "bias_modulation", temp, SOURCE_STEPPING)
     names = ["dac_enable", "raise", "chop", "calibrate_up", "calibrate_down"]
     lines += ["", "* CONTROLS"] + [f"v{name} {name} 0 0" for name in names]
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
@@ -259,7 +290,7 @@ def filter_deck(corner, temp=None):
     middle = round(corner.vdd / 2, 4)
     title = "Karvel model characterisation, loop filter with every block on C1" + (f" at {temp} C" if temp else "")
     lines = head(corner, title, temp)
-    lines += [".option gmin=1e-15 reltol=1e-5 abstol=1e-15"]
+    lines += [f".option gmin=1e-15 reltol=1e-5 abstol=1e-15 {SOURCE_STEPPING}"]
     lines += bias_block({"bias_proportional", "bias_integral", "bias_modulation", "bias_buffer"})
     code = bits("code", 15, 5)
     lines += ["", "* PUMPS IDLE IN TRACKING, PRESET AND CALIBRATION LEG OFF",
@@ -313,50 +344,93 @@ def filter_deck(corner, temp=None):
 
 def ring_controls(corner):
     middle = corner.vdd / 2
-    return [round(value, 4) for value in (0.2, 0.5, middle, corner.vdd - 0.5, corner.vdd - 0.2)]
+    return [round(value, 4) for value in (0.2, 0.5, middle - LOCAL_SPAN, middle, middle + LOCAL_SPAN,
+                                           corner.vdd - 0.5, corner.vdd - 0.2)]
 
 
 def loaded_controls(corner):
+    """Controls of the usable range, run at every band."""
     return ring_controls(corner)[1:-1]
 
 
 def ring_points(corner, bands, trims_at):
-    points = [(band, TRIM_REFERENCE, control) for band in bands for control in ring_controls(corner)]
+    """Every band over the usable range, and at the trim bands the outer points and every trim at mid-control."""
+    points = [(band, TRIM_REFERENCE, control) for band in bands for control in loaded_controls(corner)]
     for band in trims_at:
+        points += [(band, TRIM_REFERENCE, control) for control in ring_controls(corner)
+                   if control not in loaded_controls(corner)]
         points += [(band, trim, round(corner.vdd / 2, 4)) for trim in range(TRIMS) if trim != TRIM_REFERENCE]
     return points
 
 
 def window(band):
-    # four periods of the slowest that the band could run at any corner
-    return 4.0 / (260e6 * 2 ** (band / 15))
+    # three periods of the slowest that the band could run at any corner
+    return 3.0 / (260e6 * 2 ** (band / 15))
 
 
-def ring_deck(corner, name, points, loaded, temp=None):
+DIVIDER_INPUT = "divider_input.spice"
+
+
+def divider_input(netlist):
+    """The divider's input inverters and the gates they drive, as subcircuit divider_input on vdd, vss, in_p and
+    in_n. The counter behind them costs four fifths of a ring deck and barely loads the ring."""
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and inside and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() == "divider"
+            if inside:
+                ports = [word.lower() for word in words[2:6]]
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and not words[0].startswith("*"):
+            lines.append(line)
+    if not lines or ports != ["vdd", "vss", "in_p", "in_n"]:
+        raise SimulationError(f"{netlist}: no divider with ports vdd vss in_p in_n")
+
+    devices = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower().startswith("x") and len(words) > 5 and MOS.fullmatch(words[5]):
+            devices.append((line, [word.lower() for word in words[1:5]]))
+    first = [device for device in devices if device[1][1] in ("in_p", "in_n")]
+    inner = {nodes[0] for _, nodes in first}
+    second = [device for device in devices if device[1][1] in inner and device not in first]
+    driven = {"vdd", "vss", "in_p", "in_n"} | inner | {nodes[0] for _, nodes in second}
+    for line, nodes in first + second:
+        if nodes[2] not in driven or nodes[3] not in driven:
+            raise SimulationError(f"divider input: {line.split()[0]} has its source or body on an undriven node")
+    kept = [line for line, _ in first + second]
+    kept += [line for line in lines if line.split()[0].lower().startswith("c")
+             and all(word.lower() in driven for word in line.split()[1:3])]
+    return "\n".join([".subckt divider_input vdd vss in_p in_n"] + kept + [".ends divider_input"])
+
+
+def ring_deck(corner, name, points, loaded=True, temp=None):
     """One run a point, each from its own operating point, because a step in control leaves the ring
-    about 0.3% off for more than 10 ns. The divider costs five times the rest of the deck, so only the
-    loaded deck carries it; the others see its input through a wire only, and are scaled to the loaded
-    figures afterwards."""
+    about 0.3% off for more than 10 ns. The ring drives the divider's input stages and the gated clock
+    buffer, as in the core; the argument loaded is kept for callers of the older interface."""
     where = f", {temp:g} C" if temp is not None else ""
     lines = head(corner, f"Karvel model characterisation, ring over band, trim and control ({name}{where})", temp)
     lines += bias_block({"bias_oscillator"})
+    lines += [f".include {DIVIDER_INPUT}"]
     lines += ["", "* CONTROL, AND BAND AND TRIM BITS THROUGH 1 KOHM LOGIC DRIVERS",
               f"vcontrol control 0 {round(corner.vdd / 2, 4)}"]
     for prefix, width in (("band", 4), ("trim", 3)):
         for bit in range(width):
             lines += [f"v{prefix}{bit} {prefix}{bit}_drive 0 0", f"r{prefix}{bit} {prefix}{bit}_drive {prefix}{bit} 1k"]
-    ratio = bits("ratio", 16, 5)
     lines += ["", "* OSCILLATOR WITH ITS LOADS, THE OUTPUT CLOCK GATED AS BEFORE THE LOCK FLAG",
               "xvtoi vdd 0 control enable bias_oscillator trim0 trim1 trim2 band0 band1 band2 band3 starve_p starve_n v_to_i",
               "xring vdd 0 starve_p starve_n band0 band1 band2 band3 out_p out_n ring",
               "xclock vdd 0 out_p out_n 0 ck_out clock_buffer",
+              "xdivider vdd 0 out_p out_n divider_input",
               "cw_out_p out_p 0 3f", "cw_out_n out_n 0 3f"]
-    if loaded:
-        lines += ["xdivider vdd 0 out_p out_n " + " ".join("vdd" if ratio[f"ratio{bit}"] else "0" for bit in range(5))
-                  + " 0 feedback 0 count0 count1 count2 count3 count4 count5 divider", "cw_feedback feedback 0 5f"]
     lines += ["", "* The held outputs break the ring's symmetry, so it starts at once.",
               f".ic v(out_p)=0 v(out_n)={corner.vdd}", ".options method=trap bypass=0 klu"]
-    control = [".control", "set noaskquit"]
+    control = [".control", "set noaskquit", "save v(out_p)"]
     for index, (band, trim, level) in enumerate(points):
         control.append(f"* band {band}, trim {trim}, {level} V")
         control.append(f"alter vcontrol dc = {level}")
@@ -379,58 +453,240 @@ def ring_frequencies(corner, name, points):
     return result
 
 
-def ring_table(corner, free, loaded):
-    """Free-running figures scaled by the divider's load, which is interpolated over band and control."""
-    controls = loaded_controls(corner)
-    factor = np.array([[loaded[(band, TRIM_REFERENCE, control)] / free[(band, TRIM_REFERENCE, control)]
-                        for control in controls] for band in TRIM_BANDS])
+def outer_points(corner, frequencies):
+    """Points outside the usable range for the bands run only inside it, at the ratio to the nearest inside
+    point that the trim bands show, interpolated over band."""
+    inside = loaded_controls(corner)
+    result = dict(frequencies)
+    for control in ring_controls(corner):
+        if control in inside:
+            continue
+        nearest = min(inside, key=lambda value: abs(value - control))
+        ratios = [frequencies[(band, TRIM_REFERENCE, control)] / frequencies[(band, TRIM_REFERENCE, nearest)]
+                  for band in TRIM_BANDS]
+        for band in range(BANDS):
+            if (band, TRIM_REFERENCE, control) not in result:
+                ratio = float(np.interp(band, TRIM_BANDS, ratios))
+                result[(band, TRIM_REFERENCE, control)] = ratio * frequencies[(band, TRIM_REFERENCE, nearest)]
+    return result
 
-    def scale(band, control):
-        along = [float(np.interp(control, controls, row)) for row in factor]
-        return float(np.interp(band, TRIM_BANDS, along))
 
-    return {point: value * scale(point[0], point[2]) for point, value in free.items()}, factor
+# RING AT THE LOCK POINT
+
+def lock_deck(corner, name, band, trim, ratio, controls, step):
+    """The ring at one band and trim with every load it has in the core: the whole divider counting at the
+    ratio, the gated clock buffer with the pad driver behind it, and the wire estimates of the core. The
+    time step is the closed-loop runs' own, since trap's frequency error follows it."""
+    period = 1.0 / (ratio / REFERENCE_PERIOD)
+    # room for a ring 10% slower than the target
+    stop = LOCK_SETTLE + (LOCK_DIVIDER_CYCLES * ratio + 1) * period * 1.1 + 1e-9
+    lines = head(corner, f"Karvel model characterisation, ring at its lock point with the core's loads ({name})")
+    lines += bias_block({"bias_oscillator"})
+    lines += ["", "* CONTROL, CODES AND DIVIDER RESET FROM 1 KOHM LOGIC DRIVERS", f"vcontrol control 0 {controls[0]}"]
+    for prefix, value, width in (("band", band, 4), ("trim", trim, 3), ("ratio", ratio, 5)):
+        for bit in range(width):
+            level = corner.vdd * ((value >> bit) & 1)
+            lines += [f"v{prefix}{bit} {prefix}{bit}_drive 0 {level}", f"r{prefix}{bit} {prefix}{bit}_drive {prefix}{bit} 1k"]
+    lines += [f"vreset reset_drive 0 pwl(0 {corner.vdd} {LOCK_RELEASE:.4e} {corner.vdd} {LOCK_RELEASE + EDGE:.4e} 0)",
+              "rreset reset_drive divider_reset 1k", "vcount count_drive 0 0", "rcount count_drive count_enable 1k",
+              "", "* OSCILLATOR, DIVIDER AND GATED OUTPUT CLOCK AS IN THE CORE",
+              "xvtoi vdd 0 control enable bias_oscillator trim0 trim1 trim2 band0 band1 band2 band3 starve_p starve_n v_to_i",
+              "xring vdd 0 starve_p starve_n band0 band1 band2 band3 out_p out_n ring",
+              "xdivider vdd 0 out_p out_n ratio0 ratio1 ratio2 ratio3 ratio4 divider_reset feedback count_enable "
+              "count0 count1 count2 count3 count4 count5 divider",
+              "xclock vdd 0 out_p out_n 0 ck_out clock_buffer",
+              "xpad_n pad_out ck_out 0 0 sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4",
+              "xpad_p pad_out ck_out vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=8",
+              "cpad pad_out 0 20f",
+              "cw_feedback feedback 0 5f", "cw_out_p out_p 0 3f", "cw_out_n out_n 0 3f",
+              "", f".ic v(out_p)=0 v(out_n)={corner.vdd}", ".options method=trap bypass=0 klu"]
+    control = [".control", "set noaskquit", "save v(out_p)"]
+    for index, level in enumerate(controls):
+        control += [f"alter vcontrol dc = {level:.5f}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                    f"wrdata {name}_{index}.dat v(out_p)", "destroy all"]
+    control += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines + [""] + control)
 
 
-# PFD, DIVIDER AND BIAS TRANSIENTS
+def lock_frequencies(corner, name, controls, ratio):
+    """Mean frequency over whole divider cycles once the ring has settled, so the divider's load, which
+    changes within its cycle, is averaged."""
+    result = []
+    for index, control in enumerate(controls):
+        data = np.loadtxt(corner.folder / f"{name}_{index}.dat")
+        rises = crossings(data[:, 0], data[:, 1], corner.vdd / 2)
+        rises = rises[rises > LOCK_SETTLE]
+        periods = LOCK_DIVIDER_CYCLES * ratio
+        if rises.size < periods + 1:
+            raise SimulationError(f"{name}: {rises.size} ring edges after {LOCK_SETTLE * 1e9:g} ns at {control:.4f} V, "
+                                  f"fewer than {periods + 1}")
+        result.append(periods / (rises[periods] - rises[0]))
+    return result
 
-PFD_EDGES = (2e-9, 22e-9, 42e-9)            # reference rising edges
-PFD_LATE = 1e-9                               # the feedback at the last one
+
+# PFD AND PUMPS BY TRANSIENT
+
+def charge_voltages(corner):
+    return corner.voltages(3, 0.5)
 
 
-def pfd_deck(corner):
-    middle = round(corner.vdd / 2, 4)
-    vdd = corner.vdd
-    feedback = ["0 0"]
-    for index, edge in enumerate(PFD_EDGES):
-        rise = edge + (PFD_LATE if index == len(PFD_EDGES) - 1 else 0.0)
-        feedback += [f"{rise:.4e} 0", f"{rise + EDGE:.4e} {vdd}", f"{rise + 10e-9:.4e} {vdd}", f"{rise + 10e-9 + EDGE:.4e} 0"]
-    lines = head(corner, "Karvel model characterisation, PFD pulses into the pumps' switches")
+def charge_edges():
+    """Reference rising edges and the phase errors that the feedback should meet them with, one cycle in
+    phase ahead of the table."""
+    phases = [0.0] + CHARGE_PHASES
+    references = [CHARGE_FIRST + index * REFERENCE_PERIOD for index in range(len(phases))]
+    return references, phases
+
+
+def pulse_source(edges, vdd, inverted=False):
+    """A 50% clock whose rising edges cross mid-swing at the given times, as a PWL source."""
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = [(0.0, low)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, low), (edge + EDGE / 2, high),
+                   (edge + REFERENCE_PERIOD / 2 - EDGE / 2, high), (edge + REFERENCE_PERIOD / 2 + EDGE / 2, low)]
+    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+
+
+def clock_inputs(corner, references, feedbacks):
+    """The reference through 50 ohm, as in the loop, and the feedback from an inverter like the divider's
+    output stage, into the PFD with the core's wire estimates."""
+    return ["* REFERENCE AND FEEDBACK WITH REAL EDGES",
+            f"vreference reference_source 0 {pulse_source(references, corner.vdd)}",
+            "rreference reference_source ref 50",
+            f"vfeedback feedback_source 0 {pulse_source(feedbacks, corner.vdd, inverted=True)}",
+            "rfeedback feedback_source feedback_b 1k",
+            "xfeedback_p feedback feedback_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15",
+            "xfeedback_n feedback feedback_b 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15",
+            "cw_feedback feedback 0 7f",
+            "vpfd_enable pfd_enable_source 0 {vdd}", "rpfd_enable pfd_enable_source pfd_enable 1k",
+            "xpfd vdd 0 ref feedback pfd_enable up up_b down down_b pfd",
+            "cw_up up 0 4f", "cw_up_b up_b 0 4f", "cw_down down 0 4f", "cw_down_b down_b 0 4f"]
+
+
+def feedback_delay(corner):
+    """Delay from the feedback source's mid-swing to the PFD pin's, less the reference's, from a short run.
+    The charge decks move their feedback edges by it, so their phase errors at the PFD's pins land on the
+    table's grid. Their own pin crossings are measured again."""
+    name = "feedback_delay"
+    edges = [CHARGE_FIRST, CHARGE_FIRST + REFERENCE_PERIOD]
+    lines = head(corner, "Karvel model characterisation, delay of the feedback driver into the PFD")
+    lines += clock_inputs(corner, edges, edges)
+    lines += [".options method=trap bypass=0 klu", ".control", "save v(ref) v(feedback)",
+              f"tran 10p {edges[-1] + 5e-9:.4e} 0 10p", f"wrdata {name}.dat v(ref) v(feedback)", ".endc", ".end", ""]
+    ngspice(corner.folder, name, "\n".join(lines))
+    data = np.loadtxt(corner.folder / f"{name}.dat", ndmin=2)
+    reference = crossings(data[:, 0], data[:, 1], corner.vdd / 2)
+    feedback = crossings(data[:, 2], data[:, 3], corner.vdd / 2)
+    if reference.size != 2 or feedback.size != 2:
+        raise SimulationError(f"{name}: {reference.size} reference and {feedback.size} feedback edges, not 2 and 2")
+    return float(feedback[-1] - reference[-1])
+
+
+def charge_name(mode, index):
+    return f"charge_{mode}_v{index}"
+
+
+def charge_deck(corner, name, mode, voltage, delay, codes=CHARGE_CODES):
+    """The PFD driving both pumps as in the core. Both pump outputs and the dump node are held at the
+    voltage, and the charge of each comparison is read from the held sources."""
+    settings = CHARGE_MODES[mode]
+    references, phases = charge_edges()
+    feedbacks = [edge + phase - delay for edge, phase in zip(references, phases)]
+    stop = references[-1] + REFERENCE_PERIOD - 3e-9
+    lines = head(corner, f"Karvel model characterisation, PFD and pumps by transient ({mode}, {voltage} V)")
     lines += bias_block({"bias_proportional", "bias_integral"})
-    lines += ["", "* REFERENCE AND FEEDBACK IN PHASE, THEN FEEDBACK 1 NS LATE, FROM 1 KOHM DRIVERS",
-              f"vref ref_source 0 pulse(0 {vdd} {PFD_EDGES[0]:.4e} {EDGE:.3e} {EDGE:.3e} 9.9n 20n)",
-              "rref ref_source ref 1k",
-              "vfb fb_source 0 pwl(" + " ".join(feedback) + ")", "rfb fb_source feedback 1k",
-              "xpfd vdd 0 ref feedback enable up up_b down down_b pfd",
-              "cw_up up 0 4f", "cw_up_b up_b 0 4f", "cw_down down 0 4f", "cw_down_b down_b 0 4f",
-              "", "* BOTH PUMPS IN ACQUISITION AT CODE 15, OUTPUTS HELD",
-              f"vp_out p_out 0 {middle}", f"vi_out i_out 0 {middle}", f"vdump dump 0 {middle}",
-              "xproportional vdd 0 up up_b down down_b vdd 0 0 vdd vdd vdd vdd 0 bias_proportional p_out dump pump_proportional",
-              "xintegral vdd 0 up up_b down down_b vdd 0 vdd vdd vdd vdd 0 bias_integral i_out dump pump_integral",
-              ".options method=trap klu", f".tran 10p {PFD_EDGES[-1] + 12e-9:.4e} 0 10p",
-              ".control", "run", "wrdata pfd.dat v(up) v(down)", "rusage time", ".endc", ".end", ""]
-    return "\n".join(lines)
+    lines += [""] + clock_inputs(corner, references, feedbacks)
+    lines += ["", "* PUMPS", f"vacquire acquire 0 {corner.vdd * settings['acquire']}",
+              f"vfire fire 0 {corner.vdd * settings['fire']}"]
+    lines += [f"vcode{bit} code{bit} 0 0" for bit in range(5)]
+    lines += ["xproportional vdd 0 up up_b down down_b acquire 0 0 code0 code1 code2 code3 code4 bias_proportional "
+              "control dump pump_proportional",
+              "xintegral vdd 0 up up_b down down_b acquire fire code0 code1 code2 code3 code4 bias_integral "
+              "integral dump pump_integral",
+              "", "* HELD NODES", f"vcontrol control 0 {voltage}", f"vintegral integral 0 {voltage}", f"vdump dump 0 {voltage}",
+              "", "* A tight time-step tolerance (trtol 1) keeps each charge within a few aC. The default left",
+              "* errors of 10% in the slope at +-20 ps.",
+              f".options method=trap bypass=0 klu {settings['options']}"]
+    vectors = "i(vcontrol) i(vintegral) v(ref) v(feedback) v(up) v(down)"
+    control = [".control", "set noaskquit", f"save {vectors}"]
+    for code in codes:
+        control += [f"* code {code}"] + [f"alter vcode{bit} dc = {corner.vdd * ((code >> bit) & 1)}" for bit in range(5)]
+        control += [f"tran 10p {stop:.5e} 0 200p", f"wrdata {name}_c{code}.dat {vectors}", "destroy all"]
+    control += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines + [""] + control)
 
 
-def pfd_figures(corner):
-    """The pulse width in phase, which is the time both pumps run, then the up pulse with feedback late."""
-    data = np.loadtxt(corner.folder / "pfd.dat")
-    span = PFD_LATE + 2e-9
-    up = pulse_widths(data[:, 0], data[:, 1], corner.vdd / 2, PFD_EDGES, span)
-    down = pulse_widths(data[:, 2], data[:, 3], corner.vdd / 2, PFD_EDGES, span)
-    # the first pulse follows the start-up, so the second serves
-    return float(0.5 * (up[1] + down[1])), float(up[2])
+def charge_figures(corner, name, codes=CHARGE_CODES):
+    """Charge into each held node over each comparison, positive into the node, at the phase errors of
+    CHARGE_PHASES as the PFD's pins see them: {code: (proportional, integral)}. Also the in-phase up and
+    down pulse widths at each code."""
+    references, phases = charge_edges()
+    result, widths = {}, {}
+    for code in codes:
+        path = corner.folder / f"{name}_c{code}.dat"
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise SimulationError(f"{name}: {error}") from None
+        if data.shape[1] != 12 or data.shape[0] < 100:
+            raise SimulationError(f"{path}: {data.shape} is not a transient of six vectors")
+        keep = np.append(np.diff(data[:, 0]) > 0, True)
+        time = data[keep, 0]
+        level = corner.vdd / 2
+        try:
+            reference = crossings(time, data[keep, 5], level)
+            feedback = crossings(time, data[keep, 7], level)
+            actual = []
+            for edge in references[1:]:
+                nearest = feedback[np.argmin(np.abs(feedback - edge))]
+                pin = reference[np.argmin(np.abs(reference - edge))]
+                actual.append(nearest - pin)
+            up = pulse_widths(time, data[keep, 9], level, references[1:2], 2e-9)
+            down = pulse_widths(time, data[keep, 11], level, references[1:2], 2e-9)
+        except MeasurementError as error:
+            raise SimulationError(f"{name}: {error}") from None
+        actual = np.array(actual)
+        if np.max(np.abs(actual - phases[1:])) > CHARGE_PHASE_TOLERANCE:
+            raise SimulationError(f"{path}: the phase errors at the PFD's pins are up to "
+                                  f"{np.max(np.abs(actual - phases[1:])) * 1e12:.1f} ps off the table's")
+        order = np.argsort(actual)
+        charges = []
+        for column in (1, 3):
+            values = []
+            for edge in references[1:]:
+                inside = (time >= edge - 3e-9) & (time <= edge + REFERENCE_PERIOD - 3e-9)
+                if np.count_nonzero(inside) < 10:
+                    raise SimulationError(f"{path}: too few points around the edge at {edge * 1e9:.1f} ns")
+                values.append(float(np.trapezoid(data[keep, column][inside], time[inside])))
+            # onto the table's phases, from the few tenths of a picosecond that the pins differ by
+            values = np.array(values)
+            charges.append([float(np.interp(phase, actual[order], values[order])) for phase in CHARGE_PHASES])
+        result[code] = tuple(charges)
+        widths[code] = (float(up[0]), float(down[0]))
+    return result, widths
 
+
+def charge_tables(corner, found):
+    """The four charge tables over code, held voltage and phase error, phases in rising order."""
+    order = np.argsort(CHARGE_PHASES)
+    voltages = charge_voltages(corner)
+    tables = {"codes": list(CHARGE_CODES), "voltage": voltages, "phase": [CHARGE_PHASES[index] for index in order]}
+    for mode, settings in CHARGE_MODES.items():
+        for pump, table in enumerate(settings["tables"]):
+            tables[table] = [[[found[charge_name(mode, index)][0][code][pump][position] for position in order]
+                              for index in range(len(voltages))] for code in CHARGE_CODES]
+    return tables
+
+
+def pfd_reset(found):
+    """The time both pumps run together in phase, the PFD's reset pulse, at mid-control in acquisition."""
+    widths = found[charge_name("acquire", 1)][1]
+    pulses = [width for code in CHARGE_CODES for width in widths[code]]
+    return float(np.mean(pulses))
+
+
+# DIVIDER AND BIAS TRANSIENTS
 
 DIVIDER_FREQUENCY = 800e6
 DIVIDER_RELEASE = 10e-9
@@ -451,8 +707,8 @@ def divider_deck(corner):
               + " reset feedback 0 count0 count1 count2 count3 count4 count5 divider",
               "cw_feedback feedback 0 5f",
               "", f".ic v(in_p)=0 v(in_n)={corner.vdd}", ".options method=trap klu",
-              f".tran 20p {DIVIDER_RELEASE + 34 * period:.4e} 0 20p", ".control", "run",
-              "wrdata divider.dat v(in_p) v(reset) v(feedback)", "rusage time", ".endc", ".end", ""]
+              f".tran 20p {DIVIDER_RELEASE + 34 * period:.4e} 0 20p", ".save v(in_p) v(reset) v(feedback)",
+              ".control", "run", "wrdata divider.dat v(in_p) v(reset) v(feedback)", "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -479,8 +735,9 @@ def bias_deck(corner):
               "xbias vdd 0 enable ready " + " ".join(BIAS_OUTPUTS) + " bias", "cready ready 0 2f"]
     for name in BIAS_OUTPUTS:
         lines += [f"xload_{name} load_{name} load_{name} vdd vdd {CONSUMER}", f"vsense_{name} load_{name} {name} 0"]
-    lines += [".options method=trap klu", ".tran 0.2n 600n 0 0.2n", ".control", "run",
-              "wrdata bias.dat v(enable) v(ready) " + " ".join(f"i(vsense_{name})" for name in BIAS_OUTPUTS),
+    vectors = "v(enable) v(ready) " + " ".join(f"i(vsense_{name})" for name in BIAS_OUTPUTS)
+    lines += [".options method=trap klu", ".tran 0.2n 600n 0 0.2n", f".save {vectors}", ".control", "run",
+              f"wrdata bias.dat {vectors}",
               "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -500,23 +757,33 @@ def bias_figures(corner):
 
 # PARAMETERS
 
+RING_DECKS = 4
+WORKERS = 4
+
+
 def corner_jobs(corner):
-    """Every deck of the corner's characterisation, and the ring points of each ring deck."""
-    rings = {"ring_low": ring_points(corner, range(0, BANDS // 2), [band for band in TRIM_BANDS if band < BANDS // 2]),
-             "ring_high": ring_points(corner, range(BANDS // 2, BANDS), [band for band in TRIM_BANDS if band >= BANDS // 2]),
-             "ring_loaded": [(band, TRIM_REFERENCE, control) for band in TRIM_BANDS for control in loaded_controls(corner)]}
-    jobs = {name: ring_deck(corner, name, points, name == "ring_loaded") for name, points in rings.items()}
-    jobs |= {"pump_integral": pump_deck(corner, "pump_integral"), "filter": filter_deck(corner),
-             "filter_hot": filter_deck(corner, 125), "modulation": modulation_deck(corner),
-             "pump_proportional": pump_deck(corner, "pump_proportional"), "divider": divider_deck(corner),
-             "pfd": pfd_deck(corner), "buffer": buffer_deck(corner), "bias": bias_deck(corner)}
+    """Every deck of the corner's characterisation, longest first, and the ring points of each ring deck."""
+    points = sorted(ring_points(corner, range(BANDS), TRIM_BANDS), key=lambda point: -window(point[0]))
+    rings = {f"ring_{index}": points[index::RING_DECKS] for index in range(RING_DECKS)}
+    delay = feedback_delay(corner)
+    jobs = {}
+    for mode in ("track", "acquire"):
+        for index, voltage in enumerate(charge_voltages(corner)):
+            jobs[charge_name(mode, index)] = charge_deck(corner, charge_name(mode, index), mode, voltage, delay)
+    jobs |= {name: ring_deck(corner, name, ring) for name, ring in rings.items()}
+    jobs |= {"filter": filter_deck(corner), "modulation": modulation_deck(corner), "divider": divider_deck(corner),
+             "filter_hot": filter_deck(corner, 125), "pump_integral": pump_deck(corner, "pump_integral"),
+             "pump_proportional": pump_deck(corner, "pump_proportional"), "buffer": buffer_deck(corner),
+             "bias": bias_deck(corner)}
     return jobs, rings
 
 
-def run_jobs(corner, jobs):
-    """Runs the decks two at a time and returns each one's output."""
+def run_jobs(corner, jobs, workers=WORKERS):
+    """Runs the decks four at a time, in the order given, and returns each one's output. The ring decks'
+    divider input stages are written from the netlist first."""
+    (corner.folder / DIVIDER_INPUT).write_text(divider_input(corner.netlist) + "\n")
     outputs = {}
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
     futures = {pool.submit(ngspice, corner.folder, name, deck): name for name, deck in jobs.items()}
     try:
         for future in concurrent.futures.as_completed(futures):
@@ -528,14 +795,19 @@ def run_jobs(corner, jobs):
 
 
 def parse(corner, outputs, rings):
-    """Figures of the corner's decks, and the ring table scaled by the divider's load."""
-    found = {name: figures(text, name) for name, text in outputs.items()}
-    free = ring_frequencies(corner, "ring_low", rings["ring_low"]) | ring_frequencies(corner, "ring_high", rings["ring_high"])
-    loaded = ring_frequencies(corner, "ring_loaded", rings["ring_loaded"])
-    frequencies, factor = ring_table(corner, free, loaded)
-    found["ring"] = {f"divider_load_b{band}_v{index}": value for band, row in zip(TRIM_BANDS, factor)
-                     for index, value in enumerate(row)}
-    found["ring_factor"] = factor
+    """Figures of the corner's decks, the ring table and the charge of each comparison."""
+    found = {name: figures(text, name) for name, text in outputs.items() if not name.startswith("charge_")}
+    measured = {}
+    for name, points in rings.items():
+        measured |= ring_frequencies(corner, name, points)
+    frequencies = outer_points(corner, measured)
+    for mode in CHARGE_MODES:
+        for index in range(len(charge_voltages(corner))):
+            name = charge_name(mode, index)
+            found[name] = charge_figures(corner, name)
+    found["ring"] = {"points_run": len(measured)}
+    # every ring deck carries the divider's input stages, so no scaling is left
+    found["ring_factor"] = np.ones((len(TRIM_BANDS), len(loaded_controls(corner))))
     return found, frequencies
 
 
@@ -558,24 +830,27 @@ def temperature_jobs(corner, temp):
     halves = {f"ring_low_{tag}": range(0, BANDS // 2), f"ring_high_{tag}": range(BANDS // 2, BANDS)}
     rings = {name: [(band, TRIM_REFERENCE, control) for band in bands for control in controls]
              for name, bands in halves.items()}
-    jobs = {name: ring_deck(corner, name, points, False, temp) for name, points in rings.items()}
+    jobs = {name: ring_deck(corner, name, points, temp=temp) for name, points in rings.items()}
     jobs[f"modulation_{tag}"] = modulation_deck(corner, temp)
     return jobs, rings
 
 
 def at_temperature(corner, parameters, outputs, rings, factor, temp):
     """A copy of the corner's Parameters with the ring, the modulation DAC and the calibration leg at
-    another temperature. The divider's load and the trim steps are the corner's, and the ring's points
-    outside the usable control range keep the corner's ratio to its nearest point inside. At 125 C the
-    hot leakage stands in for the corner's."""
+    another temperature. The factor scales the ring over the trim bands and evenly spaced controls of the
+    usable range (ones where the decks carry the divider's load themselves). The trim steps are the
+    corner's, and the ring's points outside the usable control range keep the corner's ratio to its
+    nearest point inside. At 125 C the hot leakage stands in for the corner's."""
     tag = temperature_tag(temp)
     free = {}
     for name, points in rings.items():
         free |= ring_frequencies(corner, name, points)
     controls = loaded_controls(corner)
+    factor = np.asarray(factor, dtype=float)
+    spaced = np.linspace(controls[0], controls[-1], factor.shape[1])
 
     def scale(band, control):
-        along = [float(np.interp(control, controls, row)) for row in factor]
+        along = [float(np.interp(control, spaced, row)) for row in factor]
         return float(np.interp(band, TRIM_BANDS, along))
 
     everywhere = ring_controls(corner)
@@ -672,7 +947,6 @@ def build(corner, found, frequencies):
     c1 = take(filt, "c1", "filter")
 
     ready, settle = bias_figures(corner)
-    pulse, _ = pfd_figures(corner)
     extra, delay = divider_figures(corner)
 
     return Parameters(
@@ -686,7 +960,7 @@ def build(corner, found, frequencies):
         preset_control_ratio=control_ratio,
         ring=ring_tables(corner, frequencies),
         pumps=pumps, modulation=modulation, calibration=calibration,
-        pfd_reset=pulse,
+        pfd_reset=pfd_reset(found), charge=charge_tables(corner, found),
         divider_delay=delay, divider_release_offset=extra, count_gate_delay=COUNT_GATE_DELAY,
         bias_ready_delay=ready, bias_settle_delay=settle,
         pump_charge=PUMP_CHARGE, modulation_charge=MODULATION_CHARGE,
@@ -694,7 +968,11 @@ def build(corner, found, frequencies):
         runs=[f"benches/characterise.py at corner {corner.name} in {folder_name(corner.folder)}",
               "pump_charge and modulation_charge are the 20 aC bounds of rows pump_charge_mismatch and "
               "modulation_charge, not simulated here",
-              f"count_gate_delay is a fixed {COUNT_GATE_DELAY * 1e9:g} ns, which the logic bench sweeps"],
+              f"count_gate_delay is a fixed {COUNT_GATE_DELAY * 1e9:g} ns, which the logic bench sweeps",
+              "the ring's points at 0.2 V and vdd - 0.2 V were run at bands " + ", ".join(map(str, TRIM_BANDS))
+              + "; the other bands take their ratio to the nearest usable point, interpolated over band",
+              "charge tables: the PFD and both pumps by transient at codes " + ", ".join(map(str, CHARGE_CODES))
+              + ", the pumps' outputs and dump held"],
     )
 
 
@@ -706,7 +984,7 @@ def folder_name(folder):
 
 
 def characterise(corner):
-    """Parameters at the corner, and the divider's load on the ring at the bands and controls where it was run."""
+    """Parameters at the corner, and a few figures of the ring decks for the report."""
     found, frequencies = run_decks(corner)
     return build(corner, found, frequencies), found["ring"]
 
@@ -727,6 +1005,15 @@ def report(parameters, load):
         "leakage_hot_max_na": max(abs(value) for value in p.leakage_hot["current"]) * 1e9,
     }
     lines |= {f"ring_{name}": value for name, value in load.items()}
+    for group in ("ring", "charge", "filter", "modulation", "pump", "divider"):
+        lines[f"cpu_{group}_s"] = sum(seconds for name, seconds in DECK_CPU.items() if name.startswith(group))
+    core = Core(parameters)
+    middle = round(parameters.vdd / 2, 4)
+    for table in CHARGE_TABLES:
+        for code in CHARGE_CODES:
+            gain = core.charge_gain(table, code, middle, SMALL_SIGNAL)
+            lines[f"{table}_c{code}_gain"] = gain / core.dc_gain(table, code, middle)
+        lines[f"{table}_c{CHARGE_CODES[-1]}_zero_fc"] = core.charge(table, CHARGE_CODES[-1], middle, 0.0) * 1e15
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
 
