@@ -18,36 +18,39 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from karvel import analysis  # noqa: E402
+from karvel import analysis, engine  # noqa: E402
 from karvel.core import Core, Pins  # noqa: E402
 from karvel.edges import MeasurementError, crossings, lock_phase, phase_errors  # noqa: E402
-from karvel.parameters import PUMP_TABLES, ParameterError, Parameters  # noqa: E402
+from karvel.parameters import ParameterError, Parameters  # noqa: E402
 import characterise  # noqa: E402
 from characterise import SimulationError  # noqa: E402
 from karvel.settling import (agreement, drift, edge_index, line, node_charge, settle_time, stall,  # noqa: E402
                              whole)
 
 REFERENCE_PERIOD = 20e-9
-RATIO = 16
-TARGET = RATIO / REFERENCE_PERIOD
+STEP_RATIO = 8              # settling and step runs, half the time points of N = 16 a microsecond
+LOCK_RATIO = 16             # ten cycles in lock
 BANDWIDTH = 500e3           # acquisition crossover that the pump code aims at
 USABLE = 0.5                # control range above vss and below vdd
+STEPS_A_CYCLE = 50
 
 RELEASE = 60e-9             # divider reset, and PFD enable when closed
 START_ERROR = 2.2e-9        # feedback late at the first comparison of a phase step
 FREQUENCY_STEP = 2e-3       # reference faster than the preset ring by this share
 LOCK_OFFSET = 0.25e-9       # known phase offset of the ten cycles in lock
 LOCK_CYCLES = 10
+LOCK_SETTLING = 300         # model cycles from the preset to the settled state of the ten cycles
 SETTLE = 4.5e-6
 STEP = 1.5e-6
 OPEN_START = 70e-9          # leaves the ring's start-up out of the frequency count
-OPEN_PERIODS = 16
-OPEN_STOP = 105e-9
+OPEN_PERIODS = 16           # whole divider cycles at N = 8 and 16
 PRESET_TOLERANCE = 1e-4
 PRESET_RUNS = 6
 KV_SPAN = 30e-3             # open runs this near the preset give the slope of the ring
+LOCAL_SPAN = characterise.LOCAL_SPAN
 BEHAVIOURAL_EDGE = 80e-12
 EDGE = 100e-12              # reference and sequencer edges
+WORKERS = 4
 
 FAILURES = (MeasurementError, SimulationError, ParameterError, ValueError, OSError)
 FAILURE = re.compile(r"(?im)^\s*error\b|timestep too small|simulation interrupted|no such vector")
@@ -61,10 +64,19 @@ class Setting:
     control: float          # control node and buffer output at the start
     integral: float         # C1 at the start
     buffer: float = None
+    ratio: int = LOCK_RATIO
 
     def __post_init__(self):
         if self.buffer is None:
             self.buffer = self.control
+
+    @property
+    def target(self):
+        return self.ratio / REFERENCE_PERIOD
+
+    @property
+    def time_step(self):
+        return REFERENCE_PERIOD / self.ratio / STEPS_A_CYCLE
 
 
 @dataclass
@@ -76,13 +88,13 @@ class Reference:
 # SIMULATOR
 
 class Simulator:
-    """Runs decks in the bench's folder, at most two at once, and keeps the CPU time of each part."""
+    """Runs decks in the bench's folder, at most four at once, and keeps the CPU time of each part."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, workers=WORKERS):
         self.folder = folder
         self.cpu = {}
         self.lock = threading.Lock()
-        self.pool = ThreadPoolExecutor(max_workers=2)
+        self.pool = ThreadPoolExecutor(max_workers=workers)
         self.running = set()
 
     def run(self, name, deck, part):
@@ -163,7 +175,7 @@ def core_deck(name, title, vdd, setting, stop, probes, reference=None, count=Non
         gate = f"pwl(0 0 {count[0]:.5e} 0 {count[0] + EDGE:.5e} {vdd} {count[1]:.5e} {vdd} {count[1] + EDGE:.5e} 0)"
 
     pins = (["vdd", "0", "ref", "vdd", "ready", "pfd_enable", "vdd", "0", "0", "divider_reset", "0", "0"]
-            + bits(setting.pump_code, 5) + bits(setting.band, 4) + bits(setting.trim, 3) + bits(RATIO, 5)
+            + bits(setting.pump_code, 5) + bits(setting.band, 4) + bits(setting.trim, 3) + bits(setting.ratio, 5)
             + ["0"] * 5 + ["0"] * 8
             + ["count_enable"] + [f"count{bit}" for bit in range(6)] + ["0", "ck_out", "feedback"])
     saves = " ".join(probes)
@@ -207,7 +219,7 @@ def core_deck(name, title, vdd, setting, stop, probes, reference=None, count=Non
         "* and the loop settled in steps that no real loop makes. KLU gave the same ring edges as Sparse",
         "* to 1e-4 ps over 30 ns of an open run at tt, 1.6 times faster.",
         ".options method=trap bypass=0 klu",
-        f".tran 20p {stop:.5e} 0 25p",
+        f".tran {0.8 * setting.time_step:.3e} {stop:.5e} 0 {setting.time_step:.3e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -222,35 +234,35 @@ def core_deck(name, title, vdd, setting, stop, probes, reference=None, count=Non
 
 # MODEL
 
-def fitted(parameters, band, scale):
-    """The corner's parameters with the preset band scaled to the ring measured in the whole core."""
-    result = copy.deepcopy(parameters)
-    result.ring["frequency"][band] = [value * scale for value in result.ring["frequency"][band]]
-    return result
-
-
-def closed_fit(parameters, setting, points, frequency, shift=0.0):
-    """The corner's parameters with the preset band's ring fitted to the whole core near the preset: its
-    slope to the open runs, and its frequency to the open core's, moved by the given share."""
+def closed_fit(parameters, setting, points, frequency):
+    """A diagnostic model whose preset band is fitted to the open core near the preset: the slope to the open
+    runs and the frequency to the open core's. The lock points are dropped, since the fit replaces them."""
     controls = np.array([point[0] for point in points])
     frequencies = np.array([point[1] for point in points])
-    core = Core(parameters)
+    base = copy.deepcopy(parameters)
+    base.ring_lock = None
+    core = Core(base)
     modelled = np.array([core.oscillator(setting.band, setting.trim, control) for control in controls])
     measured_slope = np.polyfit(controls, frequencies, 1)[0]
     model_slope = np.polyfit(controls, modelled, 1)[0]
     if not (measured_slope > 0 and model_slope > 0):
         raise MeasurementError(f"the open runs give no rising tuning slope near {setting.control:.3f} V")
 
-    ring = parameters.ring
+    ring = base.ring
     factor = ring["trim"][setting.band][setting.trim] / ring["trim"][setting.band][ring["trim_reference"]]
     here = core.oscillator(setting.band, setting.trim, setting.control)
-    target = frequency * (1 + shift)
     gain = measured_slope / model_slope
+    base.ring["frequency"][setting.band] = [(frequency + (value * factor - here) * gain) / factor
+                                            for value in ring["frequency"][setting.band]]
+    base.check()
+    return base, measured_slope
+
+
+def dc_pumps(parameters):
+    """A diagnostic model whose pumps run their DC currents over the PFD's pulses, without the charge tables."""
     result = copy.deepcopy(parameters)
-    result.ring["frequency"][setting.band] = [(target + (value * factor - here) * gain) / factor
-                                              for value in ring["frequency"][setting.band]]
-    result.check()
-    return result, measured_slope, model_slope
+    result.charge = None
+    return result
 
 
 def offset(parameters, voltage):
@@ -266,12 +278,13 @@ class Response:
     control: np.ndarray
 
 
-def model_run(parameters, setting, first_error, cycles, period=REFERENCE_PERIOD):
-    """The model from the same preset, released so that its first comparison has the given phase error."""
+def released(parameters, setting, first_error, period=REFERENCE_PERIOD):
+    """The model from the preset with the divider held for five cycles, then released with the reference
+    placed so that its first comparison has the given phase error, and the pins it runs with."""
     core = Core(parameters)
     core.set_state(integral=setting.integral, control=setting.control, buffer=setting.buffer)
     held = Pins(enable=True, acquire=True, pump_code=setting.pump_code, band=setting.band, trim=setting.trim,
-                ratio=RATIO, divider_reset=True)
+                ratio=setting.ratio, divider_reset=True)
     core.step(held, 5)
     closed = dataclasses.replace(held, divider_reset=False, pfd_enable=True)
 
@@ -284,6 +297,12 @@ def model_run(parameters, setting, first_error, cycles, period=REFERENCE_PERIOD)
         raise MeasurementError("the model gave no feedback edge in three reference cycles after release")
     core.reference_period = period
     core.shift_reference(natural[0] - first_error)
+    return core, closed
+
+
+def model_run(parameters, setting, first_error, cycles, period=REFERENCE_PERIOD):
+    """The model from the same preset, released so that its first comparison has the given phase error."""
+    core, closed = released(parameters, setting, first_error, period)
     trace = core.run(closed, cycles)
 
     # an early feedback edge pairs with the edge that ends its period, a late one with the edge that starts it
@@ -292,36 +311,53 @@ def model_run(parameters, setting, first_error, cycles, period=REFERENCE_PERIOD)
     return Response(edges, edge_index(edges, period), trace.phase_error[paired], trace.integral, trace.control)
 
 
+def settled_state(parameters, setting):
+    """C1 and buffer output less the control node, and the phase error, once the model has settled from its
+    own lock point: the offsets that the loop keeps in lock, which do not depend on where the ring runs."""
+    control = Core(parameters).control_for(setting.band, setting.trim, setting.target)
+    start = dataclasses.replace(setting, control=control, integral=control - offset(parameters, control),
+                                buffer=control)
+    core, closed = released(parameters, start, 0.0)
+    trace = core.run(closed, LOCK_SETTLING)
+    error = trace.phase_error[np.isfinite(trace.phase_error)]
+    if error.size < LOCK_SETTLING // 2 or np.ptp(error[-20:]) > 0.5e-12:
+        raise MeasurementError(f"the model has not settled from its lock point in {LOCK_SETTLING} reference cycles")
+    state = core.state
+    control = state[engine.X_VC]
+    return state[engine.X_V1] - control, state[engine.X_VB] - control, float(error[-1])
+
+
 def loop_constant(parameters, setting):
     """Per-cycle change of the phase error's step per unit of phase error, from the integral path."""
-    point = analysis.operating_point(parameters, True, setting.pump_code, setting.band, setting.trim, RATIO)
-    return point.kv * REFERENCE_PERIOD ** 2 * point.integral_pump / (RATIO * point.c1)
+    point = analysis.operating_point(parameters, True, setting.pump_code, setting.band, setting.trim, setting.ratio)
+    return point.kv * REFERENCE_PERIOD ** 2 * point.integral_pump / (setting.ratio * point.c1)
 
 
 # CHOICE OF PRESET
 
-def choose(parameters, vdd):
+def choose(parameters, vdd, ratio):
     """Band and trim whose frequency at mid-control lies nearest the target, where the start-up search
     ends, and the pump code whose acquisition crossover lies nearest 500 kHz."""
     core = Core(parameters)
+    target = ratio / REFERENCE_PERIOD
     middle = vdd / 2
     band, trim = min(((band, trim) for band in range(16) for trim in range(8)),
-                     key=lambda choice: abs(core.oscillator(*choice, middle) - TARGET))
-    control = core.control_for(band, trim, TARGET)
+                     key=lambda choice: abs(core.oscillator(*choice, middle) - target))
+    control = core.control_for(band, trim, target)
     if not USABLE <= control <= vdd - USABLE:
-        raise MeasurementError(f"band {band} trim {trim} reaches {TARGET / 1e6:.0f} MHz only at {control:.3f} V, "
+        raise MeasurementError(f"band {band} trim {trim} reaches {target / 1e6:.0f} MHz only at {control:.3f} V, "
                                "outside the usable control range")
     crossovers = {}
     for code in range(1, 32):
         try:
-            point = analysis.operating_point(parameters, True, code, band, trim, RATIO, core=core)
+            point = analysis.operating_point(parameters, True, code, band, trim, ratio, core=core)
             crossovers[code] = analysis.crossover(point)[0]
         except ValueError:
             continue
     if not crossovers:
         raise MeasurementError("no pump code gives the acquisition loop a unity-gain crossover")
     code = min(crossovers, key=lambda key: abs(crossovers[key] - BANDWIDTH))
-    return Setting(band, trim, code, control, control - offset(parameters, control))
+    return Setting(band, trim, code, control, control - offset(parameters, control), ratio=ratio)
 
 
 # CONTROL INPUT
@@ -359,12 +395,47 @@ def input_capacitance(future):
     return value
 
 
+# RING AT THE LOCK POINT
+
+def lock_point_runs(simulator, corner, choice):
+    """The ring block at the band and trim of the preset, with every load it has in the core, at the lock
+    point the characterisation gives and 60 mV either side, one run each."""
+    controls = [choice.control - LOCAL_SPAN, choice.control, choice.control + LOCAL_SPAN]
+    futures = []
+    for index, control in enumerate(controls):
+        name = f"ring_lock_n{choice.ratio}_{index}"
+        deck = characterise.lock_deck(corner, name, choice.band, choice.trim, choice.ratio, [control],
+                                      choice.time_step)
+        futures.append((name, control, simulator.submit(name, deck, "ring_lock")))
+    return futures
+
+
+def with_lock_point(parameters, corner, choice, futures):
+    """The corner's parameters with the ring's lock points, which the model takes in place of its table there."""
+    controls, frequencies = [], []
+    for name, control, future in futures:
+        future.result()
+        controls.append(control)
+        frequencies += characterise.lock_frequencies(corner, name, [control], choice.ratio)
+    result = copy.deepcopy(parameters)
+    result.ring_lock = {"band": choice.band, "trim": choice.trim, "control": [round(value, 6) for value in controls],
+                        "frequency": frequencies}
+    result.runs = parameters.runs + [f"ring_lock: benches/loop.py, the ring with the core's loads at N = "
+                                     f"{choice.ratio}, {choice.time_step * 1e12:.0f} ps steps"]
+    result.check("parameters with the ring's lock points")
+    return result
+
+
 # OPEN CORE
+
+def open_stop(setting):
+    return OPEN_START + OPEN_PERIODS / setting.target + 15e-9
+
 
 def open_run(simulator, vdd, parameters, choice, control, name):
     setting = dataclasses.replace(choice, control=control, integral=control - offset(parameters, control),
                                   buffer=control)
-    deck = core_deck(name, f"Karvel analog core, open, N = {RATIO}", vdd, setting, OPEN_STOP,
+    deck = core_deck(name, f"Karvel analog core, open, N = {choice.ratio}", vdd, setting, open_stop(choice),
                      ["v(xcore.out_p)", "v(feedback)"])
     return simulator.submit(name, deck, "preset")
 
@@ -383,44 +454,44 @@ def open_reading(future, vdd):
 
 
 def first_points(simulator, vdd, parameters, choice):
-    """The open core at the control voltage that the characterisation gives, and 10 mV towards mid-range."""
+    """The open core at the control voltage that the characterisation gives, and 10 mV towards mid-range,
+    started at once; open_points reads them."""
     shifts = (0.0, 0.01 if choice.control < vdd / 2 else -0.01)
-    pair = [open_run(simulator, vdd, parameters, choice, choice.control + shift, f"open{index}")
+    return [(choice.control + shift, open_run(simulator, vdd, parameters, choice, choice.control + shift,
+                                              f"open_n{choice.ratio}_{index}"))
             for index, shift in enumerate(shifts)]
-    return [(choice.control + shift, *open_reading(future, vdd)) for future, shift in zip(pair, shifts)]
+
+
+def open_points(pending, vdd):
+    return [(control, *open_reading(future, vdd)) for control, future in pending]
 
 
 def refine(simulator, vdd, parameters, choice, points):
     """Secant steps on the whole open core, so the ring sees exactly the loads of the closed loop, until
     it runs within 1e-4 of the target."""
+    target = choice.target
     points = list(points)
     for index in range(len(points), PRESET_RUNS):
         (control_a, frequency_a, _), (control_b, frequency_b, _) = points[-2:]
-        best = min(points, key=lambda point: abs(point[1] - TARGET))
-        if abs(best[1] / TARGET - 1) < PRESET_TOLERANCE:
+        best = min(points, key=lambda point: abs(point[1] - target))
+        if abs(best[1] / target - 1) < PRESET_TOLERANCE:
             break
-        control = best[0] + (TARGET - best[1]) * (control_b - control_a) / (frequency_b - frequency_a)
+        control = best[0] + (target - best[1]) * (control_b - control_a) / (frequency_b - frequency_a)
         if not USABLE - 0.1 <= control <= vdd - USABLE + 0.1:
             break
-        future = open_run(simulator, vdd, parameters, choice, control, f"open{index}")
+        future = open_run(simulator, vdd, parameters, choice, control, f"open_n{choice.ratio}_{index}")
         points.append((control, *open_reading(future, vdd)))
-    control, frequency, first_feedback = min(points, key=lambda point: abs(point[1] - TARGET))
+    control, frequency, first_feedback = min(points, key=lambda point: abs(point[1] - target))
     points = [point for point in points if abs(point[0] - control) <= KV_SPAN]
     if np.ptp([point[0] for point in points]) < KV_SPAN / 6:
         raise MeasurementError(f"the open runs near {control:.4f} V span too little control to give its slope")
-    if abs(frequency / TARGET - 1) > 10 * PRESET_TOLERANCE:
+    if abs(frequency / target - 1) > 10 * PRESET_TOLERANCE:
         raise MeasurementError(f"the open core came no nearer the target than {frequency / 1e6:.3f} MHz")
     if not USABLE <= control <= vdd - USABLE:
         raise MeasurementError(f"the ring reaches the target only at {control:.4f} V, outside the usable range")
     setting = dataclasses.replace(choice, control=control, integral=control - offset(parameters, control),
                                   buffer=control)
     return setting, frequency, first_feedback, points
-
-
-def scaled(parameters, setting, frequency):
-    """The model with the preset band's ring scaled to a frequency measured in the whole core."""
-    scale = frequency / Core(parameters).oscillator(setting.band, setting.trim, setting.control)
-    return fitted(parameters, setting.band, scale), scale
 
 
 # RUNS
@@ -442,7 +513,7 @@ def sample(wave, name, when):
 
 def closed_deck(name, vdd, setting, reference, stop, behavioural=None, count=None, extra=()):
     probes = ["v(ref)", "v(feedback)", "v(xcore.control)", "v(xcore.integral)", "v(xcore.buffer)", *extra]
-    return core_deck(name, f"Karvel analog core, acquisition, N = {RATIO}", vdd, setting, stop, probes,
+    return core_deck(name, f"Karvel analog core, acquisition, N = {setting.ratio}", vdd, setting, stop, probes,
                      reference, count, behavioural)
 
 
@@ -457,6 +528,7 @@ def place(first_feedback, error):
 
 
 def settling_run(simulator, vdd, model, setting, capacitance):
+    """The split's settling run: v_to_i, ring and divider behavioural, fitted to the corner's blocks."""
     core = Core(model)
     grid = np.linspace(0.0, vdd, 145)
     ring = [(control, core.oscillator(setting.band, setting.trim, control)) for control in grid]
@@ -464,7 +536,8 @@ def settling_run(simulator, vdd, model, setting, capacitance):
     behavioural = {"ring": ring, "capacitance": capacitance, "delay": model.divider_delay,
                    "offset": model.divider_release_offset}
     # the stand-in divider starts counting as its reset crosses mid-swing
-    first_feedback = RELEASE + EDGE / 2 + (RATIO + model.divider_release_offset) / frequency + model.divider_delay
+    first_feedback = (RELEASE + EDGE / 2 + (setting.ratio + model.divider_release_offset) / frequency
+                      + model.divider_delay)
     reference = Reference(place(first_feedback, START_ERROR))
     stop = RELEASE + SETTLE
     deck = closed_deck("settling", vdd, setting, reference, stop, behavioural)
@@ -537,50 +610,28 @@ def corner_parameters(args, simulator):
     return parameters
 
 
-def presets(setting, frequency, scale, measured_slope, model_slope):
-    report("preset_band", setting.band, 0)
-    report("preset_trim", setting.trim, 0)
-    report("preset_pump_code", setting.pump_code, 0)
-    report("preset_control_v", setting.control, 4)
-    report("preset_frequency_mhz", frequency / 1e6, 3)
-    report("preset_kv_mhz_per_v", measured_slope / 1e6, 1)
-    report("model_kv_mhz_per_v", model_slope / 1e6, 1)
-    report("ring_scale", scale, 5)
-
-
-def static_charge(path, vdd, parameters, capacitance, stop):
-    """Charge that the proportional pump puts on the control node at the first comparison of a lock run."""
-    wave, _, _, times, error = closed_trajectory(path, vdd, REFERENCE_PERIOD, stop)
-    start = times[0] - 0.3e-9 + min(error[0], 0.0)
-    end = times[0] + max(error[0], 0.0) + 2e-9
-    charge = node_charge(wave["time"], wave["v(xcore.control)"], wave["v(xcore.buffer)"], start, end,
-                         parameters.c2 + capacitance, parameters.r1_acquire)
-    return wave, times, error, charge
-
-
-def proportional_pump(parameters, setting):
-    """The model's proportional pump in acquisition at the preset: its charge per unit of phase error,
-    and its own charge at zero phase error from the mismatch over the PFD reset."""
-    core = Core(parameters)
-    grid = np.linspace(0.0, parameters.vdd, core.pump_tables.shape[2])
-    up, down = (np.interp(setting.control, grid,
-                          core.pump_tables[PUMP_TABLES.index(name), setting.pump_code])
-                for name in ("proportional_acquire_up", "proportional_acquire_down"))
-    return (up + down) / 2, (up - down) * parameters.pfd_reset
-
-
-def pump_fit(parameters, gain):
-    """The corner's parameters with the proportional pump's acquisition current scaled by the given gain."""
-    result = copy.deepcopy(parameters)
-    for name in ("proportional_acquire_up", "proportional_acquire_down"):
-        result.pumps[name] = [[value * gain for value in row] for row in parameters.pumps[name]]
-    result.check()
-    return result
+def presets(prefix, setting, frequency, model, measured_slope):
+    """The preset of the open core, and the model's ring there against it."""
+    core = Core(model)
+    here = core.oscillator(setting.band, setting.trim, setting.control)
+    step = 1e-3
+    slope = (core.oscillator(setting.band, setting.trim, setting.control + step)
+             - core.oscillator(setting.band, setting.trim, setting.control - step)) / (2 * step)
+    report(f"{prefix}n", setting.ratio, 0)
+    report(f"{prefix}band", setting.band, 0)
+    report(f"{prefix}trim", setting.trim, 0)
+    report(f"{prefix}pump_code", setting.pump_code, 0)
+    report(f"{prefix}control_v", setting.control, 4)
+    report(f"{prefix}frequency_mhz", frequency / 1e6, 3)
+    report(f"{prefix}kv_mhz_per_v", measured_slope / 1e6, 1)
+    report(f"{prefix}model_kv_mhz_per_v", slope / 1e6, 1)
+    report(f"{prefix}model_offset_ppm", (here / frequency - 1) * 1e6, 0)
 
 
 def settling_figures(prefix, folder, name, path, vdd, stop, model, setting):
     """Figures of a run from a phase error of at least 2 ns; lock_phase_ps only where it does not stall."""
     wave, reference, feedback, times, error = closed_trajectory(path, vdd, REFERENCE_PERIOD, stop)
+    report(f"{prefix}n", setting.ratio, 0)
     report(f"{prefix}initial_phase_ps", error[0] * 1e12, 1)
     if abs(error[0]) < 2e-9:
         raise MeasurementError(f"{name} started with {error[0] * 1e12:.0f} ps, under 2 ns")
@@ -601,64 +652,76 @@ def settling_figures(prefix, folder, name, path, vdd, stop, model, setting):
 
 
 def run_split(args, folder, vdd, simulator):
+    corner = characterise.Corner()
     parameters = corner_parameters(args, simulator)
-    choice = choose(parameters, vdd)
-    capacitance = input_capacitance(simulator.submit("control_input", input_deck(vdd, choice), "settling"))
-    points = first_points(simulator, vdd, parameters, choice)
+    step_choice = choose(parameters, vdd, STEP_RATIO)
+    lock_choice = choose(parameters, vdd, LOCK_RATIO)
 
-    # SETTLING RUN, STARTED AS SOON AS THE RING IS FITTED, WHILE THE PRESET IS REFINED
-    behavioural, _ = scaled(parameters, choice, points[0][1])
-    start = Core(behavioural).control_for(choice.band, choice.trim, TARGET)
-    start = dataclasses.replace(choice, control=start, integral=start - offset(parameters, start), buffer=start)
-    settling, stop = settling_run(simulator, vdd, behavioural, start, capacitance)
+    # RING AT THE LOCK POINT, CONTROL INPUT AND OPEN CORE, SIDE BY SIDE
+    ring = lock_point_runs(simulator, corner, step_choice)
+    step_opening = first_points(simulator, vdd, parameters, step_choice)
+    inputs = {choice.ratio: simulator.submit(f"control_input_n{choice.ratio}", input_deck(vdd, choice), "ring_lock")
+              for choice in (step_choice, lock_choice)}
+    lock_opening = first_points(simulator, vdd, parameters, lock_choice)
 
-    setting, frequency, first_feedback, near = refine(simulator, vdd, parameters, choice, points)
-    characterised, scale = scaled(parameters, setting, frequency)
-    _, measured_slope, model_slope = closed_fit(parameters, setting, near, frequency)
-    presets(setting, frequency, scale, measured_slope, model_slope)
+    # MODEL FROM BLOCK BENCHES ALONE, AND THE SETTLING RUN ON IT
+    model = with_lock_point(parameters, corner, step_choice, ring)
+    model.save(folder / "parameters_lock.json")
+    start = Core(model).control_for(step_choice.band, step_choice.trim, step_choice.target)
+    start = dataclasses.replace(step_choice, control=start, integral=start - offset(model, start), buffer=start)
+    settling, stop = settling_run(simulator, vdd, model, start, input_capacitance(inputs[STEP_RATIO]))
+
+    # STEP RUNS FROM THE OPEN CORE'S PRESET
+    setting, frequency, first_feedback, near = refine(simulator, vdd, parameters, step_choice,
+                                                      open_points(step_opening, vdd))
+    fitted, measured_slope = closed_fit(model, setting, near, frequency)
+    presets("preset_", setting, frequency, model, measured_slope)
     steps = step_runs(simulator, vdd, setting, first_feedback)
-    wave, times, error = settling_figures("", folder, "settling", settling.result(), vdd, stop, behavioural, start)
 
-    # TEN CYCLES ON TRANSISTORS IN LOCK
-    end = times[-1] - 1e-9
-    state = dataclasses.replace(setting, control=sample(wave, "v(xcore.control)", end),
-                                integral=sample(wave, "v(xcore.integral)", end),
-                                buffer=sample(wave, "v(xcore.buffer)", end))
-    locks = lock_runs(simulator, vdd, state, first_feedback, error[-1])
+    # TEN CYCLES ON TRANSISTORS IN LOCK, FROM THE N = 16 PRESET WITH THE MODEL'S OFFSETS IN LOCK
+    lock_setting, lock_frequency, lock_feedback, lock_near = refine(simulator, vdd, parameters, lock_choice,
+                                                                    open_points(lock_opening, vdd))
+    _, lock_slope = closed_fit(parameters, lock_setting, lock_near, lock_frequency)
+    presets("lock_preset_", lock_setting, lock_frequency, parameters, lock_slope)
+    integral, buffer, settled_error = settled_state(parameters, lock_setting)
+    state = dataclasses.replace(lock_setting, integral=lock_setting.control + integral,
+                                buffer=lock_setting.control + buffer)
+    report("lock_start_phase_ps", settled_error * 1e12, 1)
+    locks = lock_runs(simulator, vdd, state, lock_feedback, settled_error)
 
-    # COUNT AND STATIC CHARGE IN LOCK
+    settling_figures("", folder, "settling", settling.result(), vdd, stop, model, start)
+
+    # COUNT AND CHARGE IN LOCK
+    capacitance = input_capacitance(inputs[LOCK_RATIO])
     starts, moves, charges = {}, {}, {}
     counts = []
     for name, (future, reference, closing) in locks.items():
         wave, times, error, charges[name] = static_charge(future.result(), vdd, parameters, capacitance, closing)
         starts[name] = error[0]
-        counts.append(prescaler(wave, vdd, reference.first, closing + 1.5e-9) - LOCK_CYCLES * RATIO)
-        report(f"{name}_count", counts[-1] + LOCK_CYCLES * RATIO, 0)
+        counts.append(prescaler(wave, vdd, reference.first, closing + 1.5e-9) - LOCK_CYCLES * LOCK_RATIO)
+        report(f"{name}_count", counts[-1] + LOCK_CYCLES * LOCK_RATIO, 0)
         before = reference.first - 1e-9
         after = before + LOCK_CYCLES * REFERENCE_PERIOD
         moves[name] = sample(wave, "v(xcore.integral)", after) - sample(wave, "v(xcore.integral)", before)
+    report("lock_count_n", LOCK_RATIO, 0)
     report("lock_count_error", max(abs(count) for count in counts), 0)
 
-    # MODEL FITTED TO THE LOCK RUNS
-    # The proportional pump's charge per unit of phase error at small errors is its own, and it leaves a
-    # standing charge on the control node at zero phase error, which the open runs never see. The model
-    # takes the first as its pump gain and the second as the frequency shift that its current in R1 makes.
+    # The proportional pump's charge at the lock runs' first comparisons against the model's charge table at
+    # the same phase errors, a check of the transient characterisation in the closed loop. Nothing is fitted
+    # from it. The line through the two is a chord, so its value at zero is not the charge in phase.
     slope, standing = line(*((starts[name], charges[name]) for name in locks))
-    current, _ = proportional_pump(parameters, setting)
-    pumped = pump_fit(parameters, slope / current)
-    _, modelled = proportional_pump(pumped, setting)
-    shift = (standing - modelled) / REFERENCE_PERIOD * parameters.r1_acquire * measured_slope / frequency
-    model, _, _ = closed_fit(pumped, setting, near, frequency, shift)
-    report("proportional_slope_ua", slope * 1e6, 2)
-    report("model_proportional_ua", current * 1e6, 2)
-    report("static_charge_fc", standing * 1e15, 3)
-    report("model_static_charge_fc", modelled * 1e15, 3)
-    report("closed_shift_ppm", shift * 1e6, 1)
+    core = Core(parameters)
+    model_slope, model_standing = line(*((starts[name], core.charge("proportional_acquire", state.pump_code,
+                                                                    state.control, starts[name])) for name in locks))
+    report("lock_charge_slope_ua", slope * 1e6, 2)
+    report("model_charge_slope_ua", model_slope * 1e6, 2)
+    report("lock_chord_zero_fc", standing * 1e15, 3)
+    report("model_chord_zero_fc", model_standing * 1e15, 3)
 
     # CORRECTION IN LOCK
     model_moves = {}
     for name in locks:
-        integral = model_run(model, state, starts[name], LOCK_CYCLES + 1).integral
+        integral = model_run(parameters, state, starts[name], LOCK_CYCLES + 1).integral
         model_moves[name] = integral[LOCK_CYCLES] - integral[0]
     report("correction_offset_ps", (starts["lock_late"] - starts["lock_early"]) / 2 * 1e12, 1)
     correction = (moves["lock_late"] - moves["lock_early"]) / 2
@@ -666,27 +729,44 @@ def run_split(args, folder, vdd, simulator):
     report("correction_model_mv", (model_moves["lock_late"] - model_moves["lock_early"]) / 2 * 1e3, 3)
     report("correction_sign", np.sign(correction), 0)
 
-    # STEP RESPONSES AGAINST THE MODEL
+    # STEP RESPONSES AGAINST THE MODEL FROM BLOCK BENCHES ALONE
+    # The two diagnostics are printed beside each row and feed none: the model with its ring fitted to the
+    # open runs, and the model with the pumps' DC currents in place of the charge tables.
+    report("step_n", STEP_RATIO, 0)
     for name, (future, period, stop) in steps.items():
         wave, _, _, times, error = closed_trajectory(future.result(), vdd, period, stop)
         short = "phase" if name == "phase_step" else "freq"
         report(f"{short}_step_initial_ps", error[0] * 1e12, 1)
         report(f"{short}_step_peak_ps", np.max(np.abs(error)) * 1e12, 1)
-        _, difference = compare(characterised, setting, times, error, period)
-        report(f"{short}_step_characterised_error_pct", difference, 1)
+        _, difference = compare(fitted, setting, times, error, period)
+        report(f"{short}_step_ring_fitted_diagnostic_pct", difference, 1)
+        _, difference = compare(dc_pumps(model), setting, times, error, period)
+        report(f"{short}_step_dc_pumps_diagnostic_pct", difference, 1)
         response, difference = compare(model, setting, times, error, period)
         report(f"{short}_step_error_pct", difference, 1)
         save(folder, name, wave, times, error, response)
 
 
+def static_charge(path, vdd, parameters, capacitance, stop):
+    """Charge that the proportional pump puts on the control node at the first comparison of a lock run."""
+    wave, _, _, times, error = closed_trajectory(path, vdd, REFERENCE_PERIOD, stop)
+    start = times[0] - 0.3e-9 + min(error[0], 0.0)
+    end = times[0] + max(error[0], 0.0) + 2e-9
+    charge = node_charge(wave["time"], wave["v(xcore.control)"], wave["v(xcore.buffer)"], start, end,
+                         parameters.c2 + capacitance, parameters.r1_acquire)
+    return wave, times, error, charge
+
+
 def run_full(args, folder, vdd, simulator):
+    corner = characterise.Corner()
     parameters = corner_parameters(args, simulator)
-    choice = choose(parameters, vdd)
-    points = first_points(simulator, vdd, parameters, choice)
-    setting, frequency, first_feedback, near = refine(simulator, vdd, parameters, choice, points)
-    _, scale = scaled(parameters, setting, frequency)
-    model, measured_slope, model_slope = closed_fit(parameters, setting, near, frequency)
-    presets(setting, frequency, scale, measured_slope, model_slope)
+    choice = choose(parameters, vdd, LOCK_RATIO)
+    ring = lock_point_runs(simulator, corner, choice)
+    opening = first_points(simulator, vdd, parameters, choice)
+    model = with_lock_point(parameters, corner, choice, ring)
+    setting, frequency, first_feedback, near = refine(simulator, vdd, parameters, choice, open_points(opening, vdd))
+    _, measured_slope = closed_fit(model, setting, near, frequency)
+    presets("preset_", setting, frequency, model, measured_slope)
     stop = RELEASE + SETTLE
     reference = Reference(place(first_feedback, START_ERROR))
     future = simulator.submit("full", closed_deck("full", vdd, setting, reference, stop), "full")
