@@ -86,14 +86,15 @@ DECK_CPU = {}                                    # CPU seconds of each deck run,
 def ngspice(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    log = path.with_suffix(".log")
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    log, notes = path.with_suffix(".log"), path.with_suffix(".stderr")
+    # stderr goes to a file of its own, since ngspice's notes would land in the middle of a printed figure
+    with open(log, "w") as output, open(notes, "w") as errors:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=errors)
         _, status, usage = os.wait4(process.pid, 0)
     DECK_CPU[name] = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"(?im)^\s*error", text):
-        raise SimulationError(f"ngspice failed on {path}; see {log}")
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"(?im)^\s*error", text + notes.read_text(errors="replace")):
+        raise SimulationError(f"ngspice failed on {path}; see {log} and {notes.name}")
     return text
 
 
