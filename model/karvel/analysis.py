@@ -7,6 +7,11 @@ from . import engine
 from .core import Core
 
 
+# The fired integral pump moves under 2 aC at 20 ps, a few tenths of an aC above the transient's own error,
+# so the gains are taken across +-50 ps, where the proportional pump's is 1 to 2% above its +-20 ps figure.
+SMALL_SIGNAL = 50e-12
+
+
 @dataclass
 class Operating:
     """Small-signal figures of the loop at one lock point."""
@@ -41,13 +46,13 @@ def operating_point(parameters, acquire, pump_code, band, trim, ratio, reference
 
     # PFD and pumps together, from the transient charge tables where the parameters hold them
     if acquire:
-        proportional = core.charge_gain("proportional_acquire", pump_code, control)
-        integral_pump = core.charge_gain("integral_acquire", pump_code, integral)
+        proportional = core.charge_gain("proportional_acquire", pump_code, control, SMALL_SIGNAL)
+        integral_pump = core.charge_gain("integral_acquire", pump_code, integral, SMALL_SIGNAL)
         r1 = parameters.r1_acquire
     else:
-        proportional = core.charge_gain("proportional_track", pump_code, control)
+        proportional = core.charge_gain("proportional_track", pump_code, control, SMALL_SIGNAL)
         # fired one reference cycle in 16
-        integral_pump = core.charge_gain("integral_fire", pump_code, integral) / 16
+        integral_pump = core.charge_gain("integral_fire", pump_code, integral, SMALL_SIGNAL) / 16
         r1 = parameters.r1_track
     return Operating(acquire, ratio, reference_period, control, integral, kv, proportional, integral_pump, r1,
                      parameters.c1, parameters.c2, parameters.buffer_capacitance, gm)
