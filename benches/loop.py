@@ -606,6 +606,9 @@ def corner_parameters(args, simulator):
     parameters, _ = characterise.characterise(characterise.Corner())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulator.cpu["characterise"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    for group in ("ring", "charge", "filter", "modulation", "pump", "divider"):
+        seconds = sum(value for name, value in characterise.DECK_CPU.items() if name.startswith(group))
+        report(f"cpu_characterise_{group}_minutes", seconds / 60)
     parameters.save(simulator.folder / "parameters.json")
     return parameters
 
