@@ -30,6 +30,7 @@ STEP = 25e-12                                   # 50 steps a cycle at 800 MHz
 EDGE = 100e-12
 SETTLE = 3e-9                                   # ring start-up from its held outputs
 LOCAL_SPAN = 0.06                               # ring points either side of mid-control and of a lock point
+USABLE_LOW = 0.5
 REFERENCE_PERIOD = 20e-9
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
 
@@ -364,9 +365,11 @@ def ring_points(corner, bands, trims_at):
     return points
 
 
-def window(band):
-    # three periods of the slowest that the band could run at any corner
-    return 3.0 / (260e6 * 2 ** (band / 15))
+def window(band, control=None):
+    """Three periods of the slowest that the band could run at any corner in the usable range, twice that
+    below it, where band 0 runs under 200 MHz at ss."""
+    periods = 6.0 if control is not None and control < USABLE_LOW else 3.0
+    return periods / (260e6 * 2 ** (band / 15))
 
 
 DIVIDER_INPUT = "divider_input.spice"
@@ -437,7 +440,7 @@ def ring_deck(corner, name, points, loaded=True, temp=None):
         control.append(f"alter vcontrol dc = {level}")
         for prefix, value, width in (("band", band, 4), ("trim", trim, 3)):
             control += [f"alter v{prefix}{bit} dc = {corner.vdd * ((value >> bit) & 1)}" for bit in range(width)]
-        control += [f"tran {STEP:.3e} {SETTLE + window(band) + 0.2e-9:.4e} 0 {STEP:.3e}",
+        control += [f"tran {STEP:.3e} {SETTLE + window(band, level) + 0.2e-9:.4e} 0 {STEP:.3e}",
                     f"wrdata {name}_{index}.dat v(out_p)", "destroy all"]
     control += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines + [""] + control)
@@ -448,7 +451,8 @@ def ring_frequencies(corner, name, points):
     for index, point in enumerate(points):
         data = np.loadtxt(corner.folder / f"{name}_{index}.dat")
         try:
-            result[point] = frequency_in_window(data[:, 0], data[:, 1], corner.vdd / 2, SETTLE, SETTLE + window(point[0]))
+            result[point] = frequency_in_window(data[:, 0], data[:, 1], corner.vdd / 2, SETTLE,
+                                                SETTLE + window(point[0], point[2]))
         except MeasurementError as error:
             raise SimulationError(f"{name}: band {point[0]} trim {point[1]} at {point[2]} V: {error}") from None
     return result
@@ -764,7 +768,7 @@ WORKERS = 4
 
 def corner_jobs(corner):
     """Every deck of the corner's characterisation, longest first, and the ring points of each ring deck."""
-    points = sorted(ring_points(corner, range(BANDS), TRIM_BANDS), key=lambda point: -window(point[0]))
+    points = sorted(ring_points(corner, range(BANDS), TRIM_BANDS), key=lambda point: -window(point[0], point[2]))
     rings = {f"ring_{index}": points[index::RING_DECKS] for index in range(RING_DECKS)}
     delay = feedback_delay(corner)
     jobs = {}
