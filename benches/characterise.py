@@ -96,6 +96,10 @@ def ngspice(folder, name, deck):
     text = log.read_text(errors="replace")
     if os.waitstatus_to_exitcode(status) != 0 or re.search(r"(?im)^\s*error", text + notes.read_text(errors="replace")):
         raise SimulationError(f"ngspice failed on {path}; see {log} and {notes.name}")
+    # Where every stepping method fails, ngspice takes a transient's end as the operating point, and DC
+    # figures read from it are wrong: leakage into C1 read microamperes at ff this way.
+    if "transient op started" in (text + notes.read_text(errors="replace")).lower():
+        raise SimulationError(f"{path}: an operating point fell back to a transient; see {notes.name}")
     return text
 
 
@@ -167,16 +171,11 @@ def held_sweep(corner):
     return f"dc vheld {voltages[0]} {voltages[-1] + 1e-6} {voltages[1] - voltages[0]:.6g}"
 
 
-# Every operating point of the modulation pump failed Newton and dynamic gmin stepping and took about 6 s
-# of true gmin stepping. Source stepping reaches the same currents to 5e-4 in a third of the time.
-SOURCE_STEPPING = "gminsteps=0"
-
-
-def dc_head(corner, title, bias_used, temp=None, options=""):
+def dc_head(corner, title, bias_used, temp=None):
     """Each block alone with the bias block. The outputs and dumps sit on one held voltage, as the buffer holds
     every dump at C1; the held voltage is swept, so each point starts from the last."""
     lines = head(corner, title, temp)
-    lines += [f".option gmin=1e-15 reltol=1e-5 abstol=1e-15 {options}".rstrip()]
+    lines += [".option gmin=1e-15 reltol=1e-5 abstol=1e-15"]
     lines += bias_block({bias_used})
     lines += ["", f"vheld held 0 {round(corner.vdd / 2, 4)}", "vsense_out out held 0", "vsense_dump dump held 0"]
     return lines
@@ -229,7 +228,7 @@ def pump_deck(corner, cell):
 
 def modulation_deck(corner, temp=None):
     title = "Karvel model characterisation, modulation DAC and calibration leg" + (f" at {temp:g} C" if temp is not None else "")
-    lines = dc_head(corner, title, "bias_modulation", temp, SOURCE_STEPPING)
+    lines = dc_head(corner, title, "bias_modulation", temp)
     names = ["dac_enable", "raise", "chop", "calibrate_up", "calibrate_down"]
     lines += ["", "* CONTROLS"] + [f"v{name} {name} 0 0" for name in names]
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
@@ -292,7 +291,7 @@ def filter_deck(corner, temp=None):
     middle = round(corner.vdd / 2, 4)
     title = "Karvel model characterisation, loop filter with every block on C1" + (f" at {temp} C" if temp else "")
     lines = head(corner, title, temp)
-    lines += [f".option gmin=1e-15 reltol=1e-5 abstol=1e-15 {SOURCE_STEPPING}"]
+    lines += [".option gmin=1e-15 reltol=1e-5 abstol=1e-15"]
     lines += bias_block({"bias_proportional", "bias_integral", "bias_modulation", "bias_buffer"})
     code = bits("code", 15, 5)
     lines += ["", "* PUMPS IDLE IN TRACKING, PRESET AND CALIBRATION LEG OFF",
