@@ -288,6 +288,9 @@ def preset_voltages(corner):
 
 
 def filter_deck(corner, temp=None):
+    """Every block on C1 with both filter nodes held. The control node follows C1 through a behavioural source
+    plus a step, so each quantity is a DC sweep that starts from the point before: every fresh operating
+    point here needs about 6 s of gmin stepping."""
     middle = round(corner.vdd / 2, 4)
     title = "Karvel model characterisation, loop filter with every block on C1" + (f" at {temp} C" if temp else "")
     lines = head(corner, title, temp)
@@ -304,33 +307,31 @@ def filter_deck(corner, temp=None):
               "xfilter vdd 0 integral control buffer acquire preset loop_filter",
               "cw_buffer buffer 0 10f",
               "", "* HELD NODES",
-              f"vintegral integral 0 dc {middle} ac 0", f"vcontrol control 0 dc {middle} ac 0",
+              f"vintegral integral 0 dc {middle} ac 0", "vstep step 0 dc 0",
+              "bfollow follow 0 v = v(integral) + v(step)", "vcontrol control follow dc 0 ac 0",
               "ibuffer 0 buffer dc 0 ac 0"]
+    leakage = corner.voltages(10, 0.0)
     control = [".control", "set noaskquit", "op", "let value = v(vdd)", "set high = \"$&value\""]
-    control += ["", "* LEAKAGE INTO C1 OVER VOLTAGE", "set index = 0",
-                "foreach held " + " ".join(str(value) for value in corner.voltages(10, 0.0)),
-                "  alter vintegral dc = $held", "  alter vcontrol dc = $held", "  op",
-                "  let value = i(vintegral)", "  echo \"leakage_v{$index} = $&value\"",
-                "  let value = $index + 1", "  set index = \"$&value\"", "end"]
+    control += ["", "* LEAKAGE INTO C1 OVER VOLTAGE",
+                f"dc vintegral {leakage[0]} {leakage[-1] + 1e-6} {leakage[1] - leakage[0]:.6g}"]
+    control += echo_sweep("leakage", "i(vintegral)", len(leakage))
     if temp is None:
-        control += ["", "* R1 IN BOTH MODES, FROM 50 MV EITHER WAY ACROSS IT",
-                    f"alter vintegral dc = {middle}"]
+        control += ["", "* R1 IN BOTH MODES, FROM 50 MV EITHER WAY ACROSS IT", f"alter vintegral dc = {middle}"]
         for mode, level in (("acquire", "$high"), ("track", 0)):
-            control += [f"alter vacquire dc = {level}",
-                        f"alter vcontrol dc = {middle + 0.05}", "op",
-                        "let value = v(control) - v(buffer)", "set across = \"$&value\"",
-                        "let value = i(vcontrol)", "set through = \"$&value\"",
-                        f"alter vcontrol dc = {middle - 0.05}", "op",
-                        "let value = (v(control) - v(buffer) - $across) / ($through - i(vcontrol))",
+            control += [f"alter vacquire dc = {level}", "dc vstep -0.05 0.050001 0.1",
+                        "let across = v(control) - v(buffer)", "let through = i(vcontrol)",
+                        "let value = (across[0] - across[1]) / (through[1] - through[0])",
                         f"echo \"r1_{mode} = $&value\""]
+        held = preset_voltages(corner)
         control += ["", "* PRESET DIVIDER, FROM CURRENTS OVER THE HELD VOLTAGE, SINCE ITS SWITCHES ARE NOT LINEAR",
-                    "alter vacquire dc = 0", "alter vpreset dc = $high"]
-        for index, held in enumerate(preset_voltages(corner)):
-            control += [f"alter vintegral dc = {held}", f"alter vcontrol dc = {held}", "op",
-                        "let value = i(vintegral)", f"echo \"preset_integral_{index} = $&value\"",
-                        "let value = i(vcontrol)", f"echo \"preset_control_{index} = $&value\""]
-        control += ["alter vpreset dc = 0", f"alter vintegral dc = {middle}", f"alter vcontrol dc = {middle}",
+                    "alter vacquire dc = 0", "alter vpreset dc = $high",
+                    f"dc vintegral {held[0]} {held[-1] + 1e-6} {held[1] - held[0]:.6g}"]
+        control += echo_sweep("preset_integral", "i(vintegral)", len(held))
+        control += echo_sweep("preset_control", "i(vcontrol)", len(held))
+        control += ["alter vpreset dc = 0", f"alter vintegral dc = {middle}",
                     "", "* C1, C2 AND THE BUFFER OUTPUT'S CAPACITANCE FROM SMALL-SIGNAL ADMITTANCES",
+                    "* The control node follows C1 here, and the buffer's output follows it too, so no",
+                    "* signal current crosses R1.",
                     "alter @vintegral[acmag] = 1", "ac lin 1 1meg 1meg",
                     "let value = imag(-i(vintegral)) / (2 * pi * 1e6)", "echo \"c1 = $&value\"",
                     "alter @vintegral[acmag] = 0", "alter @vcontrol[acmag] = 1", "ac lin 1 1meg 1meg",
@@ -939,8 +940,8 @@ def build(corner, found, frequencies):
                    "current": [take(hot, f"leakage_v{index}", "filter_hot") for index in range(len(leakage_voltages))]}
 
     held = preset_voltages(corner)
-    integral = [take(filt, f"preset_integral_{index}", "filter") for index in range(len(held))]
-    control = [take(filt, f"preset_control_{index}", "filter") for index in range(len(held))]
+    integral = [take(filt, f"preset_integral_v{index}", "filter") for index in range(len(held))]
+    control = [take(filt, f"preset_control_v{index}", "filter") for index in range(len(held))]
     try:
         preset_voltage, conductance, control_ratio = preset_fit(held, integral, control)
     except MeasurementError as error:
