@@ -506,6 +506,98 @@ def prescaler(wave, vdd, before, after):
     return value(after) - value(before) + 64 * wraps
 
 
+# STEP TO TRACKING
+
+TRACKING_BEFORE = 4         # reference edges compared in acquisition, the last one at the step
+TRACKING_AFTER = 16         # edges compared after it, to the one after the integral pump's first fire
+FIRE_PERIOD = 16
+# Falling clock-to-output delay of sky130_fd_sc_hd__dfrtp_1 into about 10 fF, from the kit's liberty at
+# tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. acquire then falls inside the PFD pulse, as it does from
+# the sequencer, whose pins change on the reference's rising edge.
+PIN_DELAY = {"tt": 0.39e-9, "ss": 0.84e-9, "ff": 0.26e-9}
+
+
+def tracking_run(simulator, vdd, setting, first_feedback, settled_error):
+    """The whole core started in lock, stepped to tracking as the sequencer does it: acquire falls on a
+    rising reference edge, the pump code stays, and fire is high one reference cycle in 16 from the
+    falling edge 14.5 periods after the step. Returns the run, its reference, the step's edge and the
+    stop time."""
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in PIN_DELAY:
+        raise MeasurementError(f"no sequencer pin delay for process '{process}'")
+    delay = PIN_DELAY[process]
+    reference = Reference(place(first_feedback, settled_error))
+    step = TRACKING_BEFORE - 1
+    last = step + TRACKING_AFTER
+    stop = reference.first + (last + 0.5) * REFERENCE_PERIOD + 2e-9
+
+    def edge(number):
+        return reference.first + number * REFERENCE_PERIOD + delay - EDGE / 2
+
+    fall = edge(step)
+    acquire = f"pwl(0 {vdd} {fall:.5e} {vdd} {fall + EDGE:.5e} 0)"
+    fire = ["0 0"]
+    start = step + FIRE_PERIOD - 1.5
+    while edge(start) < stop:
+        rise, drop = edge(start), edge(start + 1)
+        fire += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {vdd}", f"{drop:.5e} {vdd}", f"{drop + EDGE:.5e} 0"]
+        start += FIRE_PERIOD
+
+    probes = ["v(ref)", "v(feedback)", "v(xcore.control)", "v(xcore.integral)", "v(xcore.buffer)"]
+    deck = core_deck("tracking", f"Karvel analog core, step to tracking, N = {RATIO}", vdd, setting, stop, probes,
+                     reference).split("\n")
+    core = [number for number, line in enumerate(deck) if line.startswith("xcore ")]
+    pins = deck[core[0]].split() if len(core) == 1 else []
+    if pins[:9] != ["xcore", "vdd", "0", "ref", "vdd", "ready", "pfd_enable", "vdd", "0"]:
+        raise ValueError("the core deck does not tie acquire high and fire low where the step expects them")
+    deck[core[0]] = " ".join(pins[:7] + ["acquire", "fire"] + pins[9:])
+    sources = ["* STEP TO TRACKING",
+               f"vacquire acquire_source 0 {acquire}",
+               "racquire acquire_source acquire 1k",
+               f"vfire fire_source 0 pwl({' '.join(fire)})",
+               "rfire fire_source fire 1k",
+               ""]
+    deck[core[0] - 1:core[0] - 1] = sources
+    return simulator.submit("tracking", "\n".join(deck), "tracking"), reference, step, stop
+
+
+def tracking_step(index, error, step):
+    """Largest distance by which the phase error at an edge after the step lies outside the range that it
+    spanned over the edges up to and including the step's; that range; and the signed jump of the edge
+    after the step farthest from the middle of the range."""
+    index = np.asarray(index)
+    error = np.asarray(error, dtype=float)
+    if index.shape != error.shape or error.ndim != 1 or not np.all(np.isfinite(error)):
+        raise MeasurementError("the step's phase errors must be finite and one to an edge")
+    if np.any(np.diff(index) != 1):
+        raise MeasurementError("the step's run skips a reference edge")
+    before, after = error[index <= step], error[index > step]
+    if before.size < 2 or after.size < 1:
+        raise MeasurementError("the step's run needs two edges before the step and one after it")
+    low, high = before.min(), before.max()
+    beyond = max(0.0, float(np.max(np.maximum(after - high, low - after))))
+    middle = (low + high) / 2
+    farthest = after[np.argmax(np.abs(after - middle))]
+    return beyond, high - low, farthest - middle
+
+
+def tracking_figures(folder, vdd, future, reference, step, stop):
+    wave, _, _, times, error = closed_trajectory(future.result(), vdd, REFERENCE_PERIOD, stop)
+    index = np.rint((times - reference.first) / REFERENCE_PERIOD).astype(int)
+    if index[0] != 0 or index[-1] != step + TRACKING_AFTER:
+        raise MeasurementError(f"the step's run compared edges {index[0]} to {index[-1]}, not 0 to "
+                               f"{step + TRACKING_AFTER}")
+    beyond, spread, jump = tracking_step(index, error, step)
+    report("tracking_start_ps", error[0] * 1e12, 1)
+    report("tracking_spread_ps", spread * 1e12, 1)
+    report("tracking_jump_ps", jump * 1e12, 1)
+    report("tracking_step_ps", beyond * 1e12, 1)
+    keep = slice(None, None, max(1, wave["time"].size // 20000))
+    np.savez_compressed(folder / "tracking.npz", time=wave["time"][keep], control=wave["v(xcore.control)"][keep],
+                        integral=wave["v(xcore.integral)"][keep], buffer=wave["v(xcore.buffer)"][keep],
+                        edge_time=times, index=index, error=error, step=step)
+
+
 # FIGURES
 
 def report(name, value, digits=2):
@@ -625,6 +717,7 @@ def run_split(args, folder, vdd, simulator):
                                 integral=sample(wave, "v(xcore.integral)", end),
                                 buffer=sample(wave, "v(xcore.buffer)", end))
     locks = lock_runs(simulator, vdd, state, first_feedback, error[-1])
+    tracking = tracking_run(simulator, vdd, state, first_feedback, error[-1])
 
     # COUNT AND STATIC CHARGE IN LOCK
     starts, moves, charges = {}, {}, {}
@@ -677,6 +770,9 @@ def run_split(args, folder, vdd, simulator):
         response, difference = compare(model, setting, times, error, period)
         report(f"{short}_step_error_pct", difference, 1)
         save(folder, name, wave, times, error, response)
+
+    # STEP TO TRACKING
+    tracking_figures(folder, vdd, *tracking)
 
 
 def run_full(args, folder, vdd, simulator):
