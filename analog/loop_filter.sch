@@ -46,6 +46,19 @@ C {lab_pin.sym} 740 390 0 0 {name=l16 lab=control}
 C {lab_pin.sym} 700 420 0 0 {name=l17 lab=acquire}
 C {lab_pin.sym} 740 420 0 0 {name=l18 lab=vdd}
 T {low vt, 2x for weaker holes} 680 470 0 0 0.2 0.2 {}
+T {At the step to tracking M1 and M2 turn on and draw their channel and overlap charge from control and middle. M21 and M22 sit on control with the opposite gates and turn off at the same edge, so they return the same charge at any control voltage and corner.} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 420 0 0 {name=M21 W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 390 0 0 {name=l103 lab=control}
+C {lab_pin.sym} 980 450 0 0 {name=l104 lab=control}
+C {lab_pin.sym} 940 420 0 0 {name=l105 lab=acquire}
+C {lab_pin.sym} 980 420 0 0 {name=l106 lab=vss}
+T {dummy, same as M1 to return its charge} 920 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 420 0 0 {name=M22 W=20 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 450 0 0 {name=l107 lab=control}
+C {lab_pin.sym} 1220 390 0 0 {name=l108 lab=control}
+C {lab_pin.sym} 1180 420 0 0 {name=l109 lab=acquire_b}
+C {lab_pin.sym} 1220 420 0 0 {name=l110 lab=vdd}
+T {dummy, same as M2 to return its charge} 1160 470 0 0 0.2 0.2 {}
 
 T {MODE INVERTERS} -40 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 840 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
