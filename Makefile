@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist test signoff parameters logic loop-full plots clean
+.PHONY: all setup netlist test signoff parameters logic loop-full jitter-checks plots clean
 
 all: netlist
 
@@ -41,6 +41,11 @@ logic:
 CORNER ?= tt
 loop-full: netlist layout
 	signoff sim signoff/loop_full.toml loop_full --corner $(CORNER)
+
+# The jitter bench's sign and symmetry kicks at the corners where CI skips them
+CHECK_CORNER ?= ss,ff
+jitter-checks: netlist layout
+	signoff sim signoff/jitter_checks.toml jitter_checks --corner $(CHECK_CORNER)
 
 # The plots in doc/ are generated from the last whole sign-off run and committed with these rules
 RUN ?= build/signoff/karvel/spec

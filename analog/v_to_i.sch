@@ -84,10 +84,10 @@ C {lab_pin.sym} 220 400 0 0 {name=l40 lab=vdd}
 T {holds the mirror off} 160 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M13 W=1 L=2 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 430 0 0 {name=l41 lab=starve_n}
-C {lab_pin.sym} 380 400 0 0 {name=l42 lab=bias}
+C {lab_pin.sym} 380 400 0 0 {name=l42 lab=bias_filtered}
 C {lab_pin.sym} 420 370 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 420 400 0 0 {name=l44 lab=vdd}
-T {1.9x the bias current} 360 450 0 0 0.2 0.2 {}
+T {1.9x the bias current, gate filtered} 360 450 0 0 0.2 0.2 {}
 T {FIXED CURRENT, FALLING SHARE (VGS OVER R)} -40 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M31 W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l45 lab=falling_gate}
@@ -340,3 +340,70 @@ C {capa.sym} 1800 2800 0 0 {name=Cw10 value=2.12f m=1}
 C {lab_pin.sym} 1800 2770 0 0 {name=l196 lab=falling_mirror}
 C {lab_pin.sym} 1800 2830 0 0 {name=l197 lab=vss}
 T {12 um x 0.177 fF/um} 1760 2850 0 0 0.2 0.2 {}
+T {FIXED-CURRENT FILTER} -40 3040 0 0 0.3 0.3 {}
+T {The constant-gm share reaches M13 through a 10 kHz low-pass, which keeps the bias block's noise out of the ring.\nR6 is shorted until the bias current has charged the timer for about 1 us, so cold start and relock keep their time.} -40 3080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3200 0 0 {name=R6 W=0.35 L=4800 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3170 0 0 {name=l200 lab=bias}
+C {lab_pin.sym} 0 3230 0 0 {name=l201 lab=bias_filtered}
+C {lab_pin.sym} -20 3200 0 0 {name=l202 lab=vss}
+T {4.8 Mohm, about 10 kHz with M14} -40 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3200 0 0 {name=M14 W=40 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3170 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 180 3200 0 0 {name=l204 lab=bias_filtered}
+C {lab_pin.sym} 220 3230 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 220 3200 0 0 {name=l206 lab=vdd}
+T {3.4 pF to vdd, so supply noise reaches the gate and source alike} 160 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3200 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3170 0 0 {name=l207 lab=bias}
+C {lab_pin.sym} 380 3200 0 0 {name=l208 lab=filter_off}
+C {lab_pin.sym} 420 3230 0 0 {name=l209 lab=bias_filtered}
+C {lab_pin.sym} 420 3200 0 0 {name=l210 lab=vss}
+T {shorts R6 near the operating point} 360 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3200 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 3170 0 0 {name=l211 lab=bias}
+C {lab_pin.sym} 580 3200 0 0 {name=l212 lab=filter_on}
+C {lab_pin.sym} 620 3230 0 0 {name=l213 lab=bias_filtered}
+C {lab_pin.sym} 620 3200 0 0 {name=l214 lab=vdd}
+T {shorts R6 near vdd at start} 560 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3200 0 0 {name=M17 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 3170 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 780 3200 0 0 {name=l216 lab=bias}
+C {lab_pin.sym} 820 3230 0 0 {name=l217 lab=timer}
+C {lab_pin.sym} 820 3200 0 0 {name=l218 lab=vdd}
+T {an eighth of M11, about 1.25 uA} 760 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3200 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 3170 0 0 {name=l219 lab=timer}
+C {lab_pin.sym} 980 3200 0 0 {name=l220 lab=enable_b}
+C {lab_pin.sym} 1020 3230 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 1020 3200 0 0 {name=l222 lab=vss}
+T {empties the timer while disabled} 960 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3200 0 0 {name=M19 W=14 L=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3170 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 1180 3200 0 0 {name=l224 lab=timer}
+C {lab_pin.sym} 1220 3230 0 0 {name=l225 lab=vss}
+C {lab_pin.sym} 1220 3200 0 0 {name=l226 lab=vss}
+T {1.7 pF, opens R6 about 1 us after the bias starts} 1160 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 3200 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 3170 0 0 {name=l227 lab=vdd}
+C {lab_pin.sym} 1380 3200 0 0 {name=l228 lab=timer}
+C {lab_pin.sym} 1420 3230 0 0 {name=l229 lab=filter_off}
+C {lab_pin.sym} 1420 3200 0 0 {name=l230 lab=vdd}
+T {minimum inverter} 1360 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3200 0 0 {name=M21 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 3170 0 0 {name=l231 lab=filter_off}
+C {lab_pin.sym} 1580 3200 0 0 {name=l232 lab=timer}
+C {lab_pin.sym} 1620 3230 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 1620 3200 0 0 {name=l234 lab=vss}
+T {minimum inverter} 1560 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3200 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3170 0 0 {name=l235 lab=vdd}
+C {lab_pin.sym} 1780 3200 0 0 {name=l236 lab=filter_off}
+C {lab_pin.sym} 1820 3230 0 0 {name=l237 lab=filter_on}
+C {lab_pin.sym} 1820 3200 0 0 {name=l238 lab=vdd}
+T {minimum inverter} 1760 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3200 0 0 {name=M23 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3170 0 0 {name=l239 lab=filter_on}
+C {lab_pin.sym} 1980 3200 0 0 {name=l240 lab=filter_off}
+C {lab_pin.sym} 2020 3230 0 0 {name=l241 lab=vss}
+C {lab_pin.sym} 2020 3200 0 0 {name=l242 lab=vss}
+T {minimum inverter} 1960 3250 0 0 0.2 0.2 {}

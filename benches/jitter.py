@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,9 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 from karvel import analysis, jitter  # noqa: E402
-from karvel.core import Core  # noqa: E402
 from karvel.edges import MeasurementError, crossings  # noqa: E402
-from karvel.parameters import ParameterError, Parameters  # noqa: E402
 from karvel.ring import lock_point, search, window_frequencies  # noqa: E402
 
 REFERENCE = 50e6
@@ -28,9 +27,9 @@ TRIM_MIDDLE = 4
 GAIN_STEP = 0.06            # either side of mid-control, as in the ring bench
 MARGIN = 0.5                # usable control range above vss and below vdd
 EDGE = 100e-12
-PROCESSES = 2
-TYPICAL = ROOT / "model" / "karvel" / "data" / "tt.json"
-ACQUISITION_BANDWIDTH = 500e3   # the pump code's aim in acquisition, as the calibration sets it
+PROCESSES = 4
+CHECK_CORNERS = ("tt",)     # elsewhere the check kicks run from `make jitter-checks`
+RTL = ROOT / "rtl"
 
 # LOCK SEARCH
 SEARCH_STEPS = 50           # time steps a period of the fastest band
@@ -43,9 +42,9 @@ WINDOWS = (8.5e-9, 7e-9, 5e-9, 4e-9)   # per quarter of the bands, two periods o
 
 # KICKS
 STEPS = 200                 # time steps a period
-KICK_START = 25e-9          # bias, v_to_i and the starve nodes settled
+KICK_START = 15e-9          # bias, v_to_i and the starve nodes settled
 KICKS = 20
-KICK_SPACING = 4            # periods between kicks on a ring node
+KICK_SPACING = 3            # periods between kicks on a ring node
 KICK_SETTLE = 2             # periods after a kick before its lasting shift is read
 KICK_CHARGE = 2e-15         # about 2% of a phase node's charge swing
 KICK_RISE = 5e-12
@@ -53,6 +52,7 @@ KICK_FLAT = 10e-12
 KICK_DURATION = 2 * KICK_RISE + KICK_FLAT
 ORDER = 7                   # kick j lands at phase (7 j mod 20) / 20, so neighbours in time are far apart in phase
 BUFFER_KICKS = 20
+BUFFER_RUNS = 2             # the buffer's nodes are kicked in this many runs, so the reference run stays short
 PHASES = 24                 # bias points a cycle; a sixth and a half of a cycle are whole steps
 
 # NOISE
@@ -66,6 +66,7 @@ FAILURE = re.compile(r"(?im)^\s*error\b|timestep too small|simulation\(s\) abort
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
 STATIC = re.compile(r"band[0-3]_b$")
 RING_NET = re.compile(r"(phase|head|foot)([123])_([pn])$|cap([123])_([pn])([0-3])$|out_([pn])$")
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -193,16 +194,17 @@ class Corner:
         self.middle = round(self.vdd / 2, 4)
 
 
+
 class Simulator:
-    """Runs decks in the bench's folder, two at once at most, and adds up their CPU time."""
+    """Runs decks in the bench's folder, PROCESSES at once at most, and adds up their CPU time by stage."""
 
     def __init__(self, folder):
         self.folder = folder
-        self.cpu = 0.0
+        self.cpu = {}
         self.lock = threading.Lock()
         self.pool = ThreadPoolExecutor(PROCESSES)
 
-    def run(self, name, deck):
+    def run(self, name, deck, stage="other"):
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         log = self.folder / f"{name}.log"
@@ -211,15 +213,15 @@ class Simulator:
                                        stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
         with self.lock:
-            self.cpu += usage.ru_utime + usage.ru_stime
+            self.cpu[stage] = self.cpu.get(stage, 0.0) + usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
         if os.waitstatus_to_exitcode(status) != 0 or FAILURE.search(text):
             raise SimulationError(f"ngspice failed on {path}; see {log}")
         return text
 
     def map(self, jobs):
-        """jobs: (name, deck) pairs; returns their logs in order."""
-        return list(self.pool.map(lambda job: self.run(*job), jobs))
+        """jobs: (name, deck, stage) triples; returns their logs by name."""
+        return dict(zip([job[0] for job in jobs], self.pool.map(lambda job: self.run(*job), jobs)))
 
 
 def table(path):
@@ -298,6 +300,7 @@ cw_out_n out_n 0 3f
 .ic v(out_p)=0 v(out_n)={vdd}
 .nodeset v(xbias.nbias)=0.77 v(xbias.pbias)={vdd - 0.9} v(xvtoi.falling_mirror)={vdd - 0.7} v(xvtoi.falling_gate)=0.6 v(xvtoi.falling_source)=0.6
 .options method=trap bypass=0 klu
+.save {' '.join(saves)}
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .control
 set wr_vecnames
@@ -337,7 +340,7 @@ def measure(corner, simulator, runs):
         steps, windows, stop = sweep(points, settles)
         step = 1 / (SEARCH_STEPS * 1.2e9)
         jobs.append((name, oscillator_deck(corner, f"Karvel jitter bench, lock search {name}", steps, stop, step,
-                                           ["v(out_p)", "v(out_n)"], f"{name}.dat")))
+                                           ["v(out_p)", "v(out_n)"], f"{name}.dat"), "search"))
         shapes[name] = windows
     simulator.map(jobs)
     found = {}
@@ -347,9 +350,9 @@ def measure(corner, simulator, runs):
     return found
 
 
-def lock_points(corner, simulator):
+def lock_points(corner, simulator, forced):
     """Band, trim, control and local gain g at each lock point, by the sequencer's search at mid-control
-    and a parabola through three controls."""
+    and a parabola through three controls, and the frequencies at window P's forced controls, which forced() gives."""
     middle = corner.middle
     bands = [(band, TRIM_MIDDLE, middle) for band in range(BANDS)]
     found = measure(corner, simulator, {"search_bands": (bands, [SETTLE_FIRST] + [SETTLE_BAND] * (BANDS - 1))})["search_bands"]
@@ -369,17 +372,24 @@ def lock_points(corner, simulator):
         if picks[ratio][0] != chosen[ratio]:
             raise MeasurementError(f"N = {ratio}: the band moved from {chosen[ratio]} to {picks[ratio][0]}")
 
+    # The forced controls lie about 0.16 V either side of mid-control, so they are run at the ends with a
+    # trim's settling time.
     controls = [round(middle - GAIN_STEP, 4), middle, round(middle + GAIN_STEP, 4)]
-    runs = {f"search_gain_n{ratio}": ([(*picks[ratio], control) for control in controls],
-                                      [SETTLE_FIRST, SETTLE_CONTROL, SETTLE_CONTROL]) for ratio in RATIOS}
+    controls_p = forced()
+    down, up = round(controls_p["down"], 4), round(controls_p["up"], 4)
+    runs = {f"search_gain_n{ratio}": ([(*picks[ratio], control) for control in [down] + controls + [up]],
+                                      [SETTLE_FIRST, SETTLE_TRIM, SETTLE_CONTROL, SETTLE_CONTROL, SETTLE_TRIM])
+            for ratio in RATIOS}
     found = measure(corner, simulator, runs)
     points = {}
     for ratio in RATIOS:
-        control, gain = lock_point(controls, found[f"search_gain_n{ratio}"], ratio * REFERENCE)
+        frequencies = found[f"search_gain_n{ratio}"]
+        control, gain = lock_point(controls, frequencies[1:4], ratio * REFERENCE)
         if not MARGIN <= control <= corner.vdd - MARGIN:
             raise MeasurementError(f"N = {ratio}: lock at {control:.3f} V, outside the usable control range")
         points[ratio] = {"band": picks[ratio][0], "trim": picks[ratio][1], "control": control, "g": gain,
-                         "period": 1 / (ratio * REFERENCE)}
+                         "period": 1 / (ratio * REFERENCE), "forced_down_hz": float(frequencies[0]),
+                         "forced_up_hz": float(frequencies[4])}
     return points
 
 
@@ -399,10 +409,11 @@ def ring_kicks(period):
 
 
 def buffer_kicks(period, nodes):
-    """Kicks on the buffer's nodes in turn, one a period, each a twentieth of a cycle later in phase,
-    so every node sees every phase. The buffer forgets a kick within a period."""
+    """Kicks on the buffer's nodes in turn, one a period, each a fraction of a cycle later than the last, so
+    that every node sees its kicks spread over the cycle. The buffer forgets a kick within a period."""
+    share = next(count for count in range(BUFFER_KICKS, 2 * BUFFER_KICKS) if math.gcd(count, len(nodes)) == 1)
     count = BUFFER_KICKS * len(nodes)
-    times = [KICK_START + index * (1 + 1 / BUFFER_KICKS) * period for index in range(count)]
+    times = [KICK_START + index * (1 + 1 / share) * period for index in range(count)]
     return {node: times[offset::len(nodes)] for offset, node in enumerate(nodes)}
 
 
@@ -434,13 +445,14 @@ def enabled_bits(band):
 
 
 def kicked_nets(band):
-    """Nets kicked at a lock point: every switching net of the first and the output stage of the p half.
-    The second stage stands for the first shifted by two thirds of a period, the n half for the p half
-    shifted by a half."""
+    """Nets kicked at a lock point: the phase, head and foot nets of the first and the output stage of the
+    p half, and the lowest capacitor net behind a closed switch in each. The second stage stands for the
+    first shifted by two thirds of a period, the n half for the p half shifted by a half."""
     nets = []
     for stage in (1, 3):
         nets += [net_name("phase", stage, "p"), f"head{stage}_p", f"foot{stage}_p"]
-        nets += [net_name("cap", stage, "p", bit) for bit in enabled_bits(band)]
+        if enabled_bits(band):
+            nets.append(net_name("cap", stage, "p", enabled_bits(band)[0]))
     return nets
 
 
@@ -455,6 +467,10 @@ def derived(net, measured, band):
     kind, stage, half, bit = parts
     if kind == "cap" and bit not in enabled_bits(band):
         return np.zeros(PHASES)
+    # Every closed capacitor of a stage sits behind a switch scaled with it, so their h are alike. The lowest
+    # bit, whose h differs most from its phase net's, stands for the others.
+    if kind == "cap":
+        bit = enabled_bits(band)[0]
     shift = 0.0
     if half == "n":
         shift += 0.5
@@ -620,11 +636,13 @@ eprobe probe 0 poly(2) starve_n 0 starve_p 0 0 {weights[0]:.6e} {weights[1]:.6e}
 
 
 def spectrum(path):
+    """Frequency, output and input noise (per root hertz), and the output's flicker and white PSDs."""
     data = table(path)
     for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
         if name not in data:
             raise MeasurementError(f"{path}: no {name}")
-    return data["frequency"], data["onoise_spectrum"], data["inoise_spectrum"]
+    flicker, white = jitter.generator_split(data)
+    return data["frequency"], data["onoise_spectrum"], data["inoise_spectrum"], flicker, white
 
 
 def log_interpolation(frequency, psd):
@@ -638,157 +656,365 @@ def log_interpolation(frequency, psd):
     return value
 
 
-# LOOP
+# CALIBRATION
 
-def loop_point(ratio):
-    """Band, trim and pump code that the calibration picks with the typical parameters: the band and
-    trim nearest the target at mid-control, and the pump code whose acquisition crossover lies nearest
-    500 kHz. The jitter is read in tracking."""
-    parameters = Parameters.load(TYPICAL)
-    core = Core(parameters)
-    target = ratio * REFERENCE
-    band, trim = min(((band, trim) for band in range(BANDS) for trim in range(TRIMS)),
-                     key=lambda choice: abs(core.oscillator(*choice, parameters.vdd / 2) - target))
-    crossovers = {}
-    for code in range(1, 32):
+def sequencer_constants(folder=RTL):
+    """Window P as the RTL runs it: the pump constant's reset value, the code the pump is forced at, the
+    limits of the count difference, and the window and its target at each ratio."""
+    text = "\n".join(path.read_text() for path in sorted(folder.glob("*.sv")))
+
+    def constant(name):
+        match = re.search(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", text)
+        if not match:
+            raise MeasurementError(f"the RTL holds no constant {name}")
+        return int(match.group(1))
+
+    rows = {int(ratio): (int(window), int(target)) for ratio, window, target in re.findall(
+        r"5'd(\d+):\s*begin\s*window\s*=\s*8'd(\d+);\s*window_target\s*=\s*11'd(\d+);", text)}
+    other = re.search(r"default:\s*begin\s*window\s*=\s*8'd(\d+);\s*window_target\s*=\s*11'd(\d+);", text)
+    windows = {}
+    for ratio in RATIOS:
+        if ratio in rows:
+            windows[ratio] = rows[ratio]
+        elif other:
+            windows[ratio] = (int(other.group(1)), int(other.group(2)))
+        else:
+            raise MeasurementError(f"the RTL holds no count window for N = {ratio}")
+    return {"constant": constant("PUMP_CONSTANT_RESET"), "code": constant("CALIBRATION_PUMP"),
+            "limits": (constant("DELTA_MIN"), constant("DELTA_MAX")), "windows": windows}
+
+
+def code_sources(vdd, code, name="code", width=5):
+    return "\n".join(f"v{name}{bit} {name}{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(width))
+
+
+def core_blocks(proportional_out="control", integral_out="integral"):
+    """The bias, the three pumps, the buffer and the loop filter as they sit in the core. The PFD's and the
+    sequencer's pins are sources named after them."""
+    codes = " ".join(f"code{bit}" for bit in range(5))
+    return f"""xbias vdd 0 enable ready bias_proportional bias_integral bias_modulation bias_buffer bias_oscillator bias
+cready ready 0 2f
+xload_oscillator bias_oscillator bias_oscillator vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 m=8
+xproportional vdd 0 up up_b down down_b acquire force_up force_down {codes} bias_proportional {proportional_out} buffer pump_proportional
+xintegral vdd 0 up up_b down down_b acquire fire {codes} bias_integral {integral_out} buffer pump_integral
+xmodulation vdd 0 low low low low low {' '.join(['low'] * 8)} bias_modulation integral buffer pump_modulation
+xbuffer vdd 0 integral buffer bias_buffer enable filter_buffer
+xfilter vdd 0 integral control buffer acquire preset loop_filter
+cw_buffer buffer 0 10f"""
+
+
+def pins(vdd, **high):
+    names = ["enable", "up", "up_b", "down", "down_b", "acquire", "force_up", "force_down", "fire", "preset"]
+    levels = {"enable": 1, "up_b": 1, "down_b": 1} | high
+    return "\n".join([f"v{name} {name} 0 {vdd * levels.get(name, 0)}" for name in names] + ["vlow low 0 0"])
+
+
+def calibration_deck(corner, code):
+    """Control with the proportional pump forced up and then down at the calibration code, as in window P:
+    C1 is preset first, then held at that voltage with the preset released."""
+    vdd = corner.vdd
+    return f"""Karvel jitter bench, window P's forced controls
+.include {corner.header}
+.include {corner.netlist}
+vdd vdd 0 {vdd}
+{pins(vdd, preset=1)}
+{code_sources(vdd, code)}
+{core_blocks()}
+vhold hold 0 {corner.middle}
+rhold hold integral 1e15
+.options gmin=1e-15
+.control
+op
+let value = v(integral)
+echo "preset_v = $&value"
+set held = "$&value"
+alter vpreset dc = 0
+alter rhold = 1
+alter vhold dc = $held
+alter vforce_up dc = {vdd}
+op
+let value = v(control)
+echo "forced_up_v = $&value"
+alter vforce_up dc = 0
+alter vforce_down dc = {vdd}
+op
+let value = v(control)
+echo "forced_down_v = $&value"
+.endc
+.end
+"""
+
+
+def loop_deck(corner, point, code):
+    """The filter's small-signal figures at the lock point in tracking at the calibrated code: the pumps'
+    currents at their pins, R1, the buffer's Gm and offset, and C1, C2 and the buffer output's capacitance.
+    C1 is held so that the control node sits at the lock point."""
+    vdd = corner.vdd
+    control = point["control"]
+    return f"""Karvel jitter bench, tracking loop at {control:.4f} V and pump code {code}
+.include {corner.header}
+.include {corner.netlist}
+vdd vdd 0 {vdd}
+{pins(vdd)}
+{code_sources(vdd, code)}
+{core_blocks("proportional_out", "integral_out")}
+vsense_proportional proportional_out control 0
+vsense_integral integral_out integral 0
+vintegral integral 0 dc {control:.4f} ac 0
+iprobe_control 0 control dc 0 ac 0
+iprobe_buffer 0 buffer dc 0 ac 0
+.options gmin=1e-15
+.control
+op
+let value = {control:.4f} - v(buffer) + v(integral)
+set held = "$&value"
+alter vintegral dc = $held
+op
+let value = v(control)
+echo "control_v = $&value"
+let value = v(integral)
+echo "integral_v = $&value"
+
+* PUMPS
+alter vup dc = {vdd}
+alter vup_b dc = 0
+op
+let value = i(vsense_proportional)
+echo "proportional_up = $&value"
+alter vfire dc = {vdd}
+op
+let value = i(vsense_integral)
+echo "integral_up = $&value"
+alter vup dc = 0
+alter vup_b dc = {vdd}
+alter vdown dc = {vdd}
+alter vdown_b dc = 0
+op
+let value = -i(vsense_integral)
+echo "integral_down = $&value"
+alter vfire dc = 0
+op
+let value = -i(vsense_proportional)
+echo "proportional_down = $&value"
+alter vdown dc = 0
+alter vdown_b dc = {vdd}
+
+* R1 AND THE BUFFER
+alter iprobe_control dc = 1u
+op
+let value = v(control) - v(buffer)
+set across = "$&value"
+alter iprobe_control dc = -1u
+op
+let value = ($across - v(control) + v(buffer)) / 2u
+echo "r1 = $&value"
+alter iprobe_control dc = 0
+alter iprobe_buffer dc = 10u
+op
+let value = v(buffer)
+set raised = "$&value"
+alter iprobe_buffer dc = -10u
+op
+let value = 20u / ($raised - v(buffer))
+echo "gm = $&value"
+alter iprobe_buffer dc = 0
+
+* CAPACITANCES
+alter @vintegral[acmag] = 1
+ac lin 1 1meg 1meg
+let value = imag(-i(vintegral)) / (2 * pi * 1e6)
+echo "c1 = $&value"
+alter @vintegral[acmag] = 0
+alter @iprobe_control[acmag] = 1
+ac lin 1 1meg 1meg
+let value = imag(1 / v(control)) / (2 * pi * 1e6)
+echo "c2 = $&value"
+alter @iprobe_control[acmag] = 0
+alter @iprobe_buffer[acmag] = 1
+ac lin 1 100meg 100meg
+let value = imag(1 / v(buffer))
+echo "buffer_susceptance = $&value"
+.endc
+.end
+"""
+
+
+def figures_of(text, names, where):
+    found = {name: value for name, value in FIGURE.findall(text)}
+    result = {}
+    for name in names:
+        if name not in found:
+            raise MeasurementError(f"{where}: ngspice printed no {name}")
         try:
-            point = analysis.operating_point(parameters, True, code, band, trim, ratio, core=core)
-            crossovers[code] = analysis.crossover(point)[0]
+            result[name] = float(found[name])
         except ValueError:
-            continue
-    if not crossovers:
-        raise MeasurementError("no pump code gives the acquisition loop a crossover")
-    code = min(crossovers, key=lambda key: abs(crossovers[key] - ACQUISITION_BANDWIDTH))
-    tracking = dict(acquire=False, pump_code=code, band=band, trim=trim, ratio=ratio)
-    bandwidth, margin = analysis.crossover(analysis.operating_point(parameters, **tracking))
-    return parameters, tracking, bandwidth, margin
+            raise MeasurementError(f"{where}: {name} = {found[name]} is not a number") from None
+        if not math.isfinite(result[name]):
+            raise MeasurementError(f"{where}: {name} is {found[name]}")
+    return result
 
 
-# ONE LOCK POINT
+def tracking_loop(corner, point, found):
+    """The loop in tracking at the lock point, as analysis.Operating, from the loop deck's figures."""
+    f = REFERENCE * point["ratio"]
+    omega = 2 * math.pi * 1e8
+    # The R1 and C2 branch hangs on the buffer's output too, so its susceptance is taken away.
+    branch = 1 / complex(found["r1"], -1 / (omega * found["c2"]))
+    buffer_capacitance = (found["buffer_susceptance"] - branch.imag) / omega
+    for name in ("proportional_up", "proportional_down", "integral_up", "integral_down", "r1", "gm", "c1", "c2"):
+        if not found[name] > 0:
+            raise MeasurementError(f"loop at N = {point['ratio']}: {name} = {found[name]:.4g}, not positive")
+    if abs(found["control_v"] - point["control"]) > 2e-3:
+        raise MeasurementError(f"loop at N = {point['ratio']}: control sits at {found['control_v']:.4f} V, "
+                               f"not at the lock point {point['control']:.4f} V")
+    return analysis.Operating(
+        acquire=False, ratio=point["ratio"], reference_period=1 / REFERENCE, control=found["control_v"],
+        integral=found["integral_v"], kv=point["g"] * f,
+        proportional=0.5 * (found["proportional_up"] + found["proportional_down"]),
+        integral_pump=0.5 * (found["integral_up"] + found["integral_down"]) / 16,
+        r1=found["r1"], c1=found["c1"], c2=found["c2"], buffer_capacitance=max(buffer_capacitance, 0.0),
+        gm=found["gm"])
 
-def run_point(corner, simulator, ratio, point, report):
+
+# KICKED RUNS AT ONE LOCK POINT
+
+def kick_plan(corner, ratio, point, checks, buffer=True):
+    """The reference run, the kicked runs of the ring and, with buffer, of the clock buffer at one lock point.
+    checks adds a negative kick and two kicks on nodes that the symmetry derives."""
     period = point["period"]
-    band = point["band"]
-    steps = [(0.0, band, point["trim"], point["control"])]
+    steps = [(0.0, point["band"], point["trim"], point["control"])]
     step = period / STEPS
     name = f"n{ratio}"
     times = ring_kicks(period)
     buffer_nets = sorted({net for device in corner.buffer for net in (device.drain, device.gate, device.source)
                           if net not in BUFFER_PORTS})
     switching = [net for net in buffer_nets if net in ("clock", "clock_b", "gated_b", "gated_mid", "drive1", "drive2")]
-    plan = buffer_kicks(period, switching + ["out"])
+    nodes = switching + ["out"]
+    plans = [buffer_kicks(period, nodes[index::BUFFER_RUNS]) for index in range(BUFFER_RUNS)] if buffer else []
     ring_stop = times[-1] + (KICK_SPACING + 1) * period
-    stop = max(ring_stop, max(max(values) for values in plan.values()) + 3 * period)
+    stops = [max(max(values) for values in plan.values()) + 3 * period for plan in plans]
+    stop = max([ring_stop] + stops)
 
-    # REFERENCE AND RING KICKS
     ring_nets = sorted({net for device in corner.ring for net in (device.drain, device.gate, device.source)
                         if net not in PORTS})
-    saves = ["v(out_p)", "v(out_n)", "v(ck_out)", "v(starve_p)", "v(starve_n)"]
-    saves += [f"v(xring.{net})" for net in ring_nets] + [f"v(xclock.{net})" for net in buffer_nets]
     kick_saves = ["v(out_p)", "v(out_n)", "v(ck_out)"]
+    saves = kick_saves + ["v(starve_p)", "v(starve_n)"]
+    if buffer:
+        saves += [f"v(xring.{net})" for net in ring_nets] + [f"v(xclock.{net})" for net in buffer_nets]
     title = f"Karvel jitter bench, N = {ratio}"
     jobs = [(f"{name}_reference", oscillator_deck(corner, f"{title}, reference", steps, stop, step, saves,
                                                   f"{name}_reference.dat"))]
-    nets = kicked_nets(band)
-    checks = {"phase2_p": KICK_CHARGE, "phase1_n": KICK_CHARGE}
-    kicks = [(net, KICK_CHARGE) for net in nets] + [("phase1_p", -KICK_CHARGE)] + list(checks.items())
+    kicks = [(net, KICK_CHARGE) for net in kicked_nets(point["band"])] if buffer else [("phase1_p", KICK_CHARGE)]
+    checked = {"phase2_p": KICK_CHARGE, "phase1_n": KICK_CHARGE} if checks else {}
+    if checks:
+        kicks += [("phase1_p", -KICK_CHARGE)] + list(checked.items())
+    labels = {}
     for net, charge in kicks:
         label = f"{name}_kick_{net}" + ("_negative" if charge < 0 else "")
+        labels[label] = (net, charge)
         extra = kick_source("ikick", top_net("xring", PORTS, RING_MAP, net), times, charge)
         jobs.append((label, oscillator_deck(corner, f"{title}, kicks on {net}", steps, ring_stop, step, kick_saves,
                                             f"{label}.dat", extra)))
+    for index, (plan, end) in enumerate(zip(plans, stops)):
+        label = f"{name}_kick_buffer{index}"
+        extra = "\n".join(kick_source(f"ikick_{net}", "ck_out" if net == "out" else f"xclock.{net}", values,
+                                      KICK_CHARGE) for net, values in plan.items())
+        jobs.append((label, oscillator_deck(corner, f"{title}, kicks on the clock buffer ({index + 1})", steps, end,
+                                            step, kick_saves, f"{label}.dat", extra)))
+    return {"ratio": ratio, "name": name, "point": point, "times": times, "labels": labels, "checked": checked,
+            "plans": plans, "jobs": jobs}
 
-    # BUFFER KICKS
-    extra = "\n".join(kick_source(f"ikick_{net}", "ck_out" if net == "out" else f"xclock.{net}", values, KICK_CHARGE)
-                      for net, values in plan.items())
-    jobs.append((f"{name}_kick_buffer", oscillator_deck(corner, f"{title}, kicks on the clock buffer", steps,
-                                                        stop, step, kick_saves,
-                                                        f"{name}_kick_buffer.dat", extra)))
-    simulator.map(jobs)
 
+def mismatch(first, second):
+    return float(np.sqrt(np.mean((first - second) ** 2)) / np.sqrt(np.mean(second ** 2)))
+
+
+def read_kicks(corner, plan, report):
+    """Impulse sensitivities of the kicked nets and the buffer's nodes, the measured period, and the
+    voltages of every net at the cycle's bias points."""
+    ratio, name, band = plan["ratio"], plan["name"], plan["point"]["band"]
+    mhz = ratio * 50
     reference = table(corner.folder / f"{name}_reference.dat")
     rising = crossings(reference["time"], differential(reference), 0.0)
-    span = rising[(rising > KICK_START) & (rising < times[-1])]
-    measured_period = float(np.mean(np.diff(span)))
-    frequency = 1 / measured_period
-    report(f"f_{ratio * 50}_mhz", frequency / 1e6, "ring frequency at the lock point, reference run")
+    span = rising[(rising > KICK_START) & (rising < plan["times"][-1])]
+    if span.size < 2:
+        raise MeasurementError(f"N = {ratio}: the reference run has no two rising edges among the kicks")
+    period = float(np.mean(np.diff(span)))
+    report(f"f_{mhz}_mhz", 1e-6 / period, "ring frequency at the lock point, reference run")
 
     measured, spreads = {}, {}
-    for net, charge in kicks:
-        label = f"{name}_kick_{net}" + ("_negative" if charge < 0 else "")
+    for label, (net, charge) in plan["labels"].items():
         kicked = table(corner.folder / f"{label}.dat")
-        h, spread = jitter.ring_sensitivity(
-            (reference["time"], differential(reference)), (kicked["time"], differential(kicked)), times,
-            KICK_DURATION, charge, measured_period, KICK_SETTLE, PHASES)
-        spreads[label] = spread
-        if charge < 0:
-            measured["phase1_p_negative"] = h
-        elif net in checks:
-            measured[f"{net}_check"] = h
-        else:
-            measured[net] = h
-    report(f"kick_unsettled_{ratio * 50}_ps", max(spreads.values()) * 1e12,
+        h, spreads[label] = jitter.ring_sensitivity(
+            (reference["time"], differential(reference)), (kicked["time"], differential(kicked)), plan["times"],
+            KICK_DURATION, charge, period, KICK_SETTLE, PHASES)
+        key = f"{net}_negative" if charge < 0 else f"{net}_check" if net in plan["checked"] else net
+        measured[key] = h
+    report(f"kick_unsettled_{mhz}_ps", max(spreads.values()) * 1e12,
            "largest spread of the output offsets inside a reading window")
-
-    def mismatch(first, second):
-        return float(np.sqrt(np.mean((first - second) ** 2)) / np.sqrt(np.mean(second ** 2)))
-    report(f"linearity_{ratio * 50}_pct", 100 * mismatch(measured["phase1_p_negative"], measured["phase1_p"]),
-           "h of phase1_p from a negative kick against a positive one, rms difference")
-    for net in checks:
-        report(f"symmetry_{net}_{ratio * 50}_pct", 100 * mismatch(measured[f"{net}_check"], derived(net, {
-            key: value for key, value in measured.items() if not key.endswith(("_check", "_negative"))}, band)),
-            f"h of {net} kicked against its stand-in")
     kicked_h = {key: value for key, value in measured.items() if not key.endswith(("_check", "_negative"))}
+    if plan["checked"]:
+        report(f"linearity_{mhz}_pct", 100 * mismatch(measured["phase1_p_negative"], measured["phase1_p"]),
+               "h of phase1_p from a negative kick against a positive one, rms difference")
+        for net in plan["checked"]:
+            report(f"symmetry_{net}_{mhz}_pct", 100 * mismatch(measured[f"{net}_check"], derived(net, kicked_h, band)),
+                   f"h of {net} kicked against its stand-in")
 
-    buffer_run = table(corner.folder / f"{name}_kick_buffer.dat")
-    buffer_h = {net: jitter.buffer_sensitivity(
-        (reference["time"], differential(reference), reference["v(ck_out)"]),
-        (buffer_run["time"], differential(buffer_run), buffer_run["v(ck_out)"]),
-        values, KICK_DURATION, KICK_CHARGE, measured_period, corner.vdd / 2, PHASES) for net, values in plan.items()}
+    buffer_h = {}
+    for index, nodes in enumerate(plan["plans"]):
+        run = table(corner.folder / f"{name}_kick_buffer{index}.dat")
+        for net, values in nodes.items():
+            buffer_h[net] = jitter.buffer_sensitivity(
+                (reference["time"], differential(reference), reference["v(ck_out)"]),
+                (run["time"], differential(run), run["v(ck_out)"]),
+                values, KICK_DURATION, KICK_CHARGE, period, corner.vdd / 2, PHASES)
 
-    # BIAS POINTS
-    edge = span[0] - measured_period if span.size else None
-    if edge is None or edge < WARM_UP:
+    edge = span[0] - period
+    if edge < WARM_UP:
         raise MeasurementError("no whole period before the first kick")
     voltages = []
     for phase in range(PHASES):
-        moment = edge + phase * measured_period / PHASES
-        values = {}
-        for column, samples in reference.items():
-            if column.startswith("v("):
-                values[column[2:-1]] = float(np.interp(moment, reference["time"], samples))
+        moment = edge + phase * period / PHASES
+        values = {column[2:-1]: float(np.interp(moment, reference["time"], samples))
+                  for column, samples in reference.items() if column.startswith("v(")}
         values["vdd"] = corner.vdd
         values["load_supply"] = corner.vdd
         for bit in range(4):
             values[f"band{bit}"] = corner.vdd * ((band >> bit) & 1)
         voltages.append(values)
+    return {"h": kicked_h, "buffer_h": buffer_h, "period": period, "voltages": voltages}
 
-    # DEVICE NOISE
-    def useful(device, h_of):
-        return np.any(h_of(device.drain) != h_of(device.source))
 
+# DEVICE NOISE AND THE RING'S OWN RATES
+
+def device_groups(corner, band, kicked):
     # The band inverters' outputs are static and not kicked, so their h is taken as zero.
     def ring_h(net):
         if (net in PORTS and net not in ("out_p", "out_n")) or STATIC.match(net):
             return np.zeros(PHASES)
-        return derived(net, kicked_h, band)
+        return derived(net, kicked["h"], band)
 
-    def buffer_net_h(net):
-        return buffer_h.get(net, np.zeros(PHASES))
+    def buffer_h(net):
+        return kicked["buffer_h"].get(net, np.zeros(PHASES))
+
+    def useful(device, h_of):
+        return np.any(h_of(device.drain) != h_of(device.source))
 
     ring_devices = [device for device in corner.ring if useful(device, ring_h)]
-    buffer_devices = [device for device in corner.buffer if useful(device, buffer_net_h)]
+    buffer_devices = [device for device in corner.buffer if useful(device, buffer_h)]
     groups = {"r": ("xring", PORTS, RING_MAP, ring_devices), "b": ("xclock", BUFFER_PORTS, BUFFER_MAP, buffer_devices)}
-    deck = noise_deck(corner, f"Karvel jitter bench, device noise at the bias points, N = {ratio}", groups, voltages,
-                      f"{name}_devices.dat")
-    log = simulator.run(f"{name}_devices", deck)
+    return groups, ring_h, buffer_h
 
-    copies, gm, current = [], {}, {}
-    for phase in range(PHASES):
-        for key, (_, _, _, parts) in groups.items():
-            for device in parts:
-                copy = f"x{phase}_{key}_{device.name[1:]}"
-                copies.append((copy, device.inner))
+
+def copies_of(groups):
+    return [(f"x{phase}_{key}_{device.name[1:]}", device.inner)
+            for phase in range(PHASES) for key, (_, _, _, parts) in groups.items() for device in parts]
+
+
+def ring_rates(corner, name, groups, ring_h, buffer_h, log, period):
+    """The ring's white and flicker rates c and k, the clock buffer's rms edge noise, and the ring's
+    fractional-frequency gains from its starve nodes."""
+    copies = copies_of(groups)
     probes = printed(log, [f"@m.{copy}.{inner}[gm]" for copy, inner in copies]
                      + [f"vs{copy[1:]}#branch" for copy, _ in copies])
     white, flicker = device_noise(corner.folder / f"{name}_devices.dat", copies)
@@ -800,19 +1026,16 @@ def run_point(corner, simulator, ratio, point, report):
         return np.array([1.0 if probes[f"vs{phase}_{key}_{device.name[1:]}#branch"] >= 0 else -1.0
                          for phase in range(PHASES)])
 
+    ring_devices, buffer_devices = groups["r"][3], groups["b"][3]
     c_ring, k_ring = 0.0, 0.0
     for device in ring_devices:
         a, b = ring_h(device.drain), ring_h(device.source)
-        c = jitter.white_rate(a, b, over_cycle("r", device, white))
         direction = sign("r", device)
-        k = jitter.flicker_rate(a * direction, b * direction, over_cycle("r", device, flicker))
-        c_ring += c
-        k_ring += k
-    buffer_rate = sum(jitter.white_rate(buffer_net_h(device.drain), buffer_net_h(device.source),
+        c_ring += jitter.white_rate(a, b, over_cycle("r", device, white))
+        k_ring += jitter.flicker_rate(a * direction, b * direction, over_cycle("r", device, flicker))
+    buffer_rate = sum(jitter.white_rate(buffer_h(device.drain), buffer_h(device.source),
                                         over_cycle("b", device, white)) for device in buffer_devices)
-    edge_rms = math.sqrt(buffer_rate * measured_period)
 
-    # STARVE GAINS
     # The extracted ring draws half of each tail device's fingers with drain and source swapped, so the
     # sign of a gate step's current comes from the sensed current, not from the netlist's order.
     weights = []
@@ -827,40 +1050,82 @@ def run_point(corner, simulator, ratio, point, report):
             polarity = 1.0 if "nfet" in device.model else -1.0
             total += (ring_h(device.drain) - ring_h(device.source)) * polarity * sign("r", device) * gains
         weights.append(float(np.mean(total)))
+    return c_ring, k_ring, math.sqrt(buffer_rate * period), weights
 
-    # CONTROL PATH
-    parameters, tracking, bandwidth, margin = loop_point(ratio)
-    jobs = [(f"{name}_filter", control_deck(corner, f"Karvel jitter bench, filter noise at N = {ratio}", point,
-                                            "v(control) vhold", filter_body(corner, point, tracking["pump_code"]),
-                                            f"{name}_filter.dat")),
-            (f"{name}_vtoi", control_deck(corner, f"Karvel jitter bench, v_to_i noise at N = {ratio}", point,
-                                          "v(probe) vcontrol", oscillator_body(point, weights), f"{name}_vtoi.dat"))]
-    simulator.map(jobs)
-    filter_frequency, filter_out, _ = spectrum(corner.folder / f"{name}_filter.dat")
-    vtoi_frequency, vtoi_out, vtoi_in = spectrum(corner.folder / f"{name}_vtoi.dat")
+
+# BUDGET AT ONE LOCK POINT
+
+LOOP_FIGURES = ["control_v", "integral_v", "proportional_up", "proportional_down", "integral_up", "integral_down",
+                "r1", "gm", "c1", "c2", "buffer_susceptance"]
+
+
+def budget(corner, ratio, point, rates, period, loop):
+    """Figures of every source at one lock point, the noise shaped by the calibrated tracking loop."""
+    name = f"n{ratio}"
+    c_ring, k_ring, edge, _ = rates
+    frequency, output, _, flicker, white = spectrum(corner.folder / f"{name}_filter.dat")
+    filter_source = jitter.Source("filter", control_flicker=log_interpolation(frequency, flicker),
+                                  control_white=log_interpolation(frequency, white), gain=point["g"])
+    frequency, output, given, flicker, white = spectrum(corner.folder / f"{name}_vtoi.dat")
     # v_to_i's output noise is referred to its input through the low-frequency gain, because its own
     # noise enters after the starve nodes' pole, where the input-referred PSD would rise without bound.
-    gain_low = float(vtoi_out[0] / vtoi_in[0])
-    report(f"g_{ratio * 50}_per_v", point["g"], "local gain (df/dV)/f from the lock search")
-    report(f"g_starve_{ratio * 50}_per_v", gain_low, "the same from the kicks, device gm and v_to_i's DC gain")
-
-    # BUDGET
+    gain_low = float(output[0] / given[0])
+    vtoi_source = jitter.Source("v_to_i", control_flicker=log_interpolation(frequency, flicker / gain_low ** 2),
+                                control_white=log_interpolation(frequency, white / gain_low ** 2), gain=point["g"])
+    sources = [jitter.Source("ring", c=c_ring, k=k_ring), filter_source, vtoi_source,
+               jitter.Source("clock_buffer", edge=edge)]
     f = np.geomspace(GRID[0], GRID[1], int(GRID[2] * math.log10(GRID[1] / GRID[0])) + 1)
-    sources = [jitter.Source("ring", c=c_ring, k=k_ring),
-               jitter.Source("filter", control_psd=log_interpolation(filter_frequency, filter_out ** 2), gain=point["g"]),
-               jitter.Source("v_to_i", control_psd=log_interpolation(vtoi_frequency, (vtoi_out / gain_low) ** 2), gain=point["g"]),
-               jitter.Source("clock_buffer", edge=edge_rms)]
-    shaping = jitter.loop_shaping(f, parameters, tracking)
-    figures = jitter.budget(sources, f, measured_period, shaping)
-    sx = {source.name: jitter.time_psd(source, f) * shaping for source in sources if source.spectral}
-    return {"ratio": ratio, "frequency": frequency, "c": c_ring, "k": k_ring, "figures": figures,
-            "bandwidth": bandwidth, "margin": margin, "tracking": tracking, "f": f, "sx": sx,
-            "edge": edge_rms}
+    shaping = jitter.loop_shaping(f, None, loop)
+    result = jitter.figures(sources, f, period, shaping)
+    sx = {source.name: jitter.time_psd(source, f) * shaping for source in sources if source.spectral()}
+    return {"figures": result, "f": f, "sx": sx, "gain_low": gain_low, "sources": [source.name for source in sources]}
+
+
+def print_point(ratio, point, loop, outcome, c_ring, k_ring, report):
+    mhz = ratio * 50
+    result = outcome["figures"]
+    whole = result["total"]["total"]
+    bandwidth, margin = analysis.crossover(loop)
+    print(f"# N = {ratio}: window P counts a difference of {point['delta']} at code {point['forced_code']}, so the "
+          f"pump code is {point['pump_code']}; tracking {bandwidth / 1e3:.2f} kHz, {margin:.1f} deg")
+    report(f"pump_code_{mhz}", point["pump_code"], "pump code that window P's counts give at this corner")
+    report(f"track_bw_{mhz}_khz", bandwidth / 1e3, "tracking loop at that code, from this bench's own decks")
+    report(f"phase_margin_{mhz}_deg", margin)
+    report(f"g_{mhz}_per_v", point["g"], "local gain (df/dV)/f from the lock search")
+    report(f"g_starve_{mhz}_per_v", outcome["gain_low"], "the same from the kicks, device gm and v_to_i's DC gain")
+    report(f"ring_c_{mhz}_s", c_ring)
+    report(f"ring_k_{mhz}", k_ring)
+
+    print(f"# rms figures in lock at {mhz} MHz: jitter accumulated over n periods is taken against the average "
+          f"period of the {jitter.WINDOW} periods centred on them, and the time error against an ideal clock")
+    report(f"period_rms_{mhz}_ps", whole["period"] * 1e12)
+    report(f"cycle_to_cycle_{mhz}_ps", whole["cycle_to_cycle"] * 1e12)
+    for count in jitter.ACCUMULATED:
+        report(f"accumulated_{count}_{mhz}_ps", whole[f"accumulated_{count}"] * 1e12)
+    report(f"time_error_{mhz}_ps", whole["time_error"] * 1e12)
+    control = math.hypot(result["filter"]["total"]["period"], result["v_to_i"]["total"]["period"])
+    report(f"control_{mhz}_ps", control * 1e12, "period jitter of the control path: filter, bias and v_to_i")
+
+    variance = whole["period"] ** 2
+    for source in outcome["sources"]:
+        parts = result[source]
+        report(f"{source}_{mhz}_ps", parts["total"]["period"] * 1e12)
+        report(f"{source}_share_{mhz}_pct", 100 * parts["total"]["period"] ** 2 / variance)
+        for part in jitter.PARTS:
+            report(f"{source}_{part}_{mhz}_ps", parts[part]["period"] * 1e12)
+            report(f"{source}_{part}_share_{mhz}_pct", 100 * parts[part]["period"] ** 2 / variance)
 
 
 # MAIN
 
-def main():
+def calibrate(point, constants, ratio):
+    window, target = constants["windows"][ratio]
+    code, delta = jitter.window_p_code(point["forced_up_hz"], point["forced_down_hz"], window, target,
+                                       constants["constant"], 1 / REFERENCE, constants["limits"])
+    point.update(ratio=ratio, pump_code=code, delta=delta, forced_code=constants["code"])
+
+
+def main(checks_only=False):
     corner = Corner()
     simulator = Simulator(corner.folder)
 
@@ -872,45 +1137,87 @@ def main():
         print(f"{name} = {value:.6g}")
 
     try:
-        points = lock_points(corner, simulator)
+        constants = sequencer_constants()
+        calibration = simulator.pool.submit(simulator.run, "calibration",
+                                            calibration_deck(corner, constants["code"]), "calibration")
+
+        def forced():
+            found = figures_of(calibration.result(), ["preset_v", "forced_up_v", "forced_down_v"], "calibration")
+            report("preset_v", found["preset_v"], "C1 preset, and the control with the proportional pump forced up "
+                   f"and down at code {constants['code']}, as in window P")
+            report("forced_up_v", found["forced_up_v"])
+            report("forced_down_v", found["forced_down_v"])
+            return {"up": found["forced_up_v"], "down": found["forced_down_v"]}
+
+        points = lock_points(corner, simulator, forced)
         for ratio, point in points.items():
-            print(f"# N = {ratio}: band {point['band']}, trim {point['trim']}, control {point['control']:.4f} V")
-        results = {ratio: run_point(corner, simulator, ratio, points[ratio], report) for ratio in RATIOS}
+            calibrate(point, constants, ratio)
+            print(f"# N = {ratio}: band {point['band']}, trim {point['trim']}, control {point['control']:.4f} V, "
+                  f"pump code {point['pump_code']}")
+
+        checks = checks_only or corner.name in CHECK_CORNERS
+        plans = {ratio: kick_plan(corner, ratio, points[ratio], checks, buffer=not checks_only) for ratio in RATIOS}
+        jobs = [(name, deck, "kicks") for plan in plans.values() for name, deck in plan["jobs"]]
+        if not checks_only:
+            jobs += [(f"n{ratio}_loop", loop_deck(corner, point, point["pump_code"]), "loop")
+                     for ratio, point in points.items()]
+        logs = simulator.map(jobs)
+        kicked = {ratio: read_kicks(corner, plan, report) for ratio, plan in plans.items()}
+        if checks_only:
+            return finish(simulator, report)
+
+        loops = {ratio: tracking_loop(corner, point, figures_of(logs[f"n{ratio}_loop"], LOOP_FIGURES, f"loop at N = {ratio}"))
+                 for ratio, point in points.items()}
+
+        # DEVICE NOISE AND THE FILTER
+        jobs, groups = [], {}
+        for ratio, point in points.items():
+            groups[ratio] = device_groups(corner, point["band"], kicked[ratio])
+            jobs.append((f"n{ratio}_devices", noise_deck(corner, f"Karvel jitter bench, device noise at the bias "
+                                                         f"points, N = {ratio}", groups[ratio][0],
+                                                         kicked[ratio]["voltages"], f"n{ratio}_devices.dat"), "devices"))
+            jobs.append((f"n{ratio}_filter", control_deck(corner, f"Karvel jitter bench, filter noise at N = {ratio}",
+                                                          point, "v(control) vhold",
+                                                          filter_body(corner, point, point["pump_code"]),
+                                                          f"n{ratio}_filter.dat"), "control"))
+        logs = simulator.map(jobs)
+        rates = {ratio: ring_rates(corner, f"n{ratio}", *groups[ratio], logs[f"n{ratio}_devices"],
+                                   kicked[ratio]["period"]) for ratio in RATIOS}
+
+        # V_TO_I
+        jobs = [(f"n{ratio}_vtoi", control_deck(corner, f"Karvel jitter bench, v_to_i noise at N = {ratio}", point,
+                                                "v(probe) vcontrol", oscillator_body(point, rates[ratio][3]),
+                                                f"n{ratio}_vtoi.dat"), "control")
+                for ratio, point in points.items()]
+        simulator.map(jobs)
+        outcomes = {ratio: budget(corner, ratio, points[ratio], rates[ratio], kicked[ratio]["period"], loops[ratio])
+                    for ratio in RATIOS}
     finally:
         simulator.pool.shutdown(wait=True, cancel_futures=True)
 
-    print("# loop in tracking with the committed typical parameters at every corner, as the calibration sets "
-          "both bandwidths from its counts")
     sigma = {}
-    for ratio, result in results.items():
-        mhz = ratio * 50
-        figures = result["figures"]
-        sigma[mhz] = figures["total"]
-        print(f"# N = {ratio}: pump code {result['tracking']['pump_code']}, tracking bandwidth "
-              f"{result['bandwidth'] / 1e3:.2f} kHz, phase margin {result['margin']:.1f} deg")
-        print(f"period_rms_{mhz}_ps = {figures['total'] * 1e12:.4f}")
-        print(f"ring_c_{mhz}_s = {result['c']:.4e}")
-        print(f"ring_k_{mhz} = {result['k']:.4e}")
-        for source in ("ring", "filter", "v_to_i", "clock_buffer"):
-            print(f"{source}_{mhz}_ps = {figures[source] * 1e12:.4f}")
-            print(f"{source}_share_{mhz}_pct = {100 * figures[source] ** 2 / figures['total'] ** 2:.2f}")
-        print(f"clock_buffer_edge_{mhz}_ps = {result['edge'] * 1e12:.4f}")
-        print(f"# rms time error against an ideal clock in lock, for the design review and not a row: the loop-shaped "
-              f"S_x of {', '.join(sorted(result['sx']))} integrated from {result['f'][0]:g} to {result['f'][-1]:g} Hz, "
-              "without the clock buffer's edge noise. It is a linear estimate, which no longer holds once it "
-              "nears a tenth of a period")
-        print(f"phase_rms_{mhz}_ps = {jitter.time_error(result['f'], sum(result['sx'].values())) * 1e12:.4f}")
+    for ratio, outcome in outcomes.items():
+        print_point(ratio, points[ratio], loops[ratio], outcome, rates[ratio][0], rates[ratio][1], report)
+        report(f"clock_buffer_edge_{ratio * 50}_ps", rates[ratio][2] * 1e12)
+        sigma[ratio * 50] = outcome["figures"]["total"]["total"]["period"]
     worst, value = jitter.worst(sigma)
-    print(f"period_rms_ps = {value * 1e12:.4f}")
-    print(f"# worst at {worst} MHz")
+    report("period_rms_ps", value * 1e12, f"worst at {worst} MHz")
 
     np.savez(corner.folder / "phase_noise.npz", corner=corner.name, **{
-        f"n{ratio}_{key}": value for ratio, result in results.items()
-        for key, value in [("f", result["f"]), ("frequency", result["frequency"]),
-                           ("total_ps", result["figures"]["total"] * 1e12),
-                           ("buffer_ps", result["figures"]["clock_buffer"] * 1e12)]
-        + [(f"sx_{name}", sx) for name, sx in result["sx"].items()]})
-    print(f"cpu_minutes = {(simulator.cpu + resource.getrusage(resource.RUSAGE_SELF).ru_utime) / 60:.2f}")
+        f"n{ratio}_{key}": value for ratio, outcome in outcomes.items()
+        for key, value in [("f", outcome["f"]), ("frequency", 1 / kicked[ratio]["period"]),
+                           ("total_ps", outcome["figures"]["total"]["total"]["period"] * 1e12),
+                           ("buffer_ps", outcome["figures"]["clock_buffer"]["total"]["period"] * 1e12)]
+        + [(f"sx_{name}", sx) for name, sx in outcome["sx"].items()]})
+    finish(simulator, report)
+
+
+def finish(simulator, report):
+    for stage, seconds in sorted(simulator.cpu.items()):
+        report(f"cpu_{stage}_minutes", seconds / 60)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    report("cpu_minutes", (sum(simulator.cpu.values()) + own.ru_utime + own.ru_stime) / 60,
+           "ngspice and this script together")
 
 
 # PLOT
@@ -969,7 +1276,9 @@ if __name__ == "__main__":
             sys.exit("usage: jitter.py plot RUNDIR IMAGE.png [--title TEXT]")
         plot(arguments[0], arguments[1], title)
         sys.exit()
+    if sys.argv[1:] not in ([], ["checks"]):
+        sys.exit("usage: jitter.py [checks] | jitter.py plot RUNDIR IMAGE.png [--title TEXT]")
     try:
-        main()
-    except (MeasurementError, SimulationError, ParameterError, ValueError, KeyError, OSError) as problem:
+        main(checks_only=sys.argv[1:] == ["checks"])
+    except (MeasurementError, SimulationError, ValueError, KeyError, OSError) as problem:
         sys.exit(f"jitter: {problem}")

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from karvel.edges import MeasurementError  # noqa: E402
+from karvel.edges import MeasurementError, crossings  # noqa: E402
 from karvel.ring import window_frequencies  # noqa: E402
 from karvel.swing import weakest, window_swings  # noqa: E402
 
@@ -220,6 +220,70 @@ xvtoi vdd 0 control enable bias_oscillator trim0 trim1 trim2 0 0 0 0 starve_p st
 """
 
 
+START_ENABLE = 50e-9     # the start-up deck raises enable here
+START_STOP = 3e-6
+START_SHARE = 1e-3       # settled: a ring foot within this share of its current at the end
+
+
+def startup_deck(header, vdd):
+    """Bias and v_to_i from enable, with the ring's starve gates as loads and a copy of one ring foot to read
+    the current that the ring would take."""
+    return f"""Karvel v_to_i start-up from enable
+{header}
+.include {os.environ['SIGNOFF_NETLIST']}
+vdd vdd 0 {vdd}
+venable enable_drive 0 pwl(0 0 {START_ENABLE:.4e} 0 {START_ENABLE + EDGE:.4e} {vdd})
+renable enable_drive enable 1k
+vcontrol control 0 {round(vdd / 2, 4)}
+xbias vdd 0 enable ready bias_proportional bias_integral bias_modulation bias_buffer bias_oscillator bias
+xload_proportional bias_proportional bias_proportional vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+xload_integral bias_integral bias_integral vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+xload_modulation bias_modulation bias_modulation vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+xload_buffer bias_buffer bias_buffer vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+xvtoi vdd 0 control enable bias_oscillator 0 0 vdd 0 0 0 0 starve_p starve_n v_to_i
+xfeet 0 starve_n 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.6 nf=2 m=6
+xheads vdd starve_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 m=6
+xfoot probe starve_n 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.6 nf=2
+vprobe probe 0 0.5
+.options method=trap klu
+.save v(enable) v(xvtoi.filter_on) v(bias_oscillator) v(xvtoi.bias_filtered) i(vprobe)
+.tran 1n {START_STOP:.4e} 0 2n
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata startup.dat v(enable) v(xvtoi.filter_on) v(bias_oscillator) v(xvtoi.bias_filtered) i(vprobe)
+.endc
+.end
+"""
+
+
+def startup(vdd):
+    """Time from enable until a ring foot's current stays within START_SHARE of its end value, the time the
+    fixed-current filter engages, and the step the filter then holds between its ends."""
+    folder = simulate("startup", startup_deck(Path(os.environ["SIGNOFF_HEADER"]).read_text(), vdd))
+    path = folder / "startup.dat"
+    with open(path) as file:
+        names = file.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 100:
+        raise MeasurementError(f"{path}: the columns do not match their names")
+    column = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    time, foot = column["time"], -column["i(vprobe)"]
+    enabled = crossings(time, column["v(enable)"], vdd / 2)
+    engaged = crossings(time, column["v(xvtoi.filter_on)"], vdd / 2)
+    if enabled.size != 1 or engaged.size != 1:
+        raise MeasurementError("enable or the filter's engage signal does not rise once")
+    outside = np.abs(foot / foot[-1] - 1) > START_SHARE
+    settled = time[np.nonzero(outside)[0][-1] + 1] if outside.any() else time[0]
+    if settled > 0.9 * START_STOP:
+        raise MeasurementError("the ring's current has not settled by the end of the start-up run")
+    step = np.interp(engaged[0], time, column["v(bias_oscillator)"] - column["v(xvtoi.bias_filtered)"])
+    print(f"startup_current_ns = {(settled - enabled[0]) * 1e9:.1f}")
+    print(f"filter_engage_ns = {(engaged[0] - enabled[0]) * 1e9:.1f}")
+    print(f"filter_step_mv = {abs(step) * 1e3:.4f}")
+
+
 # RUNS
 
 def simulate(name, text):
@@ -259,6 +323,7 @@ def currents():
         print(f"starve_p_{label}_v = {values['v(starve_p)']:.4f}")
     table = corner_currents(vdd)
     print(f"table_error_pct = {100 * max(abs(value / known - 1) for value, known in zip(found, table)):.3f}")
+    startup(vdd)
 
 
 def main():

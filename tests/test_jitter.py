@@ -156,42 +156,164 @@ def test_loop_shaping_with_the_committed_parameters(parameters):
 
 def test_white_control_noise_matches_an_oscillator_rate():
     gain, level = 0.35, 2e-16
-    control = jitter.Source("filter", control_psd=lambda f: np.full_like(f, level), gain=gain)
+    control = jitter.Source("filter", control_white=lambda f: np.full_like(f, level), gain=gain)
     ring = jitter.Source("ring", c=gain ** 2 * level / 2)
     assert jitter.time_psd(control, GRID) == pytest.approx(jitter.time_psd(ring, GRID), rel=1e-12, abs=0)
     sigma = jitter.period_jitter(GRID, jitter.time_psd(control, GRID), PERIOD)
     assert sigma == pytest.approx(math.sqrt(gain ** 2 * level / 2 * PERIOD), rel=1e-4, abs=0)
 
 
-# BUDGET
+def test_parts_of_a_source_are_kept_apart():
+    flicker = lambda f: 4e-12 / f
+    white = lambda f: np.full_like(f, 1e-16)
+    source = jitter.Source("v_to_i", k=2e-12, c=C, control_flicker=flicker, control_white=white, gain=0.3)
+    f = np.array([1e3, 1e6])
+    expected_flicker = 2e-12 / (4 * math.pi ** 2 * f ** 3) + 0.09 * 4e-12 / f / (4 * math.pi ** 2 * f ** 2)
+    expected_white = C / (2 * math.pi ** 2 * f ** 2) + 0.09 * 1e-16 / (4 * math.pi ** 2 * f ** 2)
+    assert jitter.time_psd(source, f, "flicker") == pytest.approx(expected_flicker, rel=1e-12, abs=0)
+    assert jitter.time_psd(source, f, "white") == pytest.approx(expected_white, rel=1e-12, abs=0)
+    assert jitter.time_psd(source, f) == pytest.approx(expected_flicker + expected_white, rel=1e-12, abs=0)
+    with pytest.raises(MeasurementError):
+        jitter.time_psd(source, f, "pink")
 
-def test_budget_adds_in_quadrature(parameters):
-    sources = [jitter.Source("ring", c=C), jitter.Source("buffer", edge=1.5e-12 / math.sqrt(2)),
-               jitter.Source("control", control_psd=lambda f: 1e-15 * np.ones_like(f), gain=0.3)]
-    figures = jitter.budget(sources, GRID, PERIOD)
-    assert figures["ring"] == pytest.approx(math.sqrt(C * PERIOD), rel=1e-4, abs=0)
-    assert figures["buffer"] == pytest.approx(1.5e-12, rel=1e-12, abs=0)
-    assert figures["total"] == pytest.approx(math.sqrt(sum(figures[source.name] ** 2 for source in sources)),
-                                              rel=1e-12, abs=0)
 
-    # with the loop, white noise barely changes and the buffer not at all
+def spectra(frequency):
+    # two devices and a resistor, named as ngspice names them
+    parts = {
+        "onoise.m.xa.msky130_fd_pr__nfet_01v8.1overf": 3e-8 / np.sqrt(frequency),
+        "onoise.m.xa.msky130_fd_pr__nfet_01v8.id": np.full(frequency.size, 2e-9),
+        "onoise.m.xb.msky130_fd_pr__pfet_01v8.1overf": 1e-8 / np.sqrt(frequency),
+        "onoise.m.xb.msky130_fd_pr__pfet_01v8.rd": np.full(frequency.size, 5e-10),
+        "onoise_r.xr1.rbody_thermal": np.full(frequency.size, 1e-9),
+        "onoise_r.xr1.rbody_1overf": np.zeros(frequency.size),
+    }
+    columns = dict(parts)
+    for device in ("onoise.m.xa.msky130_fd_pr__nfet_01v8", "onoise.m.xb.msky130_fd_pr__pfet_01v8",
+                   "onoise_r.xr1.rbody"):
+        columns[device] = np.sqrt(sum(value ** 2 for name, value in parts.items() if name.startswith(device)))
+    columns["onoise_spectrum"] = np.sqrt(sum(value ** 2 for value in parts.values()))
+    columns["inoise_spectrum"] = columns["onoise_spectrum"] / 7
+    columns["frequency"] = frequency
+    return columns
+
+
+def test_generator_split_separates_flicker_from_white():
+    frequency = np.geomspace(1e3, 1e8, 6)
+    flicker, white = jitter.generator_split(spectra(frequency))
+    assert flicker == pytest.approx((9e-16 + 1e-16) / frequency, rel=1e-9, abs=0)
+    assert white == pytest.approx(np.full(6, 4e-18 + 2.5e-19 + 1e-18), rel=1e-9, abs=0)
+
+    garbled = [dict(spectra(frequency)) for _ in range(4)]
+    del garbled[0]["onoise_spectrum"]
+    del garbled[1]["onoise.m.xb.msky130_fd_pr__pfet_01v8.1overf"]
+    garbled[2]["onoise.m.xa.msky130_fd_pr__nfet_01v8.id"] = np.full(6, np.nan)
+    garbled[3] = {name: value for name, value in garbled[3].items()
+                  if name in ("onoise_spectrum", "frequency") or name.count(".") <= 3 and "_r." not in name}
+    for columns in garbled:
+        with pytest.raises(MeasurementError):
+            jitter.generator_split(columns)
+
+
+# FIGURES OF A CLOCK
+
+CLOCK_GRID = np.geomspace(1e2, 20 / PERIOD, 1500)
+
+
+def test_white_frequency_noise_against_closed_forms():
+    # independent periods: a random walk of the time deviation with D(k) = c k T
+    result = jitter.figures([jitter.Source("ring", c=C)], CLOCK_GRID, PERIOD)["ring"]["total"]
+    assert result["period"] == pytest.approx(math.sqrt(C * PERIOD), rel=2e-3, abs=0)
+    assert result["cycle_to_cycle"] == pytest.approx(math.sqrt(2 * C * PERIOD), rel=2e-3, abs=0)
+    for cycles in (2, 5, 10, 50):
+        expected = math.sqrt(C * cycles * PERIOD * (1 - cycles / 200))
+        assert result[f"accumulated_{cycles}"] == pytest.approx(expected, rel=2e-3, abs=0)
+
+
+def test_edge_noise_against_closed_forms():
+    edge = 0.7e-12
+    result = jitter.figures([jitter.Source("clock_buffer", edge=edge)], CLOCK_GRID, PERIOD)["clock_buffer"]
+    assert result["flicker"]["period"] == 0
+    white = result["white"]
+    assert white["period"] == pytest.approx(math.sqrt(2) * edge, rel=1e-12, abs=0)
+    assert white["cycle_to_cycle"] == pytest.approx(math.sqrt(6) * edge, rel=1e-12, abs=0)
+    assert white["accumulated_50"] == pytest.approx(edge * math.sqrt(2 + 2 * 0.25 ** 2), rel=1e-12, abs=0)
+    assert white["time_error"] == pytest.approx(edge, rel=1e-12, abs=0)
+
+
+def test_accumulated_jitter_is_taken_against_the_centred_average():
+    assert jitter.accumulated_weights(2) == {0: -1.0, 2: 1.0, -99: 0.01, 101: -0.01}
+    assert jitter.accumulated_weights(5) == {0: -1.0, 5: 1.0, -98: 0.025, 102: -0.025}
+    for cycles, window in ((0, 200), (200, 200), (2.5, 200), (2, 199.5)):
+        with pytest.raises(MeasurementError):
+            jitter.accumulated_weights(cycles, window)
+    with pytest.raises(MeasurementError, match="add up to zero"):
+        jitter.combination({0: 1.0, 1: -2.0}, lambda lag: 1.0)
+
+
+def test_figures_add_sources_and_parts_in_quadrature(parameters):
     f = np.geomspace(1.0, 20 / PERIOD, 1200)
-    shaped = jitter.budget(sources, f, PERIOD, jitter.loop_shaping(f, parameters, tracking(parameters)))
-    assert shaped["ring"] == pytest.approx(figures["ring"], rel=1e-3, abs=0)
-    assert shaped["buffer"] == figures["buffer"]
-
-    flicker = jitter.Source("flicker", k=1e-12)
     shaping = jitter.loop_shaping(f, parameters, tracking(parameters))
+    sources = [jitter.Source("ring", c=C, k=1e-12), jitter.Source("clock_buffer", edge=1.5e-12 / math.sqrt(2)),
+               jitter.Source("control", control_flicker=lambda f: 1e-11 / f, control_white=lambda f: 1e-15 * np.ones_like(f),
+                             gain=0.3)]
+    result = jitter.figures(sources, f, PERIOD, shaping)
+    assert result["clock_buffer"]["total"]["period"] == pytest.approx(1.5e-12, rel=1e-12, abs=0)
+    for measure in result["total"]["total"]:
+        for key in ("ring", "clock_buffer", "control", "total"):
+            parts = result[key]
+            assert parts["total"][measure] == pytest.approx(math.hypot(parts["flicker"][measure],
+                                                                       parts["white"][measure]), rel=1e-12, abs=0)
+        assert result["total"]["total"][measure] == pytest.approx(
+            math.sqrt(sum(result[source.name]["total"][measure] ** 2 for source in sources)), rel=1e-12, abs=0)
+
+    # each part is the figure of that part alone
+    alone = jitter.figures([jitter.Source("ring", k=1e-12)], f, PERIOD, shaping)["ring"]["total"]
+    assert result["ring"]["flicker"] == pytest.approx(alone, rel=1e-12, abs=0)
+    expected = jitter.period_jitter(f, jitter.time_psd(jitter.Source("ring", k=1e-12), f) * shaping, PERIOD)
+    assert alone["period"] == pytest.approx(expected, rel=1e-9, abs=0)
+
+    # with the loop, white noise barely changes the period jitter and the buffer not at all
+    free = jitter.figures([jitter.Source("ring", c=C), sources[1]], CLOCK_GRID, PERIOD)
+    assert result["ring"]["white"]["period"] == pytest.approx(free["ring"]["white"]["period"], rel=1e-3, abs=0)
+    assert result["clock_buffer"] == free["clock_buffer"]
+
+    # flicker without a loop has no bounded period jitter
     with pytest.raises(MeasurementError, match="unbounded"):
-        jitter.budget([flicker], f, PERIOD)
-    expected = jitter.period_jitter(f, jitter.time_psd(flicker, f) * shaping, PERIOD)
-    assert jitter.budget([flicker], f, PERIOD, shaping)["flicker"] == pytest.approx(expected, rel=1e-12, abs=0)
+        jitter.figures([jitter.Source("flicker", k=1e-12)], f, PERIOD)
+
+
+def test_loop_wander_grows_with_the_count_but_not_past_the_window(parameters):
+    f = np.geomspace(1.0, 20 / PERIOD, 1200)
+    shaping = jitter.loop_shaping(f, parameters, tracking(parameters))
+    result = jitter.figures([jitter.Source("ring", k=1e-12)], f, PERIOD, shaping)["ring"]["total"]
+    values = [result["period"]] + [result[f"accumulated_{cycles}"] for cycles in (2, 5, 10, 50)]
+    assert all(later > earlier for earlier, later in zip(values, values[1:]))
+    assert result["cycle_to_cycle"] < 2 * result["period"]
+    assert result["accumulated_50"] < result["time_error"] * math.sqrt(2)
 
 
 def test_worst_is_picked_in_either_order():
     assert jitter.worst({"400 MHz": 4.1e-12, "800 MHz": 2.9e-12}) == ("400 MHz", 4.1e-12)
     assert jitter.worst({"800 MHz": 2.9e-12, "400 MHz": 4.1e-12}) == ("400 MHz", 4.1e-12)
     assert jitter.worst({"400 MHz": 2.9e-12, "800 MHz": 4.1e-12}) == ("800 MHz", 4.1e-12)
+
+
+# CALIBRATED LOOP
+
+def test_window_p_code_follows_the_sequencer():
+    # 64 reference cycles of 20 ns: 1062 and 985 cycles, a difference of 77, and 1030 x 1024 / (77 x 1024) = 13.4
+    assert jitter.window_p_code(830e6, 770e6, 64, 1024, 1030, 20e-9) == (13, 77)
+    # twice the gain halves the code
+    assert jitter.window_p_code(860e6, 740e6, 64, 1024, 1030, 20e-9) == (6, 153)
+    # a small constant is held at one
+    assert jitter.window_p_code(830e6, 770e6, 64, 1024, 50, 20e-9) == (1, 77)
+    for up, down in ((770e6, 830e6), (810e6, 790e6), (1.2e9, 0.6e9)):
+        with pytest.raises(MeasurementError, match="calibration fails"):
+            jitter.window_p_code(up, down, 64, 1024, 1030, 20e-9)
+    for arguments in ((math.nan, 770e6, 64, 1024, 1030, 20e-9), (830e6, 770e6, 0, 1024, 1030, 20e-9),
+                      (830e6, 770e6, 64, 1024, 1030.5, 20e-9), (830e6, 770e6, 64, 1024, 1030, -20e-9)):
+        with pytest.raises(MeasurementError):
+            jitter.window_p_code(*arguments)
 
 
 # KICKED RUNS
@@ -406,15 +528,16 @@ def test_garbled_spectra_raise(parameters):
     point = tracking(parameters)
     high = np.geomspace(1e5, 20 / PERIOD, 600)
     with pytest.raises(MeasurementError, match="bandwidth"):
-        jitter.budget([jitter.Source("ring", c=C)], high, PERIOD, jitter.loop_shaping(high, parameters, point))
+        jitter.figures([jitter.Source("ring", c=C)], high, PERIOD, jitter.loop_shaping(high, parameters, point))
     for sources in ([], [jitter.Source("ring", c=C), jitter.Source("ring", c=C)], [jitter.Source("ring")],
                     [jitter.Source("ring", c=-C)], [jitter.Source("ring", c=math.nan)],
                     [jitter.Source("total", c=C)], [jitter.Source("control", c=C, gain=0.3)],
-                    [jitter.Source("control", c=C, control_psd=lambda f: 1e-15 * np.ones_like(f))],
-                    [jitter.Source("control", gain=0.3, control_psd=lambda f: np.full(3, 1e-15))],
-                    [jitter.Source("control", gain=0.3, control_psd=lambda f: np.full_like(f, -1e-15))]):
+                    [jitter.Source("control", c=C, control_white=lambda f: 1e-15 * np.ones_like(f))],
+                    [jitter.Source("control", gain=0.3, control_flicker=lambda f: np.full(3, 1e-15))],
+                    [jitter.Source("control", gain=0.3, control_white=lambda f: np.full_like(f, -1e-15))],
+                    [jitter.Source("control", gain=0.3, control_white=1e-15)]):
         with pytest.raises(MeasurementError):
-            jitter.budget(sources, GRID, PERIOD)
+            jitter.figures(sources, GRID, PERIOD)
     for figures in ({}, {"400 MHz": math.nan}, {"400 MHz": -1e-12}):
         with pytest.raises(MeasurementError):
             jitter.worst(figures)

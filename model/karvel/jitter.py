@@ -15,6 +15,8 @@ BELOW_GRID = 0.01           # largest share of the variance that may come from b
 FLOOR = 0.01                # largest |1 - H|^2 at the grid's first frequency
 TAIL_SLOPE = -1.95          # flattest log-log slope of S_x at the grid's top
 SLOPE_TOLERANCE = 1e-6      # of a log-log slope, so an exact power law reads the same on every host
+WINDOW = 200                # cycles of the average period that accumulated jitter is taken against
+ACCUMULATED = (2, 5, 10, 50)
 
 
 def finite(name, value, positive=False):
@@ -246,12 +248,16 @@ def flicker_rate(h_a, h_b, coefficient):
 
 # SPECTRA
 
+PARTS = ("flicker", "white")
+
+
 @dataclass
 class Source:
     name: str
     c: float = 0.0                                  # white, s
     k: float = 0.0                                  # flicker, S_x = k / (4 pi^2 f^3)
-    control_psd: Optional[Callable] = None          # V^2/Hz on the control node
+    control_flicker: Optional[Callable] = None      # V^2/Hz on the control node, 1/f generators
+    control_white: Optional[Callable] = None        # V^2/Hz on the control node, every other generator
     gain: float = 0.0                               # (df/dV) / f, 1/V
     edge: float = 0.0                               # rms of each output edge, independent edge to edge, s
 
@@ -262,14 +268,16 @@ class Source:
         non_negative(f"{self.name}: k", self.k)
         non_negative(f"{self.name}: edge", self.edge)
         finite(f"{self.name}: gain", self.gain)
-        if self.control_psd is not None and not callable(self.control_psd):
-            raise MeasurementError(f"{self.name}: the control PSD is not a function of frequency")
-        if (self.control_psd is None) != (self.gain == 0):
+        spectra = [psd for psd in (self.control_flicker, self.control_white) if psd is not None]
+        if any(not callable(psd) for psd in spectra):
+            raise MeasurementError(f"{self.name}: a control PSD is not a function of frequency")
+        if bool(spectra) != (self.gain != 0):
             raise MeasurementError(f"{self.name}: a control PSD needs a gain, and a gain needs a control PSD")
 
-    @property
-    def spectral(self):
-        return self.c > 0 or self.k > 0 or self.control_psd is not None
+    def spectral(self, part=None):
+        flicker = self.k > 0 or self.control_flicker is not None
+        white = self.c > 0 or self.control_white is not None
+        return {"flicker": flicker, "white": white, None: flicker or white}[part]
 
 
 def frequencies(f, least=1):
@@ -281,18 +289,63 @@ def frequencies(f, least=1):
     return f
 
 
-def time_psd(source, f):
-    """Free-running one-sided PSD of the time deviation (s^2/Hz) that one source gives. A source's edge
-    term has no place here because it is not accumulated by the oscillator."""
+def control_part(source, psd, f, part):
+    control = non_negative(f"{source.name}: {part} control PSD", psd(f))
+    if control.shape not in ((), f.shape):
+        raise MeasurementError(f"{source.name}: the {part} control PSD does not match the grid")
+    return source.gain ** 2 * control / (4 * math.pi ** 2 * f ** 2)
+
+
+def time_psd(source, f, part=None):
+    """Free-running one-sided PSD of the time deviation (s^2/Hz) that one source gives, or its flicker or
+    white part alone. A source's edge term has no place here because it is not accumulated by the
+    oscillator."""
     source.check()
     f = frequencies(f)
-    sx = source.c / (2 * math.pi ** 2 * f ** 2) + source.k / (4 * math.pi ** 2 * f ** 3)
-    if source.control_psd is not None:
-        control = non_negative(f"{source.name}: control PSD", source.control_psd(f))
-        if control.shape not in ((), f.shape):
-            raise MeasurementError(f"{source.name}: the control PSD does not match the grid")
-        sx = sx + source.gain ** 2 * control / (4 * math.pi ** 2 * f ** 2)
+    if part not in (None,) + PARTS:
+        raise MeasurementError(f"no part {part!r}; a source has flicker and white parts")
+    sx = np.zeros_like(f)
+    if part in (None, "white"):
+        sx = sx + source.c / (2 * math.pi ** 2 * f ** 2)
+        if source.control_white is not None:
+            sx = sx + control_part(source, source.control_white, f, "white")
+    if part in (None, "flicker"):
+        sx = sx + source.k / (4 * math.pi ** 2 * f ** 3)
+        if source.control_flicker is not None:
+            sx = sx + control_part(source, source.control_flicker, f, "flicker")
     return sx
+
+
+def generator_split(spectra, total="onoise_spectrum", tolerance=1e-3):
+    """Flicker and white output PSDs (V^2/Hz) from ngspice's per-generator noise spectra (V/sqrt(Hz)), keyed
+    by name. A generator is a column whose name, less its last suffix, names a device's own total, and it is
+    flicker when that suffix is 1overf. The generators must add up to the total, so a missing or foreign
+    column raises."""
+    columns = {name: finite(name, values) for name, values in spectra.items()}
+    if total not in columns:
+        raise MeasurementError(f"the noise spectra hold no {total}")
+    size = columns[total].shape
+    flicker, white = np.zeros(size), np.zeros(size)
+    found = 0
+    for name, values in columns.items():
+        if name == total or not name.startswith("onoise"):
+            continue
+        parent, separator, kind = max(name.rpartition("."), name.rpartition("_"), key=lambda parts: len(parts[0]))
+        if not separator or parent not in columns:
+            continue
+        if values.shape != size:
+            raise MeasurementError(f"{name} does not match {total}")
+        if kind == "1overf":
+            flicker += values ** 2
+        else:
+            white += values ** 2
+        found += 1
+    if not found:
+        raise MeasurementError("the noise spectra hold no generator")
+    whole = columns[total] ** 2
+    if np.any(np.abs(flicker + white - whole) > tolerance * whole):
+        raise MeasurementError(f"the generators do not add up to {total}")
+    return flicker, white
 
 
 def loop_shaping(f, parameters, point, sampling=True):
@@ -397,11 +450,59 @@ def period_jitter(f, sx, period, bandwidth=None):
     return math.sqrt(variance)
 
 
-# BUDGET
+# FIGURES OF A CLOCK
 
-def budget(sources, f, period, shaping=None):
-    """Period jitter (s) of each source, shaped by |1 - H|^2 when given, and their root sum of squares
-    under "total". An edge term adds sqrt(2) times itself, unshaped."""
+
+def structure(f, sx, period, lag):
+    """E[(x(t + lag T) - x(t))^2] (s^2), the structure function of the time deviation at a whole number of
+    periods. It is the period jitter of a clock with lag times the period."""
+    if int(lag) != lag or lag < 1:
+        raise MeasurementError(f"a lag of {lag} periods is not a whole number of one or more")
+    return period_jitter(f, sx, lag * period) ** 2
+
+
+def accumulated_weights(cycles, window=WINDOW):
+    """Weights on the edges x_j of the time error over `cycles` periods against the average period of the
+    `window` periods centred on them: (x_n - x_0) - (n / window) (x_(s + window) - x_s), s = floor((n - window) / 2)."""
+    if int(cycles) != cycles or int(window) != window or not 1 <= cycles < window:
+        raise MeasurementError(f"accumulation over {cycles} of {window} cycles needs whole numbers with 1 <= n < window")
+    cycles, window = int(cycles), int(window)
+    start = (cycles - window) // 2
+    weights = {0: -1.0, cycles: 1.0}
+    for position, weight in ((start, cycles / window), (start + window, -cycles / window)):
+        weights[position] = weights.get(position, 0.0) + weight
+    return weights
+
+
+def measures(cycles=ACCUMULATED, window=WINDOW):
+    """Edge weights of each figure: the period, the difference of successive periods, and the jitter
+    accumulated over each count of cycles."""
+    found = {"period": {0: -1.0, 1: 1.0}, "cycle_to_cycle": {0: 1.0, 1: -2.0, 2: 1.0}}
+    for count in cycles:
+        found[f"accumulated_{int(count)}"] = accumulated_weights(count, window)
+    return found
+
+
+def combination(weights, distance):
+    """Variance of sum_j w_j x_j for weights {j: w_j} that add up to zero, -1/2 sum_i sum_j w_i w_j D(|i - j|),
+    where distance(lag) gives the structure function D."""
+    weights = {int(position): float(weight) for position, weight in weights.items() if weight != 0}
+    scale = sum(abs(weight) for weight in weights.values())
+    if len(weights) < 2 or abs(sum(weights.values())) > 1e-12 * scale:
+        raise MeasurementError("edge weights must be two or more and add up to zero")
+    variance = 0.0
+    for first, one in weights.items():
+        for second, other in weights.items():
+            if first != second:
+                variance -= 0.5 * one * other * distance(abs(first - second))
+    return variance
+
+
+def figures(sources, f, period, shaping=None, cycles=ACCUMULATED, window=WINDOW):
+    """rms figures (s) in result[source][part][measure] for every source and for "total", part being
+    "total", "flicker" or "white". Measures are those of measures(), each from the time deviation shaped
+    by |1 - H|^2 when given, and time_error against an ideal clock. An edge term is white and adds
+    to each figure by its own weights."""
     sources = list(sources)
     if not sources:
         raise MeasurementError("no noise source")
@@ -413,23 +514,64 @@ def budget(sources, f, period, shaping=None):
         if shaping[0] > FLOOR:
             raise MeasurementError(f"|1 - H|^2 is {shaping[0]:.3g} at {f[0]:.4g} Hz, so the grid starts "
                                    "above the loop bandwidth")
+    weights = measures(cycles, window)
+    names = list(weights) + ["time_error"]
 
-    figures = {}
+    variances = {}
     for source in sources:
         source.check()
-        if source.name in figures or source.name == "total":
+        if source.name in variances or source.name == "total":
             raise MeasurementError(f"the source name {source.name!r} is taken")
-        if not source.spectral and source.edge == 0:
+        if not source.spectral() and source.edge == 0:
             raise MeasurementError(f"{source.name}: the source holds no noise")
-        variance = 2 * source.edge ** 2
-        if source.spectral:
-            sx = time_psd(source, f)
-            if shaping is not None:
-                sx = sx * shaping
-            variance += period_jitter(f, sx, period) ** 2
-        figures[source.name] = math.sqrt(variance)
-    figures["total"] = math.sqrt(sum(value ** 2 for value in figures.values()))
-    return figures
+        parts = {}
+        for part in PARTS:
+            found = dict.fromkeys(names, 0.0)
+            if source.spectral(part):
+                sx = time_psd(source, f, part)
+                if shaping is not None:
+                    sx = sx * shaping
+                lags = {}
+
+                def distance(lag):
+                    if lag not in lags:
+                        lags[lag] = structure(f, sx, period, lag)
+                    return lags[lag]
+                for name, each in weights.items():
+                    found[name] = combination(each, distance)
+                found["time_error"] = time_error(f, sx) ** 2
+            if part == "white" and source.edge > 0:
+                for name, each in weights.items():
+                    found[name] += source.edge ** 2 * sum(weight ** 2 for weight in each.values())
+                found["time_error"] += source.edge ** 2
+            parts[part] = found
+        parts["total"] = {name: sum(parts[part][name] for part in PARTS) for name in names}
+        variances[source.name] = parts
+    variances["total"] = {part: {name: sum(variances[source.name][part][name] for source in sources) for name in names}
+                          for part in ("total",) + PARTS}
+    return {key: {part: {name: math.sqrt(value) for name, value in values.items()} for part, values in parts.items()}
+            for key, parts in variances.items()}
+
+
+# CALIBRATED LOOP
+
+def window_p_code(up, down, window, target, constant, reference_period, limits=(40, 250), top=31):
+    """Pump code that the sequencer's window P gives. The oscillator is counted over `window` reference
+    cycles with the proportional pump forced up (frequency up, Hz), then forced down, and the code is
+    constant x target / (1024 (count_up - count_down)), truncated and held to 1..top. A difference outside
+    limits fails the calibration, so it raises."""
+    up, down = (float(finite(name, value, positive=True)) for name, value in (("up", up), ("down", down)))
+    period = float(finite("reference period", reference_period, positive=True))
+    for name, value in (("window", window), ("target", target), ("constant", constant)):
+        if int(value) != value or value < 1:
+            raise MeasurementError(f"the {name} {value} is not a whole number of one or more")
+    span = int(window) * period
+    delta = math.floor(up * span) - math.floor(down * span)
+    if not limits[0] <= delta <= limits[1]:
+        raise MeasurementError(f"window P counts a difference of {delta}, outside {limits[0]} to {limits[1]}, "
+                               "so the calibration fails")
+    quotient = (int(constant) * int(target)) // (delta * 1024)
+    return min(max(quotient, 1), top), delta
 
 
 def time_error(f, sx):
