@@ -44,7 +44,7 @@ WINDOWS = (8.5e-9, 7e-9, 5e-9, 4e-9)   # per quarter of the bands, two periods o
 STEPS = 200                 # time steps a period
 KICK_START = 15e-9          # bias, v_to_i and the starve nodes settled
 KICKS = 20
-KICK_SPACING = 3            # periods between kicks on a ring node
+KICK_SPACING = 3            # least periods between kicks on a ring node
 KICK_SETTLE = 2             # periods after a kick before its lasting shift is read
 KICK_CHARGE = 2e-15         # about 2% of a phase node's charge swing
 KICK_RISE = 5e-12
@@ -405,7 +405,17 @@ def kick_source(name, node, times, charge):
 
 
 def ring_kicks(period):
-    return [KICK_START + (index * KICK_SPACING + (ORDER * index % KICKS) / KICKS) * period for index in range(KICKS)]
+    """Kick j lands at phase (ORDER j mod KICKS) / KICKS, at least KICK_SPACING periods after kick j - 1, so
+    that every reading window holds one whole period or more."""
+    times, position = [], 0.0
+    for index in range(KICKS):
+        phase = (ORDER * index % KICKS) / KICKS
+        if index:
+            position += KICK_SPACING + (phase - position) % 1.0
+        else:
+            position = phase
+        times.append(KICK_START + position * period)
+    return times
 
 
 def buffer_kicks(period, nodes):
