@@ -132,10 +132,10 @@ C {lab_pin.sym} 1220 800 0 0 {name=l71 lab=vss}
 T {holds the loop off} 1160 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=M37 W=1 L=2 nf=1 mult=25 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 830 0 0 {name=l72 lab=starve_n}
-C {lab_pin.sym} 1580 800 0 0 {name=l73 lab=falling_mirror}
+C {lab_pin.sym} 1580 800 0 0 {name=l73 lab=falling_filtered}
 C {lab_pin.sym} 1620 770 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 1620 800 0 0 {name=l75 lab=vdd}
-T {3.1x the loop current} 1560 850 0 0 0.2 0.2 {}
+T {3.1x the loop current, gate filtered} 1560 850 0 0 0.2 0.2 {}
 T {CONTROL PATH} -40 1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1200 0 0 {name=M51 W=5 L=0.6 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l76 lab=control_mirror}
@@ -225,10 +225,10 @@ C {lab_pin.sym} 1820 1600 0 0 {name=l129 lab=vss}
 T {long, so M67 copies well at 1 V} 1760 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=M67 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1570 0 0 {name=l130 lab=starve_n}
-C {lab_pin.sym} 1980 1600 0 0 {name=l131 lab=reference_sink}
+C {lab_pin.sym} 1980 1600 0 0 {name=l131 lab=reference_filtered}
 C {lab_pin.sym} 2020 1630 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 2020 1600 0 0 {name=l133 lab=vss}
-T {takes the reference current} 1960 1650 0 0 0.2 0.2 {}
+T {takes the reference current, gate filtered} 1960 1650 0 0 0.2 0.2 {}
 T {OUTPUT MIRRORS} -40 1840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M71 W=1.7 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 0 {name=l134 lab=starve_n}
@@ -340,8 +340,8 @@ C {capa.sym} 1800 2800 0 0 {name=Cw10 value=2.12f m=1}
 C {lab_pin.sym} 1800 2770 0 0 {name=l196 lab=falling_mirror}
 C {lab_pin.sym} 1800 2830 0 0 {name=l197 lab=vss}
 T {12 um x 0.177 fF/um} 1760 2850 0 0 0.2 0.2 {}
-T {FIXED-CURRENT FILTER} -40 3040 0 0 0.3 0.3 {}
-T {The constant-gm share reaches M13 through a 10 kHz low-pass, which keeps the bias block's noise out of the ring.\nR6 is shorted until the bias current has charged the timer for about 1 us, so cold start and relock keep their time.} -40 3080 0 0 0.25 0.25 {}
+T {FIXED-CURRENT FILTERS} -40 3040 0 0 0.3 0.3 {}
+T {M13, M37 and M67 take their gates through 10 kHz low-passes, which keep the noise of the bias block, the Vgs/R loop\nand the reference path out of the ring. R6, R7 and R8 are shorted until the bias current has charged the timer for\nabout 1 us, so cold start and relock keep their time.} -40 3080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 3200 0 0 {name=R6 W=0.35 L=4800 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 3170 0 0 {name=l200 lab=bias}
 C {lab_pin.sym} 0 3230 0 0 {name=l201 lab=bias_filtered}
@@ -353,18 +353,18 @@ C {lab_pin.sym} 180 3200 0 0 {name=l204 lab=bias_filtered}
 C {lab_pin.sym} 220 3230 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 220 3200 0 0 {name=l206 lab=vdd}
 T {3.4 pF to vdd, so supply noise reaches the gate and source alike} 160 3250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 3200 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 3200 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 3170 0 0 {name=l207 lab=bias}
 C {lab_pin.sym} 380 3200 0 0 {name=l208 lab=filter_off}
 C {lab_pin.sym} 420 3230 0 0 {name=l209 lab=bias_filtered}
 C {lab_pin.sym} 420 3200 0 0 {name=l210 lab=vss}
-T {shorts R6 near the operating point} 360 3250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 3200 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt, so body effect at 0.6 to 1 V leaves it on at ss} 360 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3200 0 0 {name=M16 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 3170 0 0 {name=l211 lab=bias}
 C {lab_pin.sym} 580 3200 0 0 {name=l212 lab=filter_on}
 C {lab_pin.sym} 620 3230 0 0 {name=l213 lab=bias_filtered}
 C {lab_pin.sym} 620 3200 0 0 {name=l214 lab=vdd}
-T {shorts R6 near vdd at start} 560 3250 0 0 0.2 0.2 {}
+T {lvt, shorts R6 near vdd at start} 560 3250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 3200 0 0 {name=M17 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 3170 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 780 3200 0 0 {name=l216 lab=bias}
@@ -407,3 +407,49 @@ C {lab_pin.sym} 1980 3200 0 0 {name=l240 lab=filter_off}
 C {lab_pin.sym} 2020 3230 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 2020 3200 0 0 {name=l242 lab=vss}
 T {minimum inverter} 1960 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3400 0 0 {name=R7 W=0.35 L=4800 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3370 0 0 {name=l260 lab=falling_mirror}
+C {lab_pin.sym} 0 3430 0 0 {name=l261 lab=falling_filtered}
+C {lab_pin.sym} -20 3400 0 0 {name=l262 lab=vss}
+T {4.8 Mohm, about 10 kHz with M24} -40 3450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3400 0 0 {name=M24 W=40 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3370 0 0 {name=l263 lab=vdd}
+C {lab_pin.sym} 180 3400 0 0 {name=l264 lab=falling_filtered}
+C {lab_pin.sym} 220 3430 0 0 {name=l265 lab=vdd}
+C {lab_pin.sym} 220 3400 0 0 {name=l266 lab=vdd}
+T {3.4 pF to vdd, as M14} 160 3450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 3400 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 3370 0 0 {name=l267 lab=falling_mirror}
+C {lab_pin.sym} 380 3400 0 0 {name=l268 lab=filter_off}
+C {lab_pin.sym} 420 3430 0 0 {name=l269 lab=falling_filtered}
+C {lab_pin.sym} 420 3400 0 0 {name=l270 lab=vss}
+T {lvt, as M15} 360 3450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3400 0 0 {name=M26 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 3370 0 0 {name=l271 lab=falling_mirror}
+C {lab_pin.sym} 580 3400 0 0 {name=l272 lab=filter_on}
+C {lab_pin.sym} 620 3430 0 0 {name=l273 lab=falling_filtered}
+C {lab_pin.sym} 620 3400 0 0 {name=l274 lab=vdd}
+T {lvt, as M16} 560 3450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 3400 0 0 {name=R8 W=0.35 L=4800 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 3370 0 0 {name=l275 lab=reference_sink}
+C {lab_pin.sym} 800 3430 0 0 {name=l276 lab=reference_filtered}
+C {lab_pin.sym} 780 3400 0 0 {name=l277 lab=vss}
+T {4.8 Mohm, about 10 kHz with M27} 760 3450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3400 0 0 {name=M27 W=40 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 3370 0 0 {name=l278 lab=vss}
+C {lab_pin.sym} 980 3400 0 0 {name=l279 lab=reference_filtered}
+C {lab_pin.sym} 1020 3430 0 0 {name=l280 lab=vss}
+C {lab_pin.sym} 1020 3400 0 0 {name=l281 lab=vss}
+T {3.4 pF to vss, where M67's source sits} 960 3450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 3400 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 3370 0 0 {name=l282 lab=reference_sink}
+C {lab_pin.sym} 1180 3400 0 0 {name=l283 lab=filter_off}
+C {lab_pin.sym} 1220 3430 0 0 {name=l284 lab=reference_filtered}
+C {lab_pin.sym} 1220 3400 0 0 {name=l285 lab=vss}
+T {lvt, as M15} 1160 3450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 3400 0 0 {name=M29 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 3370 0 0 {name=l286 lab=reference_sink}
+C {lab_pin.sym} 1380 3400 0 0 {name=l287 lab=filter_on}
+C {lab_pin.sym} 1420 3430 0 0 {name=l288 lab=reference_filtered}
+C {lab_pin.sym} 1420 3400 0 0 {name=l289 lab=vdd}
+T {lvt, as M16} 1360 3450 0 0 0.2 0.2 {}

@@ -41,7 +41,7 @@ SETTLE_CONTROL = 9e-9
 WINDOWS = (8.5e-9, 7e-9, 5e-9, 4e-9)   # per quarter of the bands, two periods or more at ss and 125 C
 
 # KICKS
-STEPS = 200                 # time steps a period
+STEPS = 150                 # time steps a period; h within 2% rms of 200 a period at 800 MHz
 KICK_START = 15e-9          # bias, v_to_i and the starve nodes settled
 KICKS = 20
 KICK_SPACING = 3            # least periods between kicks on a ring node

@@ -223,6 +223,11 @@ xvtoi vdd 0 control enable bias_oscillator trim0 trim1 trim2 0 0 0 0 starve_p st
 START_ENABLE = 50e-9     # the start-up deck raises enable here
 START_STOP = 3e-6
 START_SHARE = 1e-3       # settled: a ring foot within this share of its current at the end
+FILTERS = [("bias_oscillator", "xvtoi.bias_filtered"), ("xvtoi.falling_mirror", "xvtoi.falling_filtered"),
+           ("xvtoi.reference_sink", "xvtoi.reference_filtered")]   # v_to_i's gate filters, from and to
+
+
+FILTER_NODES = " ".join(f"v({node})" for pair in FILTERS for node in pair)
 
 
 def startup_deck(header, vdd):
@@ -246,13 +251,13 @@ xheads vdd starve_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 m=6
 xfoot probe starve_n 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.6 nf=2
 vprobe probe 0 0.5
 .options method=trap klu
-.save v(enable) v(xvtoi.filter_on) v(bias_oscillator) v(xvtoi.bias_filtered) i(vprobe)
+.save v(enable) v(xvtoi.filter_on) {FILTER_NODES} i(vprobe)
 .tran 1n {START_STOP:.4e} 0 2n
 .control
 set wr_vecnames
 set wr_singlescale
 run
-wrdata startup.dat v(enable) v(xvtoi.filter_on) v(bias_oscillator) v(xvtoi.bias_filtered) i(vprobe)
+wrdata startup.dat v(enable) v(xvtoi.filter_on) {FILTER_NODES} i(vprobe)
 .endc
 .end
 """
@@ -260,7 +265,7 @@ wrdata startup.dat v(enable) v(xvtoi.filter_on) v(bias_oscillator) v(xvtoi.bias_
 
 def startup(vdd):
     """Time from enable until a ring foot's current stays within START_SHARE of its end value, the time the
-    fixed-current filter engages, and the step the filter then holds between its ends."""
+    gate filters engage, and the largest step that a filter then holds between its ends."""
     folder = simulate("startup", startup_deck(Path(os.environ["SIGNOFF_HEADER"]).read_text(), vdd))
     path = folder / "startup.dat"
     with open(path) as file:
@@ -278,7 +283,7 @@ def startup(vdd):
     settled = time[np.nonzero(outside)[0][-1] + 1] if outside.any() else time[0]
     if settled > 0.9 * START_STOP:
         raise MeasurementError("the ring's current has not settled by the end of the start-up run")
-    step = np.interp(engaged[0], time, column["v(bias_oscillator)"] - column["v(xvtoi.bias_filtered)"])
+    step = max(abs(np.interp(engaged[0], time, column[f"v({source})"] - column[f"v({gate})"])) for source, gate in FILTERS)
     print(f"startup_current_ns = {(settled - enabled[0]) * 1e9:.1f}")
     print(f"filter_engage_ns = {(engaged[0] - enabled[0]) * 1e9:.1f}")
     print(f"filter_step_mv = {abs(step) * 1e3:.4f}")

@@ -81,6 +81,22 @@ def test_kicks_at_one_phase_are_averaged():
     assert h == pytest.approx(known_h(np.arange(20) / 20), rel=1e-9, abs=0)
 
 
+def test_kicks_drawn_together_are_read_as_one():
+    phases = np.arange(20) / 20
+    values = known_h(phases)
+    # the ring's drift moves kick 7 to within 1e-4 of kick 6, and kick 0 to just below a whole period
+    moved = phases.copy()
+    moved[7] = phases[6] + 1e-4
+    moved[0] = 1 - 5e-5
+    shifts = values * 1e-15
+    shifts[7] = known_h(phases[6]) * 1e-15 * 1.2
+    h = jitter.impulse_sensitivity(moved, shifts, 1e-15, points=40)
+    assert np.max(np.abs(h)) < 1.2 * np.max(np.abs(values))
+    assert h[0] == pytest.approx(known_h(0.0), rel=0.02, abs=0)
+    # a lone kick keeps its own value
+    assert h[30] == pytest.approx(known_h(0.75), rel=0.02, abs=0)
+
+
 def test_white_rate_against_its_analytic_value():
     h = known_h(np.arange(64) / 64)
     psd = 4e-24

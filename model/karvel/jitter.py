@@ -9,6 +9,7 @@ from .edges import MeasurementError, crossings
 
 MINIMUM_KICKS = 20
 WIDEST_GAP = 0.25           # of a period, between neighbouring kicks
+NEAREST = 0.01              # of a period: kicks closer than this are read as one phase
 TOP = 10.0                  # the grid must reach this many times 1/T
 BOTTOM = 0.05               # and start below this many times 1/T
 BELOW_GRID = 0.01           # largest share of the variance that may come from below the grid
@@ -68,7 +69,9 @@ def periodic_spline(knots, values, points):
 
 def impulse_sensitivity(kick_phases, shifts, charge, points=64):
     """h (s/C) on points uniform phases from 0, from the lasting edge shift after each charge kick.
-    Kicks at the same phase are averaged, so a bench can kick both ways to cancel the second order."""
+    Kicks at the same phase, or within NEAREST of a period of each other, are averaged, so a bench can kick
+    both ways to cancel the second order, and two kicks that the ring's drift has brought together do not
+    bend the spline."""
     phases = finite("kick phases", kick_phases).ravel()
     shifts = finite("shifts", shifts).ravel()
     charge = finite("charge", charge).ravel()
@@ -89,9 +92,18 @@ def impulse_sensitivity(kick_phases, shifts, charge, points=64):
 
     sensitivity = shifts / charge
     order = np.argsort(phases, kind="stable")
-    phases, sensitivity = phases[order], sensitivity[order]
-    knots, where = np.unique(np.round(phases, 12), return_inverse=True)
-    values = np.bincount(where, weights=sensitivity) / np.bincount(where)
+    groups = []
+    for phase, value in zip(phases[order], sensitivity[order]):
+        if groups and phase - groups[-1][-1][0] < NEAREST:
+            groups[-1].append((phase, value))
+        else:
+            groups.append([(phase, value)])
+    if len(groups) > 1 and groups[0][0][0] + 1.0 - groups[-1][-1][0] < NEAREST:
+        groups[0] = [(phase - 1.0, value) for phase, value in groups.pop()] + groups[0]
+    knots = np.array([np.mean([phase for phase, _ in group]) % 1.0 for group in groups])
+    values = np.array([np.mean([value for _, value in group]) for group in groups])
+    order = np.argsort(knots)
+    knots, values = knots[order], values[order]
     gaps = np.diff(np.append(knots, knots[0] + 1.0))
     if gaps.max() > WIDEST_GAP:
         raise MeasurementError(f"a gap of {gaps.max():.3f} of a period between kicks, wider than {WIDEST_GAP}")
