@@ -82,12 +82,12 @@ C {lab_pin.sym} 180 400 0 0 {name=l38 lab=enable}
 C {lab_pin.sym} 220 370 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 220 400 0 0 {name=l40 lab=vdd}
 T {holds the mirror off} 160 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M13 W=1 L=2 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M13 W=1 L=2 nf=1 mult=45 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 430 0 0 {name=l41 lab=starve_n}
 C {lab_pin.sym} 380 400 0 0 {name=l42 lab=bias_filtered}
 C {lab_pin.sym} 420 370 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 420 400 0 0 {name=l44 lab=vdd}
-T {1.9x the bias current, gate filtered} 360 450 0 0 0.2 0.2 {}
+T {5.6x the bias current, gate filtered} 360 450 0 0 0.2 0.2 {}
 T {FIXED CURRENT, FALLING SHARE (VGS OVER R)} -40 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M31 W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l45 lab=falling_gate}
@@ -130,12 +130,12 @@ C {lab_pin.sym} 1180 800 0 0 {name=l69 lab=enable_b}
 C {lab_pin.sym} 1220 830 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l71 lab=vss}
 T {holds the loop off} 1160 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=M37 W=1 L=2 nf=1 mult=25 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=M37 W=1 L=2 nf=1 mult=75 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 830 0 0 {name=l72 lab=starve_n}
 C {lab_pin.sym} 1580 800 0 0 {name=l73 lab=falling_filtered}
 C {lab_pin.sym} 1620 770 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 1620 800 0 0 {name=l75 lab=vdd}
-T {3.1x the loop current, gate filtered} 1560 850 0 0 0.2 0.2 {}
+T {9.4x the loop current, gate filtered} 1560 850 0 0 0.2 0.2 {}
 T {CONTROL PATH} -40 1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1200 0 0 {name=M51 W=5 L=0.6 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l76 lab=control_mirror}
@@ -160,12 +160,12 @@ C {lab_pin.sym} 580 1200 0 0 {name=l88 lab=control_mirror}
 C {lab_pin.sym} 620 1170 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 620 1200 0 0 {name=l90 lab=vdd}
 T {wide, low Vsg for M51 headroom} 560 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=M54 W=20 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=M54 W=20 L=0.5 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1230 0 0 {name=l91 lab=starve_n}
 C {lab_pin.sym} 780 1200 0 0 {name=l92 lab=control_mirror}
 C {lab_pin.sym} 820 1170 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 820 1200 0 0 {name=l94 lab=vdd}
-T {matches M53} 760 1250 0 0 0.2 0.2 {}
+T {three of M53} 760 1250 0 0 0.2 0.2 {}
 T {MID-CONTROL REFERENCE} -40 1440 0 0 0.3 0.3 {}
 T {The same current is taken away at vdd/2, so the middle of the usable control range gives the fixed current alone.} -40 1480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M61 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -216,32 +216,32 @@ C {lab_pin.sym} 1620 1630 0 0 {name=l122 lab=reference_sink}
 C {lab_pin.sym} 1580 1600 0 0 {name=l123 lab=reference_mirror}
 C {lab_pin.sym} 1620 1570 0 0 {name=l124 lab=vdd}
 C {lab_pin.sym} 1620 1600 0 0 {name=l125 lab=vdd}
-T {matches M54} 1560 1650 0 0 0.2 0.2 {}
+T {matches one finger of M54} 1560 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=M66 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1570 0 0 {name=l126 lab=reference_sink}
 C {lab_pin.sym} 1780 1600 0 0 {name=l127 lab=reference_sink}
 C {lab_pin.sym} 1820 1630 0 0 {name=l128 lab=vss}
 C {lab_pin.sym} 1820 1600 0 0 {name=l129 lab=vss}
 T {long, so M67 copies well at 1 V} 1760 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=M67 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=M67 W=4 L=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1570 0 0 {name=l130 lab=starve_n}
 C {lab_pin.sym} 1980 1600 0 0 {name=l131 lab=reference_filtered}
 C {lab_pin.sym} 2020 1630 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 2020 1600 0 0 {name=l133 lab=vss}
-T {takes the reference current, gate filtered} 1960 1650 0 0 0.2 0.2 {}
+T {takes three times the reference current, gate filtered} 1960 1650 0 0 0.2 0.2 {}
 T {OUTPUT MIRRORS} -40 1840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M71 W=1.7 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M71 W=1.7 L=0.6 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 0 {name=l134 lab=starve_n}
 C {lab_pin.sym} -20 2000 0 0 {name=l135 lab=starve_n}
 C {lab_pin.sym} 20 2030 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 20 2000 0 0 {name=l137 lab=vss}
-T {1:8 to the ring feet with every segment on} -40 2050 0 0 0.2 0.2 {}
+T {1:2.7 to each ring foot with every segment on, three times the current for a third of the relative noise} -40 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=M72 W=4 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1970 0 0 {name=l138 lab=starve_p}
 C {lab_pin.sym} 180 2000 0 0 {name=l139 lab=starve_n}
 C {lab_pin.sym} 220 2030 0 0 {name=l140 lab=vss}
 C {lab_pin.sym} 220 2000 0 0 {name=l141 lab=vss}
-T {twice M71, so starve_p settles fast} 160 2050 0 0 0.2 0.2 {}
+T {2.35 times one finger of M71} 160 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2000 0 0 {name=M73 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 2030 0 0 {name=l142 lab=starve_p}
 C {lab_pin.sym} 380 2000 0 0 {name=l143 lab=starve_p}
@@ -262,37 +262,37 @@ C {lab_pin.sym} 820 2000 0 0 {name=l153 lab=vss}
 T {holds the ring feet off} 760 2050 0 0 0.2 0.2 {}
 T {TRIM} -40 2240 0 0 0.3 0.3 {}
 T {A segment beside M71 is on while its trim bit is low and takes a share of the diode current from the ring mirrors.\nThe trim scales the fixed and control currents together, so the control current keeps its share at every trim code.\nEach segment is switched at its source. A pass gate on its gate could not reach starve_n at ss and -40 C.} -40 2280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=M81 W=0.42 L=7.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=M81 W=0.42 L=7.2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l154 lab=starve_n}
 C {lab_pin.sym} -20 2400 0 0 {name=l155 lab=starve_n}
 C {lab_pin.sym} 20 2430 0 0 {name=l156 lab=segment0}
 C {lab_pin.sym} 20 2400 0 0 {name=l157 lab=vss}
 T {long, about 2% of M71} -40 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2400 0 0 {name=M82 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2400 0 0 {name=M82 W=0.42 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2370 0 0 {name=l158 lab=segment0}
 C {lab_pin.sym} 180 2400 0 0 {name=l159 lab=trim0_b}
 C {lab_pin.sym} 220 2430 0 0 {name=l160 lab=vss}
 C {lab_pin.sym} 220 2400 0 0 {name=l161 lab=vss}
 T {full gate drive at any corner} 160 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=M83 W=0.42 L=7.2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=M83 W=0.42 L=7.2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2370 0 0 {name=l162 lab=starve_n}
 C {lab_pin.sym} 580 2400 0 0 {name=l163 lab=starve_n}
 C {lab_pin.sym} 620 2430 0 0 {name=l164 lab=segment1}
 C {lab_pin.sym} 620 2400 0 0 {name=l165 lab=vss}
 T {binary weight} 560 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=M84 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=M84 W=0.42 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 0 {name=l166 lab=segment1}
 C {lab_pin.sym} 780 2400 0 0 {name=l167 lab=trim1_b}
 C {lab_pin.sym} 820 2430 0 0 {name=l168 lab=vss}
 C {lab_pin.sym} 820 2400 0 0 {name=l169 lab=vss}
 T {full gate drive at any corner} 760 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M85 W=0.42 L=7.2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M85 W=0.42 L=7.2 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l170 lab=starve_n}
 C {lab_pin.sym} 1180 2400 0 0 {name=l171 lab=starve_n}
 C {lab_pin.sym} 1220 2430 0 0 {name=l172 lab=segment2}
 C {lab_pin.sym} 1220 2400 0 0 {name=l173 lab=vss}
 T {binary weight} 1160 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2400 0 0 {name=M86 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2400 0 0 {name=M86 W=0.42 L=0.15 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2370 0 0 {name=l174 lab=segment2}
 C {lab_pin.sym} 1380 2400 0 0 {name=l175 lab=trim2_b}
 C {lab_pin.sym} 1420 2430 0 0 {name=l176 lab=vss}
@@ -453,3 +453,9 @@ C {lab_pin.sym} 1380 3400 0 0 {name=l287 lab=filter_on}
 C {lab_pin.sym} 1420 3430 0 0 {name=l288 lab=reference_filtered}
 C {lab_pin.sym} 1420 3400 0 0 {name=l289 lab=vdd}
 T {lvt, as M16} 1360 3450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2000 0 0 {name=M30 W=11 L=11 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1970 0 0 {name=l300 lab=vss}
+C {lab_pin.sym} 1580 2000 0 0 {name=l301 lab=starve_n}
+C {lab_pin.sym} 1620 2030 0 0 {name=l302 lab=vss}
+C {lab_pin.sym} 1620 2000 0 0 {name=l303 lab=vss}
+T {1 pF, keeps starve_n's pole near 70 MHz with M71 tripled} 1560 2050 0 0 0.2 0.2 {}

@@ -33,6 +33,8 @@ RTL = ROOT / "rtl"
 
 # LOCK SEARCH
 SEARCH_STEPS = 50           # time steps a period of the fastest band
+FASTEST = 1.2e9             # the top band at mid-control, fast corner
+REACH = 1.3                 # highest frequency of a band's trims and controls against its own at trim 4 and mid-control
 WARM_UP = 6e-9
 SETTLE_FIRST = 15e-9       # bias and v_to_i from their DC point
 SETTLE_BAND = 3e-9
@@ -214,6 +216,8 @@ class Simulator:
             _, status, usage = os.wait4(process.pid, 0)
         with self.lock:
             self.cpu[stage] = self.cpu.get(stage, 0.0) + usage.ru_utime + usage.ru_stime
+            with open(self.folder / "cpu.csv", "a") as record:
+                record.write(f"{name},{stage},{usage.ru_utime + usage.ru_stime:.1f}\n")
         text = log.read_text(errors="replace")
         if os.waitstatus_to_exitcode(status) != 0 or FAILURE.search(text):
             raise SimulationError(f"ngspice failed on {path}; see {log}")
@@ -333,12 +337,13 @@ def sweep(points, settles):
     return steps, windows, time + 0.5e-9
 
 
-def measure(corner, simulator, runs):
-    """runs: name -> (points, settles); returns name -> frequencies (Hz)."""
+def measure(corner, simulator, runs, fastest=None):
+    """runs: name -> (points, settles); returns name -> frequencies (Hz). fastest gives each run's highest
+    frequency where it is known, so that the time step follows it."""
     jobs, shapes = [], {}
     for name, (points, settles) in runs.items():
         steps, windows, stop = sweep(points, settles)
-        step = 1 / (SEARCH_STEPS * 1.2e9)
+        step = 1 / (SEARCH_STEPS * (fastest or {}).get(name, FASTEST))
         jobs.append((name, oscillator_deck(corner, f"Karvel jitter bench, lock search {name}", steps, stop, step,
                                            ["v(out_p)", "v(out_n)"], f"{name}.dat"), "search"))
         shapes[name] = windows
@@ -361,7 +366,8 @@ def lock_points(corner, simulator, forced):
     chosen = {ratio: search(lambda band, trim: at_middle[band], ratio * REFERENCE)[0] for ratio in RATIOS}
     runs = {f"search_trims_n{ratio}": ([(chosen[ratio], trim, middle) for trim in range(TRIMS)], [SETTLE_FIRST] + [SETTLE_TRIM] * (TRIMS - 1))
             for ratio in RATIOS}
-    found = measure(corner, simulator, runs)
+    fastest = {f"search_{kind}_n{ratio}": REACH * at_middle[chosen[ratio]] for ratio in RATIOS for kind in ("trims", "gain")}
+    found = measure(corner, simulator, runs, fastest)
     picks = {}
     for ratio in RATIOS:
         trims = dict(zip(range(TRIMS), found[f"search_trims_n{ratio}"]))
@@ -380,7 +386,7 @@ def lock_points(corner, simulator, forced):
     runs = {f"search_gain_n{ratio}": ([(*picks[ratio], control) for control in [down] + controls + [up]],
                                       [SETTLE_FIRST, SETTLE_TRIM, SETTLE_CONTROL, SETTLE_CONTROL, SETTLE_TRIM])
             for ratio in RATIOS}
-    found = measure(corner, simulator, runs)
+    found = measure(corner, simulator, runs, fastest)
     points = {}
     for ratio in RATIOS:
         frequencies = found[f"search_gain_n{ratio}"]

@@ -30,9 +30,9 @@ EDGE = 100e-12
 # and at control vdd - 0.5 V and trim 7 (highest). Found by `ring_alone.py currents` on their schematics.
 # The bench cannot see those blocks, so renew the table whenever either of them changes.
 CURRENTS = {
-    "tt": (1.8, 27.0, 41.461e-6, 58.833e-6),
-    "ss": (1.71, 125.0, 37.439e-6, 50.082e-6),
-    "ff": (1.89, -40.0, 46.329e-6, 70.201e-6),
+    "tt": (1.8, 27.0, 124.382e-6, 176.498e-6),
+    "ss": (1.71, 125.0, 112.352e-6, 150.280e-6),
+    "ff": (1.89, -40.0, 138.987e-6, 210.604e-6),
 }
 
 
@@ -81,16 +81,17 @@ def device(name, drain, gate, source, body, model, width, length, count=1):
 def starve_bias():
     """Output stage of v_to_i: the starve_n diode with its trim segments and the starve_p mirror as drawn there,
     and its current sources and enable pulls held off, so the starve nodes carry their junctions."""
-    lines = [device("xdiode", "starve_n", "starve_n", "0", "0", "nfet_01v8", 1.7, 0.6),
+    lines = [device("xdiode", "starve_n", "starve_n", "0", "0", "nfet_01v8", 1.7, 0.6, 3),
              device("xmirror", "starve_p", "starve_n", "0", "0", "nfet_01v8", 4, 0.6),
-             device("xload", "starve_p", "starve_p", "vdd", "vdd", "pfet_01v8_lvt", 4, 0.35)]
+             device("xload", "starve_p", "starve_p", "vdd", "vdd", "pfet_01v8_lvt", 4, 0.35),
+             device("xcapacitor", "0", "starve_n", "0", "0", "nfet_01v8", 11, 11)]
     for bit in range(3):
-        lines += [device(f"xsegment{bit}", "starve_n", "starve_n", f"segment{bit}", "0", "nfet_01v8", 0.42, 7.2, 2 ** bit),
-                  device(f"xswitch{bit}", f"segment{bit}", f"trim{bit}_b", "0", "0", "nfet_01v8", 0.42, 0.15)]
-    lines += [device("xsource_bias", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8", 1, 2, 15),
-              device("xsource_falling", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8_lvt", 1, 2, 25),
-              device("xsource_control", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8_lvt", 20, 0.5),
-              device("xsink_reference", "starve_n", "0", "0", "0", "nfet_01v8", 4, 2),
+        lines += [device(f"xsegment{bit}", "starve_n", "starve_n", f"segment{bit}", "0", "nfet_01v8", 0.42, 7.2, 3 * 2 ** bit),
+                  device(f"xswitch{bit}", f"segment{bit}", f"trim{bit}_b", "0", "0", "nfet_01v8", 0.42, 0.15, 3)]
+    lines += [device("xsource_bias", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8", 1, 2, 45),
+              device("xsource_falling", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8_lvt", 1, 2, 75),
+              device("xsource_control", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8_lvt", 20, 0.5, 3),
+              device("xsink_reference", "starve_n", "0", "0", "0", "nfet_01v8", 4, 2, 3),
               device("xpull_p", "starve_p", "vdd", "vdd", "vdd", "pfet_01v8", 1, 0.15),
               device("xpull_n", "starve_n", "0", "0", "0", "nfet_01v8", 1, 0.15),
               "cw_starve_p starve_p 0 2.65f",
