@@ -6,7 +6,6 @@ import resource
 import subprocess
 import sys
 import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -870,7 +869,7 @@ def figures_of(text, names, where):
     return result
 
 
-def tracking_loop(corner, point, found):
+def tracking_loop(point, found):
     """The loop in tracking at the lock point, as analysis.Operating, from the loop deck's figures."""
     f = REFERENCE * point["ratio"]
     omega = 2 * math.pi * 1e8
@@ -1182,7 +1181,7 @@ def main(checks_only=False):
         if checks_only:
             return finish(simulator, report)
 
-        loops = {ratio: tracking_loop(corner, point, figures_of(logs[f"n{ratio}_loop"], LOOP_FIGURES, f"loop at N = {ratio}"))
+        loops = {ratio: tracking_loop(point, figures_of(logs[f"n{ratio}_loop"], LOOP_FIGURES, f"loop at N = {ratio}"))
                  for ratio, point in points.items()}
 
         # DEVICE NOISE AND THE FILTER
