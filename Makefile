@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist test signoff parameters logic loop-full spread-drift plots clean
+.PHONY: all setup netlist test signoff parameters logic loop-full spread-drift jitter-checks plots clean
 
 all: netlist
 
@@ -45,6 +45,11 @@ loop-full: netlist layout
 
 spread-drift: netlist layout
 	signoff sim benches/records.toml spread_drift --corner $(CORNER)
+
+# The jitter bench's sign and symmetry kicks at the corners where CI skips them
+CHECK_CORNER ?= ss,ff
+jitter-checks: netlist layout
+	signoff sim benches/records.toml jitter_checks --corner $(CHECK_CORNER)
 
 # The plots in doc/ are generated from the last whole sign-off run and committed with these rules
 RUN ?= build/signoff/karvel/spec

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from karvel.edges import MeasurementError  # noqa: E402
+from karvel.edges import MeasurementError, crossings  # noqa: E402
 from karvel.ring import window_frequencies  # noqa: E402
 from karvel.swing import weakest, window_swings  # noqa: E402
 
@@ -30,9 +30,9 @@ EDGE = 100e-12
 # and at control vdd - 0.5 V and trim 7 (highest). Found by `ring_alone.py currents` on their schematics.
 # The bench cannot see those blocks, so renew the table whenever either of them changes.
 CURRENTS = {
-    "tt": (1.8, 27.0, 41.461e-6, 58.833e-6),
-    "ss": (1.71, 125.0, 37.439e-6, 50.082e-6),
-    "ff": (1.89, -40.0, 46.329e-6, 70.201e-6),
+    "tt": (1.8, 27.0, 124.382e-6, 176.498e-6),
+    "ss": (1.71, 125.0, 112.352e-6, 150.280e-6),
+    "ff": (1.89, -40.0, 138.987e-6, 210.604e-6),
 }
 
 
@@ -81,16 +81,17 @@ def device(name, drain, gate, source, body, model, width, length, count=1):
 def starve_bias():
     """Output stage of v_to_i: the starve_n diode with its trim segments and the starve_p mirror as drawn there,
     and its current sources and enable pulls held off, so the starve nodes carry their junctions."""
-    lines = [device("xdiode", "starve_n", "starve_n", "0", "0", "nfet_01v8", 1.7, 0.6),
+    lines = [device("xdiode", "starve_n", "starve_n", "0", "0", "nfet_01v8", 1.7, 0.6, 3),
              device("xmirror", "starve_p", "starve_n", "0", "0", "nfet_01v8", 4, 0.6),
-             device("xload", "starve_p", "starve_p", "vdd", "vdd", "pfet_01v8_lvt", 4, 0.35)]
+             device("xload", "starve_p", "starve_p", "vdd", "vdd", "pfet_01v8_lvt", 4, 0.35),
+             device("xcapacitor", "0", "starve_n", "0", "0", "nfet_01v8", 11, 11)]
     for bit in range(3):
-        lines += [device(f"xsegment{bit}", "starve_n", "starve_n", f"segment{bit}", "0", "nfet_01v8", 0.42, 7.2, 2 ** bit),
-                  device(f"xswitch{bit}", f"segment{bit}", f"trim{bit}_b", "0", "0", "nfet_01v8", 0.42, 0.15)]
-    lines += [device("xsource_bias", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8", 1, 2, 15),
-              device("xsource_falling", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8_lvt", 1, 2, 25),
-              device("xsource_control", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8_lvt", 20, 0.5),
-              device("xsink_reference", "starve_n", "0", "0", "0", "nfet_01v8", 4, 2),
+        lines += [device(f"xsegment{bit}", "starve_n", "starve_n", f"segment{bit}", "0", "nfet_01v8", 0.42, 7.2, 3 * 2 ** bit),
+                  device(f"xswitch{bit}", f"segment{bit}", f"trim{bit}_b", "0", "0", "nfet_01v8", 0.42, 0.15, 3)]
+    lines += [device("xsource_bias", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8", 1, 2, 45),
+              device("xsource_falling", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8_lvt", 1, 2, 75),
+              device("xsource_control", "starve_n", "vdd", "vdd", "vdd", "pfet_01v8_lvt", 20, 0.5, 3),
+              device("xsink_reference", "starve_n", "0", "0", "0", "nfet_01v8", 4, 2, 3),
               device("xpull_p", "starve_p", "vdd", "vdd", "vdd", "pfet_01v8", 1, 0.15),
               device("xpull_n", "starve_n", "0", "0", "0", "nfet_01v8", 1, 0.15),
               "cw_starve_p starve_p 0 2.65f",
@@ -220,6 +221,75 @@ xvtoi vdd 0 control enable bias_oscillator trim0 trim1 trim2 0 0 0 0 starve_p st
 """
 
 
+START_ENABLE = 50e-9     # the start-up deck raises enable here
+START_STOP = 3e-6
+START_SHARE = 1e-3       # settled: a ring foot within this share of its current at the end
+FILTERS = [("bias_oscillator", "xvtoi.bias_filtered"), ("xvtoi.falling_mirror", "xvtoi.falling_filtered"),
+           ("xvtoi.reference_sink", "xvtoi.reference_filtered")]   # v_to_i's gate filters, from and to
+
+
+FILTER_NODES = " ".join(f"v({node})" for pair in FILTERS for node in pair)
+
+
+def startup_deck(header, vdd):
+    """Bias and v_to_i from enable, with the ring's starve gates as loads and a copy of one ring foot to read
+    the current that the ring would take."""
+    return f"""Karvel v_to_i start-up from enable
+{header}
+.include {os.environ['SIGNOFF_NETLIST']}
+vdd vdd 0 {vdd}
+venable enable_drive 0 pwl(0 0 {START_ENABLE:.4e} 0 {START_ENABLE + EDGE:.4e} {vdd})
+renable enable_drive enable 1k
+vcontrol control 0 {round(vdd / 2, 4)}
+xbias vdd 0 enable ready bias_proportional bias_integral bias_modulation bias_buffer bias_oscillator bias
+xload_proportional bias_proportional bias_proportional vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+xload_integral bias_integral bias_integral vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+xload_modulation bias_modulation bias_modulation vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+xload_buffer bias_buffer bias_buffer vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+xvtoi vdd 0 control enable bias_oscillator 0 0 vdd 0 0 0 0 starve_p starve_n v_to_i
+xfeet 0 starve_n 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.6 nf=2 m=6
+xheads vdd starve_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 m=6
+xfoot probe starve_n 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.6 nf=2
+vprobe probe 0 0.5
+.options method=trap klu
+.save v(enable) v(xvtoi.filter_on) {FILTER_NODES} i(vprobe)
+.tran 1n {START_STOP:.4e} 0 2n
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata startup.dat v(enable) v(xvtoi.filter_on) {FILTER_NODES} i(vprobe)
+.endc
+.end
+"""
+
+
+def startup(vdd):
+    """Time from enable until a ring foot's current stays within START_SHARE of its end value, the time the
+    gate filters engage, and the largest step that a filter then holds between its ends."""
+    folder = simulate("startup", startup_deck(Path(os.environ["SIGNOFF_HEADER"]).read_text(), vdd))
+    path = folder / "startup.dat"
+    with open(path) as file:
+        names = file.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 100:
+        raise MeasurementError(f"{path}: the columns do not match their names")
+    column = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    time, foot = column["time"], -column["i(vprobe)"]
+    enabled = crossings(time, column["v(enable)"], vdd / 2)
+    engaged = crossings(time, column["v(xvtoi.filter_on)"], vdd / 2)
+    if enabled.size != 1 or engaged.size != 1:
+        raise MeasurementError("enable or the filter's engage signal does not rise once")
+    outside = np.abs(foot / foot[-1] - 1) > START_SHARE
+    settled = time[np.nonzero(outside)[0][-1] + 1] if outside.any() else time[0]
+    if settled > 0.9 * START_STOP:
+        raise MeasurementError("the ring's current has not settled by the end of the start-up run")
+    step = max(abs(np.interp(engaged[0], time, column[f"v({source})"] - column[f"v({gate})"])) for source, gate in FILTERS)
+    print(f"startup_current_ns = {(settled - enabled[0]) * 1e9:.1f}")
+    print(f"filter_engage_ns = {(engaged[0] - enabled[0]) * 1e9:.1f}")
+    print(f"filter_step_mv = {abs(step) * 1e3:.4f}")
+
+
 # RUNS
 
 def simulate(name, text):
@@ -259,6 +329,7 @@ def currents():
         print(f"starve_p_{label}_v = {values['v(starve_p)']:.4f}")
     table = corner_currents(vdd)
     print(f"table_error_pct = {100 * max(abs(value / known - 1) for value, known in zip(found, table)):.3f}")
+    startup(vdd)
 
 
 def main():
