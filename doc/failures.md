@@ -17,6 +17,8 @@ Each entry gives what failed, its cause and its fix, in the order met, and names
   2. The NMOS tail and its diode twice as wide at the same current (M7 mult 4, M8 mult 6) gave 0.409 mS and 31.0 mV. Not kept.
 
   A third attempt has not been made.
+- When acquire fell, the R1 shorting pair (p-type W 20 L 0.35, n-type W 10 L 0.15) put +15.0 fC on the control node with control at 0.5 V and -30.7 fC at 1.3 V at tt, +13.9 to -35.2 fC at ss and +16.8 to -28.6 fC at ff (loop filter alone in a scratch bench with the buffer and C1 held by sources, schematic). The n channel's overdrive grows as control falls and the p channel's as it rises, so the two cancel only near mid-rail. In the loop bench at tt the phase error jumped +29.3 ps across the step to tracking (row tracking_step 29.1 ps, commit 1a4050f, extracted ring). Full-size dummies M21 and M22, each a copy of its switch with drain and source on control, now turn off on the edge that turns their switch on. Half-size dummies were not used, because the whole charge of the switch ends on the joined middle and control node. The net charge is now zero at tt and ff and +0.8 to +1.1 fC at ss, which is leakage at 125 C over the window, and row tracking_step reads 22.4 ps at tt and 26.5 ps at ss (loop bench, commit ff3851b, extracted ring). The dummies' gates add 30 fF to C2 in tracking and 95 fF in acquisition, which moved the step agreement figures by about half a point. Tracking R1 and row c1_leakage did not move.
+- The rest of the jump at tt (+22.6 ps) follows the filter buffer's output, which is R1's foot. It dips 3.4 mV about 10 ns after acquire falls and recovers with a tail of some 300 ns (replay of the tt step deck with the dummies, commit 2a5ebc3, extracted ring). A scratch deck of bias, PFD, both pumps, buffer and filter without the ring shows the same dip (-3.7 mV at tt, schematic). It comes from the pumps' dump currents, which the buffer holds, as the pumps change mode on acquire, and the loop filter cannot remove it. It has not been worked on, and row tracking_step (50 ps) is met.
 
 ## Pumps
 
@@ -34,6 +36,11 @@ Each entry gives what failed, its cause and its fix, in the order met, and names
 - With three held copies, 2 of 10 mismatch samples stopped on a time step too small at a pulse edge, at nodes xlow.fire and xlow.up with reltol 1e-6 (pump_charge bench, tt). Gear integration ran through, but its C1 and integrated-current figures differed by 13%. With the analog core's 4 fF wire estimates on up, up_b, down, down_b and fire, both samples ran with trap, and the two figures agreed within 1%.
 - At ss and -40 C the integral pump's fired up current in tracking fell 4% short of its down current at code 15 and 15% at code 31 (pump bench, ss at -40 C). The diode that biases the up cascode (M44, W 0.5 L 4) sat at 0.87 V and left the up mirror M26 43 mV. M44 is now W 2 L 1 (2.2% worst at that crossing), and W 4 L 1 gave about the same. The lower bias lets M42 leave saturation sooner near the top of the range, so the worst pump_charge sample at 1.3 V went from 9.17 to 10.62 aC.
 - After the M44 change another mismatch sample stopped the same way, at node xlow.xintegral.mirror_p at 970 ns (pump_charge bench, tt). itl4 = 100 alone did not help. Slightly damped trap (xmu = 0.45, itl4 = 100) ran that sample, but in the next run a different sample stopped at node xlow.down_a. The deck now uses Gear integration, which ran both failing samples (5.07 and 6.47 aC, against 5.07 and 6.45 aC from trap where trap ran), with its C1 and integrated-current figures within 0.38 aC a cycle. Gear costs about 5.6 CPU minutes a sample against 3.8 for trap.
+- Bench pump_charge took 98.7 CPU minutes for its ten samples at tt on a machine loaded to 7 to 12 on 8 cores (commit d8f5585, schematic), where the record gives 37.6 and the budget is 20 measured alone. Attempts on its cost, on the same ten samples:
+  1. Largest step 1 ns, 32 measured cycles after the 16 of settling in place of 64, and only the ten vectors read saved (uncommitted deck). Sample 2 stopped at 450.1 ns on a time step too small at the drain of xlow.xintegral.xm77, so the row had no figure. The other nine agreed with the old deck within 0.003 aC. By hand, sample 2 ran at 1 ns with vntol 1e-7 and at 500 ps and 200 ps steps. Not kept.
+  2. The same with a largest step of 500 ps (commit b0c13d0). Every sample ran, the worst is 10.6201 aC against 10.6186 aC, and no sample moved by more than 0.0055 aC. 44.2 CPU minutes on the same loaded machine. Kept.
+
+  Saving only the vectors read bought little on its own, and above 200 ps the steps are set by the pulse edges, not the limit. Reading each frame's charge from .meas values failed on their printed precision of 0.1 uV, about 0.5 aC a cycle. Run side by side on samples 2 and 4, the new deck costs 0.40 to 0.41 of the old one, which would put the record's 37.6 CPU minutes at about 15.3. That is an estimate, since the machine could not be had alone.
 
 ## Modulation pump and filter T-switches
 
@@ -79,6 +86,14 @@ Entries from drawing the ring with layout/ring.tcl and from the first benches on
 - The extracted ring carries 13.3 to 13.9 fF of wiring on the phase nodes and about 15 fF on the outputs, against the 6.7 and 9.9 fF estimated from the floorplan sketch, and 2.7 to 12 fF on the capacitor nodes that the sketch put at 0.7 fF. The band steps are therefore no longer exactly binary. The top band at mid-control runs at 0.76 of the bare schematic and the bottom band at 0.88 (ring bench, tt, ss and ff). Every range row is still met, with 5.8% to spare at the top at ss (850.4 MHz).
 - The ring bench failed on the extracted ring at ss with no edges in a 5 ns window (bands 8 to 11 at -40 C). Its windows held two periods at the schematic's speed, and these bands ran under 400 MHz when drawn. The windows now hold two periods at 215, 270, 360 and 480 MHz for the four quarters of the bands.
 - Bench ring_alone first drove the ring through v_to_i and bias as cells with no layout in the ring's configuration. signoff then judges the row as met on the schematic, so the bench now builds v_to_i's output stage from kit devices, fed by a table of currents for each corner, with the divider's and clock buffer's input stages as loads. The first copy left out the trim segments' multipliers and the schematic's stress values, and the ring ran 5% fast. With them it agrees with the whole chain of the ring bench within 0.6% in frequency and 13 mV in swing at every corner. Bench ring_alone_currents holds the table to bias and v_to_i at every corner.
+- The ring bench took 40.98 CPU minutes at tt with the whole divider held in reset as the ring's load (commit d8f5585, extracted ring, machine loaded to 6 to 7 on 8 cores), against a budget of 12 measured alone. One tuning sweep of 48 points took 21.7 ms a time point that way and 11.1 ms with the divider's input stages cut from the divider netlist as the load, and the two agreed within 0.008% at every point (by hand at tt). Attempts on the bench's cost:
+  1. The input stages as the load, only out_p and the supply current saved, four processes, and the seven tuning sweeps regrouped two to a deck (commit e834406, tt): 19.87 CPU minutes, but range_high read 1059.0 MHz against 1060.88, because its point (band 15, top trim, vdd - 0.5 V) now followed a trim step inside a deck instead of starting from the DC solution. Not kept.
+  2. A largest time step of 40 ps and 50 ps in place of 25 ps on the 48-point sweep (by hand, tt): 189 s and 174 s against 225 s, but frequencies moved by up to 0.25% and 0.38%, and by 0.03 to 0.08% even in the lowest bands. Not kept.
+  3. The sweep without the clock buffer and pad driver (by hand, tt), to size their share: 21% of the time, but frequencies rose 0.65% on average and 1.03% at most, so their load stays.
+  4. Attempt 1 with the sweeps grouped as before (commit 86478ce): range_low 261.11 MHz, range_high 1060.74 MHz, band_overlap 13.68% and band_hold 7.654% at tt, against 261.12, 1060.88, 13.68 and 7.653 from the old bench, in 14.71 CPU minutes against 40.98 on the same machine within the hour. ss and ff took 13.57 and 13.16 CPU minutes with the machine loaded to 8 to 12, and their range, overlap and band_hold figures lie within 0.15 MHz and 0.01 points of the old bench's in the CI run of 2ef04ff. Kept.
+  5. The clock buffer without its output chain, or without the pad driver (by hand, 120 ns of the sweep, tt): 5% faster each. Not kept.
+
+  The bench has not been measured alone. Scaled by the ratio of 0.36 from the side-by-side runs, the old bench's CI figures would give about 8.0, 6.6 and 8.8 CPU minutes at tt, ss and ff, which is an estimate.
 
 ## Jitter bench
 
@@ -88,7 +103,21 @@ Entries from drawing the ring with layout/ring.tcl and from the first benches on
 - At 1 fC a kick the reading windows drifted by up to 0.1 ps against shifts near 1 ps. Kicks are now 2 fC, four periods apart, read from two periods after each kick, where runs with kicks 16 periods apart showed the shift settled within 0.01 ps.
 - `pytest.approx` passed period-jitter checks that were off by up to 1 ps, because its default absolute tolerance of 1e-12 is larger than the values under test. Every comparison of a value in seconds now passes `abs=0`.
 - The bench takes 36 to 46 CPU minutes a corner on two processes, against an aim of 12. Each point needs 13 to 17 transients of the extracted ring, which runs about 1.7 times slower a step than the schematic.
-- The control path misses the plan's 1.4 ps at 400 MHz: the flicker noise of the bias block's NMOS diode, v_to_i's starve_n diode and the mirrors after them gives 2.75 to 3.67 ps (jitter bench, extracted ring). Row period_jitter is still met, with 3.71 ps at worst. No design attempt has been made yet.
+- The bench printed the whole v_to_i source as flicker. Split by generator on the same run's files (old design and bench, tt, commit d8f5585, extracted ring), v_to_i's 3.28 ps at 400 MHz is 30% flicker and 67% white in variance, the white noise integrated up to the starve nodes' pole near 70 MHz. The bench now prints the flicker and white shares of every source.
+- The bench shaped the noise by the committed typical loop (9.8 kHz, 68 degrees), not by the loop that calibration sets at the corner, which changes the long-term error by 18 to 31% (finding 26 of the design review). It now takes window P's forced controls from a DC deck, the pump code from the sequencer's arithmetic and the tracking loop from its own DC and AC decks at the corner (8.75 kHz and 65.9 degrees at N = 8, 8.68 kHz and 65.8 degrees at N = 16, tt, commit 929323d). The loop is built with the pumps' DC currents, as the linear analysis was before it took the transient charge tables (Model, below).
+- The first start of the new bench at tt (commit c188db4) stopped on "fewer than two crossings to read the kick at 3.175e-08 s". Kicks three periods apart in the order (7 j mod 20) / 20 left reading windows as short as 0.05 period, because the phase steps back by up to 0.65 period between kicks. Each kick now lands at least three periods after the last at its own phase, so every window holds 1.35 periods (commit 4ab9206).
+- The next run at tt (commit 4ab9206) printed a ring c of 2.33e-15 s at 800 MHz, 40 times the ring's own figure. The ring ran at 800.6 MHz against the 800 MHz the kicks were placed for, and its drift brought two kicks on head3_p within 1e-4 of a period of each other. They became two spline knots, and the spline swung to -38000 s/C between them. Kicks within 0.01 of a period are now read as one phase (commit 931f387), and that run's files recomputed give 5.88e-17 s.
+- With four processes, only the nodes read saved, 150 time steps a period in place of 200, and the check kicks at ss and ff moved to `make jitter-checks` outside CI, the bench took 64.1 CPU minutes at tt (with its check kicks), 34.6 at ss and 34.9 at ff (commit 929323d, extracted ring, machine loaded to about 10 to 14 on 8 cores), against 104.5 for the old bench at tt on the same machine (commit d8f5585). The old bench took 49.5 at tt in the CI run of 2ef04ff, so this machine runs these decks about 2.1 times slower, and the budget of 30 CPU minutes a corner corresponds to about 63 here. The bench has not been measured alone. At 150 steps a period the kick sensitivities agreed with 200 steps within 2.2% rms and the period within 6e-5 (scratch decks, N = 16), where the bench's own linearity and symmetry checks read 4 to 8%.
+- Row control_noise is missed. The noise of the bias block and v_to_i enters the ring's current directly, and the loop removes it only below its tracking bandwidth. On the old design it gave 3.28 ps at 400 MHz at tt (jitter bench, commit d8f5585, extracted ring) and 2.75 to 3.67 ps over the corners (CI run of 2ef04ff), against the plan's 1.4 ps. By device at tt, everything upstream of M13 (the bias core, M19 and M11) set 47% of v_to_i's variance, the starve_n diode M71 17.9% and the starve_p mirror M72 6.9% (scratch estimate from the bench's own files). Row period_jitter stays met, with 1.64, 1.52 and 1.88 ps at 400 MHz at tt, ss and ff (jitter bench, commit 929323d, extracted ring). Still missed, best 1.53 ps at tt, 1.27 ps at ss and 1.81 ps at ff (attempt 3, jitter bench, extracted ring with schematic v_to_i and bias):
+  1. A 10 kHz RC (R6, 4.8 Mohm res_high_po, and M14, pfet W 40 L 10, 3.4 pF) on the gate of M13, the constant-gm share, shorted by a transmission gate until a timer (M17, an eighth of the bias current, into M19) runs out about 0.8 to 0.9 us after enable (commit 4ab9206). 2.41 ps at tt, with period_rms 2.49 ps at 400 MHz. Kept.
+  2. The same filter on the gates of M37 (the falling share) and M67 (the reference sink), with the six short switches in lvt (commit 931f387). 2.12 ps at tt, with period_rms 2.21 ps. The standard nfet switch was nearly off at 0.86 V at ss and 125 C through body effect, and the reference filter then held 1.74 mV when it engaged, against 0.37 mV with lvt. Kept.
+  3. Three times the current in the starve_n side at the same L (M71, the trim segments and their switches as three fingers, M13 mult 45, M37 mult 75, M54 and M67 as three fingers off their unchanged diodes), with a 1 pF nfet capacitor (M30, W 11 L 11) that keeps starve_n's pole at 71 MHz (commit 929323d). 1.53 ps at tt, 1.27 ps at ss and 1.81 ps at ff, with period_rms 1.64 ps at tt. Node voltages are unchanged to the fourth digit, and v_to_i draws 0.27 mW more at tt. Kept.
+
+  Scratch estimates from the bench's files gave 2.40, 2.11 and 1.537 ps for the three, within 0.7% of the bench. What is left is M71's own noise, the starve_p mirror M72 (116 uA, untouched), M53, M54 and M67. ff is the worst corner because g is 0.384 and 0.370 per volt at its lock points against 0.307 and 0.271 at tt. The same means at every corner would need the starve_p side at twice its current too, another 116 uA or 0.21 mW, which would take ring and v_to_i over the plan's 2.3 mW, or a slower starve node, which the ring and jitter benches' settling after a step (9 to 13 ns) would no longer fit. A fourth attempt has not been made.
+- Two means of the design review were tried in scratch decks first and not taken, so they are not among the attempts above:
+  - The starve_n diode M71 (W 1.7 L 0.6) and its starve_p mirror M72 at L 2.4 and L 3.0 (scratch DC decks of bias and v_to_i with the extracted ring held, tt, controls 0.5 V, vdd/2 and vdd - 0.5 V, trims 0, 4 and 7). No width matched over the range. At L 2.4, W 4.5 moved starve_n by +5.7 to +25.8 mV and W 5.0 by -13.9 to -3.4 mV, and at L 3.0, W 5.5 by +3.4 to +23.7 mV and W 6.0 by -12.8 to -0.5 mV. A shift of 10 to 20 mV is 5 to 10% of a ring foot's current and differs with trim, because a longer diode has a different Vgs(I) shape from the drawn L 0.6 feet, so the 1:8 mirror would no longer hold g and the trim steps. The diode stays W 1.7 L 0.6.
+  - The bias core (M3 to M6, with M10 and the output mirrors M15 to M19) at 10 times the gate area (scratch copy of bench bias at tt, ss and ff, schematic). Start-up to 10% took 319, 745 and 387 ns against 81, 80 and 69 ns, and the plan allows 0.5 us. A kick device four times stronger gave 412, 196 and 438 ns with 32 to 76% overshoot and 1.3% left at 1 us, and 4 times the area gave 184, 270 and 211 ns. The constant-gm current moved -1.1 to -4%, and its rise from -40 to 125 C grew by 4 to 5%, which would move the ring's drift. Not kept, because with M13's gate filtered the bias chain's share of v_to_i's variance falls from 47% to 0.6% (scratch estimate).
+- With the gate filters the ring's current settles within 0.1% 705, 905 and 512 ns after enable at tt, ss and ff, against 183, 197 and 152 ns before, and the filters engage at 894, 957 and 831 ns with a step of at most 0.13 mV (bench ring_alone_currents, commit 4e61a6a, schematic). The band search starts 600 ns after enable, so its first windows can see the ring's current still settling. With attempt 2 (586, 777 and 899 ns) this was under about 0.3% at ss and ff, against band steps near 10%, and the neighbour count at the end of the search is taken settled. It has not been estimated for attempt 3, and no row holds it. Bench bias still starts in 81.2, 79.7 and 68.8 ns (commit 4e61a6a, schematic).
 
 ## PFD, divider and clock buffer
 
@@ -98,6 +127,7 @@ Entries from drawing the ring with layout/ring.tcl and from the first benches on
 - With both pumps as the PFD's load and its 4 fF wire estimates, the in-phase pulse was 550.3 ps at ss, over the 550 ps limit (pfd bench, ss). The reset-delay inverters went from L 0.18 to L 0.15, giving 373 ps at tt, 500.5 ps at ss and 293 ps at ff.
 - The first PFD bench with real pumps held each pump's out and dump on one source, so every pump current reached the measured source whatever the switches did, and 0.009 uA read as the pump current (pfd bench). The dump node now has its own source.
 - An early reading of the clock buffer's duty under mismatch, on the clock_buffer bench alone with an ideal ring-like drive, gave 48.99 to 53.41% over 30 samples at ss (one above 53%) and 46.48 to 51.46% at ss and -40 C (two below 47%). The nominal duty at ss is 51.09%, so the spread is not centred. The buffer was not retuned, because rows duty_cycle_low and duty_cycle_high are judged on the outbuf bench with the ring, which is not built. The output PMOS (M37, W 18) moves the duty by about 0.27% per um at tt.
+- The first divider bench at the ring's highest frequency drove both inputs at 50% duty with out_p's edges (tt, uncommitted, extracted ring with the schematic divider). Every ratio was exact at 1223.77 MHz, but the ring's outputs are not symmetric at the top. out_p rises in 297 ps and falls in 177 ps, its duty is 45.7%, and out_n falls 38 ps before out_p rises. The sources now copy the ring's levels, edges, duty and skew at the corner (commit cd832ec). The divider needed no change.
 
 ## Loop bring-up
 
@@ -128,17 +158,21 @@ The loop bench runs the specification's split at N = 16 (a settling run with the
   2. Not kept. The integral path's standing charge from the C1 moves of the lock runs (-64 aC a cycle at tt), in place of the 20 aC bound of row pump_charge_mismatch, changed the figure by under 1%.
   3. Kept. In the lock runs the proportional pump moves 15.26 uA times the phase error at tt (19.53 uA at ss), where its DC table at the preset code reads 12.89 uA (16.34 uA), and the transistors' frequency step turned sooner and peaked lower than the model's (413 against 454 ps at tt). Scaling the model's proportional acquisition tables by that ratio gave 4.1% at tt and 3.1% at ss. The phase step rose to 6.4% and 7.5%, since its 2 ns pulses see the DC current.
 
-  On the frozen ring (ff on the final schematics, tt and ss on the v_to_i before its last trim switch change) the characterised model already had the open core's Kv within 2%. Unfitted it gave 25.7%, 24.3% and 30.3% on the frequency step at tt, ss and ff and 4.5 to 6.0% on the phase step. With both fits it gives 2.9 to 4.3% and 6.2 to 6.7% (loop bench, tt, ss and ff).
+  On the frozen ring (ff on the final schematics, tt and ss on the v_to_i before its last trim switch change) the characterised model already had the open core's Kv within 2%. Unfitted it gave 25.7%, 24.3% and 30.3% on the frequency step at tt, ss and ff and 4.5 to 6.0% on the phase step. With both fits it gives 2.9 to 4.3% and 6.2 to 6.7% (loop bench, tt, ss and ff). Since finding 27 of the design review the two rows are judged on the model from block benches alone, and both fits are only printed beside them as diagnostics (commit b6d7f24, and Model below).
 - The settling run's largest time step was raised from 25 ps to 50 and 100 ps, and its stand-in ring's outputs were held still, to cut its 20 CPU minutes. The quiet outputs changed nothing (lock phase 23.18 ps against 23.20 ps), but the larger steps moved every figure, with the lock phase at 47.6 ps (50 ps steps) and 32.2 ps (100 ps steps) and settling to 50 ps at 4.04 and 2.72 us against 3.28 us. At 15 ps steps the lock phase was 21.3 ps and the settling times were unchanged, so 25 ps is kept. These five settling decks ran by hand on the tt deck of an earlier run, outside signoff's start-up file, so they compare with each other only.
 - The bench's wall time is still missed. The aim is about 45 minutes a corner with two ngspice processes, and a corner took 58 to 62 minutes with the machine loaded as CI would load it (loop bench, tt, ss and ff, best 58.4 minutes at ss). The two step runs alone take 46 to 54 CPU minutes, and with the settling run's 20 minutes two processes cannot finish under about 50 minutes. Attempts:
   1. The runs overlap on two processes, with the settling run beside the preset and the phase step, and the frequency step and lock runs after them. Kept.
   2. A coarser time step and quiet outputs in the settling run (above). Not kept.
   3. KLU in place of Sparse in every transient deck of the bench and of the characterisation, and the settling run's stand-in ring with its outputs held. Kept. Over 30 ns of an open run at tt KLU gave the same ring edges to 1e-4 ps, 1.6 times faster; held outputs gave the same settling trajectory to 0.1 ps over its first microsecond at tt, 18% faster. In the CI run of 2a63a3f the bench took 77 to 82 CPU minutes a corner (113 to 119 before), the two step runs 40 to 45 together (46 to 54 each before), and 54 to 59 wall minutes a corner, with every figure as before except the frequency step at ff (4.2% against 4.3%).
+  4. Four one-thread workers, with the settling and step runs at N = 8, the ten-cycle runs at N = 16 and the characterisation four wide (commit b6d7f24). Kept. At tt the bench took 78.65 CPU minutes and 30.83 wall minutes on a machine loaded to 10 to 12 on 8 cores (tree of commit 35dd227, extracted ring), against the new budget of 90 CPU minutes with its longest chain under 30 wall minutes measured alone. The run across the step to tracking, 7.8 to 11.8 CPU minutes in the loop bench at tt and ss (commits 1a4050f and ff3851b), was not part of it. The bench has not been measured alone, and its CI figure comes from the CI run at the end of this work.
 
-  The bench is now near its floor on two processes: about 40 CPU minutes a process a corner, which CI's load stretches to 54 to 59 minutes. No further cut was found that keeps the runs as the plan fixes them (two 1.5 us step runs, a 4.5 us settling run, 25 ps steps); what would help is a cheaper whole core, whose divider holds 302 of its 873 transistors.
+  After attempt 3 the bench was near its floor on two processes: about 40 CPU minutes a process a corner, which CI's load stretches to 54 to 59 minutes. No further cut was found that keeps the runs as the plan fixes them (two 1.5 us step runs, a 4.5 us settling run, 25 ps steps); what would help is a cheaper whole core, whose divider holds 302 of its 873 transistors.
 - Reruns of the bench at tt and ss on the final v_to_i were stopped at 21:51, after they had reached the phase-step and settling runs, to free the machine for the CI run, which runs the bench at every corner on the final schematics.
 - The full transistor settling run at tt (the make target) was stopped 50 minutes into its 4.5 us run to free the machine, and gave only its preset (band 12, trim 5, pump code 12, 0.9075 V, 799.975 MHz, open-core Kv 217.7 MHz/V against 220.8 MHz/V in the model). The target gave no settling figure from these two starts. A second start of `make loop-full` at tt (22:05) was stopped at 22:45 to leave the cores to the CI run, again after its preset (band 12, trim 5, 0.9075 V).
 - With KLU `make loop-full CORNER=tt,ss,ff` (commit 2a63a3f) ran all three corners at once in 62 wall minutes, 54 to 66 CPU minutes a corner. The whole transistor core settled from 2.2 ns to 27.5, 51.9 and 13.3 ps over its last 20 cycles at tt, ss and ff (row lock: 100 ps), against 20.2, 37.4 and 8.3 ps from the split's settling run in CI, and reached 50 ps at 3.58, 4.14 and 2.84 us against 3.18, 3.60 and 2.76 us. The split's behavioural v_to_i, ring and divider thus read 27 to 37% less final error than the transistors; why has not been looked into. Both meet the row at every corner.
+- The ten-cycle runs first took their N = 16 lock state from the model run from the open core's preset (scratch run of the loop bench at tt on the characterisation of commit 5fe2351, model). The ring's table put it 1356 ppm fast there, the model had not settled in 300 cycles, and the bench stopped. The offsets in lock (C1 and the buffer against control, and the phase) do not depend on where the ring runs, so the model now settles from its own lock point.
+- With the settling run at N = 8 and the model's charge tables, lock_phase_ps at tt came to 67.02 ps, against 20.8 ps at N = 16 in the CI run of 2ef04ff (loop bench, tree of commit 35dd227, settling run with v_to_i, ring and divider behavioural). Rows lock_typical and lock (100 ps) are still met. The model settles alike at N = 8 and 16 (3.2 us to 100 ps at 485 kHz), so N is not the cause. With the charge tables the chosen code is lower (8 against about 11), and the integral pump's small-signal gain rises less over its DC current (1.1 times) than the proportional pump's (1.34), which moves the effective zero down.
+- The first run across the step to tracking started from the preset, not from the settled state, and its phase error drifted by -2 ps an edge before the step, which hid most of the jump (tracking_step 11.1 ps, tt, uncommitted, extracted ring). The run now starts from the settled state of the split's settling run, exactly as the ten-cycle runs do, and compares 4 edges before the step with 16 after it, which also cut the run to 477 ns.
 
 ## Model
 
@@ -151,6 +185,11 @@ The loop bench runs the specification's split at N = 16 (a settling run with the
 - The linear check against the edge model with the PFD's half-period delay as a Pade state was worse than without it (3.1% of the step against 1.9%, model tests). The averaged loop is read half a period later instead, since the edge model's pump charge lands at the start of each period.
 - The model first applied every pin at the reference's rising edge except fire, while the RTL moves raise, chop, the modulation enable and the modulation code on the falling edge, so those four acted half a cycle early in the logic bench. Both edges of every segment moved alike, so no net charge followed. The model now applies them at the falling edge.
 - The first characterised tt parameters made the logic bench fail two checks, band_edge (-1.12% against 0.05%) and standby_relock (+1.04e-03 after relock), so the committed tt parameters stayed the typed-in ones until the causes were found (Model bench, below).
+- The characterisation took the pumps as DC currents and the PFD as pulse widths only. By transient, with the PFD driving both pumps at code 10 in acquisition and their outputs held at 0.9 V, the proportional pump delivers 13.3 to 13.6 uA per unit phase at +-20 ps, 12.4 to 12.8 at +-100 ps and 10.5 to 11.0 at +-1 ns, against 9.92 uA DC. In tracking it gives 1.63 times its DC current at +-20 ps and 1.24 times at +-1 ns at 0.9 V, and 2.3 to 2.5 times at 0.5 V (hand decks, tt, schematic blocks, commit d8f5585). The fits from the loop's own transistor runs had hidden this (finding 27 of the design review). The characterisation now reads the charge of each comparison by transient at codes 4, 8 and 16, in both modes, at three held voltages and at phase errors from +-20 ps to +-1 ns (commit 5fe2351). The engine runs the pump that owes charge after the PFD reset for as long as its DC current takes to deliver the excess (commit dee6794), and the linear analysis takes the gain across +-50 ps, where the fired integral pump's charge stands clear of the transient's error (commit 35dd227).
+- The feedback edge from an inverter like the divider's output reaches the PFD's pin 82.7 ps after its source (hand decks, tt, schematic). With the source edges at the nominal phases, zero phase was really +83 ps, and the in-phase charge read 1.48 fC instead of about 0.3 fC. The decks now take the driver's delay from a short run first, place the source edges by it and read the phase at the PFD's pins.
+- Fixed steps of 20 ps put the charge at +-20 ps 5% off a finer fixed-step reference, and 200 ps steps with the default tolerances up to 10% off (hand decks, tt, schematic). trtol = 1 with reltol 3e-4 in acquisition and 1e-4 in tracking, where the fired integral pump moves only a few aC, keeps the slopes within 1 to 2% of the reference at a fifth of its cost.
+- Source stepping (gminsteps = 0) was taken in the filter and modulation decks to save CPU, because at tt every printed figure agreed with true gmin stepping to 5e-4 and the decks took 55 and 36 CPU s against 158 and 93 (commit 5fe2351). At ff (-40 C) it failed at every operating point, and ngspice took each point from a transient and printed it as DC. The loop bench then stopped at its N = 16 lock state on "the model has not settled from its lock point", when the model had settled at a phase error of -2366 ps (loop bench, ff, commit 4c48993). Leakage into C1 read 0.36 to 2.7 uA where true gmin stepping gives under 0.1 nA, R1 in acquisition read 16.87 against 17.71 kohm, and the preset currents were up to 4% off. The loop bench's ss run of the same commit had the same fault, so none of its figures stand. The saving is withdrawn. Both decks are back on true gmin stepping, and the characterisation fails any deck whose operating point came from a transient (commit 889e6eb). The filter deck now runs as DC sweeps with the control node following C1 through a behavioural source, so each point starts from the last. It reads the same leakage, R1, preset currents and capacitances as the deck of one operating point a voltage, within 0.3% at ff, in 127 CPU s against 158 at tt (commit 5bbc0ad).
+- At ss the characterisation stopped on band 0 at 0.2 V, which gave two rising edges in a window of three of its periods at 260 MHz (ring table deck, extracted ring, loop bench at ss before commit 4c48993). Points below the usable range now get twice the window. About 10 CPU minutes of the characterisation were lost.
 
 ## Model bench
 
@@ -162,6 +201,7 @@ The loop bench runs the specification's split at N = 16 (a settling run with the
 - Cached pin handles, a timer from rising edge to rising edge for long waits, and one timer a period in the core loop changed the cosimulation time by 0 to 15% in single runs, within the run-to-run spread, and were not kept. Most of the cost is Icarus and the per-cycle model step, and each process spends about 5 s starting.
 - In the logic bench's standby_relock case with the trim held two codes off, the test released OVERRIDE after the relock checks and before it read the frequency. The trim stepped back two codes (about 2.6% of frequency) in acquisition, and the loop was still recovering when the frequency was read (+1.04e-03). The release now follows the frequency check.
 - With the new ring in the Parameters, the logic bench's calibration_fails check "no lock flag with no band" failed. Its fixed target of 250 MHz lay within 4% of band 0 at 0 V (260 MHz in the model), and the model's pumps still sink with the control node below 0 V, so the loop locked on the rail. The targets are now a fifth beyond what the ring reaches at the rails (1.2 times band 15 at trim 7 and vdd, 0.8 times band 0 at trim 0 and 0 V), computed from the Parameters.
+- With the transient charge tables, the model bench gave a tracking bandwidth of 11.89 to 13.09 kHz and an acquisition bandwidth of 546 to 601 kHz at tt, so row tracking_bandwidth (6 to 10 kHz) was missed in every case (model bench on the parameters of commit 5fe2351 with the gains taken at +-20 ps, model). The proportional pump's small-signal gain is 1.3 times its DC current in acquisition and 1.5 times in tracking, and window P's forced DC current cannot see it. The calibration constant's reset value (PUMP_CONSTANT_RESET) went from 1030 to 705, a factor of 0.685 that leaves equal room under 10 kHz of tracking and over 350 kHz of acquisition at tt (commit bc65c77). On the loop bench's tt characterisation the model bench then gave tracking 7.97 to 8.91 kHz, acquisition 374 to 414 kHz, phase margin 64.0 to 74.2 degrees and cold start 11.26 to 17.50 us (model bench run outside signoff on the tree of commit 35dd227 with the new constant, model). ss and ff have not been run on their own.
 
 Still missed on the model bench, with no attempt made yet:
 
@@ -188,3 +228,4 @@ Still missed on the model bench, with no attempt made yet:
   1. Time-outs of 60, 150 and 45 minutes for the ring, loop and model benches, and the longest benches listed first (commit 66f2d61). The ring no longer timed out; the order had no effect (above). The landing CI run of b8996c6 passed in 5259 s (88 minutes).
   2. The loop bench's runs overlapped on its two processes (see Loop bench, attempt 1), before the first CI run: 106 minutes (6349 s) in the run of 7acb4ee.
   3. KLU and the quiet stand-in ring (see Loop bench, attempt 3), with KLU in the pump charge deck too (the same charges to 0.005 aC on its first mismatch sample, 10% faster): 76 minutes (4573 s) in the CI run of 2a63a3f, SIGNOFF OPEN, every built row met and the three faults caught. A second CI run, on c63907c (documents only since), took 70 minutes (4198 s) with the same figures. Still missed. With the loop at ff started at once, and the 9 minutes of faults after the rows, the floor on this machine is about 70 minutes with the runs as the specification and the plan fix them.
+  4. The cuts of finding 33 of the design review. The locked rows now start the closed loop first, then jitter, model and ring (commit d8f5585). The loop bench runs on four workers with the settling and step runs at N = 8 and the ten-cycle lock runs at N = 16, and the characterisation runs four wide. The ring is loaded by the divider's input stages on four workers, and the ring, jitter, loop, characterisation and pump charge decks save only the nodes they read. The model bench's temperature-end drift cases moved to `make spread-drift` and the jitter bench's check kicks at ss and ff to `make jitter-checks`, both recorded outside CI. Every single-bench figure of these cuts (Ring layout, Pumps, Jitter bench and Loop bench above) was taken on a loaded machine. The CI time comes from the CI run at the end of this work.
