@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults below, each with its failing case. The plan was fixed before any circuit was drawn, and no limit was eased. A second reading of the plan added cases S1 to S5, and the review of the first transistor loop added findings 13 to 25.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults below, each with its failing case. The plan was fixed before any circuit was drawn, and no limit was eased. A second reading of the plan added cases S1 to S5, the review of the first transistor loop added findings 13 to 25, and a third review, of the drawn ring and the model over corners, added findings 26 to 33.
 
-The last column names the bench, corner and row that cover each case, and says whether a figure comes from the schematic or from the model fitted to the schematic at that corner. The ring is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). Model figures come from the model bench at tt, ss and ff in the CI run on the final schematics (`.ci/run` on a clean clone of commit 2a63a3f), except where a line names an earlier run. Findings 10, 18, 19, 24 and 26 give the figures of the CI run of commit 2ef04ff on the extracted ring. "Not yet" names what is still missing.
+The last column names the bench, corner and row that cover each case, and says whether a figure comes from the schematic or from the model fitted to the schematic at that corner. The ring is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). Model figures come from the model bench at tt, ss and ff in the CI run on the final schematics (`.ci/run` on a clean clone of commit 2a63a3f), except where a line names an earlier run. Findings 10, 18, 19 and 24 give the figures of the CI run of commit 2ef04ff on the extracted ring. Findings 26 to 33 give the figures of single-bench runs made while their fixes were built, each named in its line, because the CI run at the end of this work had not been made when they were written. "Not yet" names what is still missing.
 
 Plan review
 -----------
@@ -66,7 +66,7 @@ Plan review
      - Jitter was budgeted at 800 MHz only. The same ring gives 5.0 ps at 400 MHz and 5.4 ps with buffer and control path.
      - medium
      - Jitter is budgeted and benched at 400 and 800 MHz, with the ring's phase-noise constant under 6.4e-15 s.
-     - Row period_jitter is met on the jitter bench at tt, ss and ff on the extracted ring, with 3.33, 2.87 and 3.71 ps at 400 MHz and 1.56, 1.34 and 1.88 ps at 800 MHz (estimate from kicks and .noise, CI run). The ring's c is 4.0e-17 to 9.4e-17 s, far under 6.4e-15 s. The flicker noise of the bias block and v_to_i sets 84 to 98% of the variance, which finding 26 takes up.
+     - Row period_jitter is met on the jitter bench at tt, ss and ff on the extracted ring, with 3.33, 2.87 and 3.71 ps at 400 MHz and 1.56, 1.34 and 1.88 ps at 800 MHz (estimate from kicks and .noise, CI run). The ring's c is 4.0e-17 to 9.4e-17 s, far under 6.4e-15 s. The bias block and v_to_i set 84 to 98% of the variance, white and flicker noise together, which finding 26 takes up.
    * - 11
      - A 20 MHz buffer into a 15 pF segment needed 0.46 mW against 0.4 mW for all small blocks.
      - low
@@ -118,10 +118,10 @@ A second reading of the plan, before any circuit was drawn, added five cases. Th
      - The integral pump fires one reference cycle in 16 at 16 times the current (input fire, gated ahead of the switches), and a cascode isolates its steering nodes. The worst of 10 samples was then 3.0 aC at one held voltage.
      - Row pump_charge_mismatch is met on the pump_charge bench at tt, with a worst of 10.62 aC at vdd - 0.5 V over 10 mismatch samples and three held voltages on the present pump (schematic). The model bench carries the row's 20 aC bound, the worst the row allows, into its spread-on runs in place of the measured value.
 
-Review of the first transistor loop
------------------------------------
+Reviews of the transistor loop and the drawn ring
+-------------------------------------------------
 
-The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns start) and at ff (5.8 ps), and could not be preset at ss. It was reviewed by reading every schematic and bench, by running each block bench at ss and ff and the ring at the crossings (ss at -40 C, ff at 125 C and 1.71 V), and by short decks run through ``signoff sim``. The revised plan was then worked through by arithmetic, which gave findings 21 to 24. Finding 25 came from the waveform of the lock run in a clean-clone CI run and was checked with two open-loop runs of the core. The plan carries every fix to 25, and no limit was eased. Finding 26 came from the jitter bench on the extracted ring, and its fix is not made yet.
+The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns start) and at ff (5.8 ps), and could not be preset at ss. It was reviewed by reading every schematic and bench, by running each block bench at ss and ff and the ring at the crossings (ss at -40 C, ff at 125 C and 1.71 V), and by short decks run through ``signoff sim``. The revised plan was then worked through by arithmetic, which gave findings 21 to 24. Finding 25 came from the waveform of the lock run in a clean-clone CI run and was checked with two open-loop runs of the core. The plan carries every fix to 25, and no limit was eased. Findings 26 to 33 came from the third review, of the drawn ring and the model, which read a clean-clone CI run, the netlists, the benches, the jitter calculation and CI's scheduling side by side. The plan carries their fixes too, and no limit was eased. The fixes of 28 and 29 are not made.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns star
      - The pump bench measured match at 0.9 V only (3.3% at 0.5 V), and the modulation bench was DC only (finding 14). The ring bench reported a chord g, read its top at 1.3 V above the 1.21 V usable at 1.71 V, and could not time rings under 308 MHz. The divider ran N = 8 and 16 only, with a measure at the stop time. The PFD's reset pulse came to 500 ps at ss and 275 ps at ff, outside the 300 to 500 ps first budgeted.
      - medium
      - Every bench sweeps the usable control range at its corner, the divider runs every N at 900 MHz, no measure sits at a stop time, and windows fit the slowest band. The PFD budget is 250 to 550 ps at every corner.
-     - The block benches run at tt, ss and ff over 0.5 V to vdd - 0.5 V, and these rows are met (schematic). Pump match is at most 2.55% over every code and held voltage (rows pump_match_acquisition, pump_match_tracking, pump_match_forced, integral_match_acquisition and integral_match_tracking). The PFD pulse is 373, 500 and 293 ps (rows pfd_pulse_long and pfd_pulse_short). Every N from 8 to 16 is exact at 900 MHz (row divider_ratios). The ring bench runs at every corner with local g from a parabola at each lock point, count windows that hold two periods down to 235 MHz, and no measure at a stop time.
+     - The block benches run at tt, ss and ff over 0.5 V to vdd - 0.5 V, and these rows are met (schematic). Pump match is at most 2.55% over every code and held voltage (rows pump_match_acquisition, pump_match_tracking, pump_match_forced, integral_match_acquisition and integral_match_tracking). The PFD pulse is 373, 500 and 293 ps (rows pfd_pulse_long and pfd_pulse_short). Every N from 8 to 16 is exact at 900 MHz (row divider_ratios), and now at 1.1 times the ring's highest frequency (finding 30). The ring bench runs at every corner with local g from a parabola at each lock point, count windows that hold two periods down to 235 MHz, and no measure at a stop time.
    * - 21
      - With both modulation currents running, the idle half's current would flow into the buffer's output, which is R1's foot. It reverses at each apex, so the control voltage would carry a square of 2 x Imod / Gm on top of the triangle (2.9 mV at 1 mS on a 50 mV triangle), +3 to 6% on the spread, which no calibration window sees.
      - medium
@@ -191,14 +191,49 @@ The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns star
      - A 2 ns step needs about 2.7 us to fall under 100 ps and 3.7 us under 50 ps. The first loop's 4.5 us cost 34 CPU minutes at tt on one machine and 62 on another, over the 30 minutes a corner after which the specification asks for its split.
      - medium
      - The specification's split serves the lock rows at every corner (a settling run with the ring and divider behavioural and fitted at the corner, then ten reference cycles on transistors alone). The model is compared with two whole transistor loops of 1.5 us each a corner, a phase step and a frequency step, run at once. The full settling run at each corner is a recorded make target.
-     - The loop bench runs the split at tt, ss and ff with the extracted ring in the CI run of 2ef04ff, where the settling run gives lock_phase_ps of 20.8, 40.3 and 9.2 ps and the step runs 7.3, 6.7 and 6.2% (phase) and 4.6, 3.1 and 4.3% (frequency). The figures below are those of the schematic ring in the CI run of 2a63a3f. The settling run gives lock_phase_ps of 20.2, 37.4 and 8.3 ps (rows lock_typical and lock, limit 100 ps). In ten reference cycles on transistors alone the prescaler counts exactly 10 N = 160 oscillator cycles (row lock_count), and the loop corrects a 250 ps offset with the right sign (row correction_sign). The step runs give 6.8, 7.5 and 6.2% (row phase_step_agreement) and 3.3, 5.3 and 4.2% (row frequency_step_agreement). With KLU a corner cost 77 to 82 CPU minutes and 54 to 59 wall minutes in CI, against the aim of about 45 wall minutes, and the whole CI run took 76 minutes against about 60 (still open, three attempts in the failure log). The full transistor settling run (`make loop-full`, outside CI, 54 to 66 CPU minutes a corner) settles to 27.5, 51.9 and 13.3 ps over its last 20 cycles at tt, ss and ff, against the split's 20.2, 37.4 and 8.3 ps (schematic).
+     - The loop bench runs the split at tt, ss and ff with the extracted ring in the CI run of 2ef04ff, where the settling run gives lock_phase_ps of 20.8, 40.3 and 9.2 ps and the step runs 7.3, 6.7 and 6.2% (phase) and 4.6, 3.1 and 4.3% (frequency). The figures below are those of the schematic ring in the CI run of 2a63a3f. The settling run gives lock_phase_ps of 20.2, 37.4 and 8.3 ps (rows lock_typical and lock, limit 100 ps). In ten reference cycles on transistors alone the prescaler counts exactly 10 N = 160 oscillator cycles (row lock_count), and the loop corrects a 250 ps offset with the right sign (row correction_sign). The step runs give 6.8, 7.5 and 6.2% (row phase_step_agreement) and 3.3, 5.3 and 4.2% (row frequency_step_agreement). With KLU a corner cost 77 to 82 CPU minutes and 54 to 59 wall minutes in CI, against the aim of about 45 wall minutes, and the whole CI run took 76 minutes against about 60 (still open, attempts in the failure log). The full transistor settling run (`make loop-full`, outside CI, 54 to 66 CPU minutes a corner) settles to 27.5, 51.9 and 13.3 ps over its last 20 cycles at tt, ss and ff, against the split's 20.2, 37.4 and 8.3 ps (schematic).
    * - 25
      - In the lock run at tt the phase error stayed flat for 0.3 to 0.6 us at a time and then jumped (-420 ps from 1.0 to 1.4 us), and the ff run stalled alike. The decks ran with device bypass on. In an open core at tt with 75 nA pushed into C1, the control node followed C1 by 0.57 mV instead of 1.13 mV with bypass on. The 65.6 ps of row lock_typical therefore partly measured a numerical stall.
      - high
      - No run in which a slow node steers a fast one uses device bypass (the loop, its split, the step runs, and the ring and buffer benches). The settling run's phase error is read for stalls.
      - Rows lock_typical and lock are met on the loop bench's settling run at tt, ss and ff with bypass off, and its stall check finds no stalled cycle at any corner (schematic). The step runs and the ring bench also run with bypass off.
    * - 26
-     - The jitter bench on the extracted ring finds the ring quiet (c of 4.0e-17 to 9.4e-17 s) and the control path loud. The flicker noise of the bias block's NMOS diode, v_to_i's starve_n diode and the mirrors after them enters the ring's current directly and is removed by the loop only below its 9.8 kHz tracking bandwidth. It gives 2.75 to 3.67 ps of period jitter at 400 MHz against the plan's 1.4 ps for the control path, -74.6 dBc/Hz at 1 MHz from 800 MHz against the plan's -84, and a long-term time error of 2.8 to 4.8 ns rms near the tracking bandwidth (linear estimate, no row).
+     - The jitter bench on the extracted ring finds the ring quiet (c of 4.0e-17 to 9.4e-17 s) and the control path loud. The noise of the bias block's NMOS diode, v_to_i's starve_n diode and the mirrors after them enters the ring's current directly and is removed by the loop only below its 9.8 kHz tracking bandwidth. It gives 2.75 to 3.67 ps of period jitter at 400 MHz against the plan's 1.4 ps for the control path, -74.6 dBc/Hz at 1 MHz from 800 MHz against the plan's -84, and a long-term time error of 2.8 to 4.8 ns rms near the tracking bandwidth (linear estimate, no row). The shares the bench printed as flicker were the whole v_to_i source. Split by generator, v_to_i's variance at tt was 30% flicker and 67% white (old design, commit d8f5585, extracted ring, recomputed from that run's files). The noise was shaped by the committed typical loop, not the loop that calibration sets at the corner.
      - medium
-     - Larger gate areas in the bias diode, the starve_n diode and the mirrors, or a filter on starve_n and starve_p, so that the control path meets its share. Not yet made.
-     - Row period_jitter is met on the jitter bench at tt, ss and ff with 3.71 ps at worst (estimate, extracted ring, CI run). The bench prints each source's share and phase_rms_400_ps and phase_rms_800_ps. Not yet: the fix, and a figure for the long-term error in the specification's terms (pending control_noise).
+     - 10 kHz RC filters (4.8 Mohm res_high_po and MOS capacitance) on the gates of v_to_i's constant-gm share, falling share and reference sink, shorted by lvt switches until a timer fed by an eighth of the bias current runs out about 0.8 to 0.9 us after enable. The starve_n side runs at three times its current at the same L, with a 1 pF capacitor that keeps starve_n's pole at 71 MHz. The plan's larger gate area was not taken. A longer starve_n diode cannot keep the 1:8 mirror into the drawn L 0.6 ring feet, and 10 times the bias core's area slowed start-up to 319 to 745 ns, while the filters leave the bias chain 0.6% of v_to_i's variance (scratch decks, failure log). Bench jitter now shapes the noise by the tracking loop that calibration sets at the corner, and prints cycle-to-cycle jitter, the jitter accumulated over 2, 5, 10 and 50 periods against a 200-cycle average, the long-term time error, and each source's flicker and white shares.
+     - Row control_noise is still missed, with 1.53, 1.27 and 1.81 ps at tt, ss and ff (jitter bench, commit 929323d, extracted ring with schematic v_to_i and bias), and stays pending after three attempts in the failure log (2.41, 2.12 and 1.53 ps at tt). Row period_jitter is met with 1.64, 1.52 and 1.88 ps at 400 MHz and 0.85, 0.78 and 0.99 ps at 800 MHz. At 400 MHz cycle-to-cycle jitter is 1.51, 1.68 and 1.66 ps, the jitter accumulated over 50 periods 20.2, 17.1 and 23.5 ps (60.3 ps at tt on the old design), and the long-term time error 3.83, 2.96 and 4.57 ns. These come from single-bench runs, not the CI run. The runs predate the calibration constant's change to 705 (finding 27), and the bench builds its tracking loop from the pumps' DC currents. After the change rows range_low, range_high, band_overlap and band_hold stay met on the ring bench at tt, ss and ff (band_hold 7.59, 4.31 and 6.64%, v_to_i of commit 929323d, extracted ring), bench bias starts in 81.2, 79.7 and 68.8 ns, and the ring's current settles within 0.1% 512 to 905 ns after enable against 152 to 197 ns before (commit 4e61a6a, schematic). Not yet: the power row, which would hold the 0.27 mW that v_to_i draws more at tt.
+   * - 27
+     - The step rows use a model whose proportional pump gain and standing charge come from the ten-cycle transistor runs and whose ring slope comes from the open-core runs of the same bench. Without those fits the frequency step misses by 19.0, 19.0 and 26.1% at tt, ss and ff (limit 20%), while the phase step agrees better without them. The characterisation takes the pumps as DC currents and the PFD as pulse widths, while the PFD's charge at +-20 ps is 1.15 to 1.22 times its 1 ns slope. The linear analysis behind the bandwidth and phase-margin rows uses the DC tables, so both crossovers would sit 15 to 22% above the model's figures and tracking_bandwidth's 9.3 kHz near its 10 kHz limit.
+     - high
+     - The characterisation measures the PFD and pumps together by transient, with the feedback edge through a real driver, and reads the charge of each comparison at codes 4, 8 and 16, in both modes, at three held voltages and at phase errors from +-20 ps to +-1 ns. The ring's tables carry points 60 mV either side of mid-control, and the ring at the step runs' lock point runs with the core's loads. The engine delivers the measured excess charge after each PFD reset, and the linear analysis takes the charge per unit phase across +-50 ps. The agreement rows are judged on the model from block benches alone, with the fits printed beside them as diagnostics. With the charge tables the model's tracking bandwidth rose to 11.89 to 13.09 kHz at tt (model bench, model), because window P's forced DC current cannot see a small-signal gain 1.3 to 1.5 times the DC current, so the calibration constant's reset value went from 1030 to 705.
+     - Rows phase_step_agreement and frequency_step_agreement are met at tt with 2.8 and 9.7% (loop bench at tt, tree of commit 35dd227, extracted ring against the model from block benches alone), made before the characterisation went back to true gmin stepping. The diagnostics read 2.4 and 13.3% with the ring fitted to the open runs, and 7.2 and 38.5% with the pumps' DC currents. With the constant at 705 the model bench gives tracking 7.97 to 8.91 kHz, acquisition 374 to 414 kHz, phase margin 64.0 to 74.2 degrees and cold start in 11.26 to 17.50 us at tt (model bench on that run's characterisation, outside signoff, model). These come from single-bench runs, not the CI run. Not yet: ss and ff, which come from the CI run at the end of this work.
+   * - 28
+     - The clock buffer's duty cycle rests on one single-ended chain of minimum inverters. An early reading under mismatch gave 48.99 to 53.41% at ss and 46.48 to 51.46% at ss and -40 C, with the nominal at 51.09%. The only trim is one device's width, and the ring's own imbalance between head and foot has not been measured into it.
+     - medium
+     - Taken up with the duty-cycle work (the outbuf bench on the extracted ring with 30 mismatch samples at ss, and the duty-cycle measurement), which is not built. The fix, one edge from out_p and the other from out_n with larger input devices centred at ss, is not made.
+     - Not yet: rows duty_cycle_low and duty_cycle_high, pending with the bench.
+   * - 29
+     - At ff, 125 C and 1.71 V with C1 near 0.5 V the filter buffer's NMOS tail is in triode, with Gm 0.389 mS (budget 0.5) and 30.6 mV of offset. The buffer holds every pump's dump node, so its offset becomes charge on C1 each time the integral pump fires, about 19 aC a cycle against the 20 aC row before mismatch. Bench pump_charge runs at tt only, and the charge benches run ff at 1.89 V.
+     - medium
+     - Taken up with the work at the corner crossings (pending corner_crossings), which is not built. The fix, headroom for the tail and cascoded long mirrors, is not made. Two attempts on the buffer at the crossing are in the failure log, best 0.409 mS, neither kept.
+     - Not yet: rows buffer_gm and pump_charge_mismatch at that crossing. The filter_buffer bench run once there outside CI gave 0.389 mS (schematic).
+   * - 30
+     - The divider was proven only to 900 MHz, while the band search visits the top band, which runs 1068 MHz at mid-control and 1371 MHz at vdd - 0.5 V at ff (extracted). A divider that drops an edge there misleads the search or, in closed loop, drives the control to the rail.
+     - medium
+     - Bench divider first finds the extracted ring's highest frequency at its corner (band 15, trim 7, control at vdd, with the whole divider and the clock buffer as loads), then drives every N and the count prescaler at 1.1 times it, from sources through 500 ohm that copy the ring's levels, edges, duty and skew. Project row divider_top counts the ratios that are not exact there. The divider needed no change.
+     - Row divider_top is met with 0 at tt, ss and ff, driven at 1223.77, 976.71 and 1599.56 MHz from a ring top of 1112.51, 887.92 and 1454.15 MHz, and rows divider_ratios and divider_prescaler are met at the same frequency (divider bench, commit cd832ec, extracted ring with the schematic divider). At the crossings, run once outside CI, every ratio is exact at 1334.29 MHz (ff, 125 C and 1.71 V) and 960.95 MHz (ss, -40 C). The extracted ring tops out at 1213 MHz at the fast crossing, and the review's 1277 MHz came from the schematic ring with its wire estimates. These come from single-bench runs, not the CI run.
+   * - 31
+     - Every transistor run is in acquisition. The R1 shorting pair at the step is unbalanced (p-type W 20, L 0.35 against n-type W 10, L 0.15), estimated at about 30 fC onto C2 and a 0.1 ns phase step, where the plan says no charge moves.
+     - high
+     - Full-size dummies on the R1 shorting pair, each a copy of its switch on control, so the step puts no net channel or overlap charge there. On the loop filter alone the charge at the step went from +15.0 to -30.7 fC over 0.5 to 1.3 V at tt to zero at tt and ff and about 1 fC of leakage at ss (scratch bench, schematic). Bench loop runs the whole core on transistors with the extracted ring at N = 16 from the settled lock state, bypass off, with acquire and fire timed as the sequencer times them, and project row tracking_step holds the phase error's largest excursion over the 16 edges after the step beyond its range over the 4 edges up to it, at most 50 ps.
+     - Row tracking_step is met with 22.4 ps at tt and 26.5 ps at ss (loop bench, commit ff3851b, extracted ring), against 29.1 ps at tt with the old pair (commit 1a4050f). These come from single-bench runs on the loop bench before its four-worker version, not the CI run, and ff was not run on its own. What is left follows a 3.4 mV dip of the buffer's output as the pumps change mode. Row c1_leakage stays met with 0.088 nA at tt, ss and ff (commit ff3851b, schematic).
+   * - 32
+     - Two tests expect the period-jitter calculation to refuse as unbounded an S_x that rises as f^-3 below the grid. The slope of an exact 1/f^3 input came out -2.999999999999987 on one host and at or under -3 on another, so the same code failed with a different message and `make test` failed on a clean clone.
+     - low
+     - The comparison at the grid's foot takes a tolerance of 1e-6 on the log-log slope (SLOPE_TOLERANCE in karvel.jitter), so an exact power law reads the same on every host. The locked limits were copied in their new order in the same commit (finding 33).
+     - `make test` on a clean tree, 160 passed. A run on the host where the case was found is not recorded.
+   * - 33
+     - The last CI took 103 minutes against a 120-minute limit on the landing machine, and a clean-clone run on another went past it. The rows need about 575 CPU minutes and the faults about 63. signoff starts runs in the order of the locked rows, so the closed loop, the longest chain at about 60 wall minutes a corner, started 17 to 33 minutes in. The ring bench held the whole divider in reset, and its decks, the jitter decks and the characterisation kept every node. The duty, power and flow benches will add about 60 to 130 CPU minutes.
+     - medium
+     - The locked rows now start the closed loop first, then jitter, model and ring. The loop bench runs on four one-thread workers, with the settling and step runs at N = 8 and the ten-cycle lock runs at N = 16, and the characterisation runs four wide. The ring bench loads the ring with the divider's input stages on four workers. Decks save only the nodes they read. The model bench's temperature-end drift cases moved to `make spread-drift` and the jitter bench's check kicks at ss and ff to `make jitter-checks`, both recorded outside CI. The CPU of each cut in single-bench runs is in the failure log.
+     - CI run at the end of this work, figure in the README's CPU table. Aim 60 minutes (pending ci_time).
