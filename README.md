@@ -17,35 +17,37 @@ The loop acquires at about 400 kHz bandwidth and then steps to an 8 to 9 kHz tra
 
 The ring is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are xschem schematics with junction areas and estimated wire loads, simulated in ngspice with the kit's models. Each figure below says whether it comes from the extracted ring, the schematic or the model.
 
-The runs are named as follows.
+Every results table takes its figures from the CI run in the first row below. A cell that reads CI is held for that run's figure. The runs are named as follows.
 
 | run | what it is |
 |---|---|
-| CI | `.ci/run` on a clean clone of commit 2ef04ff (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), started 2026-12-21 10:46; signoff/ring.toml ended SIGNOFF PASS; signoff/karvel.toml ended SIGNOFF OPEN with the three faults caught; exit 0 at 12:21, 95 minutes |
-| bare schematic | bench ring on the ring's schematic without wire loads (`signoff sim ... ring --schematic` at tt, ss and ff on the schematic of commit 795ff7e) |
+| CI | CI run, to be filled |
+| CI of 2ef04ff | `.ci/run` on a clean clone of commit 2ef04ff (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`). It ended SIGNOFF PASS on the ring's configuration and SIGNOFF OPEN on Karvel's with the faults caught, in 95 minutes. It predates the control-path filters in v_to_i, the transient charge tables and the present loop, ring, divider and jitter benches. |
+| CI of 2a63a3f | `.ci/run` on a clean clone of commit 2a63a3f, on the ring's schematic before the ring was drawn. It ended SIGNOFF OPEN in 76 minutes. |
+| bare schematic | bench ring on the ring's schematic without wire loads (`signoff sim ... ring --schematic` at tt, ss and ff on the schematic of commit 795ff7e), with the whole divider held in reset as the ring's load, as the bench then had it |
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| range_low (MHz, lowest band at 0.5 V) | at most 398 | 261.1 | 233.7 | 290.6 | extracted ring, CI |
-| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1060.9 | 850.4 | 1371.2 | extracted ring, CI |
-| band_overlap (%) | at least 1 | 13.68 | 5.99 | 24.74 | extracted ring, CI |
-| cold_start (µs, worst of 13 cases) | at most 20 | 17.52 | 17.50 | 17.88 | model, CI |
-| relock (µs, worst) | at most 8 | 4.08 | 4.26 | 4.00 | model, CI |
-| relock_fast (stretch) | at most 4 | 4.08, missed | 4.26, missed | 4.00, met | model, CI |
-| spread_accuracy (%, worst) | at most 10 | 1.89 | 2.60 | 2.23 | model, CI |
-| spectral_peak (dB) | at least 15 | 15.64 | 15.77 | 15.86 | model, CI |
-| spectral_peak_stretch (stretch) | at least 17 | missed | missed | missed | model, CI |
-| tracking_bandwidth (kHz) | 6 to 10 | 7.82 to 9.16 | 8.03 to 9.31 | 8.04 to 9.09 | model, CI |
-| acquisition_bandwidth (kHz) | 350 to 650 | 386 to 457 | 387 to 447 | 397 to 455 | model, CI |
-| phase_margin (degrees, least) | at least 45 | 61.3 | 60.4 | 57.2 | model, CI |
-| period_jitter (ps rms, worst of 400 and 800 MHz) | at most 5 | 3.33 | 2.87 | 3.71 | estimate from the extracted ring's kicks and .noise, CI |
-| lock_typical, lock (ps over the last 20 cycles) | at most 100 | 20.8 | 40.3 | 9.2 | extracted ring and schematic blocks, settling run of the split, CI |
-| phase_step_agreement (%) | at most 20 | 7.3 | 6.7 | 6.2 | extracted ring and schematic blocks against the model, CI |
-| frequency_step_agreement (%) | at most 20 | 4.6 | 3.1 | 4.3 | extracted ring and schematic blocks against the model, CI |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI |
+| range_low (MHz, lowest band at 0.5 V) | at most 398 | CI | CI | CI | extracted ring, CI |
+| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | CI | CI | CI | extracted ring, CI |
+| band_overlap (%) | at least 1 | CI | CI | CI | extracted ring, CI |
+| cold_start (µs, worst of 13 cases) | at most 20 | CI | CI | CI | model, CI |
+| relock (µs, worst) | at most 8 | CI | CI | CI | model, CI |
+| relock_fast (stretch, µs) | at most 4 | CI | CI | CI | model, CI |
+| spread_accuracy (%, worst) | at most 10 | CI | CI | CI | model, CI |
+| spectral_peak (dB) | at least 15 | CI | CI | CI | model, CI |
+| spectral_peak_stretch (stretch, dB) | at least 17 | CI | CI | CI | model, CI |
+| tracking_bandwidth (kHz) | 6 to 10 | CI | CI | CI | model, CI |
+| acquisition_bandwidth (kHz) | 350 to 650 | CI | CI | CI | model, CI |
+| phase_margin (degrees, least) | at least 45 | CI | CI | CI | model, CI |
+| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | CI | CI | CI | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI |
+| lock_typical, lock (ps over the last 20 cycles, settling run at N = 8) | at most 100 | CI | CI | CI | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI |
+| phase_step_agreement (%, N = 8) | at most 20 | CI | CI | CI | whole core on transistors with the extracted ring, against the model from block benches alone, CI |
+| frequency_step_agreement (%, N = 8) | at most 20 | CI | CI | CI | whole core on transistors with the extracted ring, against the model from block benches alone, CI |
+| logic_bench (failures) | 0 | CI | | | RTL in Icarus around the model, CI |
+| logic_reset (unknown outputs) | 0 | CI | | | RTL in Icarus, CI |
 
 Rows duty_cycle_low, duty_cycle_high, power and the three flow rows are not built yet (see Not signed off).
 
@@ -55,44 +57,55 @@ These rows are the project's own, in `signoff/karvel.toml`. They hold the budget
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 10.62 | | | schematic, CI of 2a63a3f |
-| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.088 | 0.088 | 0.088 | schematic, CI of 2a63a3f |
-| modulation_charge (aC a cycle over a triangle period) | at most 20 | 9.89 | 7.50 | 10.69 | schematic, CI of 2a63a3f |
-| band_hold (%, smallest margin) | at least 0.5 | 7.65 | 4.33 | 6.67 | extracted ring, CI |
-| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.001 | schematic, CI |
-| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39 | 2.31 | 1.73 | schematic, CI of 2a63a3f |
-| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.64 | 1.70 | 2.55 | schematic, CI of 2a63a3f |
-| buffer_gm (mS) | at least 0.5 | 0.586 | 0.554 | 0.612 | schematic, CI of 2a63a3f |
-| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373 | 501 | 293 | schematic, CI of 2a63a3f |
-| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of 2a63a3f |
-| divider_ratios, divider_prescaler (errors, N = 8 to 16 at 900 MHz) | 0 | 0 | 0 | 0 | schematic, CI of 2a63a3f |
-| lock_count (count error over ten transistor cycles) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI |
-| correction_sign | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI |
+| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | CI | CI | CI | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI |
+| band_hold (%, smallest margin) | at least 0.5 | CI | CI | CI | extracted ring, CI |
+| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | CI | CI | CI | schematic, CI |
+| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | CI | | | schematic, CI |
+| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | CI | CI | CI | schematic, CI |
+| modulation_charge (aC a cycle over a triangle period) | at most 20 | CI | CI | CI | schematic, CI |
+| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | CI | CI | CI | schematic, CI |
+| integral_match_acquisition, integral_match_tracking (%) | at most 3 | CI | CI | CI | schematic, CI |
+| buffer_gm (mS) | at least 0.5 | CI | CI | CI | schematic, CI |
+| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | CI | CI | CI | schematic, CI |
+| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | CI | CI | CI | schematic, CI |
+| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | CI | CI | CI | schematic divider driven by copies of the extracted ring's outputs, CI |
+| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | CI | CI | CI | schematic divider driven by copies of the extracted ring's outputs, CI |
+| lock_count (count error over ten transistor cycles, N = 16) | 0 | CI | CI | CI | extracted ring and schematic blocks, CI |
+| correction_sign (N = 16) | at least 1 | CI | CI | CI | extracted ring and schematic blocks, CI |
+| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | CI | CI | CI | extracted ring and schematic blocks, CI |
 
-The rows marked "CI of 2a63a3f" come from block benches that hold neither the ring nor any schematic changed since that run; their figures in the CI run of 2ef04ff had not been read when this table was written.
+The four planted faults are [[fault]] entries, each of which must make its row fail:
 
-The four planted faults are [[fault]] entries: a plain switch where the loop filter's T-switch belongs (row c1_leakage), a tracking reference diode of half its size in the proportional pump (row tracking_bandwidth) and an ungated APB write (row logic_bench) in `signoff/karvel.toml`, and the band select lines handed to the band switches in reverse order in the layout script (lvs) in `signoff/ring.toml`. The layout fault was caught in the CI run. The other three were caught in the CI run of 2a63a3f; they were caught again in the CI run of 2ef04ff.
+| fault | configuration | row | caught in the CI run |
+|---|---|---|---|
+| a plain switch where the loop filter's T-switch belongs | signoff/karvel.toml | c1_leakage | CI |
+| a tracking reference diode of half its size in the proportional pump | signoff/karvel.toml | tracking_bandwidth | CI |
+| an ungated APB write | signoff/karvel.toml | logic_bench | CI |
+| the band select lines handed to the band switches in reverse order in the layout script | signoff/ring.toml | lvs | CI |
 
 ### Oscillator
 
 The ring has three pseudo-differential current-starved stages with four binary band bits on every ring node. Its current is the sum of a share that rises with temperature (the constant-gm bias_oscillator), a share that falls (a Vgs/R loop) and the control share, mixed so that the frequency at a fixed band, trim and control moves as little as it can from -40 to 125 °C. The trim scales the whole ring current, so the start-up search at vdd/2 leaves every lock point within about 1% of mid-control.
 
+Bench `ring` drives the extracted ring from v_to_i and the bias block. It tunes every band at trims 0, 4 and 7, searches band and trim for every N as the sequencer does, and runs each pick at mid-control and 60 mV either side. At -40 and 125 °C it runs the picks at mid-control for the drift, and each end's picks at the ends of the usable control range at the other end for band_hold. The ring is loaded by the divider's input stages, which the bench cuts from the divider's netlist (the input inverters and every gate they drive), and by the gated clock buffer into the pad-driver input. Four decks run at a time and save only out_p and the supply current. The counter behind them barely loads the ring but took more than half of every time point, so it is left out. One tuning sweep of 48 points was run both ways by hand at tt on the extracted ring (commit e834406), with the input stages and with the whole divider held in reset, and the two agreed within 0.008% at every point (Design failures, Ring layout).
+
 | figure (bench ring, extracted ring, CI run) | tt | ss | ff |
 |---|---|---|---|
-| local g at the lock points (1/V; the plan asks 0.2 to 0.3) | 0.274 to 0.316 | 0.203 to 0.238 | 0.360 to 0.397 |
-| largest lock point offset from mid-control after the search (%) | 0.71 | 0.50 | 1.00 |
-| largest drift from -40 to 125 °C at a fixed band, trim and control (%) | 1.19 | 2.29 | 1.18 |
-| trim step (%) | 1.34 to 1.48 | 0.99 to 1.11 | 1.78 to 1.88 |
-| largest band step at mid-control (%) | 9.94 | 10.52 | 10.46 |
-| ring and v_to_i power at 800 MHz (mW) | 1.94 | 1.49 | 2.54 |
+| local g at the lock points (1/V; the plan asks 0.2 to 0.3) | CI | CI | CI |
+| largest lock point offset from mid-control after the search (%) | CI | CI | CI |
+| largest drift from -40 to 125 °C at a fixed band, trim and control (%) | CI | CI | CI |
+| trim step (%) | CI | CI | CI |
+| largest band step at mid-control (%) | CI | CI | CI |
+| ring and v_to_i power at 800 MHz (mW) | CI | CI | CI |
+| largest settling error after a trim or control step (%) | CI | CI | CI |
 
-The drawn ring runs slower than its bare schematic, most at the top band, where the wiring is the largest share of each node:
+The drawn ring runs slower than its bare schematic, most at the top band, where the wiring is the largest share of each node.
 
 | extracted over bare schematic, at mid-control and trim 0 (bench ring, CI run and bare schematic) | tt | ss | ff |
 |---|---|---|---|
-| band 15 (top) | 0.761 (883.7 / 1161.3 MHz) | 0.766 (745.8 / 973.7 MHz) | 0.755 (1068.0 / 1413.8 MHz) |
-| band 8 (middle) | 0.828 (490.9 / 593.0 MHz) | 0.832 (419.5 / 503.9 MHz) | 0.824 (583.9 / 708.8 MHz) |
-| band 0 (bottom) | 0.876 (306.3 / 349.7 MHz) | 0.881 (260.5 / 295.7 MHz) | 0.874 (361.3 / 413.4 MHz) |
+| band 15 (top) | CI (CI / 1161.3 MHz) | CI (CI / 973.7 MHz) | CI (CI / 1413.8 MHz) |
+| band 8 (middle) | CI (CI / 593.0 MHz) | CI (CI / 503.9 MHz) | CI (CI / 708.8 MHz) |
+| band 0 (bottom) | CI (CI / 349.7 MHz) | CI (CI / 295.7 MHz) | CI (CI / 413.4 MHz) |
 
 The crossings were run once on the schematic with its wire estimates, before the ring was drawn (`--at temp=-40` at ss, `--at temp=125 --at vdd=1.71` at ff): 240.7 to 949.0 MHz and 353.8 to 1276.5 MHz, the smallest overlap 10.3% and 4.6%, and band_hold 4.09% and 2.81%. They have not been run on the extracted ring.
 
@@ -104,14 +117,13 @@ The ring is drawn by `layout/ring.tcl`, a short Magic script for this block alon
 
 `signoff run signoff/ring.toml` judges the drawing and the ring alone:
 
-| check (signoff/ring.toml, CI run) | result |
+| check (signoff/ring.toml, extracted ring, CI run) | result |
 |---|---|
-| drc (the kit's KLayout deck and Magic's full rules) | no error |
-| lvs (Magic extraction, netgen) | 122 devices and 10 ports match |
-| pex (capacitance only) | 386.3 fF of wiring |
-| area | 1723 µm² |
-| ring_swing (V, smallest differential peak-to-peak over every band at the lowest and highest current) | 3.44 at tt, 3.23 at ss, 3.57 at ff, against at least 1.2 |
-| layout fault (band select lines handed to the switches in reverse order) | caught by lvs |
+| drc (the kit's KLayout deck and Magic's full rules) | CI |
+| lvs (Magic extraction, netgen) | CI |
+| pex (capacitance only, fF of wiring) | CI |
+| area (µm²) | CI |
+| ring_swing (V, smallest differential peak-to-peak over every band at the lowest and highest current, at least 1.2) | CI |
 
 Bench `ring_alone` drives the extracted ring from a copy of v_to_i's output stage built from kit devices, fed by the starve currents of bias and v_to_i at the corner's lowest and highest control, with the first stages of the divider and the clock buffer as loads. The currents are a table in the bench. Bench `ring_alone_currents` in `signoff/karvel.toml` holds that table to the bias and v_to_i schematics at every corner (row ring_alone_currents, at most 0.5%).
 
@@ -119,106 +131,150 @@ The extracted wiring is heavier than the floorplan sketch assumed: 13.3 to 13.9 
 
 ![Ring layout](doc/ring_layout.png)
 
+### Divider
+
+The band search visits the top band, so the divider must count exactly at the ring's highest frequency, not only at the 800 MHz it divides in lock. Bench `divider` first runs bias, v_to_i and the extracted ring at the top of the ring's range at the corner (band 15, trim 7, control at vdd), loaded by the whole divider counting at N = 16 and by the clock buffer into the pad-driver input. It reads the ring's frequency, levels and 10-90% edges of both outputs, out_p's duty and the skew of out_n's fall against out_p's rise. Two pulse sources then copy those outputs at 1.1 times that frequency, with the edges kept at their own length, and drive the divider through 500 Ω. Every N runs in three decks of three ratios, and the count prescaler runs at N = 16 with 60 gated input edges. Its rows are divider_top, divider_ratios and divider_prescaler, among the project rows above.
+
+| figure (bench divider, extracted ring and schematic divider, CI run) | tt | ss | ff |
+|---|---|---|---|
+| ring's highest frequency, band 15, trim 7, control at vdd (MHz) | CI | CI | CI |
+| drive, 1.1 times that (MHz) | CI | CI | CI |
+| out_p rise and fall, 10-90% (ps) | CI | CI | CI |
+| out_p duty (%), out_n fall against out_p rise (ps) | CI | CI | CI |
+| feedback delay over N = 8 to 16 (ps) | CI | CI | CI |
+
+The bench was also run once at the crossings, outside CI (commit cd832ec, extracted ring), and every ratio and the prescaler were exact at 1334.29 MHz at ff, 125 °C and 1.71 V and at 960.95 MHz at ss and -40 °C.
+
 ### Jitter
 
-Row period_jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so a noiseless run gives no random jitter and none is quoted. Bench `jitter` runs at every corner at the 400 and 800 MHz lock points of the extracted ring, driven by v_to_i and the bias block and loaded as in the product:
+Row period_jitter and project row control_noise are estimates from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so a noiseless run gives no random jitter and none is quoted. Bench `jitter` runs at every corner at the lock points for N = 8 (400 MHz) and N = 16 (800 MHz), on four ngspice processes. The extracted ring is driven by v_to_i and the bias block and loaded by the divider's input stages and the clock buffer into the pad-driver input.
 
-- The impulse sensitivity of every ring node that a device's drain or source sits on comes from 20 kicks of 2 fC in one transient a node, read as the lasting shift of the output crossings against an unkicked run. The first and output stages of the p half are kicked. The second stage stands for the first shifted by two thirds of a period and the n half for the p half shifted by half a period, which the bench checks on one node of each (2 to 9.5% apart).
-- Each ring device's channel noise comes from .noise (KLU off) at 24 bias points of the cycle, with a copy of the device held at its terminal voltages. White noise and the flicker coefficient are read over 10 kHz to 100 MHz.
-- The control path is the filter buffer, R1, C1, C2 and the idle pumps at the lock point, and v_to_i with the bias block, referred to the ring's fractional frequency through the measured starve gains.
-- The clock buffer's edge noise comes from kicks on its switching nodes.
-- In lock the oscillator-side noise is shaped by the tracking loop of the committed typical parameters (about 9.8 kHz), because the calibration sets both bandwidths from its counts at every corner.
+- The lock points come from the sequencer's band and trim search at mid-control, and the local g from a parabola through three controls 60 mV apart.
+- The noise is shaped by the tracking loop that calibration sets at the corner. A DC deck of the bias, pumps, buffer and loop filter gives window P's forced controls, with C1 preset and then held while the proportional pump is forced up and down at the calibration code. The ring's frequency is read at those controls, and the pump code follows from window P's arithmetic with the constants read from the RTL (PUMP_CONSTANT_RESET, the calibration code, the count windows and the limits). The loop at that code comes from the bench's own DC and AC decks at the lock point (pump currents, R1, the buffer's Gm, C1, C2 and the buffer output's capacitance).
+- The impulse sensitivity of every ring node that a device's drain or source sits on comes from 20 kicks of 2 fC in one transient a node, read as the lasting shift of the output crossings against an unkicked run, at 150 time steps a period. Each kick lands at least three periods after the last, at its own phase. The first and output stages of the p half are kicked. The second stage stands for the first shifted by two thirds of a period, and the n half for the p half shifted by half a period.
+- The check kicks (a negative kick on phase1_p for linearity, and phase2_p and phase1_n against their stand-ins for symmetry) run at tt in CI. At ss and ff they run only in `make jitter-checks`, outside CI.
+- Each ring device's channel noise comes from .noise at 24 bias points of the cycle, with a copy of the device held at its terminal voltages. White noise and the flicker coefficient are read over 10 kHz to 100 MHz.
+- The control path is the filter buffer, R1, C1, C2 and the idle pumps at the calibrated code, and v_to_i with the bias block. It is referred to the ring's fractional frequency through the starve gains taken from the kicks and the devices' gm.
+- The clock buffer's edge noise comes from kicks on its switching nodes and its output.
 
-The calculation (impulse sensitivity, white and flicker rates, loop shaping, phase noise and period jitter) is `karvel.jitter`, with its tests.
+The calculation is `karvel.jitter`, with its tests. It splits every source into its flicker and white parts, shapes it by the tracking loop, and gives the period jitter, the cycle-to-cycle jitter, the jitter accumulated over 2, 5, 10 and 50 periods against the average period of the 200 periods centred on them, and the long-term time error against an ideal clock. Row control_noise takes the control path's period jitter at 400 MHz. Note that the bench builds its tracking loop from the pumps' DC currents, while the model's linear analysis takes the PFD and pumps' charge per unit phase from the transient tables (see Closed loop), so the tracking bandwidth printed here is not the figure of row tracking_bandwidth.
 
-| period jitter in lock (ps rms, bench jitter, extracted ring, CI run) | tt | ss | ff |
-|---|---|---|---|
-| 400 MHz: total (ring, control path filter, bias and v_to_i, clock buffer) | 3.33 (0.42, 0.07, 3.28, 0.38) | 2.87 (0.51, 0.06, 2.75, 0.61) | 3.71 (0.37, 0.08, 3.67, 0.39) |
-| 800 MHz: total (same order) | 1.56 (0.29, 0.03, 1.50, 0.33) | 1.34 (0.34, 0.02, 1.22, 0.41) | 1.88 (0.26, 0.04, 1.83, 0.32) |
-| ring's phase-noise constant c at 400 and 800 MHz (s) | 5.8e-17, 5.9e-17 | 9.4e-17, 8.2e-17 | 4.0e-17, 4.5e-17 |
+| figure (bench jitter, extracted ring with schematic v_to_i, bias and clock buffer, estimate, CI run) | N | tt | ss | ff |
+|---|---|---|---|---|
+| lock point, band, trim, control (V), local g (1/V) | 8 | CI | CI | CI |
+| lock point, band, trim, control (V), local g (1/V) | 16 | CI | CI | CI |
+| pump code from window P, tracking bandwidth (kHz), phase margin (degrees) | 8 | CI | CI | CI |
+| pump code from window P, tracking bandwidth (kHz), phase margin (degrees) | 16 | CI | CI | CI |
+| period jitter at 400 MHz (ps rms) | 8 | CI | CI | CI |
+| period jitter at 800 MHz (ps rms) | 16 | CI | CI | CI |
+| by source at 400 MHz, ring, filter and pumps, bias and v_to_i, clock buffer (ps rms) | 8 | CI | CI | CI |
+| by source at 800 MHz, ring, filter and pumps, bias and v_to_i, clock buffer (ps rms) | 16 | CI | CI | CI |
+| flicker and white shares of the variance at 400 MHz, by source (%) | 8 | CI | CI | CI |
+| flicker and white shares of the variance at 800 MHz, by source (%) | 16 | CI | CI | CI |
+| cycle-to-cycle jitter (ps rms) | 8 | CI | CI | CI |
+| cycle-to-cycle jitter (ps rms) | 16 | CI | CI | CI |
+| accumulated over 2, 5, 10 and 50 periods (ps rms) | 8 | CI | CI | CI |
+| accumulated over 2, 5, 10 and 50 periods (ps rms) | 16 | CI | CI | CI |
+| long-term time error (ns rms) | 8 | CI | CI | CI |
+| long-term time error (ns rms) | 16 | CI | CI | CI |
+| ring's phase-noise constant c (s) | 8, 16 | CI | CI | CI |
+| check kicks, linearity, symmetry of phase2_p and phase1_n (%, rms difference) | 8, 16 | CI | not run (`make jitter-checks`) | not run (`make jitter-checks`) |
 
-The ring itself is quiet, about a hundred times under the plan's c of 6.4e-15 s. The flicker noise of the bias block and v_to_i sets 84 to 98% of the variance, led by the bias block's NMOS diode and v_to_i's starve_n diode, and misses the plan's 1.4 ps for the control path (pending control_noise). It enters the ring's current directly, so the loop only removes it below the 9.8 kHz tracking bandwidth, and the phase noise peaks near that bandwidth. Larger gate areas in those devices, or a filter on starve_n, are the remedy if the row needs margin.
+The ring itself is quiet. The noise of the bias block and v_to_i enters the ring's current directly, so the loop removes it only below the tracking bandwidth and the phase noise peaks near that bandwidth. About half of v_to_i's variance is white noise integrated up to the starve nodes' pole, which gate area cannot lower. v_to_i therefore takes the gates of its constant-gm share, falling share and reference sink (M13, M37 and M67) through 10 kHz RC filters. lvt switches short the filters for about 1 µs after the bias starts, so that cold start and relock keep their time. Its starve_n side runs at three times its current at the same L, with a 1 pF capacitor that keeps starve_n's pole near 70 MHz. The filters came in two steps and the starve_n current in a third, and row control_noise is still missed after these three attempts. It is pending (see Not signed off, and Design failures, Jitter bench).
 
 ![Phase noise by source](doc/phase_noise.png)
 
 ### Closed loop
 
-Bench `loop` runs the specification's split at N = 16 (800 MHz) at every corner, with device bypass off:
+The loop filter's zero resistor is two segments in series, R1 (10.6 kΩ) and R2 (18.2 kΩ), and an lvt transmission gate shorts R2 in tracking. R is therefore about 28.8 kΩ in acquisition and 10.8 kΩ in tracking. R2 was 10.4 kΩ before. Once the model took the PFD and pumps' charge from transient tables, the ratio of acquisition to tracking bandwidth fell to about 44, and one pump code step (codes 5 to 7) could no longer keep acquisition above 350 kHz and tracking below 10 kHz at every corner. The calibration constant's reset value (PUMP_CONSTANT_RESET in the register block) went from 705 to 650 with it. No bench run with R2 at 18.2 kΩ and the constant at 650 is recorded before the CI run.
 
-- **Settling run**: 4.5 µs from a phase error of 2.2 ns, with v_to_i, ring and divider behavioural (fitted to the corner's characterisation and scaled to the open core's frequency) and every other block on transistors. It gives `lock_phase_ps` over the last 20 reference cycles (rows lock_typical and lock), the times to 100 ps and 50 ps, the drift over the last 20 cycles and a stall count (flat stretches with a non-zero error).
-- **Ten transistor cycles**: the whole core on transistors, started from the settled state with the phase error 250 ps late and 250 ps early. It gives the count against 10 N (row lock_count) and the sign of C1's correction (row correction_sign).
-- **Step runs**: two 1.5 µs runs of the whole core on transistors from the preset, at once, a 2.2 ns phase step and a 0.2% reference frequency step with the first edges aligned. The model runs from the same presets.
+The pair that shorts R2 carries full-size dummies (M21 and M22). Each is a copy of its switch with drain and source on the control node, and turns off on the edge that turns its switch on, so the step to tracking puts no net channel or overlap charge on control. Half-size dummies would not do, because the whole charge of each switch ends on the joined middle and control node.
 
-`phase_step_error_pct` is the largest difference, over the reference edges of the 1.5 µs run, between the phase error of the model and that of the transistor core started from the same preset, as a share of the transistors' largest phase error. `freq_step_error_pct` is the same for the frequency step. The model used there is the corner's characterised model with two fits made from the bench's own runs: the ring's slope and frequency at the preset from the open-core runs, and the proportional pump's gain and standing charge from the ten-cycle runs. Without the fits the frequency step gives about 25 to 30%.
+Bench `loop` runs the specification's split at every corner on a pool of four one-thread workers, with device bypass off. The settling run and both step runs are at N = 8 (400 MHz). The ten-cycle lock runs and the step to tracking are at N = 16 (800 MHz).
 
-| figure (bench loop, extracted ring and schematic blocks, CI run) | tt | ss | ff |
-|---|---|---|---|
-| preset band, trim and control | 13, 6, 0.923 V | 15, 7, 0.859 V | 11, 5, 0.928 V |
-| settling run: time to 100 ps and to 50 ps (µs) | 2.56, 3.24 | 2.72, 3.72 | 2.30, 2.72 |
-| settling run: drift over the last 20 cycles (ps), stalls | 9.41, 0 | 9.34, 0 | -0.11, 0 |
-| step runs against the model without its two fits (phase, frequency, %) | 2.8, 19.0 | 3.0, 19.0 | 4.5, 26.1 |
-| wall time of the corner in CI (minutes) | 59, started 17 minutes in | 57, started 18 minutes in | 62, started 20 minutes in |
+- The characterisation runs four decks at a time. The PFD and both pumps run together by transient and give the charge of each comparison at codes 4, 8 and 16, in both modes, at three held voltages and at phase errors from ±20 ps to ±1 ns. The ring runs with the divider's input stages as its load, with points 60 mV either side of mid-control. The filter deck runs as DC sweeps in which each point starts from the last. A deck whose operating point fell back to a transient fails.
+- The ring block then runs at the N = 8 preset's band and trim with every load it has in the core (the whole divider counting, the gated clock buffer, the pad-driver input and the wire estimates), at its lock point and 60 mV either side. The model takes these points in place of its table there. This is the model from block benches alone.
+- The preset takes the band and trim whose frequency at mid-control lies nearest the target, where the start-up search ends, and the pump code whose acquisition crossover lies nearest 500 kHz. Secant steps on the whole open core bring the ring within 1e-4 of the target with exactly the loads of the closed loop.
+- The settling run (N = 8) runs 4.5 µs from a phase error of 2.2 ns with v_to_i, ring and divider behavioural, and the bias, PFD, three pumps, filter buffer, loop filter and clock buffer on transistors. The stand-in ring follows the model's ring at the preset band and trim, the control input's capacitance comes from an AC deck of v_to_i with the bias and ring, and the stand-in divider takes its delay and release offset from the characterisation. The run starts at the model's own lock point. It gives `lock_phase_ps` over the last 20 reference cycles (rows lock_typical and lock), the times to 100 ps and 50 ps, the drift over the last 20 cycles, a stall count (flat stretches with a non-zero error) and the model's difference from the run.
+- The step runs (N = 8) are two 1.5 µs runs of the whole core on transistors from the open core's preset, a 2.2 ns phase step and a 0.2% reference frequency step with the first edges aligned.
+- The ten-cycle lock runs (N = 16) run the whole core on transistors from the N = 16 open-core preset, with C1, the buffer's output and the phase error offset as the model holds them once settled from its own lock point. They start 250 ps late and 250 ps early, and give the count against 10 N (row lock_count) and the sign of C1's correction (row correction_sign). The proportional pump's charge at their first comparisons is printed beside the model's charge table as a check, and nothing is fitted from it.
+- The step to tracking (N = 16) runs the whole core on transistors from the same lock state. acquire falls on a rising reference edge after the sequencer's pin delay (the kit's flip-flop clock-to-output at the corner), the pump code stays, fire is high one reference cycle in 16 from 14.5 periods after the step, and spread stays off. Row tracking_step holds the largest distance by which the phase error at any of the 16 edges after the step lies outside the range it spans over the 4 edges up to and including the step's edge.
 
-The three lock plots below are still those of the CI run of 2a63a3f on the schematic ring, as their titles say; they were not redrawn from the run of 2ef04ff, which had not ended.
+Rows phase_step_agreement and frequency_step_agreement give the largest difference, over the reference edges of a step run, between the phase error of the model and that of the transistor core started from the same preset, as a share of the transistors' largest phase error. The model is the one from block benches alone, and nothing in it comes from the bench's transistor runs. Two diagnostics are printed beside each row and feed none: the model with its ring fitted to the open runs (slope and frequency at the preset), and the model with the pumps' DC currents in place of the charge tables.
+
+| figure (bench loop, CI run, the settling run with v_to_i, ring and divider behavioural and the other runs on the extracted ring and schematic blocks) | N | tt | ss | ff |
+|---|---|---|---|---|
+| preset band, trim, pump code, control (V) | 8 | CI | CI | CI |
+| preset band, trim, pump code, control (V) | 16 | CI | CI | CI |
+| model's ring at the preset against the open core (ppm), model's Kv against the open runs' (MHz/V) | 8 | CI | CI | CI |
+| settling run, time to 100 ps and to 50 ps (µs) | 8 | CI | CI | CI |
+| settling run, drift over the last 20 cycles (ps), stalls | 8 | CI | CI | CI |
+| settling run, model against the run (%) | 8 | CI | CI | CI |
+| step runs, diagnostic with the ring fitted to the open runs (phase, frequency, %) | 8 | CI | CI | CI |
+| step runs, diagnostic with the pumps' DC currents (phase, frequency, %) | 8 | CI | CI | CI |
+| ten-cycle runs, counts late and early, C1's correction against the model's (mV) | 16 | CI | CI | CI |
+| ten-cycle runs, charge slope at the first comparison, transistors against the tables (µA) | 16 | CI | CI | CI |
+| step to tracking, range over the 4 edges before the step, signed jump after it (ps) | 16 | CI | CI | CI |
+| wall time of the corner in CI (minutes) | 8, 16 | CI | CI | CI |
+
+The lock plots below are redrawn with `make plots` from the CI run. They show the settling run and both step runs at N = 8, each beside the model from the same start.
 
 ![Loop bench at tt](doc/lock_tt.png)
 ![Loop bench at ss](doc/lock_ss.png)
 ![Loop bench at ff](doc/lock_ff.png)
 
-The full transistor settling run (`make loop-full CORNER=tt,ss,ff` on commit 2a63a3f, with the ring's schematic and its wire estimates, before the ring was drawn) runs the whole core on transistors from the same presets and a 2.2 ns start for 4.5 µs. It settles a little more slowly than the split's settling run, whose v_to_i, ring and divider are behavioural, and leaves a larger error over its last 20 cycles, still well inside row lock's 100 ps:
-
-| figure (make loop-full, schematic ring) | tt | ss | ff |
-|---|---|---|---|
-| phase error over the last 20 cycles (ps; the split's settling run in the CI run of 2a63a3f) | 27.5 (20.2) | 51.9 (37.4) | 13.3 (8.3) |
-| time to 100 ps and to 50 ps (µs; the split's) | 2.58, 3.58 (2.48, 3.18) | 2.84, 4.14 (2.58, 3.60) | 2.40, 2.84 (2.34, 2.76) |
-| drift over the last 20 cycles (ps), stalls | 6.1, 0 | 9.4, 0 | -0.1, 0 |
-| model, with its ring fitted to the open runs, against the run, measured as the step rows measure it (%) | 5.2 | 4.2 | 5.5 |
-| CPU of the 4.5 µs run, of the whole corner (minutes) | 47.3, 55.7 | 46.4, 53.7 | 55.5, 65.6 |
+`make loop-full` runs the whole core on transistors at N = 16 from the open core's preset and a 2.2 ns start for 4.5 µs, and compares the model with the run as the step rows do. It is a recorded run outside CI, configured in `benches/records.toml`. Its last record (commit 2a63a3f, schematic ring) predates the drawn ring and the charge tables, and it has not been run on the present design.
 
 ### Model and controller
 
-The model (`model/karvel`) advances the analog core one reference edge at a time in numba, with the block tables measured at the corner by the block characterisation (`benches/characterise.py`, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`). Bench `model` characterises the blocks at the corner and at the temperature ends, then runs the RTL sequencer against the model through cocotb and Icarus: cold start and spread at every N, targets at the top and bottom of a band's control range at N = 8 and 16, and relock after standbys of 10 µs and 1 s at the corner's 125 °C leakage. The bandwidths and phase margin come from the linear analysis at the codes the sequencer chose.
+The model (`model/karvel`) advances the analog core one reference edge at a time in numba, with the block tables measured at the corner by the block characterisation (`benches/characterise.py`, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`), the same characterisation that bench loop runs. The PFD and pumps deliver the charge of the transient tables at each comparison, and the linear analysis behind the bandwidth and phase-margin rows takes their charge per unit phase across ±50 ps. The model's ring comes from the extracted ring's characterisation at the corner, loaded by the divider's input stages.
 
-| figure (bench model, CI run) | tt | ss | ff |
+Window P sets the pump code from the forced proportional pump's DC current, which cannot see the PFD and pumps' small-signal gain of 1.3 to 1.5 times that current (Design failures, Model bench). The calibration constant's reset value carries that gain, centred over the corners.
+
+Bench `model` characterises the blocks at the corner, then runs the RTL sequencer against the model through cocotb and Icarus in two processes: cold start and spread at every N, targets at the top and bottom of a band's control range at N = 8 and 16, and relock after standbys of 10 µs and 1 s, the long one with the corner's leakage at 125 °C. The bandwidths and phase margin come from the linear analysis at the codes the sequencer chose.
+
+The spread with the codes calibrated at one temperature end and run at the other has left the bench for `make spread-drift`, which also characterises the ring and the modulation DAC at -40 and 125 °C. It is recorded outside CI and no row reads it. It has not been run on the present design.
+
+| figure (bench model, model, CI run) | tt | ss | ff |
 |---|---|---|---|
-| cold start, fastest to slowest of 13 cases (µs) | 11.26 to 17.52 | 11.30 to 17.50 | 11.18 to 17.88 |
-| relock after standbys of 10 µs and 1 s (µs) | 3.96 to 4.08 | 4.02 to 4.26 | 3.90 to 4.00 |
-| spread error over 13 cases (%) | 0.15 to 1.89 | 0.83 to 2.60 | 0.03 to 2.23 |
-| spread error with the codes calibrated at the other temperature end (%, recorded, not a gate) | -7.9 to +13.3 | -16.9 to +26.4 | -2.7 to +3.8 |
-
-The model's ring comes from the extracted ring's characterisation at the corner.
+| cold start, fastest to slowest of 13 cases (µs) | CI | CI | CI |
+| relock after standbys of 10 µs and 1 s (µs) | CI | CI | CI |
+| spread error over 13 cases (%) | CI | CI | CI |
+| pump codes chosen | CI | CI | CI |
 
 ![Spread spectrum, model at tt](doc/spectrum_tt.png)
 
-Bench `logic` runs karvel_control in Icarus around the model with the typical parameters (`model/karvel/data/tt.json`, generated by `make parameters`): cold start at every N, a target at a band edge, calibrations that cannot succeed, loss of lock, standby and relock, spread enable, disable and depth change, a write of N, bad register accesses and the count gate's delay swept over one ring period. An Icarus reset test checks that every output is known during and after reset, and Yosys maps the RTL onto sky130_fd_sc_hd. In the CI run it printed failures = 0 and unknown_outputs = 0, in 37 CPU seconds.
+Bench `logic` runs karvel_control in Icarus around the model with the typical parameters (`model/karvel/data/tt.json`, generated by `make parameters`): cold start at every N, a target at a band edge, calibrations that cannot succeed, loss of lock, standby and relock, spread enable, disable and depth change, a write of N, bad register accesses and the count gate's delay swept over one ring period. An Icarus reset test checks that every output is known during and after reset, and Yosys maps the RTL onto sky130_fd_sc_hd. Its figures are rows logic_bench and logic_reset. Note that the committed typical parameters were generated before R2 went to 18.2 kΩ and hold 21.2 kΩ of acquisition R, so the logic bench runs on the earlier filter until `make parameters` is run again.
 
 ### CPU time
 
-CPU time of one-thread ngspice and Python, in minutes. The command benches count their own child processes and print it, a corner at a time. In the CI run about 12 to 16 processes shared 8 cores, so a process ran about 1.3 to 1.7 times slower than alone. The block benches were timed together over their three corners with `signoff sim --corner tt,ss,ff -j 2` on commit 2a63a3f, while `make loop-full` kept the other cores busy; they do not hold the ring.
+CPU time of one-thread ngspice and Python, in minutes. The command benches count their own child processes and print it a corner at a time, and loop, jitter and model print it by part. The budgets are the plan's, for a corner measured alone, while in CI the runs share 8 cores.
 
-| bench | tt | ss | ff | run |
-|---|---|---|---|---|
-| loop (characterisation, preset, settling, ten cycles, step runs) | 81.2 (7.1, 4.6, 15.4, 8.8, 45.4) | 77.0 (5.4, 4.5, 16.1, 8.2, 42.8) | 86.2 (8.7, 3.6, 16.9, 7.8, 49.1) | CI |
-| ring | 22.1 | 18.4 | 24.5 | CI |
-| model (characterisation, cosimulation) | 22.3 (18.9, 3.4) | 17.7 (14.2, 3.4) | 21.7 (18.0, 3.6) | CI of b0d7693 |
-| jitter | 49.5 | 37.8 | 47.2 | CI |
-| ring_alone (signoff/ring.toml) | 1.5 | 1.2 | 1.3 | CI |
-| ring_alone_currents | under 0.1 | under 0.1 | under 0.1 | timed apart |
-| logic | 0.6 | | | CI, no corner |
-| pump_charge, 10 mismatch samples | 37.6 | | | timed apart |
-| pump, pfd, divider, filter_buffer, three corners together | 3.0, 8.7, 9.6, 0.1 | | | timed apart |
-| modulation_charge, c1_leakage, three corners together | 4.7, 0.2 | | | timed apart |
+| bench | budget | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| loop (characterisation, preset, ring at the lock point, settling, steps, lock, tracking) | 90, longest chain under 30 wall minutes | CI | CI | CI | CI |
+| jitter (kicks, search, devices, loop and calibration decks, control path) | 30 | CI | CI | CI | CI |
+| model (characterisation, cosimulation) | 15 | CI | CI | CI | CI |
+| ring | 12 | CI | CI | CI | CI |
+| divider | | CI | CI | CI | CI |
+| ring_alone (signoff/ring.toml) | | CI | CI | CI | CI |
+| ring_alone_currents | | CI | CI | CI | CI |
+| logic | | CI | | | CI, no corner |
+| pump_charge, 10 mismatch samples | 20 | CI | | | CI |
+| pump, pfd, filter_buffer, modulation_charge, c1_leakage | | CI | CI | CI | CI |
 
-The CI run of 2ef04ff started at 10:46. The ring's own configuration ended SIGNOFF PASS early in the run. In the main configuration signoff starts the jitter runs before the loop runs, because row period_jitter precedes the lock rows in the locked limits, so the loop started 17 to 20 minutes in and its corners took 57 to 59 wall minutes. The loop at ff ended about 82 minutes in, and the three faults took 767 s after the rows. The run ended SIGNOFF OPEN with exit 0 at 12:21, 95 minutes in all. The aim is about 60 minutes (pending ci_time).
+signoff starts the runs in the order of the locked rows that need them, which now start the closed loop first, then jitter, model and ring. Inside the loop, jitter and ring benches and the characterisation, four one-thread workers run what does not depend on each other, and the decks save only the nodes they read. The model bench's drift cases and the jitter bench's check kicks at ss and ff run outside CI as recorded make targets. Bench pump_charge integrates with Gear at a largest step of 500 ps between pulses. None of these benches has been measured alone, and their single-bench figures, taken on a loaded machine, are in the failure log (Design failures, sections Ring layout, Pumps, Jitter bench and Loop bench). The CI run's wall time is in the runs table above, against the aim of about 60 minutes (pending ci_time).
 
 ## Not signed off
 
 Only SIGNOFF PASS is signed off. The drawn ring's own configuration (`signoff/ring.toml`) ends SIGNOFF PASS. Karvel as a whole is not signed off: its configuration ends SIGNOFF OPEN at best, with every open item in `signoff/pending`. What is open:
 
 - Rows duty_cycle_low, duty_cycle_high and power, and the logic through the stock flow (logic_setup_slack, logic_hold_slack, logic_route), are not built, nor is the datasheet.
-- Plan figures that are missed: local g of the ring on the extracted ring (0.203 to 0.397 against 0.2 to 0.3), its drift at ss (2.29% against 2%), the lock point's offset from mid-control after the search (1.004% at ff against 1%), the control path's share of the period jitter (2.75 to 3.67 ps at 400 MHz against 1.4 ps, finding 26 of the design review), the control triangle against C1's (-2.1 to -3.0% against 0.5%), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
+- Row control_noise is missed, with 1.53, 1.27 and 1.81 ps at tt, ss and ff against 1.4 ps at 400 MHz (bench jitter on the extracted ring, commit 929323d), after three attempts in v_to_i (finding 26 of the design review). Meeting it at every corner by the same means needs the starve_p side at twice its current too, about 0.2 mW over the plan's 2.3 mW for ring and v_to_i. Row period_jitter is met there, with 1.88 ps at worst (ff, 400 MHz).
+- Plan figures of the ring that are missed: local g (0.203 to 0.397 against 0.2 to 0.3), drift at ss (2.29% against 2%) and the lock point's offset from mid-control after the search (1.004% at ff against 1%), from the ring bench on the extracted ring in the CI run of 2ef04ff.
+- Other plan figures that are missed: the control triangle against C1's (-2.1 to -3.0% against 0.5%), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
 - The crossings (slow and cold, fast and hot at 1.71 V) have not been run on the extracted ring.
-- CI takes too long: the CI run of 2ef04ff took 95 minutes, against the aim of about 60 (pending ci_time, with its attempts in `doc/failures.md`).
+- CI takes too long: the CI run of 2ef04ff took 95 minutes, against the aim of about 60 (pending ci_time, with its attempts in the failure log, Design failures, CI).
 
 ## Running it
 
@@ -235,9 +291,11 @@ CI runs `.ci/run`, which installs what it uses, builds the netlists and the ring
 |---|---|
 | `make layout` | draws the ring with `layout/ring.tcl` in Magic into `build/layout/ring.gds` |
 | `make layout-png` | renders `doc/ring_layout.png` from that GDS with KLayout |
-| `make parameters` | runs the model bench at tt and writes `model/karvel/data/tt.json` (generated, used by the logic bench and the jitter bench's loop) |
+| `make parameters` | runs the model bench at tt and writes `model/karvel/data/tt.json` (generated, used by the logic bench) |
 | `make logic` | the logic bench alone |
-| `make loop-full CORNER=tt` | the whole core on transistors from a 2.2 ns start for 4.5 µs (outside CI, 54 to 66 CPU minutes a corner on the schematic ring; `CORNER=tt,ss,ff` runs all three at once) |
+| `make loop-full CORNER=tt` | bench loop_full of `benches/records.toml`, the whole core on transistors at N = 16 from a 2.2 ns start for 4.5 µs, against the model (recorded outside CI, time-out 150 minutes, and `CORNER=tt,ss,ff` runs all three at once) |
+| `make spread-drift CORNER=tt` | bench spread_drift of `benches/records.toml`, the model bench with the ring and modulation DAC also characterised at -40 and 125 °C, and the spread calibrated at one end and run at the other at every N, both ways (recorded outside CI, no row reads it) |
+| `make jitter-checks` | bench jitter_checks of `benches/records.toml`, the jitter bench's linearity and symmetry kicks at ss and ff (`CHECK_CORNER`), which CI runs at tt only (recorded outside CI) |
 | `make plots` | the figures in `doc/` from the last `make signoff` |
 
 A single bench can be run while designing, for example `signoff sim signoff/karvel.toml ring --corner ss`, and the drawn ring's checks with `signoff run signoff/ring.toml`.
@@ -248,7 +306,7 @@ A single bench can be run while designing, for example `signoff sim signoff/karv
 |---|---|
 | analog/ | one xschem schematic a leaf block, and `karvel_analog.spice`, the hand-written level above them |
 | rtl/ | karvel_control: sequencer, counter, divider of the reference, triangle, synchronizer and APB registers |
-| benches/ | ngspice decks of the blocks, the command benches (`ring.py`, `ring_alone.py`, `jitter.py`, `model_bench.py`, `loop.py`, `logic.py`), the block characterisation for the model, the cocotb harness and the loop's behavioural stand-ins |
+| benches/ | ngspice decks of the blocks, the command benches (`ring.py`, `ring_alone.py`, `divider.py`, `jitter.py`, `model_bench.py`, `loop.py`, `logic.py`), the block characterisation for the model, the cocotb harness, the loop's behavioural stand-ins, and `records.toml`, the recorded runs outside CI |
 | model/ | the Python package `karvel`: the edge-by-edge loop model, its linear analysis, and the edge, settling, swing, spread, spectral-peak and period-jitter measurements |
 | layout/ | the ring's layout script for Magic and the script that renders its picture |
 | signoff/ | the sign-off configurations (the whole IP, and the drawn ring alone), the locked limits and the pending list |
