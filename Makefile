@@ -37,8 +37,8 @@ parameters: netlist layout
 logic:
 	$(PYTHON) benches/logic.py
 
-# Recorded runs outside CI: the whole core on transistors from a 2 ns start until it settles, and the
-# spread with the codes calibrated at the other temperature end
+# Recorded runs outside CI: the whole core on transistors for 4.5 us from a 2.2 ns start, the spread with
+# the codes calibrated at the other temperature end, and the jitter bench's check kicks at ss and ff
 CORNER ?= tt
 loop-full: netlist layout
 	signoff sim benches/records.toml loop_full --corner $(CORNER)

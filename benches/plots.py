@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 # LOCK TRANSIENTS
 
-RUNS = (("settling", "settling run, ring and divider behavioural"),
+RUNS = (("settling", "settling run, v_to_i, ring and divider behavioural"),
         ("phase_step", "phase step, transistors"),
         ("frequency_step", "frequency step, transistors"))
 
