@@ -24,16 +24,16 @@ C {lab_pin.sym} 240 30 0 0 {name=l4 lab=vss}
 T {two units make 3.8 pF} 260 -10 0 0 0.2 0.2 {}
 
 T {ZERO RESISTOR} -40 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 420 0 0 {name=R1 W=1.41 L=44.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 420 0 0 {name=R1 W=1.41 L=35.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 390 0 0 {name=l5 lab=buffer}
 C {lab_pin.sym} 0 450 0 0 {name=l6 lab=middle}
 C {lab_pin.sym} -20 420 0 0 {name=l7 lab=vss}
-T {10.6 kohm, wide for matching} 20 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 240 420 0 0 {name=R2 W=1.41 L=78.4 model=res_high_po spiceprefix=X mult=1}
+T {8.5 kohm, wide for matching, the tracking R and window P's} 20 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 240 420 0 0 {name=R2 W=1.41 L=53.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 240 390 0 0 {name=l8 lab=middle}
 C {lab_pin.sym} 240 450 0 0 {name=l9 lab=control}
 C {lab_pin.sym} 220 420 0 0 {name=l10 lab=vss}
-T {18.2 kohm, shorted in tracking: sets the acquisition to tracking bandwidth ratio near 55, room for one pump code step} 260 410 0 0 0.2 0.2 {}
+T {12.7 kohm, shorted in tracking: R1 + R2 stays 21.2 kohm, and the short R1 raises the codes, so acquisition gets 2.5 times the tracking R and room for one code step} 260 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 420 0 0 {name=M1 W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 390 0 0 {name=l11 lab=middle}
 C {lab_pin.sym} 500 450 0 0 {name=l12 lab=control}

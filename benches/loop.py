@@ -28,8 +28,8 @@ from karvel.settling import (agreement, drift, edge_index, line, node_charge, se
                              whole)
 
 REFERENCE_PERIOD = 20e-9
-STEP_RATIO = 8              # settling and step runs, half the time points of N = 16 a microsecond
-LOCK_RATIO = 16             # ten cycles in lock
+STEP_RATIO = 8              # step runs, half the time points of N = 16 a microsecond
+LOCK_RATIO = 16             # settling run, ten cycles in lock and the step to tracking
 BANDWIDTH = 500e3           # acquisition crossover that the pump code aims at
 USABLE = 0.5                # control range above vss and below vdd
 STEPS_A_CYCLE = 50
@@ -752,19 +752,23 @@ def run_split(args, folder, vdd, simulator):
     step_choice = choose(parameters, vdd, STEP_RATIO)
     lock_choice = choose(parameters, vdd, LOCK_RATIO)
 
-    # RING AT THE LOCK POINT, CONTROL INPUT AND OPEN CORE, SIDE BY SIDE
+    # RING AT THE LOCK POINTS, CONTROL INPUT AND OPEN CORE, SIDE BY SIDE
     ring = lock_point_runs(simulator, corner, step_choice)
+    lock_ring = lock_point_runs(simulator, corner, lock_choice)
     step_opening = first_points(simulator, vdd, parameters, step_choice)
     inputs = {choice.ratio: simulator.submit(f"control_input_n{choice.ratio}", input_deck(vdd, choice), "ring_lock")
               for choice in (step_choice, lock_choice)}
     lock_opening = first_points(simulator, vdd, parameters, lock_choice)
 
-    # MODEL FROM BLOCK BENCHES ALONE, AND THE SETTLING RUN ON IT
+    # MODEL FROM BLOCK BENCHES ALONE, AND THE SETTLING RUN ON IT AT N = 16
+    # At N = 8 the run still read 67 ps over its last 20 cycles at tt and reached 50 ps only 0.2 us before its end
     model = with_lock_point(parameters, corner, step_choice, ring)
     model.save(folder / "parameters_lock.json")
-    start = Core(model).control_for(step_choice.band, step_choice.trim, step_choice.target)
-    start = dataclasses.replace(step_choice, control=start, integral=start - offset(model, start), buffer=start)
-    settling, stop = settling_run(simulator, vdd, model, start, input_capacitance(inputs[STEP_RATIO]))
+    settling_model = with_lock_point(parameters, corner, lock_choice, lock_ring)
+    start = Core(settling_model).control_for(lock_choice.band, lock_choice.trim, lock_choice.target)
+    start = dataclasses.replace(lock_choice, control=start, integral=start - offset(settling_model, start),
+                                buffer=start)
+    settling, stop = settling_run(simulator, vdd, settling_model, start, input_capacitance(inputs[LOCK_RATIO]))
 
     # STEP RUNS FROM THE OPEN CORE'S PRESET
     setting, frequency, first_feedback, near = refine(simulator, vdd, parameters, step_choice,
@@ -787,7 +791,7 @@ def run_split(args, folder, vdd, simulator):
     # STEP TO TRACKING, FROM THE SAME STATE IN LOCK
     tracking = tracking_run(simulator, vdd, state, lock_feedback, settled_error)
 
-    settling_figures("", folder, "settling", settling.result(), vdd, stop, model, start)
+    settling_figures("", folder, "settling", settling.result(), vdd, stop, settling_model, start)
 
     # COUNT AND CHARGE IN LOCK
     capacitance = input_capacitance(inputs[LOCK_RATIO])
