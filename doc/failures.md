@@ -202,7 +202,9 @@ The loop bench runs the specification's split at N = 16 (a settling run with the
 - In the logic bench's standby_relock case with the trim held two codes off, the test released OVERRIDE after the relock checks and before it read the frequency. The trim stepped back two codes (about 2.6% of frequency) in acquisition, and the loop was still recovering when the frequency was read (+1.04e-03). The release now follows the frequency check.
 - With the new ring in the Parameters, the logic bench's calibration_fails check "no lock flag with no band" failed. Its fixed target of 250 MHz lay within 4% of band 0 at 0 V (260 MHz in the model), and the model's pumps still sink with the control node below 0 V, so the loop locked on the rail. The targets are now a fifth beyond what the ring reaches at the rails (1.2 times band 15 at trim 7 and vdd, 0.8 times band 0 at trim 0 and 0 V), computed from the Parameters.
 - With the transient charge tables, the model bench gave a tracking bandwidth of 11.89 to 13.09 kHz and an acquisition bandwidth of 546 to 601 kHz at tt, so row tracking_bandwidth (6 to 10 kHz) was missed in every case (model bench on the parameters of commit 5fe2351 with the gains taken at +-20 ps, model). The proportional pump's small-signal gain is 1.3 times its DC current in acquisition and 1.5 times in tracking, and window P's forced DC current cannot see it. The calibration constant's reset value (PUMP_CONSTANT_RESET) went from 1030 to 705, a factor of 0.685 that leaves equal room under 10 kHz of tracking and over 350 kHz of acquisition at tt (commit bc65c77). On the loop bench's tt characterisation the model bench then gave tracking 7.97 to 8.91 kHz, acquisition 374 to 414 kHz, phase margin 64.0 to 74.2 degrees and cold start 11.26 to 17.50 us (model bench run outside signoff on the tree of commit 35dd227 with the new constant, model). ss and ff have not been run on their own.
-- With the constant at 705 and the quiet v_to_i merged in, row acquisition_bandwidth was missed at ss with 333.8 kHz, while tracking reached 9.84 kHz at ff (model bench at tt, ss and ff, commit 3983d53, model). The acquisition to tracking bandwidth ratio of a case came out near 44 with the transient tables, against about 49 with the DC tables. The calibration picks pump codes 5 to 7, so one code step moves both bandwidths by 15 to 20%, and at a fixed code the cases of one corner still spread 17 to 25% in Kv over N. Each case's tracking bandwidth then had to fall between 350/44 = 7.95 kHz and 10 kHz, a range of 1.26, while the cases spread 7.61 to 9.84 kHz, so no constant could meet both rows. We first tried the constant alone in the model bench's cosimulation on that run's parameters (model): 680 gave tracking up to 9.73 kHz at ff with acquisition down to 374.8 kHz at ss, and 650 with R2 at 1.5 times its value left acquisition at 352.2 kHz at ss, because ff fell to code 5 while ss stayed at code 6. R2, the segment of R1 shorted in tracking, went from 10.4 to 18.2 kohm (W 1.41, L 44.8 to 78.4) and the constant to 650 (commit 43f8b2f). R2 sets acquisition alone, so tracking and its phase margin do not move, and window P runs through the tracking segment, so the codes do not move either. On the same parameters with R2 scaled the model bench then gave acquisition 379.6 to 543.5 kHz, tracking 6.72 to 8.93 kHz and phase margin 57.3 to 61.5 degrees over tt, ss and ff (model).
+- With the constant at 705 and the quiet v_to_i merged in, row acquisition_bandwidth was missed at ss with 333.8 kHz, while tracking reached 9.84 kHz at ff (model bench at tt, ss and ff, commit 3983d53, model). The acquisition to tracking bandwidth ratio of a case came out near 44 with the transient tables, against about 49 with the DC tables. The calibration picks pump codes 5 to 7, so one code step moves both bandwidths by 15 to 20%, and at a fixed code the cases of one corner still spread 17 to 25% in Kv over N. Each case's tracking bandwidth then had to fall between 350/44 = 7.95 kHz and 10 kHz, a range of 1.26, while the cases spread 7.61 to 9.84 kHz, so no constant could meet both rows. We first tried the constant alone in the model bench's cosimulation on that run's parameters (model): 680 gave tracking up to 9.73 kHz at ff with acquisition down to 374.8 kHz at ss, and 650 with R2 at 1.5 times its value left acquisition at 352.2 kHz at ss, because ff fell to code 5 while ss stayed at code 6. R2, the segment of R1 shorted in tracking, went from 10.4 to 18.2 kohm (W 1.41, L 44.8 to 78.4) and the constant to 650 (commit 43f8b2f). R2 sets acquisition alone and window P runs through the tracking segment, so the codes and tracking do not move. On the same parameters with R2 scaled the model bench gave acquisition 379.6 to 543.5 kHz, tracking 6.72 to 8.93 kHz and phase margin 57.3 to 61.5 degrees over tt, ss and ff (model), and the model bench at ss on its own characterisation met every row (acquisition from 380.0 kHz). The loop bench at tt then stopped with "the phase error is still over 50 ps at the last edge" (commit 43f8b2f, settling run at N = 8). The larger R moved the loop's zero down by 1.36, and the slow closed-loop pole with it: the error fell from -345 ps at 1.3 us to -111 ps at 3.3 us and ended at -81 ps, against 50 ps reached at 4.3 us before. Not kept.
+- R1 went to 8.5 kohm and R2 to 12.7 kohm (L 35.8 and 53.8), so the acquisition R stays 21.2 kohm, and the constant to 660 (commit 5ddfbf1). Window P counts across R1 alone, so the shorter R1 raises the codes by about 1.25 (7 and 8 in place of 6, which also halves the share of one code step), tracking stays where the calibration puts it, and acquisition rises by the same 1.25 with its zero unmoved. The loop bench picks its own preset code for a 500 kHz acquisition crossover, so its runs see the same acquisition loop as before. On the model bench's parameters of commit 3983d53 with R1 scaled (cosimulation, model) it gave acquisition 374.4 to 507.4 kHz, tracking 7.24 to 9.47 kHz, phase margin 54.5 to 63.9 degrees and cold start up to 17.88 us over tt, ss and ff, with window P's differences about 0.8 of their old values, still over the sequencer's floor of 40 counts.
+- The settling run moved back to N = 16, because at N = 8 it still read 67 ps over its last 20 cycles at tt and reached 50 ps only 0.2 us before its end (loop bench at tt, commit 3983d53, behavioural v_to_i, ring and divider). The step runs stay at N = 8.
 
 Still missed on the model bench, with no attempt made yet:
 
