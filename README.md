@@ -43,7 +43,7 @@ Every results table takes its figures from the CI run in the first row below. A 
 | acquisition_bandwidth (kHz) | 350 to 650 | CI | CI | CI | model, CI |
 | phase_margin (degrees, least) | at least 45 | CI | CI | CI | model, CI |
 | period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | CI | CI | CI | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI |
-| lock_typical, lock (ps over the last 20 cycles, settling run at N = 8) | at most 100 | CI | CI | CI | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI |
+| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | CI | CI | CI | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI |
 | phase_step_agreement (%, N = 8) | at most 20 | CI | CI | CI | whole core on transistors with the extracted ring, against the model from block benches alone, CI |
 | frequency_step_agreement (%, N = 8) | at most 20 | CI | CI | CI | whole core on transistors with the extracted ring, against the model from block benches alone, CI |
 | logic_bench (failures) | 0 | CI | | | RTL in Icarus around the model, CI |
@@ -186,16 +186,16 @@ The ring itself is quiet. The noise of the bias block and v_to_i enters the ring
 
 ### Closed loop
 
-The loop filter's zero resistor is two segments in series, R1 (10.6 kΩ) and R2 (18.2 kΩ), and an lvt transmission gate shorts R2 in tracking. R is therefore about 28.8 kΩ in acquisition and 10.8 kΩ in tracking. R2 was 10.4 kΩ before. Once the model took the PFD and pumps' charge from transient tables, the ratio of acquisition to tracking bandwidth fell to about 44, and one pump code step (codes 5 to 7) could no longer keep acquisition above 350 kHz and tracking below 10 kHz at every corner. The calibration constant's reset value (PUMP_CONSTANT_RESET in the register block) went from 705 to 650 with it. No bench run with R2 at 18.2 kΩ and the constant at 650 is recorded before the CI run.
+The loop filter's zero resistor is two segments in series, R1 (8.5 kΩ) and R2 (12.7 kΩ), and an lvt transmission gate shorts R2 in tracking. R is therefore about 21.2 kΩ in acquisition and 8.7 kΩ in tracking. The two segments were 10.6 and 10.4 kΩ before. Once the model took the PFD and pumps' charge from transient tables, the ratio of acquisition to tracking bandwidth fell to about 44, and one pump code step (codes 5 to 7) could no longer keep acquisition above 350 kHz and tracking below 10 kHz at every corner. Window P counts across R1 alone, so the shorter R1 raises the codes by about 1.25 (7 and 8) while tracking stays where the calibration puts it, and acquisition rises by the same factor with its zero unmoved. The calibration constant's reset value (PUMP_CONSTANT_RESET in the register block) went from 705 to 660 with it. A longer R2 alone was tried first and slowed the settling tail (Design failures, Model bench).
 
 The pair that shorts R2 carries full-size dummies (M21 and M22). Each is a copy of its switch with drain and source on the control node, and turns off on the edge that turns its switch on, so the step to tracking puts no net channel or overlap charge on control. Half-size dummies would not do, because the whole charge of each switch ends on the joined middle and control node.
 
-Bench `loop` runs the specification's split at every corner on a pool of four one-thread workers, with device bypass off. The settling run and both step runs are at N = 8 (400 MHz). The ten-cycle lock runs and the step to tracking are at N = 16 (800 MHz).
+Bench `loop` runs the specification's split at every corner on a pool of four one-thread workers, with device bypass off. Both step runs are at N = 8 (400 MHz). The settling run, the ten-cycle lock runs and the step to tracking are at N = 16 (800 MHz).
 
 - The characterisation runs four decks at a time. The PFD and both pumps run together by transient and give the charge of each comparison at codes 4, 8 and 16, in both modes, at three held voltages and at phase errors from ±20 ps to ±1 ns. The ring runs with the divider's input stages as its load, with points 60 mV either side of mid-control. The filter deck runs as DC sweeps in which each point starts from the last. A deck whose operating point fell back to a transient fails.
-- The ring block then runs at the N = 8 preset's band and trim with every load it has in the core (the whole divider counting, the gated clock buffer, the pad-driver input and the wire estimates), at its lock point and 60 mV either side. The model takes these points in place of its table there. This is the model from block benches alone.
+- The ring block then runs at the band and trim of the N = 8 and N = 16 presets with every load it has in the core (the whole divider counting, the gated clock buffer, the pad-driver input and the wire estimates), at its lock point and 60 mV either side. The model takes these points in place of its table there. This is the model from block benches alone.
 - The preset takes the band and trim whose frequency at mid-control lies nearest the target, where the start-up search ends, and the pump code whose acquisition crossover lies nearest 500 kHz. Secant steps on the whole open core bring the ring within 1e-4 of the target with exactly the loads of the closed loop.
-- The settling run (N = 8) runs 4.5 µs from a phase error of 2.2 ns with v_to_i, ring and divider behavioural, and the bias, PFD, three pumps, filter buffer, loop filter and clock buffer on transistors. The stand-in ring follows the model's ring at the preset band and trim, the control input's capacitance comes from an AC deck of v_to_i with the bias and ring, and the stand-in divider takes its delay and release offset from the characterisation. The run starts at the model's own lock point. It gives `lock_phase_ps` over the last 20 reference cycles (rows lock_typical and lock), the times to 100 ps and 50 ps, the drift over the last 20 cycles, a stall count (flat stretches with a non-zero error) and the model's difference from the run.
+- The settling run (N = 16) runs 4.5 µs from a phase error of 2.2 ns with v_to_i, ring and divider behavioural, and the bias, PFD, three pumps, filter buffer, loop filter and clock buffer on transistors. The stand-in ring follows the model's ring at the preset band and trim, the control input's capacitance comes from an AC deck of v_to_i with the bias and ring, and the stand-in divider takes its delay and release offset from the characterisation. The run starts at the model's own lock point. It gives `lock_phase_ps` over the last 20 reference cycles (rows lock_typical and lock), the times to 100 ps and 50 ps, the drift over the last 20 cycles, a stall count (flat stretches with a non-zero error) and the model's difference from the run.
 - The step runs (N = 8) are two 1.5 µs runs of the whole core on transistors from the open core's preset, a 2.2 ns phase step and a 0.2% reference frequency step with the first edges aligned.
 - The ten-cycle lock runs (N = 16) run the whole core on transistors from the N = 16 open-core preset, with C1, the buffer's output and the phase error offset as the model holds them once settled from its own lock point. They start 250 ps late and 250 ps early, and give the count against 10 N (row lock_count) and the sign of C1's correction (row correction_sign). The proportional pump's charge at their first comparisons is printed beside the model's charge table as a check, and nothing is fitted from it.
 - The step to tracking (N = 16) runs the whole core on transistors from the same lock state. acquire falls on a rising reference edge after the sequencer's pin delay (the kit's flip-flop clock-to-output at the corner), the pump code stays, fire is high one reference cycle in 16 from 14.5 periods after the step, and spread stays off. Row tracking_step holds the largest distance by which the phase error at any of the 16 edges after the step lies outside the range it spans over the 4 edges up to and including the step's edge.
@@ -207,9 +207,9 @@ Rows phase_step_agreement and frequency_step_agreement give the largest differen
 | preset band, trim, pump code, control (V) | 8 | CI | CI | CI |
 | preset band, trim, pump code, control (V) | 16 | CI | CI | CI |
 | model's ring at the preset against the open core (ppm), model's Kv against the open runs' (MHz/V) | 8 | CI | CI | CI |
-| settling run, time to 100 ps and to 50 ps (µs) | 8 | CI | CI | CI |
-| settling run, drift over the last 20 cycles (ps), stalls | 8 | CI | CI | CI |
-| settling run, model against the run (%) | 8 | CI | CI | CI |
+| settling run, time to 100 ps and to 50 ps (µs) | 16 | CI | CI | CI |
+| settling run, drift over the last 20 cycles (ps), stalls | 16 | CI | CI | CI |
+| settling run, model against the run (%) | 16 | CI | CI | CI |
 | step runs, diagnostic with the ring fitted to the open runs (phase, frequency, %) | 8 | CI | CI | CI |
 | step runs, diagnostic with the pumps' DC currents (phase, frequency, %) | 8 | CI | CI | CI |
 | ten-cycle runs, counts late and early, C1's correction against the model's (mV) | 16 | CI | CI | CI |
@@ -217,7 +217,7 @@ Rows phase_step_agreement and frequency_step_agreement give the largest differen
 | step to tracking, range over the 4 edges before the step, signed jump after it (ps) | 16 | CI | CI | CI |
 | wall time of the corner in CI (minutes) | 8, 16 | CI | CI | CI |
 
-The lock plots below are redrawn with `make plots` from the CI run. They show the settling run and both step runs at N = 8, each beside the model from the same start.
+The lock plots below are redrawn with `make plots` from the CI run. They show the settling run at N = 16 and both step runs at N = 8, each beside the model from the same start.
 
 ![Loop bench at tt](doc/lock_tt.png)
 ![Loop bench at ss](doc/lock_ss.png)
@@ -244,7 +244,7 @@ The spread with the codes calibrated at one temperature end and run at the other
 
 ![Spread spectrum, model at tt](doc/spectrum_tt.png)
 
-Bench `logic` runs karvel_control in Icarus around the model with the typical parameters (`model/karvel/data/tt.json`, generated by `make parameters`): cold start at every N, a target at a band edge, calibrations that cannot succeed, loss of lock, standby and relock, spread enable, disable and depth change, a write of N, bad register accesses and the count gate's delay swept over one ring period. An Icarus reset test checks that every output is known during and after reset, and Yosys maps the RTL onto sky130_fd_sc_hd. Its figures are rows logic_bench and logic_reset. Note that the committed typical parameters were generated before R2 went to 18.2 kΩ and hold 21.2 kΩ of acquisition R, so the logic bench runs on the earlier filter until `make parameters` is run again.
+Bench `logic` runs karvel_control in Icarus around the model with the typical parameters (`model/karvel/data/tt.json`, generated by `make parameters`): cold start at every N, a target at a band edge, calibrations that cannot succeed, loss of lock, standby and relock, spread enable, disable and depth change, a write of N, bad register accesses and the count gate's delay swept over one ring period. An Icarus reset test checks that every output is known during and after reset, and Yosys maps the RTL onto sky130_fd_sc_hd. Its figures are rows logic_bench and logic_reset.
 
 ### CPU time
 
