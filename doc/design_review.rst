@@ -201,12 +201,12 @@ The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns star
      - The jitter bench on the extracted ring finds the ring quiet (c of 4.0e-17 to 9.4e-17 s) and the control path loud. The noise of the bias block's NMOS diode, v_to_i's starve_n diode and the mirrors after them enters the ring's current directly and is removed by the loop only below its 9.8 kHz tracking bandwidth. It gives 2.75 to 3.67 ps of period jitter at 400 MHz against the plan's 1.4 ps for the control path, -74.6 dBc/Hz at 1 MHz from 800 MHz against the plan's -84, and a long-term time error of 2.8 to 4.8 ns rms near the tracking bandwidth (linear estimate, no row). The shares the bench printed as flicker were the whole v_to_i source. Split by generator, v_to_i's variance at tt was 30% flicker and 67% white (old design, commit d8f5585, extracted ring, recomputed from that run's files). The noise was shaped by the committed typical loop, not the loop that calibration sets at the corner.
      - medium
      - 10 kHz RC filters (4.8 Mohm res_high_po and MOS capacitance) on the gates of v_to_i's constant-gm share, falling share and reference sink, shorted by lvt switches until a timer fed by an eighth of the bias current runs out about 0.8 to 0.9 us after enable. The starve_n side runs at three times its current at the same L, with a 1 pF capacitor that keeps starve_n's pole at 71 MHz. The plan's larger gate area was not taken. A longer starve_n diode cannot keep the 1:8 mirror into the drawn L 0.6 ring feet, and 10 times the bias core's area slowed start-up to 319 to 745 ns, while the filters leave the bias chain 0.6% of v_to_i's variance (scratch decks, failure log). Bench jitter now shapes the noise by the tracking loop that calibration sets at the corner, and prints cycle-to-cycle jitter, the jitter accumulated over 2, 5, 10 and 50 periods against a 200-cycle average, the long-term time error, and each source's flicker and white shares.
-     - Row control_noise is still missed, with 1.53, 1.27 and 1.81 ps at tt, ss and ff (jitter bench, commit 929323d, extracted ring with schematic v_to_i and bias), and stays pending after three attempts in the failure log (2.41, 2.12 and 1.53 ps at tt). Row period_jitter is met with 1.64, 1.52 and 1.88 ps at 400 MHz and 0.85, 0.78 and 0.99 ps at 800 MHz. At 400 MHz cycle-to-cycle jitter is 1.51, 1.68 and 1.66 ps, the jitter accumulated over 50 periods 20.2, 17.1 and 23.5 ps (60.3 ps at tt on the old design), and the long-term time error 3.83, 2.96 and 4.57 ns. These come from single-bench runs, not the CI run. The runs predate the calibration constant's change to 705 (finding 27), and the bench builds its tracking loop from the pumps' DC currents. After the change rows range_low, range_high, band_overlap and band_hold stay met on the ring bench at tt, ss and ff (band_hold 7.59, 4.31 and 6.64%, v_to_i of commit 929323d, extracted ring), bench bias starts in 81.2, 79.7 and 68.8 ns, and the ring's current settles within 0.1% 512 to 905 ns after enable against 152 to 197 ns before (commit 4e61a6a, schematic). Not yet: the power row, which would hold the 0.27 mW that v_to_i draws more at tt.
+     - Row control_noise is still missed, with 1.58, 1.32 and 1.84 ps at tt, ss and ff (jitter bench in the CI run of 9c748cc, extracted ring with schematic v_to_i and bias), and stays pending after three attempts in the failure log (2.41, 2.12 and 1.53 ps at tt, single-bench runs). Row period_jitter is met with 1.68, 1.54 and 1.92 ps at 400 MHz and 0.86, 0.79 and 1.01 ps at 800 MHz (same run). At 400 MHz cycle-to-cycle jitter is 1.50, 1.63 and 1.69 ps, the jitter accumulated over 50 periods 20.5, 17.3 and 23.5 ps (60.3 ps at tt on the old design), and the long-term time error 5.4, 4.1 and 5.8 ns (same run). The bench builds its tracking loop from the pumps' DC currents, so its tracking bandwidth (6.39, 6.68 and 7.14 kHz at 400 MHz) sits under the model's, which carries the small-signal gain of the charge tables (finding 27). Rows range_low, range_high, band_overlap and band_hold stay met on the ring bench at tt, ss and ff (CI run). Not yet: the power row, which would hold the 0.27 mW that v_to_i draws more at tt.
    * - 27
      - The step rows use a model whose proportional pump gain and standing charge come from the ten-cycle transistor runs and whose ring slope comes from the open-core runs of the same bench. Without those fits the frequency step misses by 19.0, 19.0 and 26.1% at tt, ss and ff (limit 20%), while the phase step agrees better without them. The characterisation takes the pumps as DC currents and the PFD as pulse widths, while the PFD's charge at +-20 ps is 1.15 to 1.22 times its 1 ns slope. The linear analysis behind the bandwidth and phase-margin rows uses the DC tables, so both crossovers would sit 15 to 22% above the model's figures and tracking_bandwidth's 9.3 kHz near its 10 kHz limit.
      - high
-     - The characterisation measures the PFD and pumps together by transient, with the feedback edge through a real driver, and reads the charge of each comparison at codes 4, 8 and 16, in both modes, at three held voltages and at phase errors from +-20 ps to +-1 ns. The ring's tables carry points 60 mV either side of mid-control, and the ring at the step runs' lock point runs with the core's loads. The engine delivers the measured excess charge after each PFD reset, and the linear analysis takes the charge per unit phase across +-50 ps. The agreement rows are judged on the model from block benches alone, with the fits printed beside them as diagnostics. With the charge tables the model's tracking bandwidth rose to 11.89 to 13.09 kHz at tt (model bench, model), because window P's forced DC current cannot see a small-signal gain 1.3 to 1.5 times the DC current, so the calibration constant's reset value went from 1030 to 705.
-     - Rows phase_step_agreement and frequency_step_agreement are met at tt with 2.8 and 9.7% (loop bench at tt, tree of commit 35dd227, extracted ring against the model from block benches alone), made before the characterisation went back to true gmin stepping. The diagnostics read 2.4 and 13.3% with the ring fitted to the open runs, and 7.2 and 38.5% with the pumps' DC currents. With the constant at 705 the model bench gives tracking 7.97 to 8.91 kHz, acquisition 374 to 414 kHz, phase margin 64.0 to 74.2 degrees and cold start in 11.26 to 17.50 us at tt (model bench on that run's characterisation, outside signoff, model). These come from single-bench runs, not the CI run. Not yet: ss and ff, which come from the CI run at the end of this work.
+     - The characterisation measures the PFD and pumps together by transient, with the feedback edge through a real driver, and reads the charge of each comparison at codes 4, 8 and 16, in both modes, at three held voltages and at phase errors from +-20 ps to +-1 ns. The ring's tables carry points 60 mV either side of mid-control, and the ring at each preset's lock point runs with the core's loads. The engine delivers the measured excess charge after each PFD reset, and the linear analysis takes the charge per unit phase across +-50 ps. The agreement rows are judged on the model from block benches alone, with the fits printed beside them as diagnostics. With the charge tables the model's tracking bandwidth rose to 11.89 to 13.09 kHz at tt, because window P's forced DC current cannot see a small-signal gain 1.3 to 1.5 times the DC current, so the calibration constant's reset value went from 1030 to 705. The ratio of acquisition to tracking bandwidth then fell to about 44, and with codes 5 to 7 acquisition reached 333.8 kHz at ss while tracking reached 9.84 kHz at ff (model bench, model). R1 went from 10.6 to 8.5 kohm and R2 from 10.4 to 12.7 kohm, so acquisition keeps 21.2 kohm, and the constant went to 660. Window P counts across R1 alone, so the codes rise to 6 to 8 and acquisition gains 1.25 with its zero unmoved. The settling run went back to N = 16. The attempts are in the failure log.
+     - Rows phase_step_agreement and frequency_step_agreement are met with 3.1, 2.8 and 3.4% and 11.3, 6.2 and 7.4% at tt, ss and ff (loop bench in the CI run of 9c748cc, step runs at N = 8, extracted ring and schematic blocks against the model from block benches alone). Rows acquisition_bandwidth, tracking_bandwidth and phase_margin are met with 374.4 to 499.6 kHz, 7.31 to 9.53 kHz and 53.8 degrees at least over the 39 cases (model bench, same run, model). Rows lock_typical and lock are met with 33.7, 51.2 and 1.6 ps (settling run at N = 16, same run).
    * - 28
      - The clock buffer's duty cycle rests on one single-ended chain of minimum inverters. An early reading under mismatch gave 48.99 to 53.41% at ss and 46.48 to 51.46% at ss and -40 C, with the nominal at 51.09%. The only trim is one device's width, and the ring's own imbalance between head and foot has not been measured into it.
      - medium
@@ -221,19 +221,19 @@ The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns star
      - The divider was proven only to 900 MHz, while the band search visits the top band, which runs 1068 MHz at mid-control and 1371 MHz at vdd - 0.5 V at ff (extracted). A divider that drops an edge there misleads the search or, in closed loop, drives the control to the rail.
      - medium
      - Bench divider first finds the extracted ring's highest frequency at its corner (band 15, trim 7, control at vdd, with the whole divider and the clock buffer as loads), then drives every N and the count prescaler at 1.1 times it, from sources through 500 ohm that copy the ring's levels, edges, duty and skew. Project row divider_top counts the ratios that are not exact there. The divider needed no change.
-     - Row divider_top is met with 0 at tt, ss and ff, driven at 1223.77, 976.71 and 1599.56 MHz from a ring top of 1112.51, 887.92 and 1454.15 MHz, and rows divider_ratios and divider_prescaler are met at the same frequency (divider bench, commit cd832ec, extracted ring with the schematic divider). At the crossings, run once outside CI, every ratio is exact at 1334.29 MHz (ff, 125 C and 1.71 V) and 960.95 MHz (ss, -40 C). The extracted ring tops out at 1213 MHz at the fast crossing, and the review's 1277 MHz came from the schematic ring with its wire estimates. These come from single-bench runs, not the CI run.
+     - Row divider_top is met with 0 at tt, ss and ff, driven at 1223.9, 976.9 and 1599.7 MHz from a ring top of 1112.6, 888.1 and 1454.3 MHz, and rows divider_ratios and divider_prescaler are met at the same frequency (divider bench in the CI run of 9c748cc, extracted ring with the schematic divider). At the crossings, run once outside CI, every ratio is exact at 1334.29 MHz (ff, 125 C and 1.71 V) and 960.95 MHz (ss, -40 C) (single-bench runs, commit cd832ec). The extracted ring tops out at 1213 MHz at the fast crossing, and the review's 1277 MHz came from the schematic ring with its wire estimates.
    * - 31
      - Every transistor run is in acquisition. The R1 shorting pair at the step is unbalanced (p-type W 20, L 0.35 against n-type W 10, L 0.15), estimated at about 30 fC onto C2 and a 0.1 ns phase step, where the plan says no charge moves.
      - high
      - Full-size dummies on the R1 shorting pair, each a copy of its switch on control, so the step puts no net channel or overlap charge there. On the loop filter alone the charge at the step went from +15.0 to -30.7 fC over 0.5 to 1.3 V at tt to zero at tt and ff and about 1 fC of leakage at ss (scratch bench, schematic). Bench loop runs the whole core on transistors with the extracted ring at N = 16 from the settled lock state, bypass off, with acquire and fire timed as the sequencer times them, and project row tracking_step holds the phase error's largest excursion over the 16 edges after the step beyond its range over the 4 edges up to it, at most 50 ps.
-     - Row tracking_step is met with 22.4 ps at tt and 26.5 ps at ss (loop bench, commit ff3851b, extracted ring), against 29.1 ps at tt with the old pair (commit 1a4050f). These come from single-bench runs on the loop bench before its four-worker version, not the CI run, and ff was not run on its own. What is left follows a 3.4 mV dip of the buffer's output as the pumps change mode. Row c1_leakage stays met with 0.088 nA at tt, ss and ff (commit ff3851b, schematic).
+     - Row tracking_step is met with 10.8, 29.4 and 5.7 ps at tt, ss and ff (loop bench in the CI run of 9c748cc, N = 16, extracted ring and schematic blocks), against 29.1 ps at tt with the old pair (single-bench run, commit 1a4050f). At ss the phase error spread 0.8 ps over the 4 edges before the step and jumped 29.8 ps after it. What is left follows a 3.4 mV dip of the buffer's output as the pumps change mode (scratch deck, tt, schematic). Row c1_leakage stays met (same run).
    * - 32
      - Two tests expect the period-jitter calculation to refuse as unbounded an S_x that rises as f^-3 below the grid. The slope of an exact 1/f^3 input came out -2.999999999999987 on one host and at or under -3 on another, so the same code failed with a different message and `make test` failed on a clean clone.
      - low
      - The comparison at the grid's foot takes a tolerance of 1e-6 on the log-log slope (SLOPE_TOLERANCE in karvel.jitter), so an exact power law reads the same on every host. The locked limits were copied in their new order in the same commit (finding 33).
-     - `make test` on a clean tree, 160 passed. A run on the host where the case was found is not recorded.
+     - `make test` passes on a clean clone, 199 tests in the CI run of 9c748cc. A run on the host where the case was found is not recorded.
    * - 33
      - The last CI took 103 minutes against a 120-minute limit on the landing machine, and a clean-clone run on another went past it. The rows need about 575 CPU minutes and the faults about 63. signoff starts runs in the order of the locked rows, so the closed loop, the longest chain at about 60 wall minutes a corner, started 17 to 33 minutes in. The ring bench held the whole divider in reset, and its decks, the jitter decks and the characterisation kept every node. The duty, power and flow benches will add about 60 to 130 CPU minutes.
      - medium
      - The locked rows now start the closed loop first, then jitter, model and ring. The loop bench runs on four one-thread workers, with the settling and step runs at N = 8 and the ten-cycle lock runs at N = 16, and the characterisation runs four wide. The ring bench loads the ring with the divider's input stages on four workers. Decks save only the nodes they read. The model bench's temperature-end drift cases moved to `make spread-drift` and the jitter bench's check kicks at ss and ff to `make jitter-checks`, both recorded outside CI. The CPU of each cut in single-bench runs is in the failure log.
-     - CI run at the end of this work, figure in the README's CPU table. Aim 60 minutes (pending ci_time).
+     - Not met. The CI run of 9c748cc took 120.2 minutes (rows 108.7, faults 10.6), past the 120 after which a run does not land, with every built row met and the faults caught. Each bench that signoff runs at once starts up to four processes, so 20 to 32 ran on 8 cores, and the loop corners took 103 to 109 wall and 131 to 169 CPU minutes. The cuts and the figures are in the failure log (CI, attempts 4 and 5), and ci_time stays pending.
