@@ -58,7 +58,7 @@ JITTER_CORNER ?= tt
 plots:
 	$(PYTHON) benches/ring.py plot doc/tuning.png $(RUN)/ring/tt/tuning.csv $(RUN)/ring/ss/tuning.csv $(RUN)/ring/ff/tuning.csv --title "Ring tuning over the usable control range, extracted ring, bench ring, $(RUN_NAME)"
 	for corner in tt ss ff; do \
-	  $(PYTHON) benches/plots.py lock $(RUN)/loop/$$corner doc/lock_$$corner.png --title "Loop bench at $$corner against the model, extracted ring and schematic blocks, settling at N = 16, steps at N = 8, $(RUN_NAME)" || exit 1; \
+	  $(PYTHON) benches/plots.py lock $(RUN)/loop/$$corner doc/lock_$$corner.png --title "Loop bench at $$corner and model, settling N = 16, steps N = 8, $(RUN_NAME)" || exit 1; \
 	done
 	$(PYTHON) benches/plots.py spectrum $(RUN)/model/tt/n16_deep.npz doc/spectrum_tt.png --title "Spread spectrum, +-0.5% at 800 MHz, model at tt, bench model, $(RUN_NAME)"
 	$(PYTHON) benches/jitter.py plot $(RUN)/jitter/$(JITTER_CORNER) doc/phase_noise.png --title "Phase noise in lock by source at $(JITTER_CORNER), extracted ring, bench jitter (estimate), $(RUN_NAME)"
