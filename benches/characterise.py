@@ -376,41 +376,63 @@ DIVIDER_INPUT = "divider_input.spice"
 
 
 def divider_input(netlist):
-    """The divider's input inverters and the gates they drive, as subcircuit divider_input on vdd, vss, in_p and
-    in_n. The counter behind them costs four fifths of a ring deck and barely loads the ring."""
-    lines, inside = [], False
+    """The divider's input inverters and every device whose gate they drive, as subcircuit divider_input on
+    vdd, vss, in_p and in_n. The ring sees the same gates on the same nets as in the whole divider, and the
+    counter behind them, four fifths of a ring deck, is left out."""
+    lines = []
     for line in Path(netlist).read_text().splitlines():
-        if line.startswith("+") and inside and lines:
+        if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
-            continue
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = words[1].lower() == "divider"
-            if inside:
-                ports = [word.lower() for word in words[2:6]]
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        elif inside and words and not words[0].startswith("*"):
+        else:
             lines.append(line)
-    if not lines or ports != ["vdd", "vss", "in_p", "in_n"]:
-        raise SimulationError(f"{netlist}: no divider with ports vdd vss in_p in_n")
-
-    devices = []
+    ports, body = None, []
     for line in lines:
         words = line.split()
-        if words[0].lower().startswith("x") and len(words) > 5 and MOS.fullmatch(words[5]):
-            devices.append((line, [word.lower() for word in words[1:5]]))
-    first = [device for device in devices if device[1][1] in ("in_p", "in_n")]
-    inner = {nodes[0] for _, nodes in first}
-    second = [device for device in devices if device[1][1] in inner and device not in first]
-    driven = {"vdd", "vss", "in_p", "in_n"} | inner | {nodes[0] for _, nodes in second}
-    for line, nodes in first + second:
-        if nodes[2] not in driven or nodes[3] not in driven:
-            raise SimulationError(f"divider input: {line.split()[0]} has its source or body on an undriven node")
-    kept = [line for line, _ in first + second]
-    kept += [line for line in lines if line.split()[0].lower().startswith("c")
-             and all(word.lower() in driven for word in line.split()[1:3])]
-    return "\n".join([".subckt divider_input vdd vss in_p in_n"] + kept + [".ends divider_input"])
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and words[1].lower() == "divider":
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+        elif key == ".ends" and ports is not None:
+            break
+        elif ports is not None:
+            body.append(line)
+    if ports is None or ports[:4] != ["vdd", "vss", "in_p", "in_n"]:
+        raise SimulationError(f"{netlist}: no divider with ports beginning vdd vss in_p in_n")
+
+    devices = {}
+    for line in body:
+        words = line.split()
+        position = next((index for index, word in enumerate(words) if MOS.fullmatch(word)), None)
+        if words[0].lower().startswith("x") and position == 5:
+            devices[words[0].lower()] = [word.lower() for word in words[1:5]]
+        elif words[0].lower().startswith("x") and position is not None:
+            raise SimulationError(f"divider: {words[0]} has {position - 1} nodes, not four")
+    inputs = {"in_p", "in_n"}
+    for name, (drain, _, source, bulk) in devices.items():
+        if inputs & {drain, source, bulk}:
+            raise SimulationError(f"divider: {name} has a channel on the divider's input, which the input stages "
+                                  "leave out")
+    first = {name for name, nodes in devices.items() if nodes[1] in inputs}
+    if not first:
+        raise SimulationError("divider: no device has its gate on in_p or in_n")
+    inner = {devices[name][0] for name in first}
+    second = {name for name, nodes in devices.items() if nodes[1] in inner} - first
+    kept = first | second
+    driven = {"vdd", "vss"} | inputs | {devices[name][0] for name in kept}
+    for name in kept:
+        for node in devices[name][2:]:
+            if node not in driven:
+                raise SimulationError(f"divider input: {name} has its source or body on {node}, which the input "
+                                      "stages do not drive")
+    cut = [".subckt divider_input vdd vss in_p in_n"]
+    for line in body:
+        words = line.split()
+        if words[0].lower() in kept:
+            cut.append(line)
+        elif words[0].lower().startswith("c") and all(word.lower() in driven for word in words[1:3]):
+            cut.append(line)
+    return "\n".join(cut + [".ends divider_input"])
 
 
 def ring_deck(corner, name, points, loaded=True, temp=None):

@@ -14,9 +14,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 from karvel import analysis, jitter  # noqa: E402
 from karvel.edges import MeasurementError, crossings  # noqa: E402
 from karvel.ring import lock_point, search, window_frequencies  # noqa: E402
+from characterise import divider_input  # noqa: E402
 
 REFERENCE = 50e6
 RATIOS = (8, 16)
@@ -139,35 +141,6 @@ def cell_of(cells, name):
     return cells[name]
 
 
-def divider_input(cells):
-    """The divider's input inverters and the gates they drive, as a subcircuit on vdd, vss, in_p and in_n.
-    The rest of the divider is left out: the ring sees only the input gates, and the held counter
-    cost nine tenths of the run time."""
-    cell = cell_of(cells, "divider")
-    ports = cell["ports"]
-    if ports[:4] != ["vdd", "vss", "in_p", "in_n"]:
-        raise MeasurementError(f"divider ports begin {ports[:4]}, not vdd vss in_p in_n")
-    parts = devices(cell, "divider")
-    first = [device for device in parts if device.gate in ("in_p", "in_n")]
-    inner = {device.drain for device in first}
-    second = [device for device in parts if device.gate in inner and device not in first]
-    kept = first + second
-    driven = {"vdd", "vss", "in_p", "in_n"} | inner | {device.drain for device in second}
-    for device in kept:
-        for node in (device.source, device.body):
-            if node not in driven:
-                raise MeasurementError(f"divider input: {device.name} has its source or body on {node}, "
-                                       "which the input stages do not drive")
-    names = {device.name for device in kept}
-    lines = []
-    for line in cell["lines"]:
-        words = line.split()
-        key = words[0].lower()
-        if key in names:
-            lines.append(line)
-        elif key.startswith("c") and all(word.lower() in driven for word in words[1:3]):
-            lines.append(line)
-    return "\n".join([".subckt divider_input vdd vss in_p in_n"] + lines + [".ends divider_input"])
 
 
 # CORNER
@@ -191,7 +164,7 @@ class Corner:
             raise MeasurementError(f"ring ports are {self.cells['ring']['ports']}, not {PORTS}")
         if cell_of(self.cells, "clock_buffer")["ports"] != BUFFER_PORTS:
             raise MeasurementError(f"clock_buffer ports are {self.cells['clock_buffer']['ports']}")
-        self.divider = divider_input(self.cells)
+        self.divider = divider_input(self.netlist)
         self.middle = round(self.vdd / 2, 4)
 
 

@@ -11,9 +11,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 from karvel.edges import MeasurementError  # noqa: E402
 from karvel.ring import (drift, hold_margin, lock_point, overlap, search, window_frequencies, window_means,  # noqa: E402
                          window_settling)
+from characterise import divider_input  # noqa: E402
 
 REFERENCE = 50e6
 RATIOS = range(8, 17)
@@ -33,72 +35,6 @@ WINDOWS = (9.3e-9, 7.4e-9, 5.6e-9, 4.2e-9)   # per quarter of the bands: two per
 WINDOW_PERIODS = 2.2     # of a band's slowest tuned frequency, less 15% for temperature and trim
 EDGE = 100e-12
 PROCESSES = 4
-MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
-
-
-# DIVIDER INPUT
-
-def subcircuit(path, name):
-    """Ports and element lines of one subcircuit of a netlist, continuation lines joined."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    ports, body = None, []
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt" and words[1].lower() == name:
-            ports = [word.lower() for word in words[2:] if "=" not in word]
-        elif key == ".ends" and ports is not None:
-            return ports, body
-        elif ports is not None:
-            body.append(line)
-    raise RuntimeError(f"the netlist has no subcircuit {name}")
-
-
-def divider_input(path):
-    """The divider's input inverters, with every device whose gate they drive, as subcircuit divider_input
-    on vdd, vss, in_p and in_n. The ring sees the same gates on the same nets as in the whole divider, and
-    the counter behind them, which cost more than half of every time point, is left out."""
-    ports, body = subcircuit(path, "divider")
-    if ports[:4] != ["vdd", "vss", "in_p", "in_n"]:
-        raise RuntimeError(f"divider ports begin {ports[:4]}, not vdd vss in_p in_n")
-    devices = {}
-    for line in body:
-        words = line.split()
-        position = next((index for index, word in enumerate(words) if MOS.fullmatch(word)), None)
-        if words[0].lower().startswith("x") and position == 5:
-            devices[words[0].lower()] = [word.lower() for word in words[1:5]]
-        elif words[0].lower().startswith("x") and position is not None:
-            raise RuntimeError(f"divider: {words[0]} has {position - 1} nodes, not four")
-    inputs = {"in_p", "in_n"}
-    for name, (drain, gate, source, body_node) in devices.items():
-        if inputs & {drain, source, body_node}:
-            raise RuntimeError(f"divider: {name} has a channel on the divider's input, which the input stages leave out")
-    first = {name for name, nodes in devices.items() if nodes[1] in inputs}
-    if not first:
-        raise RuntimeError("divider: no device has its gate on in_p or in_n")
-    inner = {devices[name][0] for name in first}
-    second = {name for name, nodes in devices.items() if nodes[1] in inner} - first
-    kept = first | second
-    driven = {"vdd", "vss"} | inputs | {devices[name][0] for name in kept}
-    for name in kept:
-        for node in devices[name][2:]:
-            if node not in driven:
-                raise RuntimeError(f"divider input: {name} has its source or body on {node}, which the input stages do not drive")
-    lines = [".subckt divider_input vdd vss in_p in_n"]
-    for line in body:
-        words = line.split()
-        if words[0].lower() in kept:
-            lines.append(line)
-        elif words[0].lower().startswith("c") and all(word.lower() in driven for word in words[1:3]):
-            lines.append(line)
-    return "\n".join(lines + [".ends divider_input"])
 
 
 # DECK
