@@ -146,9 +146,10 @@ def bits(value, width):
     return ["vdd" if (value >> bit) & 1 else "0" for bit in range(width)]
 
 
-def core_deck(name, title, vdd, setting, stop, probes, reference=None, count=None, behavioural=None):
+def core_deck(name, title, vdd, setting, stop, probes, reference=None, count=None, behavioural=None, mode=None):
     """The whole analog core from a preset band, trim and control voltage, in acquisition. With no
-    reference the PFD stays off, so the ring runs free with every real load on it."""
+    reference the PFD stays off, so the ring runs free with every real load on it. mode, the sources of
+    acquire and fire, takes the core out of acquisition."""
     lines = [f"{name}: {title}", f".include {os.environ['SIGNOFF_HEADER']}"]
     if behavioural:
         # ngspice keeps the first definition of a subcircuit, so the stand-ins go ahead of the cells
@@ -174,7 +175,17 @@ def core_deck(name, title, vdd, setting, stop, probes, reference=None, count=Non
     else:
         gate = f"pwl(0 0 {count[0]:.5e} 0 {count[0] + EDGE:.5e} {vdd} {count[1]:.5e} {vdd} {count[1] + EDGE:.5e} 0)"
 
-    pins = (["vdd", "0", "ref", "vdd", "ready", "pfd_enable", "vdd", "0", "0", "divider_reset", "0", "0"]
+    if mode is None:
+        acquire, fire, sequencer = "vdd", "0", []
+    else:
+        acquire, fire = "acquire", "fire"
+        sequencer = ["* STEP TO TRACKING",
+                     f"vacquire acquire_source 0 {mode[0]}",
+                     "racquire acquire_source acquire 1k",
+                     f"vfire fire_source 0 {mode[1]}",
+                     "rfire fire_source fire 1k",
+                     ""]
+    pins = (["vdd", "0", "ref", "vdd", "ready", "pfd_enable", acquire, fire, "0", "divider_reset", "0", "0"]
             + bits(setting.pump_code, 5) + bits(setting.band, 4) + bits(setting.trim, 3) + bits(setting.ratio, 5)
             + ["0"] * 5 + ["0"] * 8
             + ["count_enable"] + [f"count{bit}" for bit in range(6)] + ["0", "ck_out", "feedback"])
@@ -200,6 +211,7 @@ def core_deck(name, title, vdd, setting, stop, probes, reference=None, count=Non
         f"vcount count_source 0 {gate}",
         "rcount count_source count_enable 1k",
         "",
+        *sequencer,
         "* CORE",
         "xcore " + " ".join(pins[:12]),
         "+ " + " ".join(pins[12:29]),
@@ -618,20 +630,8 @@ def tracking_run(simulator, vdd, setting, first_feedback, settled_error):
 
     probes = ["v(ref)", "v(feedback)", "v(xcore.control)", "v(xcore.integral)", "v(xcore.buffer)"]
     deck = core_deck("tracking", f"Karvel analog core, step to tracking, N = {setting.ratio}", vdd, setting, stop, probes,
-                     reference).split("\n")
-    core = [number for number, line in enumerate(deck) if line.startswith("xcore ")]
-    pins = deck[core[0]].split() if len(core) == 1 else []
-    if pins[:9] != ["xcore", "vdd", "0", "ref", "vdd", "ready", "pfd_enable", "vdd", "0"]:
-        raise ValueError("the core deck does not tie acquire high and fire low where the step expects them")
-    deck[core[0]] = " ".join(pins[:7] + ["acquire", "fire"] + pins[9:])
-    sources = ["* STEP TO TRACKING",
-               f"vacquire acquire_source 0 {acquire}",
-               "racquire acquire_source acquire 1k",
-               f"vfire fire_source 0 pwl({' '.join(fire)})",
-               "rfire fire_source fire 1k",
-               ""]
-    deck[core[0] - 1:core[0] - 1] = sources
-    return simulator.submit("tracking", "\n".join(deck), "tracking"), reference, step, stop
+                     reference, mode=(acquire, f"pwl({' '.join(fire)})"))
+    return simulator.submit("tracking", deck, "tracking"), reference, step, stop
 
 
 def tracking_step(index, error, step):
