@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -19,6 +22,7 @@ from karvel.fitting import divider_timing, frequency_in_window, preset_fit, puls
 from karvel.analysis import SMALL_SIGNAL  # noqa: E402
 from karvel.core import Core  # noqa: E402
 from karvel.parameters import BANDS, CHARGE_TABLES, TRIMS, Parameters  # noqa: E402
+from slots import slot  # noqa: E402
 
 PUMP_CODES = [1, 8, 15, 16, 24, 31]
 MODULATION_CODES = [1, 16, 64, 128, 192, 255]
@@ -89,7 +93,7 @@ def ngspice(folder, name, deck):
     path.write_text(deck)
     log, notes = path.with_suffix(".log"), path.with_suffix(".stderr")
     # stderr goes to a file of its own, since ngspice's notes would land in the middle of a printed figure
-    with open(log, "w") as output, open(notes, "w") as errors:
+    with open(log, "w") as output, open(notes, "w") as errors, slot():
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=errors)
         _, status, usage = os.wait4(process.pid, 0)
     DECK_CPU[name] = usage.ru_utime + usage.ru_stime
@@ -1016,7 +1020,54 @@ def characterise(corner):
     return build(corner, found, frequencies), found["ring"]
 
 
-def report(parameters, load):
+# ONE CHARACTERISATION A CORNER
+# The loop and model benches characterise the same corner from the same netlists. The first to ask runs
+# the decks in its own folder, and the other waits on the lock and reads what it wrote. The key covers
+# the corner, the header, the netlist and every source the decks and the parameters come from, so a
+# fault's netlist or a changed source is characterised afresh.
+SHARED = ROOT / "build" / "characterisation"
+
+
+def inputs_key(corner):
+    digest = hashlib.sha256()
+    digest.update(f"{corner.name} {corner.process} {corner.vdd!r} {corner.temp!r}".encode())
+    sources = [*sorted((ROOT / "benches").rglob("*.py")), *sorted((ROOT / "benches" / "behavioural").glob("*.spice")),
+               *sorted((ROOT / "model" / "karvel").rglob("*.py")), *sorted((ROOT / "analog").glob("*.spice"))]
+    # signoff's netlist names the bench in a comment line, which changes no simulation
+    for path in (Path(corner.header), Path(corner.netlist)):
+        digest.update("".join(line for line in path.read_text().splitlines(keepends=True)
+                              if not line.startswith("*")).encode())
+    for path in sources:
+        digest.update(str(path.relative_to(ROOT)).encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def shared_characterise(corner):
+    """characterise(corner) run once a corner for every bench; also the folder whose decks gave it, their CPU
+    seconds, and whether they ran here."""
+    key = inputs_key(corner)
+    SHARED.mkdir(parents=True, exist_ok=True)
+    record = SHARED / f"{key}.json"
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        here = not record.exists()
+        if here:
+            parameters, load = characterise(corner)
+            parameters.save(SHARED / f"{key}_parameters.json")
+            record.write_text(json.dumps({"folder": folder_name(corner.folder), "load": load,
+                                          "deck_cpu": DECK_CPU}, indent=1))
+        try:
+            data = json.loads(record.read_text())
+            parameters = Parameters.load(SHARED / f"{key}_parameters.json")
+        except (OSError, ValueError) as problem:
+            raise SimulationError(f"the shared characterisation {record} cannot be read: {problem}") from None
+    (corner.folder / "characterisation.txt").write_text(
+        f"characterisation {key}: decks run in {data['folder']}\n")
+    return parameters, data["load"], data["folder"], data["deck_cpu"], here
+
+
+def report(parameters, load, deck_cpu=None):
     p = parameters
     lines = {
         "c1_pf": p.c1 * 1e12, "c2_pf": p.c2 * 1e12,
@@ -1033,7 +1084,8 @@ def report(parameters, load):
     }
     lines |= {f"ring_{name}": value for name, value in load.items()}
     for group in ("ring", "charge", "filter", "modulation", "pump", "divider"):
-        lines[f"cpu_{group}_s"] = sum(seconds for name, seconds in DECK_CPU.items() if name.startswith(group))
+        lines[f"cpu_{group}_s"] = sum(seconds for name, seconds in (deck_cpu or DECK_CPU).items()
+                                      if name.startswith(group))
     core = Core(parameters)
     middle = round(parameters.vdd / 2, 4)
     for table in CHARGE_TABLES:

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 from karvel.edges import MeasurementError, crossings  # noqa: E402
 from karvel.ring import transition_times, window_frequencies  # noqa: E402
+from slots import slot  # noqa: E402
 
 RATIOS = range(8, 17)
 GROUPS = ((8, 11, 14), (9, 12, 15), (10, 13, 16))   # one deck each, so the long ratios run side by side
@@ -37,7 +38,8 @@ class SimulationError(RuntimeError):
 
 def run(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with slot():
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or FAILURE.search(log):

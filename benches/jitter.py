@@ -19,6 +19,7 @@ from karvel import analysis, jitter  # noqa: E402
 from karvel.edges import MeasurementError, crossings  # noqa: E402
 from karvel.ring import lock_point, search, window_frequencies  # noqa: E402
 from characterise import divider_input  # noqa: E402
+from slots import slot  # noqa: E402
 
 REFERENCE = 50e6
 RATIOS = (8, 16)
@@ -182,7 +183,7 @@ class Simulator:
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         log = self.folder / f"{name}.log"
-        with open(log, "w") as output:
+        with open(log, "w") as output, slot():
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
                                        stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)

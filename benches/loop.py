@@ -24,6 +24,7 @@ from karvel.edges import MeasurementError, crossings, lock_phase, phase_errors  
 from karvel.parameters import ParameterError, Parameters  # noqa: E402
 import characterise  # noqa: E402
 from characterise import SimulationError  # noqa: E402
+from slots import slot  # noqa: E402
 from karvel.settling import (agreement, drift, edge_index, line, node_charge, settle_time, stall,  # noqa: E402
                              whole)
 
@@ -49,6 +50,7 @@ PRESET_RUNS = 6
 KV_SPAN = 30e-3             # open runs this near the preset give the slope of the ring
 LOCAL_SPAN = characterise.LOCAL_SPAN
 BEHAVIOURAL_EDGE = 80e-12
+BEHAVIOURAL_STEP = 100e-12
 EDGE = 100e-12              # reference and sequencer edges
 WORKERS = 4
 
@@ -96,12 +98,15 @@ class Simulator:
         self.lock = threading.Lock()
         self.pool = ThreadPoolExecutor(max_workers=workers)
         self.running = set()
+        self.stopped = False
 
     def run(self, name, deck, part):
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         log = self.folder / f"{name}.log"
-        with open(log, "w") as output:
+        with open(log, "w") as output, slot():
+            if self.stopped:
+                raise SimulationError(f"{name} was not started, since the bench has failed")
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
                                        stderr=subprocess.STDOUT)
             with self.lock:
@@ -123,6 +128,7 @@ class Simulator:
     def stop(self):
         """Ends the runs still going once the bench has failed."""
         with self.lock:
+            self.stopped = True
             for process in self.running:
                 process.kill()
         self.pool.shutdown(wait=True, cancel_futures=True)
@@ -194,6 +200,9 @@ def core_deck(name, title, vdd, setting, stop, probes, reference=None, count=Non
     # period, so it starts from held outputs, and the first feedback edge of an open run holds for a
     # closed run from a slightly different state.
     kick = [] if behavioural else [f".ic v(xcore.out_p)=0 v(xcore.out_n)={vdd}"]
+    # The settling run's stand-ins have no ring edges. At trtol = 1 and steps of up to 100 ps its phase errors
+    # kept within 6 ps of a 25 ps run at reltol = 1e-4 and trtol = 1 at every edge (tt), on a third of the points.
+    step, tolerance = (BEHAVIOURAL_STEP, " trtol=1") if behavioural else (setting.time_step, "")
     lines += [
         f"vdd vdd 0 {vdd}",
         "",
@@ -230,8 +239,8 @@ def core_deck(name, title, vdd, setting, stop, probes, reference=None, count=Non
         "* Device bypass stays off: with it on, the buffer's output followed a slow ramp on C1 by half,",
         "* and the loop settled in steps that no real loop makes. KLU gave the same ring edges as Sparse",
         "* to 1e-4 ps over 30 ns of an open run at tt, 1.6 times faster.",
-        ".options method=trap bypass=0 klu",
-        f".tran {0.8 * setting.time_step:.3e} {stop:.5e} 0 {setting.time_step:.3e}",
+        f".options method=trap bypass=0 klu{tolerance}",
+        f".tran {0.8 * step:.3e} {stop:.5e} 0 {step:.3e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -695,11 +704,12 @@ def corner_parameters(args, simulator):
     if args.parameters:
         return Parameters.load(args.parameters)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    parameters, _ = characterise.characterise(characterise.Corner())
+    parameters, _, _, deck_cpu, here = characterise.shared_characterise(characterise.Corner())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulator.cpu["characterise"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    report("characterise_here", here, 0)
     for group in ("ring", "charge", "filter", "modulation", "pump", "divider"):
-        seconds = sum(value for name, value in characterise.DECK_CPU.items() if name.startswith(group))
+        seconds = sum(value for name, value in deck_cpu.items() if name.startswith(group))
         report(f"cpu_characterise_{group}_minutes", seconds / 60)
     parameters.save(simulator.folder / "parameters.json")
     return parameters

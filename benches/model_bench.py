@@ -277,6 +277,13 @@ def drift_report(results):
 
 def characterise_all(corner, ends=()):
     """The corner's parameters, and with ends those at each other temperature end too."""
+    if not ends:
+        parameters, load, _, deck_cpu, here = characterise.shared_characterise(corner)
+        emit("characterise_here", here)
+        path = corner.folder / "parameters.json"
+        parameters.save(path)
+        characterise.report(parameters, load, deck_cpu)
+        return parameters, {corner.temp: path}
     jobs, rings = characterise.corner_jobs(corner)
     extra = {}
     for temp in ends:

@@ -16,6 +16,7 @@ from karvel.edges import MeasurementError  # noqa: E402
 from karvel.ring import (drift, hold_margin, lock_point, overlap, search, window_frequencies, window_means,  # noqa: E402
                          window_settling)
 from characterise import divider_input  # noqa: E402
+from slots import slot  # noqa: E402
 
 REFERENCE = 50e6
 RATIOS = range(8, 17)
@@ -148,7 +149,8 @@ def simulate(job):
     name, text, points, vdd, slowest = job
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with slot():
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from karvel.edges import MeasurementError, crossings  # noqa: E402
 from karvel.ring import window_frequencies  # noqa: E402
 from karvel.swing import weakest, window_swings  # noqa: E402
+from slots import slot  # noqa: E402
 
 BANDS = 16
 TRIMS = 8
@@ -295,7 +296,8 @@ def startup(vdd):
 def simulate(name, text):
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with slot():
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):

@@ -75,3 +75,69 @@ def test_charge_runs_far_off_their_phases_or_garbled_fail(tmp_path):
         characterise.charge_figures(FakeCorner(tmp_path), "bad", [8])
     with pytest.raises(characterise.SimulationError):
         characterise.charge_figures(FakeCorner(tmp_path), "missing", [8])
+
+
+# ONE CHARACTERISATION A CORNER
+
+class SharedCorner:
+    name, process, vdd, temp = "tt", "tt", VDD, 27.0
+
+    def __init__(self, tmp_path, bench, netlist_text="* cells\n"):
+        self.folder = tmp_path / bench
+        self.folder.mkdir(exist_ok=True)
+        self.header = tmp_path / "header.spice"
+        self.header.write_text("* header\n")
+        self.netlist = self.folder / "cells.spice"
+        self.netlist.write_text(netlist_text)
+
+
+def shared_setup(tmp_path, monkeypatch):
+    from karvel.parameters import Parameters
+    stored = Parameters.load(Path(__file__).resolve().parent / "cases" / "core.json")
+    calls = []
+
+    def fake(corner):
+        calls.append(corner.folder.name)
+        characterise.DECK_CPU["ring_0"] = 12.0
+        return stored, {"f_mid_mhz": 601.5}
+
+    monkeypatch.setattr(characterise, "SHARED", tmp_path / "shared")
+    monkeypatch.setattr(characterise, "characterise", fake)
+    return stored, calls
+
+
+def test_shared_characterisation_runs_once_a_corner(tmp_path, monkeypatch):
+    stored, calls = shared_setup(tmp_path, monkeypatch)
+    first = characterise.shared_characterise(SharedCorner(tmp_path, "loop"))
+    second = characterise.shared_characterise(SharedCorner(tmp_path, "model"))
+    assert calls == ["loop"]
+    assert first[0].to_dict() == second[0].to_dict() == stored.to_dict()
+    assert second[1] == {"f_mid_mhz": 601.5}
+    assert first[2] == second[2] == str(tmp_path / "loop")
+    assert second[3] == {"ring_0": 12.0}
+    assert first[4] and not second[4]
+    assert "loop" in (tmp_path / "model" / "characterisation.txt").read_text()
+
+
+def test_shared_characterisation_follows_the_netlist(tmp_path, monkeypatch):
+    _, calls = shared_setup(tmp_path, monkeypatch)
+    characterise.shared_characterise(SharedCorner(tmp_path, "loop", "xm1 d g s b nfet w=1\n"))
+    characterise.shared_characterise(SharedCorner(tmp_path, "model", "xm1 d g s b nfet w=0.5\n"))
+    assert calls == ["loop", "model"]
+
+
+def test_shared_characterisation_fails_on_a_damaged_record(tmp_path, monkeypatch):
+    shared_setup(tmp_path, monkeypatch)
+    corner = SharedCorner(tmp_path, "loop")
+    characterise.shared_characterise(corner)
+    for path in (tmp_path / "shared").glob("*_parameters.json"):
+        path.write_text("{")
+    with pytest.raises(characterise.SimulationError):
+        characterise.shared_characterise(SharedCorner(tmp_path, "model"))
+
+
+def test_shared_characterisation_ignores_comment_lines(tmp_path, monkeypatch):
+    _, calls = shared_setup(tmp_path, monkeypatch)
+    characterise.shared_characterise(SharedCorner(tmp_path, "loop", "* The cells of bench loop\n.subckt a\n"))
+    characterise.shared_characterise(SharedCorner(tmp_path, "model", "* The cells of bench model\n.subckt a\n"))
+    assert calls == ["loop"]

@@ -108,6 +108,7 @@ Entries from drawing the ring with layout/ring.tcl and from the first benches on
 - The first start of the new bench at tt (commit c188db4) stopped on "fewer than two crossings to read the kick at 3.175e-08 s". Kicks three periods apart in the order (7 j mod 20) / 20 left reading windows as short as 0.05 period, because the phase steps back by up to 0.65 period between kicks. Each kick now lands at least three periods after the last at its own phase, so every window holds 1.35 periods (commit 4ab9206).
 - The next run at tt (commit 4ab9206) printed a ring c of 2.33e-15 s at 800 MHz, 40 times the ring's own figure. The ring ran at 800.6 MHz against the 800 MHz the kicks were placed for, and its drift brought two kicks on head3_p within 1e-4 of a period of each other. They became two spline knots, and the spline swung to -38000 s/C between them. Kicks within 0.01 of a period are now read as one phase (commit 931f387), and that run's files recomputed give 5.88e-17 s.
 - With four processes, only the nodes read saved, 150 time steps a period in place of 200, and the check kicks at ss and ff moved to `make jitter-checks` outside CI, the bench took 64.1 CPU minutes at tt (with its check kicks), 34.6 at ss and 34.9 at ff (commit 929323d, extracted ring, machine loaded to about 10 to 14 on 8 cores), against 104.5 for the old bench at tt on the same machine (commit d8f5585). The old bench took 49.5 at tt in the CI run of 2ef04ff, so this machine runs these decks about 2.1 times slower, and the budget of 30 CPU minutes a corner corresponds to about 63 here. The bench has not been measured alone. At 150 steps a period the kick sensitivities agreed with 200 steps within 2.2% rms and the period within 6e-5 (scratch decks, N = 16), where the bench's own linearity and symmetry checks read 4 to 8%.
+- Two cuts of the kicks' CPU were tried on this bench at tt and ss (bench jitter by `signoff sim` and scratch decks from it, extracted ring and schematic blocks, uncommitted) and neither is kept. At 100 time steps a period in place of 150 the kicked h moved by 12% rms at 400 MHz (25% on foot1_p) and 3% at 800 MHz, and the clock buffer's h by more than its own size on several nodes, so the comment on 150 steps, checked at 800 MHz, does not hold at 400 MHz. Kicks two periods apart, each read from one period after it, took 19% fewer kick time points at tt (10.6 against 13.9 CPU minutes) and moved the rows by 0.7% or less, but moved h at 400 MHz by 7% rms at tt and 9% at ss (27% on foot1_p) and the symmetry check of phase1_n from 7.1% to 13.5%. Kicks four periods apart read from two also moved h at 400 MHz by 7%, and moving every kick by a third of a time step moved it by 2.3%, so at 400 MHz h carries a few percent of numerical noise. On this machine the whole bench took 17.8 CPU minutes at tt and 13.2 at ss before either cut.
 - Row control_noise is missed. The noise of the bias block and v_to_i enters the ring's current directly, and the loop removes it only below its tracking bandwidth. On the old design it gave 3.28 ps at 400 MHz at tt (jitter bench, commit d8f5585, extracted ring) and 2.75 to 3.67 ps over the corners (CI run of 2ef04ff), against the plan's 1.4 ps. By device at tt, everything upstream of M13 (the bias core, M19 and M11) set 47% of v_to_i's variance, the starve_n diode M71 17.9% and the starve_p mirror M72 6.9% (scratch estimate from the bench's own files). Row period_jitter stays met, with 1.64, 1.52 and 1.88 ps at 400 MHz at tt, ss and ff (jitter bench, commit 929323d, extracted ring). Still missed, best 1.53 ps at tt, 1.27 ps at ss and 1.81 ps at ff (attempt 3, jitter bench, extracted ring with schematic v_to_i and bias):
   1. A 10 kHz RC (R6, 4.8 Mohm res_high_po, and M14, pfet W 40 L 10, 3.4 pF) on the gate of M13, the constant-gm share, shorted by a transmission gate until a timer (M17, an eighth of the bias current, into M19) runs out about 0.8 to 0.9 us after enable (commit 4ab9206). 2.41 ps at tt, with period_rms 2.49 ps at 400 MHz. Kept.
   2. The same filter on the gates of M37 (the falling share) and M67 (the reference sink), with the six short switches in lvt (commit 931f387). 2.12 ps at tt, with period_rms 2.21 ps. The standard nfet switch was nearly off at 0.86 V at ss and 125 C through body effect, and the reference filter then held 1.74 mV when it engaged, against 0.37 mV with lvt. Kept.
