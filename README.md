@@ -190,9 +190,9 @@ The loop filter's zero resistor is two segments in series, R1 (8.5 kΩ) and R2 (
 
 The pair that shorts R2 carries full-size dummies (M21 and M22). Each is a copy of its switch with drain and source on the control node, and turns off on the edge that turns its switch on, so the step to tracking puts no net channel or overlap charge on control. Half-size dummies would not do, because the whole charge of each switch ends on the joined middle and control node.
 
-Bench `loop` runs the specification's split at every corner on a pool of four one-thread workers, with device bypass off. Both step runs are at N = 8 (400 MHz). The settling run, the ten-cycle lock runs and the step to tracking are at N = 16 (800 MHz).
+Bench `loop` runs the specification's split at every corner on a pool of four one-thread workers, with device bypass off. Both step runs are at N = 8 (400 MHz). The settling run, the ten-cycle lock runs and the step to tracking are at N = 16 (800 MHz). The runs with the ring on transistors take 50 time steps a ring period at most. The settling run has no ring edges, and takes steps of up to 100 ps with ngspice's truncation-error factor trtol at 1, which kept its phase errors within 6 ps of a 25 ps run at reltol 1e-4 and trtol 1 at every edge at tt, on about a third of the time points (Design failures, Loop bench).
 
-- The characterisation runs four decks at a time. The PFD and both pumps run together by transient and give the charge of each comparison at codes 4, 8 and 16, in both modes, at three held voltages and at phase errors from ±20 ps to ±1 ns. The ring runs with the divider's input stages as its load, with points 60 mV either side of mid-control. The filter deck runs as DC sweeps in which each point starts from the last. A deck whose operating point fell back to a transient fails.
+- The characterisation runs four decks at a time, once a corner for the loop and model benches together: the first of them to reach it runs the decks, and the other reads its parameters, keyed by the corner, the netlist and every source the decks and parameters come from (`characterise_here` says which). The PFD and both pumps run together by transient and give the charge of each comparison at codes 4, 8 and 16, in both modes, at three held voltages and at phase errors from ±20 ps to ±1 ns. The ring runs with the divider's input stages as its load, with points 60 mV either side of mid-control. The filter deck runs as DC sweeps in which each point starts from the last. A deck whose operating point fell back to a transient fails.
 - The ring block then runs at the band and trim of the N = 8 and N = 16 presets with every load it has in the core (the whole divider counting, the gated clock buffer, the pad-driver input and the wire estimates), at its lock point and 60 mV either side. The model takes these points in place of its table there. This is the model from block benches alone.
 - The preset takes the band and trim whose frequency at mid-control lies nearest the target, where the start-up search ends, and the pump code whose acquisition crossover lies nearest 500 kHz. Secant steps on the whole open core bring the ring within 1e-4 of the target with exactly the loads of the closed loop.
 - The settling run (N = 16) runs 4.5 µs from a phase error of 2.2 ns with v_to_i, ring and divider behavioural, and the bias, PFD, three pumps, filter buffer, loop filter and clock buffer on transistors. The stand-in ring follows the model's ring at the preset band and trim, the control input's capacitance comes from an AC deck of v_to_i with the bias and ring, and the stand-in divider takes its delay and release offset from the characterisation. The run starts at the model's own lock point. It gives `lock_phase_ps` over the last 20 reference cycles (rows lock_typical and lock), the times to 100 ps and 50 ps, the drift over the last 20 cycles, a stall count (flat stretches with a non-zero error) and the model's difference from the run.

@@ -161,6 +161,13 @@ The loop bench runs the specification's split at N = 16 (a settling run with the
 
   On the frozen ring (ff on the final schematics, tt and ss on the v_to_i before its last trim switch change) the characterised model already had the open core's Kv within 2%. Unfitted it gave 25.7%, 24.3% and 30.3% on the frequency step at tt, ss and ff and 4.5 to 6.0% on the phase step. With both fits it gives 2.9 to 4.3% and 6.2 to 6.7% (loop bench, tt, ss and ff). Since finding 27 of the design review the two rows are judged on the model from block benches alone, and both fits are only printed beside them as diagnostics (commit b6d7f24, and Model below).
 - The settling run's largest time step was raised from 25 ps to 50 and 100 ps, and its stand-in ring's outputs were held still, to cut its 20 CPU minutes. The quiet outputs changed nothing (lock phase 23.18 ps against 23.20 ps), but the larger steps moved every figure, with the lock phase at 47.6 ps (50 ps steps) and 32.2 ps (100 ps steps) and settling to 50 ps at 4.04 and 2.72 us against 3.28 us. At 15 ps steps the lock phase was 21.3 ps and the settling times were unchanged, so 25 ps is kept. These five settling decks ran by hand on the tt deck of an earlier run, outside signoff's start-up file, so they compare with each other only.
+- The settling run now takes steps of up to 100 ps with the truncation-error factor trtol at 1 (commit a63cd38). Its stand-in ring has no edges, so only the PFD and pump pulses need short steps, and at the default trtol of 7 the larger steps had moved every figure (above). By hand on the tt settling deck of a loop bench run (tree of commit 4fcd26c, under signoff's start-up file), against a reference at 25 ps with reltol 1e-4 and trtol 1 (lock phase 31.32 ps, 50 ps reached at 3.76 us, 666 thousand iterations):
+  1. 25 ps at the default tolerances, as the bench ran it: lock phase 33.71 ps, 3.78 us, 518 thousand iterations.
+  2. 200 ps at the default tolerances: 4.55 ps, 2.92 us, every edge within 102 ps of the reference. Not kept.
+  3. 200 ps with trtol 1: 27.78 ps, 3.66 us, every edge within 9.4 ps, 165 thousand iterations. Not kept.
+  4. 100 ps with trtol 1: 28.78 ps, 3.70 us, every edge within 5.7 ps, 220 thousand iterations. Kept.
+
+  In the bench at ss (`signoff sim`, commit a63cd38's tree) the settling run then took 3.51 CPU minutes, with the lock phase at 48.98 ps and 50 ps reached at 4.06 us, against 51.2 ps and 4.12 us at 25 ps in the CI of 9c748cc. The same means do not serve the runs with the ring on transistors. A phase step run at 100 ps steps drifted up to 1.46 ns from the 50 ps run, because the coarser step moves the ring's frequency away from the preset that the open runs found at 50 ps.
 - The bench's wall time is still missed. The aim is about 45 minutes a corner with two ngspice processes, and a corner took 58 to 62 minutes with the machine loaded as CI would load it (loop bench, tt, ss and ff, best 58.4 minutes at ss). The two step runs alone take 46 to 54 CPU minutes, and with the settling run's 20 minutes two processes cannot finish under about 50 minutes. Attempts:
   1. The runs overlap on two processes, with the settling run beside the preset and the phase step, and the frequency step and lock runs after them. Kept.
   2. A coarser time step and quiet outputs in the settling run (above). Not kept.
