@@ -206,7 +206,7 @@ The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns star
      - The step rows use a model whose proportional pump gain and standing charge come from the ten-cycle transistor runs and whose ring slope comes from the open-core runs of the same bench. Without those fits the frequency step misses by 19.0, 19.0 and 26.1% at tt, ss and ff (limit 20%), while the phase step agrees better without them. The characterisation takes the pumps as DC currents and the PFD as pulse widths, while the PFD's charge at +-20 ps is 1.15 to 1.22 times its 1 ns slope. The linear analysis behind the bandwidth and phase-margin rows uses the DC tables, so both crossovers would sit 15 to 22% above the model's figures and tracking_bandwidth's 9.3 kHz near its 10 kHz limit.
      - high
      - The characterisation measures the PFD and pumps together by transient, with the feedback edge through a real driver, and reads the charge of each comparison at codes 4, 8 and 16, in both modes, at three held voltages and at phase errors from +-20 ps to +-1 ns. The ring's tables carry points 60 mV either side of mid-control, and the ring at each preset's lock point runs with the core's loads. The engine delivers the measured excess charge after each PFD reset, and the linear analysis takes the charge per unit phase across +-50 ps. The agreement rows are judged on the model from block benches alone, with the fits printed beside them as diagnostics. With the charge tables the model's tracking bandwidth rose to 11.89 to 13.09 kHz at tt, because window P's forced DC current cannot see a small-signal gain 1.3 to 1.5 times the DC current, so the calibration constant's reset value went from 1030 to 705. The ratio of acquisition to tracking bandwidth then fell to about 44, and with codes 5 to 7 acquisition reached 333.8 kHz at ss while tracking reached 9.84 kHz at ff (model bench, model). R1 went from 10.6 to 8.5 kohm and R2 from 10.4 to 12.7 kohm, so acquisition keeps 21.2 kohm, and the constant went to 660. Window P counts across R1 alone, so the codes rise to 6 to 8 and acquisition gains 1.25 with its zero unmoved. The settling run went back to N = 16. The attempts are in the failure log.
-     - Rows phase_step_agreement and frequency_step_agreement are met with 3.1, 2.8 and 3.4% and 11.3, 6.2 and 7.4% at tt, ss and ff (loop bench in the CI run of 9c748cc, step runs at N = 8, extracted ring and schematic blocks against the model from block benches alone). Rows acquisition_bandwidth, tracking_bandwidth and phase_margin are met with 374.4 to 499.6 kHz, 7.31 to 9.53 kHz and 53.8 degrees at least over the 39 cases (model bench, same run, model). Rows lock_typical and lock are met with 33.7, 51.2 and 1.6 ps (settling run at N = 16, same run).
+     - Rows phase_step_agreement and frequency_step_agreement are met with 3.1, 2.8 and 3.4% and 11.3, 6.2 and 7.4% at tt, ss and ff (loop bench in the CI run of 9c748cc, step runs at N = 8, extracted ring and schematic blocks against the model from block benches alone). Rows acquisition_bandwidth, tracking_bandwidth and phase_margin are met with 374.4 to 499.6 kHz, 7.31 to 9.53 kHz and 53.8 degrees at least over the 39 cases (model bench, same run, model). Rows lock_typical and lock are met with 33.7, 51.2 and 1.6 ps (settling run at N = 16, same run), and with 28.7, 49.0 and 3.08 ps in the CI run of a63cd38, whose settling run takes steps of up to 100 ps at trtol 1.
    * - 28
      - The clock buffer's duty cycle rests on one single-ended chain of minimum inverters. An early reading under mismatch gave 48.99 to 53.41% at ss and 46.48 to 51.46% at ss and -40 C, with the nominal at 51.09%. The only trim is one device's width, and the ring's own imbalance between head and foot has not been measured into it.
      - medium
@@ -236,4 +236,4 @@ The first loop locked at tt (65.6 ps over its last 20 cycles from a 2.05 ns star
      - The last CI took 103 minutes against a 120-minute limit on the landing machine, and a clean-clone run on another went past it. The rows need about 575 CPU minutes and the faults about 63. signoff starts runs in the order of the locked rows, so the closed loop, the longest chain at about 60 wall minutes a corner, started 17 to 33 minutes in. The ring bench held the whole divider in reset, and its decks, the jitter decks and the characterisation kept every node. The duty, power and flow benches will add about 60 to 130 CPU minutes.
      - medium
      - The locked rows now start the closed loop first, then jitter, model and ring. The loop bench runs on four one-thread workers, with the settling and step runs at N = 8 and the ten-cycle lock runs at N = 16, and the characterisation runs four wide. The ring bench loads the ring with the divider's input stages on four workers. Decks save only the nodes they read. The model bench's temperature-end drift cases moved to `make spread-drift` and the jitter bench's check kicks at ss and ff to `make jitter-checks`, both recorded outside CI. The CPU of each cut in single-bench runs is in the failure log.
-     - Not met. The CI run of 9c748cc took 120.2 minutes (rows 108.7, faults 10.6), past the 120 after which a run does not land, with every built row met and the faults caught. Each bench that signoff runs at once starts up to four processes, so 20 to 32 ran on 8 cores, and the loop corners took 103 to 109 wall and 131 to 169 CPU minutes. The cuts and the figures are in the failure log (CI, attempts 4 and 5), and ci_time stays pending.
+     - Met on the CI run of a63cd38, which took 47.8 minutes (rows 42.5, faults 4.7) on a clean clone with every built row met and the faults caught. Every bench now takes its ngspice processes from a machine-wide pool of one-thread slots, one a core, the loop and model benches share one characterisation a corner, and the settling run takes steps of up to 100 ps at trtol 1. The CI run of 9c748cc before these took 120.2 minutes on another machine with 20 to 32 processes on 8 cores. The flow, duty-cycle and power benches are not in it yet. The cuts and the figures are in the failure log (CI, attempts 4 to 6).

@@ -2,7 +2,7 @@
 
 Karvel is a spread-spectrum clock generator IP for the CK and strobe launch path of a DDR memory controller on SKY130. It multiplies a 50 MHz reference by N = 8 to 16 (400 to 800 MHz in 50 MHz steps) from a 1.8 V supply, and spreads the output by ±0.25% or ±0.5% about its centre with a 97.66 kHz triangle. The triangle comes from a third charge pump that drives a square-wave current into the grounded integrating capacitor of a dual-path loop filter, so the oscillator is modulated directly and the loop's high-pass leaves the triangle almost untouched.
 
-The loop acquires at a 374 to 500 kHz bandwidth and then steps to a 7.31 to 9.53 kHz tracking bandwidth (model, CI of 9c748cc), where the proportional pump runs fifty times the integral pump and the 75 pF MIM capacitor acts as 3.75 nF. A unity-gain buffer copies that capacitor's voltage to the resistor path and holds the dump node of every pump. The controller (`rtl/`, SystemVerilog, clocked by the reference) calibrates the loop at start-up: bias with C1 preset, band and trim search with the neighbour band counted, window P for the pump code, window B for the spread codes with a signed slew of the calibration leg, acquisition, lock on a count within ±1 over 64 cycles, and the step to tracking.
+The loop acquires at a 374 to 500 kHz bandwidth and then steps to a 7.31 to 9.53 kHz tracking bandwidth (model, CI of a63cd38), where the proportional pump runs fifty times the integral pump and the 75 pF MIM capacitor acts as 3.75 nF. A unity-gain buffer copies that capacitor's voltage to the resistor path and holds the dump node of every pump. The controller (`rtl/`, SystemVerilog, clocked by the reference) calibrates the loop at start-up: bias with C1 preset, band and trim search with the neighbour band counted, window P for the pump code, window B for the spread codes with a signed slew of the calibration leg, acquisition, lock on a count within ±1 over 64 cycles, and the step to tracking.
 
 ```
  ref 50 MHz ──► pfd ──► pump_proportional ──────────────► control ──► v_to_i ──► ring ──► clock_buffer ──► ck_out
@@ -17,10 +17,11 @@ The loop acquires at a 374 to 500 kHz bandwidth and then steps to a 7.31 to 9.53
 
 The ring is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are xschem schematics with junction areas and estimated wire loads, simulated in ngspice with the kit's models. Each figure below says whether it comes from the extracted ring, the schematic or the model.
 
-Every results table takes its figures from the CI of 9c748cc, the first run below. The runs are named as follows.
+Every results table takes its figures from the CI of a63cd38, the first run below. The runs are named as follows.
 
 | run | what it is |
 |---|---|
+| CI of a63cd38 | `.ci/run` on a clean clone of commit a63cd38 (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), with an empty HOME, started 2026-12-22 07:04. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 07:08, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 07:51, with 37 of 44 spec items passed (2549 s) and its three faults caught (283 s). The script started at 07:04:11 and exited with status 0 at 07:51:57, 47.8 minutes later. The machine also ran other work for part of that time (OpenROAD on two threads and short ngspice runs of benches in development). The commits after a63cd38 change only records. Every figure of the tables below equals that of the CI of 9c748cc except those of the settling run and the CPU and wall times. |
 | CI of 9c748cc | `.ci/run` on a clean clone of commit 9c748cc (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), started 2026-12-22 01:57. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 02:09, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 03:58, with 37 of 44 spec items passed and its three faults caught. The script started at 01:57:53 and exited with status 0 at 03:58:07, 120.2 minutes later, past the 120 minutes after which a run does not land. The console log carries no timestamps, so the end times are the modification times of the console log and of each configuration's log. |
 | CI of 2ef04ff | `.ci/run` on a clean clone of commit 2ef04ff (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`). It ended SIGNOFF PASS on the ring's configuration and SIGNOFF OPEN on Karvel's with the faults caught, in 95 minutes. It predates the control-path filters in v_to_i, the transient charge tables and the present loop, ring, divider and jitter benches. |
 | CI of 2a63a3f | `.ci/run` on a clean clone of commit 2a63a3f, on the ring's schematic before the ring was drawn. It ended SIGNOFF OPEN in 76 minutes. |
@@ -30,24 +31,24 @@ Every results table takes its figures from the CI of 9c748cc, the first run belo
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| range_low (MHz, lowest band at 0.5 V) | at most 398 | 261.1 | 233.7 | 290.6 | extracted ring, CI of 9c748cc |
-| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1060.9 | 850.5 | 1371.4 | extracted ring, CI of 9c748cc |
-| band_overlap (%) | at least 1 | 13.6 | 5.96 | 24.7 | extracted ring, CI of 9c748cc |
-| cold_start (µs, worst of 13 cases) | at most 20 | 17.5 | 17.5 | 17.9 | model, CI of 9c748cc |
-| relock (µs, worst) | at most 8 | 4.10 | 4.28 | 4.00 | model, CI of 9c748cc |
-| relock_fast (stretch, µs) | at most 4 | 4.10, missed | 4.28, missed | 4.00 | model, CI of 9c748cc |
-| spread_accuracy (%, worst) | at most 10 | 2.01 | 4.64 | 2.89 | model, CI of 9c748cc |
-| spectral_peak (dB) | at least 15 | 15.7 | 15.6 | 16.0 | model, CI of 9c748cc |
-| spectral_peak_stretch (stretch, dB) | at least 17 | 15.7, missed | 15.6, missed | 16.0, missed | model, CI of 9c748cc |
-| tracking_bandwidth (kHz) | 6 to 10 | 7.40 to 8.60 | 7.31 to 8.45 | 8.11 to 9.53 | model, CI of 9c748cc |
-| acquisition_bandwidth (kHz) | 350 to 650 | 409 to 478 | 374 to 436 | 412 to 500 | model, CI of 9c748cc |
-| phase_margin (degrees, least) | at least 45 | 63.4 | 61.9 | 53.8 | model, CI of 9c748cc |
-| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | 1.68 | 1.54 | 1.92 | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI of 9c748cc |
-| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | 33.7 | 51.2 | 1.56 | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI of 9c748cc |
-| phase_step_agreement (%, N = 8) | at most 20 | 3.1 | 2.8 | 3.4 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of 9c748cc |
-| frequency_step_agreement (%, N = 8) | at most 20 | 11.3 | 6.2 | 7.4 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of 9c748cc |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI of 9c748cc |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI of 9c748cc |
+| range_low (MHz, lowest band at 0.5 V) | at most 398 | 261.1 | 233.7 | 290.6 | extracted ring, CI of a63cd38 |
+| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1060.9 | 850.5 | 1371.4 | extracted ring, CI of a63cd38 |
+| band_overlap (%) | at least 1 | 13.6 | 5.96 | 24.7 | extracted ring, CI of a63cd38 |
+| cold_start (µs, worst of 13 cases) | at most 20 | 17.5 | 17.5 | 17.9 | model, CI of a63cd38 |
+| relock (µs, worst) | at most 8 | 4.10 | 4.28 | 4.00 | model, CI of a63cd38 |
+| relock_fast (stretch, µs) | at most 4 | 4.10, missed | 4.28, missed | 4.00 | model, CI of a63cd38 |
+| spread_accuracy (%, worst) | at most 10 | 2.01 | 4.64 | 2.89 | model, CI of a63cd38 |
+| spectral_peak (dB) | at least 15 | 15.7 | 15.6 | 16.0 | model, CI of a63cd38 |
+| spectral_peak_stretch (stretch, dB) | at least 17 | 15.7, missed | 15.6, missed | 16.0, missed | model, CI of a63cd38 |
+| tracking_bandwidth (kHz) | 6 to 10 | 7.40 to 8.60 | 7.31 to 8.45 | 8.11 to 9.53 | model, CI of a63cd38 |
+| acquisition_bandwidth (kHz) | 350 to 650 | 409 to 478 | 374 to 436 | 412 to 500 | model, CI of a63cd38 |
+| phase_margin (degrees, least) | at least 45 | 63.4 | 61.9 | 53.8 | model, CI of a63cd38 |
+| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | 1.68 | 1.54 | 1.92 | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI of a63cd38 |
+| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | 28.7 | 49.0 | 3.08 | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI of a63cd38 |
+| phase_step_agreement (%, N = 8) | at most 20 | 3.1 | 2.8 | 3.4 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of a63cd38 |
+| frequency_step_agreement (%, N = 8) | at most 20 | 11.3 | 6.2 | 7.4 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of a63cd38 |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI of a63cd38 |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI of a63cd38 |
 
 Rows duty_cycle_low, duty_cycle_high, power and the three flow rows are not built yet (see Not signed off).
 
@@ -57,26 +58,26 @@ These rows are the project's own, in `signoff/karvel.toml`. They hold the budget
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | 1.58, missed | 1.32 | 1.84, missed | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI of 9c748cc |
-| band_hold (%, smallest margin) | at least 0.5 | 7.59 | 4.32 | 6.64 | extracted ring, CI of 9c748cc |
-| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.000 | schematic, CI of 9c748cc |
-| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 11.8 | | | schematic, CI of 9c748cc |
-| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.0879 | 0.0878 | 0.0880 | schematic, CI of 9c748cc |
-| modulation_charge (aC a cycle over a triangle period) | at most 20 | 9.89 | 7.51 | 10.7 | schematic, CI of 9c748cc |
-| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39, 1.37, 1.39 | 2.31, 1.25, 2.31 | 1.09, 1.73, 1.09 | schematic, CI of 9c748cc |
-| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.29, 1.64 | 1.70, 0.952 | 1.89, 2.55 | schematic, CI of 9c748cc |
-| buffer_gm (mS) | at least 0.5 | 0.586 | 0.554 | 0.612 | schematic, CI of 9c748cc |
-| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373.3, 373.1 | 500.5, 500.1 | 293.2, 293.1 | schematic, CI of 9c748cc |
-| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of 9c748cc |
-| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | 0 | 0 | 0 | schematic divider driven by copies of the extracted ring's outputs, CI of 9c748cc |
-| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic divider driven by copies of the extracted ring's outputs, CI of 9c748cc |
-| lock_count (count error over ten transistor cycles, N = 16) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI of 9c748cc |
-| correction_sign (N = 16) | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI of 9c748cc |
-| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | 10.8 | 29.4 | 5.7 | extracted ring and schematic blocks, CI of 9c748cc |
+| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | 1.58, missed | 1.32 | 1.84, missed | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI of a63cd38 |
+| band_hold (%, smallest margin) | at least 0.5 | 7.59 | 4.32 | 6.64 | extracted ring, CI of a63cd38 |
+| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.000 | schematic, CI of a63cd38 |
+| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 11.8 | | | schematic, CI of a63cd38 |
+| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.0879 | 0.0878 | 0.0880 | schematic, CI of a63cd38 |
+| modulation_charge (aC a cycle over a triangle period) | at most 20 | 9.89 | 7.51 | 10.7 | schematic, CI of a63cd38 |
+| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39, 1.37, 1.39 | 2.31, 1.25, 2.31 | 1.09, 1.73, 1.09 | schematic, CI of a63cd38 |
+| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.29, 1.64 | 1.70, 0.952 | 1.89, 2.55 | schematic, CI of a63cd38 |
+| buffer_gm (mS) | at least 0.5 | 0.586 | 0.554 | 0.612 | schematic, CI of a63cd38 |
+| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373.3, 373.1 | 500.5, 500.1 | 293.2, 293.1 | schematic, CI of a63cd38 |
+| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of a63cd38 |
+| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | 0 | 0 | 0 | schematic divider driven by copies of the extracted ring's outputs, CI of a63cd38 |
+| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic divider driven by copies of the extracted ring's outputs, CI of a63cd38 |
+| lock_count (count error over ten transistor cycles, N = 16) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI of a63cd38 |
+| correction_sign (N = 16) | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI of a63cd38 |
+| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | 10.8 | 29.4 | 5.7 | extracted ring and schematic blocks, CI of a63cd38 |
 
 The four planted faults are [[fault]] entries, each of which must make its row fail:
 
-| fault | configuration | row | caught in the CI of 9c748cc |
+| fault | configuration | row | caught in the CI of a63cd38 |
 |---|---|---|---|
 | a plain switch where the loop filter's T-switch belongs | signoff/karvel.toml | c1_leakage | caught, 0.778 to 33.0 nA |
 | a tracking reference diode of half its size in the proportional pump | signoff/karvel.toml | tracking_bandwidth | caught, 13.0 to 16.2 kHz |
@@ -89,7 +90,7 @@ The ring has three pseudo-differential current-starved stages with four binary b
 
 Bench `ring` drives the extracted ring from v_to_i and the bias block. It tunes every band at trims 0, 4 and 7, searches band and trim for every N as the sequencer does, and runs each pick at mid-control and 60 mV either side. At -40 and 125 °C it runs the picks at mid-control for the drift, and each end's picks at the ends of the usable control range at the other end for band_hold. The ring is loaded by the divider's input stages, which the bench cuts from the divider's netlist (the input inverters and every gate they drive), and by the gated clock buffer into the pad-driver input. Four decks run at a time and save only out_p and the supply current. The counter behind them barely loads the ring but took more than half of every time point, so it is left out. One tuning sweep of 48 points was run both ways by hand at tt on the extracted ring (commit e834406), with the input stages and with the whole divider held in reset, and the two agreed within 0.008% at every point (Design failures, Ring layout).
 
-| figure (bench ring, extracted ring, CI of 9c748cc) | tt | ss | ff |
+| figure (bench ring, extracted ring, CI of a63cd38) | tt | ss | ff |
 |---|---|---|---|
 | local g at the lock points (1/V; the plan asks 0.2 to 0.3) | 0.272 to 0.315 | 0.200 to 0.238 | 0.360 to 0.395 |
 | largest lock point offset from mid-control after the search (%) | 0.789 | 0.500 | 0.996 |
@@ -101,7 +102,7 @@ Bench `ring` drives the extracted ring from v_to_i and the bias block. It tunes 
 
 The drawn ring runs slower than its bare schematic, most at the top band, where the wiring is the largest share of each node.
 
-| extracted over bare schematic, at mid-control and trim 0 (bench ring, CI of 9c748cc and bare schematic) | tt | ss | ff |
+| extracted over bare schematic, at mid-control and trim 0 (bench ring, CI of a63cd38 and bare schematic) | tt | ss | ff |
 |---|---|---|---|
 | band 15 (top) | 0.761 (883.6 / 1161.3 MHz) | 0.766 (745.9 / 973.7 MHz) | 0.755 (1067.6 / 1413.8 MHz) |
 | band 8 (middle) | 0.828 (490.8 / 593.0 MHz) | 0.832 (419.5 / 503.9 MHz) | 0.823 (583.7 / 708.8 MHz) |
@@ -117,7 +118,7 @@ The ring is drawn by `layout/ring.tcl`, a short Magic script for this block alon
 
 `signoff run signoff/ring.toml` judges the drawing and the ring alone:
 
-| check (signoff/ring.toml, extracted ring, CI of 9c748cc) | result |
+| check (signoff/ring.toml, extracted ring, CI of a63cd38) | result |
 |---|---|
 | drc (the kit's KLayout deck and Magic's full rules) | no violation, with antenna and density rules not run |
 | lvs (Magic extraction, netgen) | 122 devices and 10 ports match |
@@ -135,7 +136,7 @@ The extracted wiring is heavier than the floorplan sketch assumed: 13.3 to 13.9 
 
 The band search visits the top band, so the divider must count exactly at the ring's highest frequency, not only at the 800 MHz it divides in lock. Bench `divider` first runs bias, v_to_i and the extracted ring at the top of the ring's range at the corner (band 15, trim 7, control at vdd), loaded by the whole divider counting at N = 16 and by the clock buffer into the pad-driver input. It reads the ring's frequency, levels and 10-90% edges of both outputs, out_p's duty and the skew of out_n's fall against out_p's rise. Two pulse sources then copy those outputs at 1.1 times that frequency, with the edges kept at their own length, and drive the divider through 500 Ω. Every N runs in three decks of three ratios, and the count prescaler runs at N = 16 with 60 gated input edges. Its rows are divider_top, divider_ratios and divider_prescaler, among the project rows above.
 
-| figure (bench divider, extracted ring and schematic divider, CI of 9c748cc) | tt | ss | ff |
+| figure (bench divider, extracted ring and schematic divider, CI of a63cd38) | tt | ss | ff |
 |---|---|---|---|
 | ring's highest frequency, band 15, trim 7, control at vdd (MHz) | 1112.61 | 888.05 | 1454.31 |
 | drive, 1.1 times that (MHz) | 1223.87 | 976.85 | 1599.74 |
@@ -159,7 +160,7 @@ Row period_jitter and project row control_noise are estimates from simulated sen
 
 The calculation is `karvel.jitter`, with its tests. It splits every source into its flicker and white parts, shapes it by the tracking loop, and gives the period jitter, the cycle-to-cycle jitter, the jitter accumulated over 2, 5, 10 and 50 periods against the average period of the 200 periods centred on them, and the long-term time error against an ideal clock. Row control_noise takes the control path's period jitter at 400 MHz. Note that the bench builds its tracking loop from the pumps' DC currents, while the model's linear analysis takes the PFD and pumps' charge per unit phase from the transient tables (see Closed loop), so the tracking bandwidth printed here is not the figure of row tracking_bandwidth.
 
-| figure (bench jitter, extracted ring with schematic v_to_i, bias and clock buffer, estimate, CI of 9c748cc) | N | tt | ss | ff |
+| figure (bench jitter, extracted ring with schematic v_to_i, bias and clock buffer, estimate, CI of a63cd38) | N | tt | ss | ff |
 |---|---|---|---|---|
 | lock point, band, trim, control (V), local g (1/V) | 8 | 4, 5, 0.878, 0.307 | 7, 5, 0.838, 0.239 | 1, 3, 0.943, 0.384 |
 | lock point, band, trim, control (V), local g (1/V) | 16 | 13, 6, 0.921, 0.271 | 15, 7, 0.858, 0.203 | 11, 5, 0.926, 0.371 |
@@ -186,7 +187,7 @@ The ring itself is quiet. The noise of the bias block and v_to_i enters the ring
 
 ### Closed loop
 
-The loop filter's zero resistor is two segments in series, R1 (8.5 kΩ) and R2 (12.7 kΩ), and an lvt transmission gate shorts R2 in tracking. R is therefore about 21.2 kΩ in acquisition and 8.7 kΩ in tracking. The two segments were 10.6 and 10.4 kΩ before. Once the model took the PFD and pumps' charge from transient tables, the ratio of acquisition to tracking bandwidth fell to about 44, and one pump code step (codes 5 to 7) could no longer keep acquisition above 350 kHz and tracking below 10 kHz at every corner. Window P counts across R1 alone, so the shorter R1 raises the codes by about 1.25 (6 to 8 over the corners in the model, CI of 9c748cc) while tracking stays where the calibration puts it, and acquisition rises by the same factor with its zero unmoved. The calibration constant's reset value (PUMP_CONSTANT_RESET in the register block) went from 705 to 660 with it. A longer R2 alone was tried first and slowed the settling tail (Design failures, Model bench).
+The loop filter's zero resistor is two segments in series, R1 (8.5 kΩ) and R2 (12.7 kΩ), and an lvt transmission gate shorts R2 in tracking. R is therefore about 21.2 kΩ in acquisition and 8.7 kΩ in tracking. The two segments were 10.6 and 10.4 kΩ before. Once the model took the PFD and pumps' charge from transient tables, the ratio of acquisition to tracking bandwidth fell to about 44, and one pump code step (codes 5 to 7) could no longer keep acquisition above 350 kHz and tracking below 10 kHz at every corner. Window P counts across R1 alone, so the shorter R1 raises the codes by about 1.25 (6 to 8 over the corners in the model, CI of a63cd38) while tracking stays where the calibration puts it, and acquisition rises by the same factor with its zero unmoved. The calibration constant's reset value (PUMP_CONSTANT_RESET in the register block) went from 705 to 660 with it. A longer R2 alone was tried first and slowed the settling tail (Design failures, Model bench).
 
 The pair that shorts R2 carries full-size dummies (M21 and M22). Each is a copy of its switch with drain and source on the control node, and turns off on the edge that turns its switch on, so the step to tracking puts no net channel or overlap charge on control. Half-size dummies would not do, because the whole charge of each switch ends on the joined middle and control node.
 
@@ -202,20 +203,20 @@ Bench `loop` runs the specification's split at every corner on a pool of four on
 
 Rows phase_step_agreement and frequency_step_agreement give the largest difference, over the reference edges of a step run, between the phase error of the model and that of the transistor core started from the same preset, as a share of the transistors' largest phase error. The model is the one from block benches alone, and nothing in it comes from the bench's transistor runs. Two diagnostics are printed beside each row and feed none: the model with its ring fitted to the open runs (slope and frequency at the preset), and the model with the pumps' DC currents in place of the charge tables.
 
-| figure (bench loop, CI of 9c748cc, the settling run with v_to_i, ring and divider behavioural and the other runs on the extracted ring and schematic blocks) | N | tt | ss | ff |
+| figure (bench loop, CI of a63cd38, the settling run with v_to_i, ring and divider behavioural and the other runs on the extracted ring and schematic blocks) | N | tt | ss | ff |
 |---|---|---|---|---|
 | preset band, trim, pump code, control (V) | 8 | 5, 1, 8, 0.8856 | 7, 5, 9, 0.8429 | 1, 3, 7, 0.9436 |
 | preset band, trim, pump code, control (V) | 16 | 13, 6, 8, 0.9225 | 15, 7, 10, 0.8577 | 11, 5, 7, 0.9280 |
 | model's ring at the preset against the open core (ppm), model's Kv against the open runs' (MHz/V) | 8 | -159, 131.7 against 130.9 | -21, 93.9 against 94.3 | -82, 154.8 against 153.0 |
-| settling run, time to 100 ps and to 50 ps (µs) | 16 | 3.24, 3.78 | 3.22, 4.12 | 2.84, 3.16 |
-| settling run, drift over the last 20 cycles (ps), stalls | 16 | 14.4, 0 | 11.9, 0 | -1.07, 0 |
-| settling run, model against the run (%) | 16 | 0.9 | 1.5 | 0.7 |
+| settling run, time to 100 ps and to 50 ps (µs) | 16 | 3.16, 3.70 | 3.22, 4.06 | 2.86, 3.18 |
+| settling run, drift over the last 20 cycles (ps), stalls | 16 | 14.4, 0 | 12.8, 0 | 3.18, 0 |
+| settling run, model against the run (%) | 16 | 1.2 | 1.6 | 0.9 |
 | step runs, diagnostic with the ring fitted to the open runs (phase, frequency, %) | 8 | 1.6, 3.6 | 2.6, 4.5 | 2.4, 5.6 |
 | step runs, diagnostic with the pumps' DC currents (phase, frequency, %) | 8 | 7.5, 39.9 | 6.3, 29.6 | 7.5, 24.6 |
 | ten-cycle runs, counts late and early, C1's correction against the model's (mV) | 16 | 160 and 160, 0.242 against 0.244 | 160 and 160, 0.284 against 0.283 | 160 and 160, 0.242 against 0.232 |
 | ten-cycle runs, charge slope at the first comparison, transistors against the tables (µA) | 16 | 9.56 against 9.50 | 12.00 against 12.06 | 8.65 against 8.62 |
 | step to tracking, range over the 4 edges before the step, signed jump after it (ps) | 16 | 4.5, 13.0 | 0.8, 29.8 | 0.7, 6.0 |
-| wall time of the corner in CI (minutes) | 8, 16 | 108.3 | 103.0 | 108.6 |
+| wall time of the corner in CI (minutes) | 8, 16 | 41.4 | 37.2 | 42.5 |
 
 The lock plots below are redrawn with `make plots` from the CI run. They show the settling run at N = 16 and both step runs at N = 8, each beside the model from the same start.
 
@@ -235,7 +236,7 @@ Bench `model` characterises the blocks at the corner, then runs the RTL sequence
 
 The spread with the codes calibrated at one temperature end and run at the other has left the bench for `make spread-drift`, which also characterises the ring and the modulation DAC at -40 and 125 °C. It is recorded outside CI and no row reads it. It has not been run on the present design.
 
-| figure (bench model, model, CI of 9c748cc) | tt | ss | ff |
+| figure (bench model, model, CI of a63cd38) | tt | ss | ff |
 |---|---|---|---|
 | cold start, fastest to slowest of 13 cases (µs) | 11.3 to 17.5 | 11.3 to 17.5 | 11.2 to 17.9 |
 | relock after standbys of 10 µs and 1 s (µs) | 3.96 to 4.10 | 4.00 to 4.28 | 3.90 to 4.00 |
@@ -252,31 +253,30 @@ CPU time of one-thread ngspice and Python, in minutes. The command benches count
 
 | bench | budget | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| loop (characterisation, preset, ring at the lock point, settling, steps, lock, tracking) | 90, longest chain under 30 wall minutes | 145.7 (16.4, 15.4, 4.44, 35.4, 45.4, 16.0, 12.6) | 131.2 (13.8, 10.8, 3.33, 34.9, 41.0, 14.6, 12.8) | 168.9 (18.0, 10.5, 5.13, 36.4, 67.0, 17.2, 14.5) | CI of 9c748cc |
-| jitter (kicks, search, devices, loop and calibration decks, control path) | 30 | 62.3 (49.0, 4.62, 5.98, 1.14 and 0.144, 0.645) | 44.0 (31.1, 4.50, 5.93, 1.11 and 0.0905, 0.635) | 55.8 (41.4, 6.19, 5.66, 1.11 and 0.142, 0.623) | CI of 9c748cc |
-| model (characterisation, cosimulation) | 15 | 20.3 (16.5, 3.63) | 16.9 (13.8, 3.01) | 25.0 (18.9, 5.85) | CI of 9c748cc |
-| ring | 12 | 20.7 | 17.9 | 24.3 | CI of 9c748cc |
-| divider | | 9.40 | 9.55 | 8.55 | CI of 9c748cc |
-| ring_alone (signoff/ring.toml) | | 1.54 | 1.58 | 1.62 | CI of 9c748cc |
-| ring_alone_currents | | not printed | not printed | not printed | CI of 9c748cc |
-| logic | | 1.55 | | | CI of 9c748cc, no corner |
-| pump_charge, 10 mismatch samples | 20 | not printed | | | CI of 9c748cc |
-| pump, pfd, filter_buffer, modulation_charge, c1_leakage | | not printed | not printed | not printed | CI of 9c748cc |
+| loop (characterisation, preset, ring at the lock point, settling, steps, lock, tracking) | 90, longest chain under 30 wall minutes | 47.8 (5.70, 7.48, 1.82, 3.66, 17.3, 6.49, 5.34) | 40.4 (model bench's, 5.34, 1.53, 3.88, 18.7, 6.22, 4.72) | 57.0 (6.75, 5.02, 1.76, 4.18, 25.5, 7.91, 5.89) | CI of a63cd38 |
+| jitter (kicks, search, devices, loop and calibration decks, control path) | 30 | 18.4 (14.0, 1.54, 1.90, 0.307 and 0.0529, 0.215) | 13.6 (9.38, 1.41, 1.95, 0.273 and 0.0460, 0.202) | 17.0 (11.4, 2.11, 2.65, 0.255 and 0.0491, 0.217) | CI of a63cd38 |
+| model (characterisation, cosimulation) | 15 | 1.58 (loop bench's, 1.51) | 6.39 (4.78, 1.53) | 1.38 (loop bench's, 1.31) | CI of a63cd38 |
+| ring | 12 | 5.52 | 4.25 | 6.50 | CI of a63cd38 |
+| divider | | 2.86 | 2.64 | 2.68 | CI of a63cd38 |
+| ring_alone (signoff/ring.toml) | | 0.52 | 0.45 | 0.55 | CI of a63cd38 |
+| ring_alone_currents | | not printed | not printed | not printed | CI of a63cd38 |
+| logic | | 0.50 | | | CI of a63cd38, no corner |
+| pump_charge, 10 mismatch samples | 20 | not printed | | | CI of a63cd38 |
+| pump, pfd, filter_buffer, modulation_charge, c1_leakage | | not printed | not printed | not printed | CI of a63cd38 |
 
-In the CI of 9c748cc the machine ran about 20 to 30 processes on 8 cores, with a load average of 17 to 32, so every CPU figure above includes contention. Bench ring_alone_currents prints no CPU time, and the deck benches print only ngspice's analysis and elapsed times, so their cells read not printed. By ngspice's own count each pump_charge sample took 8.6 to 10.4 wall minutes in that run.
+The loop and model benches share one characterisation a corner. The first of the two to reach it runs its decks, so its CPU falls in that bench's row (the loop's at tt and ff, the model's at ss in this run) and the other row reads the bench that ran it. Bench ring_alone_currents prints no CPU time, and the deck benches print only ngspice's analysis and elapsed times, so their cells read not printed. By ngspice's own count the pump_charge samples took 2.3 to 4.6 wall minutes each, 35.5 in all.
 
-signoff starts the runs in the order of the locked rows that need them, which now start the closed loop first, then jitter, model and ring. Inside the loop, jitter and ring benches and the characterisation, four one-thread workers run what does not depend on each other, and the decks save only the nodes they read. The model bench's drift cases and the jitter bench's check kicks at ss and ff run outside CI as recorded make targets. Bench pump_charge integrates with Gear at a largest step of 500 ps between pulses. None of these benches has been measured alone, and their single-bench figures, taken on a loaded machine, are in the failure log (Design failures, sections Ring layout, Pumps, Jitter bench and Loop bench). The CI run's wall time is in the runs table above, against the aim of about 60 minutes (pending ci_time).
+Every bench starts ngspice through a machine-wide pool of one-thread slots, one a core (benches/slots.py), so the 8 benches that signoff runs at once keep to about 8 simulations between them, where the CI of 9c748cc ran 20 to 32. signoff starts the runs in the order of the locked rows that need them, which start the closed loop first, then jitter, model and ring. Inside the loop, jitter and ring benches and the characterisation, four one-thread workers run what does not depend on each other, and the decks save only the nodes they read. The model bench's drift cases and the jitter bench's check kicks at ss and ff run outside CI as recorded make targets. Bench pump_charge integrates with Gear at a largest step of 500 ps between pulses. No bench has been measured alone on an idle machine. The jitter, ring and divider benches, whose decks are unchanged since, took 3.2 to 4.2 times as much CPU in the CI of 9c748cc, which ran on another machine with up to four times the processes a core, so CPU figures from different runs compare only roughly (Design failures, CI).
 
 ## Not signed off
 
 Only SIGNOFF PASS is signed off. The drawn ring's own configuration (`signoff/ring.toml`) ends SIGNOFF PASS. Karvel as a whole is not signed off: its configuration ends SIGNOFF OPEN at best, with every open item in `signoff/pending`. What is open:
 
 - Rows duty_cycle_low, duty_cycle_high and power, and the logic through the stock flow (logic_setup_slack, logic_hold_slack, logic_route), are not built, nor is the datasheet.
-- Row control_noise is missed at tt and ff, with 1.58, 1.32 and 1.84 ps at tt, ss and ff against 1.4 ps at 400 MHz (bench jitter on the extracted ring, CI of 9c748cc), after three attempts in v_to_i (finding 26 of the design review). Meeting it at every corner by the same means needs the starve_p side at twice its current too, about 0.2 mW over the plan's 2.3 mW for ring and v_to_i. Row period_jitter is met in the same run, with 1.92 ps at worst (ff, 400 MHz).
-- Plan figures of the ring that are missed: local g (0.200 to 0.395 against 0.2 to 0.3, above 0.3 at tt and ff) and drift at ss (2.30% against 2%), from the ring bench on the extracted ring in the CI of 9c748cc. The lock point's offset from mid-control after the search is 0.996% at worst (ff) in that run, just inside the plan's 1%.
-- Other plan figures that are missed: the control triangle against C1's (-1.96 to -2.75% against 0.5% at code 128, bench modulation_charge on the schematic in the CI of 9c748cc), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
+- Row control_noise is missed at tt and ff, with 1.58, 1.32 and 1.84 ps at tt, ss and ff against 1.4 ps at 400 MHz (bench jitter on the extracted ring, CI of a63cd38), after three attempts in v_to_i (finding 26 of the design review). Meeting it at every corner by the same means needs the starve_p side at twice its current too, about 0.2 mW over the plan's 2.3 mW for ring and v_to_i. Row period_jitter is met in the same run, with 1.92 ps at worst (ff, 400 MHz).
+- Plan figures of the ring that are missed: local g (0.200 to 0.395 against 0.2 to 0.3, above 0.3 at tt and ff) and drift at ss (2.30% against 2%), from the ring bench on the extracted ring in the CI of a63cd38. The lock point's offset from mid-control after the search is 0.996% at worst (ff) in that run, just inside the plan's 1%.
+- Other plan figures that are missed: the control triangle against C1's (-1.96 to -2.75% against 0.5% at code 128, bench modulation_charge on the schematic in the CI of a63cd38), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
 - The crossings (slow and cold, fast and hot at 1.71 V) have not been run on the extracted ring.
-- CI takes too long: the CI of 9c748cc took 120.2 minutes, past the 120 after which a run does not land, with the loop bench alone at 103 to 109 wall minutes a corner, against the aim of about 60 (pending ci_time, with its attempts in the failure log, Design failures, CI).
 
 ## Running it
 

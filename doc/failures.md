@@ -241,3 +241,4 @@ Still missed on the model bench, with no attempt made yet:
   3. KLU and the quiet stand-in ring (see Loop bench, attempt 3), with KLU in the pump charge deck too (the same charges to 0.005 aC on its first mismatch sample, 10% faster): 76 minutes (4573 s) in the CI run of 2a63a3f, SIGNOFF OPEN, every built row met and the three faults caught. A second CI run, on c63907c (documents only since), took 70 minutes (4198 s) with the same figures. Still missed. With the loop at ff started at once, and the 9 minutes of faults after the rows, the floor on this machine is about 70 minutes with the runs as the specification and the plan fix them.
   4. The cuts of finding 33 of the design review. The locked rows now start the closed loop first, then jitter, model and ring (commit d8f5585). The loop bench runs on four workers with the settling and step runs at N = 8 and the ten-cycle lock runs at N = 16, and the characterisation runs four wide. The ring is loaded by the divider's input stages on four workers, and the ring, jitter, loop, characterisation and pump charge decks save only the nodes they read. The model bench's temperature-end drift cases moved to `make spread-drift` and the jitter bench's check kicks at ss and ff to `make jitter-checks`, both recorded outside CI. Every single-bench figure of these cuts (Ring layout, Pumps, Jitter bench and Loop bench above) was taken on a loaded machine. Missed: the CI run of 9c748cc took 120.2 minutes (below).
   5. The cuts of attempt 4 with the loop's settling run back at N = 16 and the loop filter's R1 and R2 split (Model bench). The CI run of 9c748cc (`.ci/run` on a clean clone, empty HOME, 01:57:53 to 03:58:07) ended SIGNOFF PASS on the ring and SIGNOFF OPEN on karvel with exit 0, every built row met and the four faults caught, in 120.2 minutes: rows 108.7 and faults 10.6. That is past the 120 minutes after which a run does not land. The cuts did not pay because each of the eight benches that signoff runs at once starts up to four ngspice processes of its own, so the machine ran 20 to 32 processes on 8 cores from the start and every run slowed together. The three loop corners started first and still ended last, at 103 to 109 wall minutes, with 131 to 169 CPU minutes each (settling 34.9 and steps 41.0 of the 131 at ss) against 96 at tt on a machine at load 8 in a single-bench run. The jitter bench took 44 to 62 CPU minutes a corner against its budget of 30. The total is about 800 CPU minutes, so even a perfectly packed run needs 100 minutes on 8 cores. Still missed; the loop's CPU (the N = 16 settling run, the two step runs) and the jitter kicks are what a next attempt must cut.
+  6. Kept. Every bench starts ngspice through a machine-wide pool of one-thread slots, one a core, the loop and model benches share one characterisation a corner, and the settling run takes steps of up to 100 ps with trtol 1 (commit a63cd38, Loop bench above). The CI run of a63cd38 (`.ci/run` on a clean clone, empty HOME, 07:04:11 to 07:51:57) ended SIGNOFF PASS on the ring and SIGNOFF OPEN on karvel with exit 0, every built row met and the four faults caught, in 47.8 minutes: rows 42.5 and faults 4.7. The loop corners took 37 to 42 wall and 40 to 57 CPU minutes, the jitter bench 13.6 to 18.4 CPU minutes and the ring bench 4.3 to 6.5. That run was on another machine than the CI of 9c748cc, where the jitter, ring and divider benches, whose decks did not change, took 3.2 to 4.2 times the CPU, so the cuts and the machine cannot be told apart in it. Other work shared the machine for part of the run (OpenROAD on two threads and short ngspice runs). Met against the aim of about 60 minutes, with the flow, duty-cycle and power benches still to come.
