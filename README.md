@@ -15,6 +15,8 @@ The loop acquires at a 374 to 500 kHz bandwidth and then steps to a 7.31 to 9.53
 
 ## Results
 
+The [Karvel datasheet](doc/datasheet.md) gives the pins, the register map, the start-up and mode timing and these figures for a team integrating Karvel.
+
 The ring is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are xschem schematics with junction areas and estimated wire loads, simulated in ngspice with the kit's models. Each figure below says whether it comes from the extracted ring, the schematic or the model.
 
 Every results table takes its figures from the CI of 9c748cc, the first run below. The runs are named as follows.
@@ -271,7 +273,7 @@ signoff starts the runs in the order of the locked rows that need them, which no
 
 Only SIGNOFF PASS is signed off. The drawn ring's own configuration (`signoff/ring.toml`) ends SIGNOFF PASS. Karvel as a whole is not signed off: its configuration ends SIGNOFF OPEN at best, with every open item in `signoff/pending`. What is open:
 
-- Rows duty_cycle_low, duty_cycle_high and power, and the logic through the stock flow (logic_setup_slack, logic_hold_slack, logic_route), are not built, nor is the datasheet.
+- Rows duty_cycle_low, duty_cycle_high and power, and the logic through the stock flow (logic_setup_slack, logic_hold_slack, logic_route), are not built.
 - Row control_noise is missed at tt and ff, with 1.58, 1.32 and 1.84 ps at tt, ss and ff against 1.4 ps at 400 MHz (bench jitter on the extracted ring, CI of 9c748cc), after three attempts in v_to_i (finding 26 of the design review). Meeting it at every corner by the same means needs the starve_p side at twice its current too, about 0.2 mW over the plan's 2.3 mW for ring and v_to_i. Row period_jitter is met in the same run, with 1.92 ps at worst (ff, 400 MHz).
 - Plan figures of the ring that are missed: local g (0.200 to 0.395 against 0.2 to 0.3, above 0.3 at tt and ff) and drift at ss (2.30% against 2%), from the ring bench on the extracted ring in the CI of 9c748cc. The lock point's offset from mid-control after the search is 0.996% at worst (ff) in that run, just inside the plan's 1%.
 - Other plan figures that are missed: the control triangle against C1's (-1.96 to -2.75% against 0.5% at code 128, bench modulation_charge on the schematic in the CI of 9c748cc), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
@@ -312,7 +314,7 @@ A single bench can be run while designing, for example `signoff sim signoff/karv
 | model/ | the Python package `karvel`: the edge-by-edge loop model, its linear analysis, and the edge, settling, swing, spread, spectral-peak and period-jitter measurements |
 | layout/ | the ring's layout script for Magic and the script that renders its picture |
 | signoff/ | the sign-off configurations (the whole IP, and the drawn ring alone), the locked limits and the pending list |
-| doc/ | design review table, failure log, plots and the layout picture |
+| doc/ | datasheet, design review table, failure log, plots and the layout picture |
 | tests/ | unit tests, with their inputs in tests/cases, and the planted faults in tests/faults |
 
 Netlists, the GDS, extractions, simulation output and waveforms are built into `build/` and never committed.
