@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist test signoff parameters logic loop-full spread-drift jitter-checks plots clean
+.PHONY: all setup netlist test signoff parameters logic loop-full spread-drift jitter-checks crossings plots clean
 
 all: netlist
 
@@ -50,6 +50,15 @@ spread-drift: netlist layout
 CHECK_CORNER ?= ss,ff
 jitter-checks: netlist layout
 	signoff sim benches/records.toml jitter_checks --corner $(CHECK_CORNER)
+
+# Each block's shortest bench once at the crossings of the supply and temperature ranges that the
+# locked corners leave out (benches/crossings.toml). The ring is run through bench ring, with v_to_i
+# and bias, and pump_charge runs one sample without mismatch.
+CROSSING ?= slow_cold,fast_hot_low,slow_passives_low,fast_passives_high
+CROSSING_JOBS ?= 2
+CROSSING_BENCHES := bias pfd pump pump_charge modulation modulation_charge c1_leakage filter_buffer clock_buffer divider ring
+crossings: netlist layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING) --samples 0 -j $(CROSSING_JOBS) --out build/signoff/crossings.$(CROSSING)
 
 # The plots in doc/ are generated from the last whole sign-off run and committed with these rules
 RUN ?= build/signoff/karvel/spec

@@ -16,7 +16,7 @@ Each entry gives what failed, its cause and its fix, in the order met, and names
   1. Every mirror device (M14 to M21) at L 2 with the same W gave 0.236 mS and 36.1 mV at the crossing, and the load step rang with 42 to 64% overshoot at every corner, because the mirror poles fell below the loop's unity gain. Not kept.
   2. The NMOS tail and its diode twice as wide at the same current (M7 mult 4, M8 mult 6) gave 0.409 mS and 31.0 mV. Not kept.
 
-  A third attempt has not been made.
+  A third attempt has not been made. The crossings run (`make crossings CROSSING=fast_hot_low`, commit b46d6f5 with the crossings configuration, schematic) gave the same 0.389 mS and 30.6 mV, and an operating point at 0.5 V input there shows the PMOS pair in triode as well: its low-threshold devices need 0.19 V of Vgs, so its tail sits at 0.69 V while the NMOS diodes it drives sit at 0.62 and 0.65 V, leaving 40 and 74 mV across the pair. Bench pump_charge there, one sample without mismatch, gives 9.37 aC a cycle against 20 aC. Every other row of the block benches is met at the four crossings (Corner crossings, Results).
 - When acquire fell, the R1 shorting pair (p-type W 20 L 0.35, n-type W 10 L 0.15) put +15.0 fC on the control node with control at 0.5 V and -30.7 fC at 1.3 V at tt, +13.9 to -35.2 fC at ss and +16.8 to -28.6 fC at ff (loop filter alone in a scratch bench with the buffer and C1 held by sources, schematic). The n channel's overdrive grows as control falls and the p channel's as it rises, so the two cancel only near mid-rail. In the loop bench at tt the phase error jumped +29.3 ps across the step to tracking (row tracking_step 29.1 ps, commit 1a4050f, extracted ring). Full-size dummies M21 and M22, each a copy of its switch with drain and source on control, now turn off on the edge that turns their switch on. Half-size dummies were not used, because the whole charge of the switch ends on the joined middle and control node. The net charge is now zero at tt and ff and +0.8 to +1.1 fC at ss, which is leakage at 125 C over the window, and row tracking_step reads 22.4 ps at tt and 26.5 ps at ss (loop bench, commit ff3851b, extracted ring). The dummies' gates add 30 fF to C2 in tracking and 95 fF in acquisition, which moved the step agreement figures by about half a point. Tracking R1 and row c1_leakage did not move.
 - The rest of the jump at tt (+22.6 ps) follows the filter buffer's output, which is R1's foot. It dips 3.4 mV about 10 ns after acquire falls and recovers with a tail of some 300 ns (replay of the tt step deck with the dummies, commit 2a5ebc3, extracted ring). A scratch deck of bias, PFD, both pumps, buffer and filter without the ring shows the same dip (-3.7 mV at tt, schematic). It comes from the pumps' dump currents, which the buffer holds, as the pumps change mode on acquire, and the loop filter cannot remove it. It has not been worked on, and row tracking_step (50 ps) is met.
 
