@@ -28,7 +28,7 @@ STANDBYS = [1.0, 10e-6]                      # the first one lets C1 leak to a r
 SPREAD_PERIODS = [4, 2]                      # triangle periods kept at +-0.5%, then at +-0.25%
 PEAK_RATIO = 16
 PEAK_PERIODS = 8
-DRIFT_PERIODS = 2
+DRIFT_PERIODS = 10
 EDGE_SCAN = 0.08                             # targets searched within this share of N x 50 MHz
 EDGE_CANDIDATES = 6                          # targets tried at each end before the spread run
 EDGE_SPACING = 0.01                          # least difference of their lock points, V
@@ -133,15 +133,15 @@ def case_lists(parameters, folder):
     return main, others
 
 
-def drift_cases(ends, folder):
-    """Spread calibrated at one temperature end and run at the other, every N, both directions."""
+def drift_cases(ends, folder, ratios=RATIOS):
+    """Spread calibrated at one temperature end and run at the other, both directions."""
     trace = str(folder / "{name}_{depth}.npz")
     cold, hot = ends
     cases = []
     for first, second, label in ((cold, hot, "cold_to_hot"), (hot, cold, "hot_to_cold")):
         cases += [{"kind": "drift", "name": f"drift_n{ratio}_{label}", "ratio": ratio, "calibrate": str(first),
                    "run": str(second), "depths": [True], "periods": [DRIFT_PERIODS], "trace": trace}
-                  for ratio in RATIOS]
+                  for ratio in ratios]
     half = len(cases) // 2
     return cases[:half], cases[half:]
 
@@ -253,24 +253,23 @@ def report(parameters, results):
 
 
 def drift_report(results):
-    """Spread depth with the codes of the other temperature end; recorded, no row reads it."""
-    print("# spread drift: case, calibrated band and trim, error at +-0.5%")
-    held = 0
+    """Spread depth at +-0.5% with the codes of a cold start at the other temperature end."""
+    problems = []
+    print("# spread drift: case, band, trim, pump code, modulation code, error at +-0.5%")
     for outcome in results:
+        name = outcome["name"]
         if not outcome.get("tracking") or not outcome.get("spreads"):
-            print(f"# {outcome['name']}: no tracking with the codes of the other temperature end")
+            problems.append(f"{name}: no tracking with the codes of the other temperature end")
             continue
         errors = spread_errors(outcome)
         if True not in errors:
-            print(f"# {outcome['name']}: lock lost during the spread run")
+            problems.append(f"{name}: lock or tracking lost during the spread run")
             continue
         error = errors[True]
-        held += 1
-        emit("spread_drift_pct", error, 100)
-        print(f"# {outcome['name']}: band {outcome['band']}, trim {outcome['trim']}, {error:+.2%}")
-    emit("spread_drift_held", held)
-    emit("spread_drift_runs", len(results))
-    return []
+        emit("spread_drift_abs_pct", abs(error), 100)
+        print(f"# {name}: {outcome['band']}, {outcome['trim']}, {outcome['pump_code']}, {outcome['modulation_code']}, "
+              f"{error:+.2%}")
+    return problems
 
 
 # CHARACTERISATION
@@ -327,9 +326,14 @@ def main():
                         help="a folder that holds this corner's parameters.json files from an earlier run; "
                              "the characterisation is skipped")
     parser.add_argument("--drift", action="store_true",
-                        help="only the spread drift between the temperature ends, a recorded run that no row reads")
+                        help="only the spread with the codes of a cold start at the other temperature end")
+    parser.add_argument("--ratios", default=",".join(str(ratio) for ratio in RATIOS),
+                        help="N of the drift cases, comma-separated")
     arguments = parser.parse_args()
     ends = TEMPERATURE_ENDS if arguments.drift else ()
+    ratios = [int(value) for value in arguments.ratios.split(",")]
+    if not set(ratios) <= set(RATIOS):
+        sys.exit(f"model bench: N must lie in {RATIOS[0]} to {RATIOS[-1]}, not {arguments.ratios}")
 
     corner = characterise.Corner()
     started = time.time()
@@ -341,7 +345,7 @@ def main():
         characterisation = children_cpu()
 
         if arguments.drift:
-            groups = drift_cases((paths[TEMPERATURE_ENDS[0]], paths[TEMPERATURE_ENDS[1]]), corner.folder)
+            groups = drift_cases((paths[TEMPERATURE_ENDS[0]], paths[TEMPERATURE_ENDS[1]]), corner.folder, ratios)
         else:
             groups = case_lists(parameters, corner.folder)
         results = cosimulate(paths[corner.temp], groups, corner.folder)

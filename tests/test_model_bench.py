@@ -119,6 +119,28 @@ def test_report_counts_what_did_not_run(tmp_path, capsys, core):
     assert "spread_error_pct" not in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("deep", [0.0112, 0.0089])
+def test_drift_report_prints_the_size_of_each_error(tmp_path, capsys, deep):
+    outcome = spread_outcome(tmp_path, deep, 0.005, kind="drift", name="drift_n10_cold_to_hot")
+    outcome["spreads"] = outcome["spreads"][:1]
+    assert model_bench.drift_report([outcome]) == []
+    printed = capsys.readouterr().out
+    # 12% deep or 11% short; sampling at the reference takes a little more off
+    assert figures_of(printed, "spread_drift_abs_pct") == [pytest.approx(abs(deep / 0.01 - 1) * 100, abs=0.6)]
+    assert ("+" if deep > 0.01 else "-") + "1" in printed.splitlines()[-1].split(",")[-1]
+
+
+def test_drift_report_fails_a_case_that_lost_tracking(tmp_path, capsys):
+    held = spread_outcome(tmp_path, 0.01, 0.005, kind="drift", name="drift_n8_hot_to_cold")
+    held["spreads"] = held["spreads"][:1]
+    untracked = dict(held, name="drift_n16_cold_to_hot", tracking=False)
+    lost = dict(held, name="drift_n16_hot_to_cold", spreads=[dict(held["spreads"][0], held=False)])
+    problems = model_bench.drift_report([held, untracked, lost])
+    assert any("drift_n16_cold_to_hot: no tracking" in problem for problem in problems)
+    assert any("drift_n16_hot_to_cold: lock or tracking lost" in problem for problem in problems)
+    assert len(figures_of(capsys.readouterr().out, "spread_drift_abs_pct")) == 1
+
+
 # PARAMETERS AT A TEMPERATURE END
 
 class FakeCorner:
