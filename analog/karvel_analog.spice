@@ -20,7 +20,7 @@ xintegral vdd vss up up_b down down_b acquire fire
 xmodulation vdd vss modulation_enable raise chop calibrate_up calibrate_down
 + modulation_code0 modulation_code1 modulation_code2 modulation_code3
 + modulation_code4 modulation_code5 modulation_code6 modulation_code7
-+ bias_modulation integral buffer pump_modulation
++ bias_modulation integral buffer enable pump_modulation
 
 * FILTER
 xbuffer vdd vss integral buffer bias_buffer enable filter_buffer

@@ -40,7 +40,7 @@ xintegral vdd 0 up up_b down down_b acquire fire high high high high low
 + bias_integral integral_pump buffer pump_integral
 xmodulation vdd 0 modulation_enable raise chop calibrate_up calibrate_down
 + high high high high high high high high
-+ bias_modulation modulation_pump buffer pump_modulation
++ bias_modulation modulation_pump buffer enable pump_modulation
 xbuffer vdd 0 buffer_input buffer bias_buffer enable filter_buffer
 xfilter vdd 0 filter_integral control buffer acquire preset loop_filter
 

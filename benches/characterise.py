@@ -170,9 +170,14 @@ def held_voltages(corner):
     return corner.voltages(5, 0.3)
 
 
-def held_sweep(corner):
-    voltages = held_voltages(corner)
+def held_sweep(corner, voltages=None):
+    voltages = voltages or held_voltages(corner)
     return f"dc vheld {voltages[0]} {voltages[-1] + 1e-6} {voltages[1] - voltages[0]:.6g}"
+
+
+def scale_voltages(corner):
+    """Held voltages of the modulation DAC's scale, with vdd/2 in the middle."""
+    return corner.voltages(9, 0.3)
 
 
 def dc_head(corner, title, bias_used, temp=None):
@@ -237,9 +242,9 @@ def modulation_deck(corner, temp=None):
     lines += ["", "* CONTROLS"] + [f"v{name} {name} 0 0" for name in names]
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
     lines += ["xpump vdd 0 " + " ".join(names) + " " + " ".join(f"code{bit}" for bit in range(8))
-              + " bias_modulation out dump pump_modulation"]
-    count = len(held_voltages(corner))
-    sweep = held_sweep(corner)
+              + " bias_modulation out dump enable pump_modulation"]
+    count = len(scale_voltages(corner))
+    sweep = held_sweep(corner, scale_voltages(corner))
 
     control = [".control", "set noaskquit", "op", "let value = v(vdd)", "set high = \"$&value\"",
                "", "* DAC AT MID-SUPPLY, WHERE THE TRIANGLE RUNS ONCE THE LOCK POINT IS CENTRED, BOTH CHOP STATES",
@@ -251,7 +256,15 @@ def modulation_deck(corner, temp=None):
         for direction, level, sign in (("up", "$high", 1), ("down", 0, -1)):
             control += [f"  alter vraise dc = {level}", "  op", f"  let value = {sign} * i(vsense_out)",
                         f"  echo \"modulation_{direction}_chop{chop}_c{{$code}} = $&value\""]
-    control += ["end", "alter vdac_enable dc = 0", "alter vchop dc = 0", "alter vraise dc = 0"]
+    control += ["end", "alter vchop dc = 0"]
+
+    # The unit current follows the buffer's copy of C1, so code 128 is swept over it for every code's scale
+    control += ["", "* DAC AT CODE 128 OVER C1"]
+    control += [f"alter vcode{bit} dc = {'$high' if (128 >> bit) & 1 else 0}" for bit in range(8)]
+    for direction, level, sign in (("up", "$high", 1), ("down", 0, -1)):
+        control += [f"alter vraise dc = {level}", sweep]
+        control += echo_sweep(f"modulation_scale_{direction}", f"{sign} * i(vsense_out)", count)
+    control += ["alter vdac_enable dc = 0", "alter vraise dc = 0"]
     control += [f"alter vcode{bit} dc = 0" for bit in range(8)]
     control += ["", "* CALIBRATION LEG, AND EVERYTHING OFF", "alter vcalibrate_up dc = $high", sweep]
     control += echo_sweep("calibration_up", "i(vsense_out)", count)
@@ -260,6 +273,30 @@ def modulation_deck(corner, temp=None):
     control += ["alter vcalibrate_down dc = 0", sweep]
     control += echo_sweep("calibration_off", "i(vsense_out)", count)
     control += [".endc", ".end", ""]
+    return "\n".join(lines + [""] + control)
+
+
+HOLD_STEP = 0.02          # the buffer's step while the DAC runs, V
+HOLD_STOP = 6e-3
+
+
+def hold_deck(corner):
+    """The modulation pump's copy of C1, which follows the buffer slowly while the DAC runs: the buffer steps
+    with the DAC on, and the copy's time constant is read at 63% of the step."""
+    middle = round(corner.vdd / 2, 4)
+    lines = head(corner, "Karvel model characterisation, the modulation pump's hold time")
+    lines += [".option gmin=1e-15 reltol=1e-5 abstol=1e-15"]
+    lines += bias_block({"bias_modulation"})
+    lines += ["", "vdac_enable dac_enable 0 pwl(0 0 2u 0 2.1u {vdd})",
+              f"vheld held 0 pwl(0 {middle} 10u {middle} 10.1u {middle + HOLD_STEP})",
+              "vsense_out out held 0", "vsense_dump dump held 0",
+              "xpump vdd 0 dac_enable 0 0 0 0 " + " ".join(["0"] * 8) + " bias_modulation out dump enable pump_modulation"]
+    control = [".control", "set noaskquit", f"tran 1u {HOLD_STOP} 0 2u",
+               "meas tran start find v(xpump.held) at=9u",
+               f"let target = start + {0.632 * HOLD_STEP}",
+               "meas tran reached when v(xpump.held)=target cross=1",
+               "let value = reached - 10.1u",
+               "echo \"modulation_hold_time = $&value\"", ".endc", ".end", ""]
     return "\n".join(lines + [""] + control)
 
 
@@ -306,7 +343,7 @@ def filter_deck(corner, temp=None):
     codes = " ".join("high" if code[f"code{bit}"] else "low" for bit in range(5))
     lines += ["xproportional vdd 0 low high low high acquire low low " + codes + " bias_proportional control buffer pump_proportional",
               "xintegral vdd 0 low high low high acquire low " + codes + " bias_integral integral buffer pump_integral",
-              "xmodulation vdd 0 low low low low low " + " ".join(["low"] * 8) + " bias_modulation integral buffer pump_modulation",
+              "xmodulation vdd 0 low low low low low " + " ".join(["low"] * 8) + " bias_modulation integral buffer enable pump_modulation",
               "xbuffer vdd 0 integral buffer bias_buffer enable filter_buffer",
               "xfilter vdd 0 integral control buffer acquire preset loop_filter",
               "cw_buffer buffer 0 10f",
@@ -805,6 +842,7 @@ def corner_jobs(corner):
     jobs |= {"filter": filter_deck(corner), "modulation": modulation_deck(corner), "divider": divider_deck(corner),
              "filter_hot": filter_deck(corner, 125), "pump_integral": pump_deck(corner, "pump_integral"),
              "pump_proportional": pump_deck(corner, "pump_proportional"), "buffer": buffer_deck(corner),
+             "modulation_hold": hold_deck(corner),
              "bias": bias_deck(corner)}
     return jobs, rings
 
@@ -917,13 +955,21 @@ def at_temperature(corner, parameters, outputs, rings, factor, temp):
 
 
 def modulation_tables(corner, mod, where="modulation"):
-    count = len(held_voltages(corner))
+    count = len(scale_voltages(corner))
     modulation = {"codes": MODULATION_CODES,
                   "up": [[take(mod, f"modulation_up_chop{chop}_c{code}", where)
                           for code in MODULATION_CODES] for chop in (0, 1)],
                   "down": [[take(mod, f"modulation_down_chop{chop}_c{code}", where)
                             for code in MODULATION_CODES] for chop in (0, 1)]}
-    calibration = {"voltage": held_voltages(corner),
+    voltages = scale_voltages(corner)
+    middle = len(voltages) // 2
+    swept = [take(mod, f"modulation_scale_up_v{index}", where) + take(mod, f"modulation_scale_down_v{index}", where)
+             for index in range(len(voltages))]
+    if min(swept) <= 0:
+        raise SimulationError(f"{where}: the DAC at code 128 does not run both ways over C1")
+    modulation["voltage"] = voltages
+    modulation["scale"] = [value / swept[middle] for value in swept]
+    calibration = {"voltage": scale_voltages(corner),
                    "up": [take(mod, f"calibration_up_v{index}", where) for index in range(count)],
                    "down": [take(mod, f"calibration_down_v{index}", where) for index in range(count)]}
     return modulation, calibration
@@ -991,6 +1037,7 @@ def build(corner, found, frequencies):
         preset_control_ratio=control_ratio,
         ring=ring_tables(corner, frequencies),
         pumps=pumps, modulation=modulation, calibration=calibration,
+        modulation_hold_time=take(found["modulation_hold"], "modulation_hold_time", "modulation_hold"),
         pfd_reset=pfd_reset(found), charge=charge_tables(corner, found),
         divider_delay=delay, divider_release_offset=extra, count_gate_delay=COUNT_GATE_DELAY,
         bias_ready_delay=ready, bias_settle_delay=settle,

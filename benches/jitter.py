@@ -604,7 +604,7 @@ vup_b up_b 0 {vdd}
 vdown_b down_b 0 {vdd}
 xproportional vdd 0 0 up_b 0 down_b 0 0 0 {codes} bias_proportional control buffer pump_proportional
 xintegral vdd 0 0 up_b 0 down_b 0 0 {codes} bias_integral integral buffer pump_integral
-xmodulation vdd 0 {modulation} bias_modulation integral buffer pump_modulation
+xmodulation vdd 0 {modulation} bias_modulation integral buffer enable pump_modulation
 xbuffer vdd 0 integral buffer bias_buffer enable filter_buffer
 xfilter vdd 0 integral control buffer 0 0 loop_filter
 vhold hold 0 {point['control']:.4f} ac 1
@@ -686,7 +686,7 @@ cready ready 0 2f
 xload_oscillator bias_oscillator bias_oscillator vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 m=8
 xproportional vdd 0 up up_b down down_b acquire force_up force_down {codes} bias_proportional {proportional_out} buffer pump_proportional
 xintegral vdd 0 up up_b down down_b acquire fire {codes} bias_integral {integral_out} buffer pump_integral
-xmodulation vdd 0 low low low low low {' '.join(['low'] * 8)} bias_modulation integral buffer pump_modulation
+xmodulation vdd 0 low low low low low {' '.join(['low'] * 8)} bias_modulation integral buffer enable pump_modulation
 xbuffer vdd 0 integral buffer bias_buffer enable filter_buffer
 xfilter vdd 0 integral control buffer acquire preset loop_filter
 cw_buffer buffer 0 10f"""

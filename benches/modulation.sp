@@ -33,7 +33,7 @@ vout integral 0 {vdd/2}
 vsense pump_out integral 0
 xmodulation vdd_modulation 0 enable raise chop calibrate_up calibrate_down
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ bias_modulation pump_out buffer pump_modulation
++ bias_modulation pump_out buffer enable pump_modulation
 xbuffer vdd 0 integral buffer bias_buffer enable filter_buffer
 xfilter vdd 0 integral control buffer acquire preset loop_filter
 

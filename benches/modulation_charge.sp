@@ -48,7 +48,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 * PUMP, BUFFER AND FILTER IN TRACKING
 xmodulation vdd 0 enable raise chop calibrate_up calibrate_down
 + code0 code1 code2 code3 code4 code5 code6 code7
-+ bias_modulation pump_out buffer pump_modulation
++ bias_modulation pump_out buffer enable pump_modulation
 vsense pump_out integral 0
 xbuffer vdd 0 integral buffer bias_buffer enable filter_buffer
 xfilter vdd 0 integral control buffer acquire preset loop_filter

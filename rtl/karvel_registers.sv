@@ -70,9 +70,9 @@ module karvel_registers (
   localparam logic [4:0]  RATIO_RESET               = 5'd16;
   localparam logic [7:0]  ACQUIRE_WAIT_RESET        = 8'd8;
   localparam logic [11:0] TRACK_WAIT_RESET          = 12'd200;
-  localparam logic [7:0]  CENTRE_CORRECTION_RESET   = 8'hFE;   // -1 count
+  localparam logic [7:0]  CENTRE_CORRECTION_RESET   = 8'h01;   // +0.5 count, half counts
   localparam logic [15:0] PUMP_CONSTANT_RESET       = 16'd660;    // PFD and pump small-signal gain, centred over corners
-  localparam logic [15:0] MODULATION_CONSTANT_RESET = 16'd8650;
+  localparam logic [15:0] MODULATION_CONSTANT_RESET = 16'd8365;
 
   logic        access;
   logic        writable;

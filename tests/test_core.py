@@ -190,6 +190,54 @@ def test_modulation_pump_follows_code_direction_and_chop(parameters):
     assert changes == pytest.approx([6e-9 * unit, -6e-9 * unit, 6.06e-9 * unit, -5.94e-9 * unit], rel=1e-9)
 
 
+def test_modulation_pump_follows_its_voltage_scale(parameters):
+    parameters.modulation["voltage"] = [0.5, 1.3]
+    parameters.modulation["scale"] = [0.5, 2.1]
+    steps = {}
+    for control in (0.6, 1.2):
+        core, pins = settled(parameters, control=control)
+        pins.modulation_enable, pins.modulation_code, pins.modulation_raise = True, 128, control > 1
+        before = core.step(pins, 1).integral
+        steps[control] = core.step(pins, 1).integral - before
+    unit = 128 * 6e-9 * PERIOD / 75e-12
+    assert steps[0.6] == pytest.approx(-0.7 * unit, rel=1e-3)
+    assert steps[1.2] == pytest.approx(1.9 * unit, rel=1e-3)
+
+
+@pytest.mark.parametrize("hold_time", [1.0, 1e-9])
+def test_modulation_pump_follows_c1_through_its_hold_time(parameters, hold_time):
+    parameters.modulation["voltage"] = [0.5, 1.3]
+    parameters.modulation["scale"] = [0.5, 2.1]
+    parameters.modulation_hold_time = hold_time
+    core, pins = settled(parameters, control=0.9)
+    pins.modulation_enable, pins.modulation_code, pins.modulation_raise = True, 128, True
+    before = core.step(pins, 1).integral
+    rise = core.step(pins, 256).integral - before
+    unit = 128 * 6e-9 * PERIOD / 75e-12
+    if hold_time > 1e-3:
+        # held at the C1 of the DAC's start, so the ramp stays straight
+        assert rise == pytest.approx(1.3 * 256 * unit, rel=1e-3)
+    else:
+        # followed at once, the current grows as C1 rises: dV/dt = k (1.3 + 2 (V - 0.9))
+        growth = 2.0 * unit / PERIOD
+        assert rise == pytest.approx(1.3 / 2.0 * (math.exp(growth * 256 * PERIOD) - 1), rel=2e-2)
+
+
+def test_modulation_pump_copy_follows_c1_while_the_dac_is_off(parameters):
+    parameters.modulation_hold_time = 1.0
+    core, pins = settled(parameters, control=0.9)
+    pins.calibrate_up = True
+    core.step(pins, 20)
+    assert core.state[engine.X_HELD] == pytest.approx(core.state[engine.X_V1], abs=1e-12)
+
+
+def test_modulation_scale_must_be_positive(parameters):
+    data = parameters.to_dict()
+    data["modulation"]["scale"] = [0.0]
+    with pytest.raises(ParameterError):
+        Parameters.from_dict(data)
+
+
 def test_fire_takes_effect_at_the_falling_edge(parameters):
     core, pins = settled(parameters, control=0.9, pump_code=31, acquire=False, pfd_enable=True,
                          divider_reset=True)

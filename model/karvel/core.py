@@ -247,6 +247,7 @@ class Core:
         scalars[engine.S_GRID_START] = grid[0]
         scalars[engine.S_GRID_STEP] = grid[1] - grid[0]
         scalars[engine.S_VDD] = p.vdd
+        scalars[engine.S_HOLD_TIME] = p.modulation_hold_time
         self.scalars = scalars
 
         voltage = np.zeros((engine.VOLTAGE_TABLES, GRID_POINTS))
@@ -255,6 +256,7 @@ class Core:
         voltage[engine.V_LEAKAGE] = np.interp(grid, p.leakage["voltage"], p.leakage["current"])
         voltage[engine.V_CAL_UP] = np.interp(grid, p.calibration["voltage"], p.calibration["up"])
         voltage[engine.V_CAL_DOWN] = np.interp(grid, p.calibration["voltage"], p.calibration["down"])
+        voltage[engine.V_MOD_SCALE] = np.interp(grid, p.modulation["voltage"], p.modulation["scale"])
         self.voltage_tables = voltage
 
         pumps = np.zeros((len(PUMP_TABLES), PUMP_CODES, GRID_POINTS))
@@ -319,6 +321,7 @@ class Core:
         node unless given, so no current flows in R1."""
         if integral is not None:
             self.state[engine.X_V1] = float(integral)
+            self.state[engine.X_HELD] = float(integral)
         if control is not None:
             self.state[engine.X_VC] = float(control)
             self.state[engine.X_VB] = float(control)

@@ -8,12 +8,12 @@ S_C1, S_C2, S_R1_ACQUIRE, S_R1_TRACK, S_CB = 0, 1, 2, 3, 4
 S_PRESET_VOLTAGE, S_PRESET_G1, S_PRESET_GC = 5, 6, 7
 S_PFD_RESET, S_DIVIDER_DELAY, S_RELEASE_OFFSET, S_GATE_DELAY = 8, 9, 10, 11
 S_READY_DELAY, S_SETTLE_DELAY, S_PUMP_CHARGE, S_MODULATION_CHARGE = 12, 13, 14, 15
-S_GRID_START, S_GRID_STEP, S_VDD = 16, 17, 18
-SCALARS = 19
+S_GRID_START, S_GRID_STEP, S_VDD, S_HOLD_TIME = 16, 17, 18, 19
+SCALARS = 20
 
 # VOLTAGE TABLES
-V_OFFSET, V_GM, V_LEAKAGE, V_CAL_UP, V_CAL_DOWN = 0, 1, 2, 3, 4
-VOLTAGE_TABLES = 5
+V_OFFSET, V_GM, V_LEAKAGE, V_CAL_UP, V_CAL_DOWN, V_MOD_SCALE = 0, 1, 2, 3, 4, 5
+VOLTAGE_TABLES = 6
 
 # PUMP TABLES, in the order of parameters.PUMP_TABLES
 T_PROP_ACQ_UP, T_PROP_ACQ_DOWN, T_PROP_TRK_UP, T_PROP_TRK_DOWN = 0, 1, 2, 3
@@ -38,7 +38,8 @@ X_V1, X_VC, X_VB, X_PHASE, X_UP, X_DOWN, X_RESET_LEFT = 0, 1, 2, 3, 4, 5, 6
 X_TARGET, X_DIVIDER_ON, X_FEEDBACK_LEFT, X_PRESCALER, X_GATE_PHASE = 7, 8, 9, 10, 11
 X_BIAS_TIME, X_LAST_ERROR, X_FEEDBACK_SEEN, X_CYCLES = 12, 13, 14, 15
 X_AGE, X_TAIL_P, X_TAIL_P_SIGN, X_TAIL_I, X_TAIL_I_SIGN = 16, 17, 18, 19, 20
-STATES = 21
+X_HELD = 21                 # the modulation pump's slow copy of C1
+STATES = 22
 
 # INTERVAL COEFFICIENTS
 # control and buffer output are a[i] + c[i] t + d[i] exp(-kappa t) + alpha[i] exp(l1 t) + beta[i] exp(l2 t)
@@ -169,10 +170,11 @@ def coefficients(state, active, scalars, voltage_tables, pump_tables, modulation
         # modulation pump and calibration leg into C1
         if active[P_MOD_ENABLE] != 0:
             chop = active[P_CHOP]
+            scale = linear(voltage_tables[V_MOD_SCALE], scalars, state[X_HELD])
             if active[P_MOD_RAISE] != 0:
-                integral_current += modulation_table[chop, 0, active[P_MOD_CODE]]
+                integral_current += scale * modulation_table[chop, 0, active[P_MOD_CODE]]
             else:
-                integral_current -= modulation_table[chop, 1, active[P_MOD_CODE]]
+                integral_current -= scale * modulation_table[chop, 1, active[P_MOD_CODE]]
             integral_current += scalars[S_MODULATION_CHARGE] / period
         if active[P_CAL_UP] != 0:
             integral_current += linear(voltage_tables[V_CAL_UP], scalars, v1)
@@ -593,6 +595,12 @@ def run_period(state, active, pins, period, scalars, voltage_tables, pump_tables
         elif kind == E_SETTLE:
             state[X_BIAS_TIME] = settle
 
+    # The pump's copy of C1 follows it at once while the DAC is off, and with its hold time while it runs
+    if active[P_MOD_ENABLE] != 0:
+        state[X_HELD] += (state[X_V1] - state[X_HELD]) * (1.0 - math.exp(-period / scalars[S_HOLD_TIME]))
+    else:
+        state[X_HELD] = state[X_V1]
+
     # whole cycles move to the counter so the phase keeps its resolution
     whole = math.floor(state[X_PHASE])
     state[X_PHASE] -= whole
@@ -636,3 +644,4 @@ def idle(state, active, pins, duration, scalars, voltage_tables, pump_tables, mo
             step = 1e-3 / rate
         advance(state, k, step)
         left -= step
+    state[X_HELD] = state[X_V1]

@@ -69,7 +69,8 @@ class Parameters:
 
     # pumps
     pumps: dict                               # voltage, codes, one table[code][voltage] for each of PUMP_TABLES
-    modulation: dict                          # codes, up[chop][code], down[chop][code]
+    modulation: dict                          # codes, up[chop][code], down[chop][code] at vdd/2; voltage, scale
+    modulation_hold_time: float               # of the DAC's copy of C1 while the DAC runs
     calibration: dict                         # voltage, up, down
 
     # phase detector and divider
@@ -182,7 +183,7 @@ class Parameters:
         if not isinstance(self.corner, str) or not self.corner:
             fail("corner must be named")
         for name in ("vdd", "c1", "c2", "r1_acquire", "r1_track", "buffer_capacitance",
-                     "preset_time_constant", "pfd_reset", "bias_settle_delay"):
+                     "preset_time_constant", "pfd_reset", "bias_settle_delay", "modulation_hold_time"):
             positive(name)
         if not isinstance(self.preset_control_ratio, (int, float)) or not self.preset_control_ratio >= 0:
             fail(f"preset_control_ratio must be zero or more, not {self.preset_control_ratio!r}")
@@ -230,7 +231,7 @@ class Parameters:
                 if min(values_at_code) < 0:
                     fail(f"pumps.{name} holds magnitudes, never negative")
 
-        modulation = table("modulation", ("codes", "up", "down"))
+        modulation = table("modulation", ("codes", "up", "down", "voltage", "scale"))
         grid("modulation.codes", modulation["codes"], 2)
         if modulation["codes"][0] < 0 or modulation["codes"][-1] > MODULATION_CODES - 1:
             fail("modulation.codes must lie in 0 to 255")
@@ -239,6 +240,10 @@ class Parameters:
                 fail(f"modulation.{key} must hold both chop states")
             for chop, values in enumerate(modulation[key]):
                 row(f"modulation.{key}[{chop}]", values, len(modulation["codes"]))
+        grid("modulation.voltage", modulation["voltage"], 1)
+        row("modulation.scale", modulation["scale"], len(modulation["voltage"]))
+        if min(modulation["scale"]) <= 0:
+            fail("modulation.scale must be positive")
 
         calibration = table("calibration", ("voltage", "up", "down"))
         grid("calibration.voltage", calibration["voltage"], 1)

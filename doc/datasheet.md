@@ -171,9 +171,9 @@ APB with an 8-bit byte address and 32-bit data. Every transfer takes its setup a
 | OVERRIDE | 30 | modulation_override | RW | 0 | holds the modulation code. Window B and its checks still run |
 | TIMING | 7:0 | acquire_wait | RW | 8 | reference cycles from the start of acquisition to the first lock window |
 | TIMING | 19:8 | track_wait | RW | 200 | reference cycles from the lock flag to the step to tracking |
-| TIMING | 27:20 | centre_correction | RW | 0xFE | signed correction of window B's centre error in half counts (-1 count) |
+| TIMING | 27:20 | centre_correction | RW | 0x01 | signed correction of window B's centre error in half counts (+0.5 count) |
 | CONSTANTS | 15:0 | pump_constant | RW | 660 | pump code constant (below) |
-| CONSTANTS | 31:16 | modulation_constant | RW | 8650 | modulation code constant (below) |
+| CONSTANTS | 31:16 | modulation_constant | RW | 8365 | modulation code constant (below) |
 | PUMP_COUNTS | 11:0 | pump_count_up | RO | 0 | window P count, pump forced up |
 | PUMP_COUNTS | 27:16 | pump_count_down | RO | 0 | window P count, pump forced down |
 | MODULATION_COUNTS | 11:0 | modulation_count_high | RO | 0 | window B count after the leg up |
