@@ -98,10 +98,10 @@ A second reading of the plan, before any circuit was drawn, added five cases. Th
      - Taken up by finding 19, whose fix replaces the one first planned here.
      - ring_tuning on the first ring at tt, -40 C and 125 C gave about -1000 ppm/C, so the case held and was worse than estimated (schematic). Row band_hold is now met on the second ring at every corner, as under finding 19.
    * - S2
-     - Spread depth is set once at calibration, and Imod then follows the constant-gm bias. From 25 C to 85 C Imod rises about 20%, so the depth leaves its +-10% window.
+     - Spread set at calibration drifts, because Imod follows the constant-gm bias over temperature.
      - high
-     - Still open. The modulation unit current must track 1/g over temperature, and the drift of Imod and g goes into the spread budget.
-     - In the model bench's drift cases at tt, ss and ff, with codes calibrated at one temperature end and run at the other, the spread moves -7.4 to +9.6% at tt, -17.6 to +27.2% at ss and -9.0 to +7.5% at ff, so the case holds (model). The DAC does not track 1/g (code 255 at tt gives 1.20, 1.47 and 1.81 uA at -40, 27 and 125 C). Still open: no row holds the drift (pending item spread_drift).
+     - Unit current of constant-gm, Vgs/R and slow C1-following shares.
+     - Row spread_drift, N = 8 and 16, both directions, 8.0% at worst (model).
    * - S3
      - A ramp that starts with a full 256-cycle half period and updates amplitude every period leaves net charge on C1, which the 9.5 nA integral pump cannot remove during the ramp.
      - high

@@ -19,10 +19,11 @@ The [Karvel datasheet](doc/datasheet.md) gives the pins, the register map, the s
 
 The ring is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are xschem schematics with junction areas and estimated wire loads, simulated in ngspice with the kit's models. Each figure below says whether it comes from the extracted ring, the schematic or the model.
 
-Every results table takes its figures from the CI of a63cd38, the first run below. The runs are named as follows.
+The two rows tables and the faults table take their figures from the CI of e529226, the first run below. The other tables name their run. The runs are named as follows.
 
 | run | what it is |
 |---|---|
+| CI of e529226 | `.ci/run` on a clean clone of commit e529226 (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), with an empty HOME, started 2026-12-23 06:57. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 07:01, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 08:05, with 45 of 46 spec items passed (3732 s) and its three faults caught (298 s). The script exited with status 0 after 68.0 minutes. The end times are the modification times of each configuration's log. The commits after e529226 change only records. |
 | CI of a63cd38 | `.ci/run` on a clean clone of commit a63cd38 (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), with an empty HOME, started 2026-12-22 07:04. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 07:08, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 07:51, with 37 of 44 spec items passed (2549 s) and its three faults caught (283 s). The script started at 07:04:11 and exited with status 0 at 07:51:57, 47.8 minutes later. The machine also ran other work for part of that time (OpenROAD on two threads and short ngspice runs of benches in development). The commits after a63cd38 change only records. Every figure of the tables below equals that of the CI of 9c748cc except those of the settling run and the CPU and wall times. |
 | CI of 9c748cc | `.ci/run` on a clean clone of commit 9c748cc (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), started 2026-12-22 01:57. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 02:09, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 03:58, with 37 of 44 spec items passed and its three faults caught. The script started at 01:57:53 and exited with status 0 at 03:58:07, 120.2 minutes later, past the 120 minutes after which a run does not land. The console log carries no timestamps, so the end times are the modification times of the console log and of each configuration's log. |
 | CI of 2ef04ff | `.ci/run` on a clean clone of commit 2ef04ff (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`). It ended SIGNOFF PASS on the ring's configuration and SIGNOFF OPEN on Karvel's with the faults caught, in 95 minutes. It predates the control-path filters in v_to_i, the transient charge tables and the present loop, ring, divider and jitter benches. |
@@ -33,26 +34,30 @@ Every results table takes its figures from the CI of a63cd38, the first run belo
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| range_low (MHz, lowest band at 0.5 V) | at most 398 | 261.1 | 233.7 | 290.6 | extracted ring, CI of a63cd38 |
-| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1060.9 | 850.5 | 1371.4 | extracted ring, CI of a63cd38 |
-| band_overlap (%) | at least 1 | 13.6 | 5.96 | 24.7 | extracted ring, CI of a63cd38 |
-| cold_start (µs, worst of 13 cases) | at most 20 | 17.5 | 17.5 | 17.9 | model, CI of a63cd38 |
-| relock (µs, worst) | at most 8 | 4.10 | 4.28 | 4.00 | model, CI of a63cd38 |
-| relock_fast (stretch, µs) | at most 4 | 4.10, missed | 4.28, missed | 4.00 | model, CI of a63cd38 |
-| spread_accuracy (%, worst) | at most 10 | 2.01 | 4.64 | 2.89 | model, CI of a63cd38 |
-| spectral_peak (dB) | at least 15 | 15.7 | 15.6 | 16.0 | model, CI of a63cd38 |
-| spectral_peak_stretch (stretch, dB) | at least 17 | 15.7, missed | 15.6, missed | 16.0, missed | model, CI of a63cd38 |
-| tracking_bandwidth (kHz) | 6 to 10 | 7.40 to 8.60 | 7.31 to 8.45 | 8.11 to 9.53 | model, CI of a63cd38 |
-| acquisition_bandwidth (kHz) | 350 to 650 | 409 to 478 | 374 to 436 | 412 to 500 | model, CI of a63cd38 |
-| phase_margin (degrees, least) | at least 45 | 63.4 | 61.9 | 53.8 | model, CI of a63cd38 |
-| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | 1.68 | 1.54 | 1.92 | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI of a63cd38 |
-| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | 28.7 | 49.0 | 3.08 | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI of a63cd38 |
-| phase_step_agreement (%, N = 8) | at most 20 | 3.1 | 2.8 | 3.4 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of a63cd38 |
-| frequency_step_agreement (%, N = 8) | at most 20 | 11.3 | 6.2 | 7.4 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of a63cd38 |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI of a63cd38 |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI of a63cd38 |
+| range_low (MHz, lowest band at 0.5 V) | at most 398 | 259.9 | 232.7 | 289.2 | extracted ring, CI of e529226 |
+| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1050 | 842.3 | 1358 | extracted ring, CI of e529226 |
+| band_overlap (%) | at least 1 | 13.8 | 5.99 | 24.9 | extracted ring, CI of e529226 |
+| cold_start (µs, worst of 13 cases) | at most 20 | 17.4 | 17.5 | 17.9 | model, CI of e529226 |
+| relock (µs, worst) | at most 8 | 4.10 | 4.28 | 4.00 | model, CI of e529226 |
+| relock_fast (stretch, µs) | at most 4 | 4.10, missed | 4.28, missed | 4.00 | model, CI of e529226 |
+| spread_accuracy (%, worst) | at most 10 | 5.38 | 4.48 | 3.48 | model, CI of e529226 |
+| spread_drift (project row, %, worst with the codes of the other temperature end, N = 8 and 16) | at most 10 | 5.21 | 8.01 | 7.67 | model, CI of e529226 |
+| spectral_peak (dB) | at least 15 | 15.6 | 15.5 | 15.9 | model, CI of e529226 |
+| spectral_peak_stretch (stretch, dB) | at least 17 | 15.6, missed | 15.5, missed | 15.9, missed | model, CI of e529226 |
+| tracking_bandwidth (kHz) | 6 to 10 | 7.45 to 8.44 | 7.62 to 8.48 | 8.82 to 9.75 | model, CI of e529226 |
+| acquisition_bandwidth (kHz) | 350 to 650 | 414 to 470 | 393 to 439 | 457 to 528 | model, CI of e529226 |
+| phase_margin (degrees, least) | at least 45 | 63.4 | 61.8 | 56.0 | model, CI of e529226 |
+| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | 1.68 | 1.51 | 1.96 | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI of e529226 |
+| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | 29.8 | 51.5 | 2.84 | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI of e529226 |
+| phase_step_agreement (%, N = 8) | at most 20 | 2.5 | 2.5 | 3.1 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of e529226 |
+| frequency_step_agreement (%, N = 8) | at most 20 | 5.4 | 4.5 | 10.1 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of e529226 |
+| duty_cycle_low, duty_cycle_high (%, 800 MHz into 100 fF, lowest and highest of 30 mismatch samples) | 47 to 53 | | 49.30, 51.29 | | extracted ring with schematic v_to_i, bias and clock buffer, CI of e529226 |
+| power (mW, 800 MHz, spread on, with the logic) | at most 6 | 4.267 | | | whole core on transistors with the extracted ring, and the routed logic's power in tracking from the flow, CI of e529226 |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI of e529226 |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI of e529226 |
+| logic_setup_slack, logic_hold_slack (ns, routed logic at the flow's slow and fast corners with a 5% derate) | at least 0 | 0.444, 0.137 | | | stock OpenROAD flow, CI of e529226 |
+| logic_route (detailed-route violations) | 0 | 0 | | | stock OpenROAD flow, CI of e529226 |
 
-Rows duty_cycle_low, duty_cycle_high, power and the three flow rows are not built yet (see Not signed off).
 
 ### Project rows
 
@@ -60,29 +65,30 @@ These rows are the project's own, in `signoff/karvel.toml`. They hold the budget
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | 1.58, missed | 1.32 | 1.84, missed | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI of a63cd38 |
-| band_hold (%, smallest margin) | at least 0.5 | 7.59 | 4.32 | 6.64 | extracted ring, CI of a63cd38 |
-| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.000 | schematic, CI of a63cd38 |
-| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 11.8 | | | schematic, CI of a63cd38 |
-| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.0879 | 0.0878 | 0.0880 | schematic, CI of a63cd38 |
-| modulation_charge (aC a cycle over a triangle period) | at most 20 | 9.89 | 7.51 | 10.7 | schematic, CI of a63cd38 |
-| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39, 1.37, 1.39 | 2.31, 1.25, 2.31 | 1.09, 1.73, 1.09 | schematic, CI of a63cd38 |
-| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.29, 1.64 | 1.70, 0.952 | 1.89, 2.55 | schematic, CI of a63cd38 |
-| buffer_gm (mS) | at least 0.5 | 0.586 | 0.554 | 0.612 | schematic, CI of a63cd38 |
-| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373.3, 373.1 | 500.5, 500.1 | 293.2, 293.1 | schematic, CI of a63cd38 |
-| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of a63cd38 |
-| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | 0 | 0 | 0 | schematic divider driven by copies of the extracted ring's outputs, CI of a63cd38 |
-| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic divider driven by copies of the extracted ring's outputs, CI of a63cd38 |
-| lock_count (count error over ten transistor cycles, N = 16) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI of a63cd38 |
-| correction_sign (N = 16) | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI of a63cd38 |
-| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | 10.8 | 29.4 | 5.7 | extracted ring and schematic blocks, CI of a63cd38 |
+| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | 1.57, missed | 1.30 | 1.82, missed | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI of e529226 |
+| band_hold (%, smallest margin) | at least 0.5 | 7.17 | 4.35 | 6.44 | extracted ring, CI of e529226 |
+| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.000 | schematic, CI of e529226 |
+| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 9.98 | | | schematic, CI of e529226 |
+| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.0879 | 0.0878 | 0.0880 | schematic, CI of e529226 |
+| modulation_charge (aC a cycle over a triangle period) | at most 20 | 10.8 | 7.45 | 13.0 | schematic, CI of e529226 |
+| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39, 1.37, 1.39 | 2.31, 1.25, 2.31 | 1.09, 1.73, 1.09 | schematic, CI of e529226 |
+| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.29, 1.64 | 1.70, 0.952 | 1.89, 2.55 | schematic, CI of e529226 |
+| buffer_gm (mS) | at least 0.5 | 0.706 | 0.684 | 0.745 | schematic, CI of e529226 |
+| buffer_gm_hot_low (mS, ff at 125 °C and 1.71 V) | at least 0.5 | | | 0.675 | schematic, CI of e529226 |
+| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373.3, 373.1 | 500.5, 500.1 | 293.2, 293.1 | schematic, CI of e529226 |
+| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of e529226 |
+| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | 0 | 0 | 0 | schematic divider driven by copies of the extracted ring's outputs, CI of e529226 |
+| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic divider driven by copies of the extracted ring's outputs, CI of e529226 |
+| lock_count (count error over ten transistor cycles, N = 16) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI of e529226 |
+| correction_sign (N = 16) | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI of e529226 |
+| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | 25.8 | 30.6 | 7.6 | extracted ring and schematic blocks, CI of e529226 |
 
 The four planted faults are [[fault]] entries, each of which must make its row fail:
 
-| fault | configuration | row | caught in the CI of a63cd38 |
+| fault | configuration | row | caught in the CI of e529226 |
 |---|---|---|---|
-| a plain switch where the loop filter's T-switch belongs | signoff/karvel.toml | c1_leakage | caught, 0.778 to 33.0 nA |
-| a tracking reference diode of half its size in the proportional pump | signoff/karvel.toml | tracking_bandwidth | caught, 13.0 to 16.2 kHz |
+| a plain switch where the loop filter's T-switch belongs | signoff/karvel.toml | c1_leakage | caught, 0.778 to 32.2 nA |
+| a tracking reference diode of half its size in the proportional pump | signoff/karvel.toml | tracking_bandwidth | caught, 13.4 to 16.8 kHz |
 | an ungated APB write | signoff/karvel.toml | logic_bench | caught, 4 failures |
 | the band select lines handed to the band switches in reverse order in the layout script | signoff/ring.toml | lvs | caught by lvs |
 
@@ -110,7 +116,7 @@ The drawn ring runs slower than its bare schematic, most at the top band, where 
 | band 8 (middle) | 0.828 (490.8 / 593.0 MHz) | 0.832 (419.5 / 503.9 MHz) | 0.823 (583.7 / 708.8 MHz) |
 | band 0 (bottom) | 0.876 (306.3 / 349.7 MHz) | 0.881 (260.5 / 295.7 MHz) | 0.874 (361.2 / 413.4 MHz) |
 
-The crossings were run once on the schematic with its wire estimates, before the ring was drawn (`--at temp=-40` at ss, `--at temp=125 --at vdd=1.71` at ff): 240.7 to 949.0 MHz and 353.8 to 1276.5 MHz, the smallest overlap 10.3% and 4.6%, and band_hold 4.09% and 2.81%. They have not been run on the extracted ring.
+The crossings were run once on the schematic with its wire estimates, before the ring was drawn (`--at temp=-40` at ss, `--at temp=125 --at vdd=1.71` at ff): 240.7 to 949.0 MHz and 353.8 to 1276.5 MHz, the smallest overlap 10.3% and 4.6%, and band_hold 4.09% and 2.81%. On the extracted ring the four crossings of the supply, temperature and passives ranges give 177.4 to 1144 MHz, the smallest overlap 1.36% (ss, 125 °C, low passives) and band_hold 2.415% at least (bench ring, `make crossings` on commit 46f12d7, at ff, -40 °C and high passives on commit 2739bbd, recorded in Corner crossings).
 
 ![Ring tuning at tt, ss and ff, extracted ring](doc/tuning.png)
 
@@ -236,14 +242,17 @@ Window P sets the pump code from the forced proportional pump's DC current, whic
 
 Bench `model` characterises the blocks at the corner, then runs the RTL sequencer against the model through cocotb and Icarus in two processes: cold start and spread at every N, targets at the top and bottom of a band's control range at N = 8 and 16, and relock after standbys of 10 µs and 1 s, the long one with the corner's leakage at 125 °C. The bandwidths and phase margin come from the linear analysis at the codes the sequencer chose.
 
-The spread with the codes calibrated at one temperature end and run at the other has left the bench for `make spread-drift`, which also characterises the ring and the modulation DAC at -40 and 125 °C. It is recorded outside CI and no row reads it. It has not been run on the present design.
+The modulation DAC and the calibration leg share one unit current, so calibration sets the spread through their ratio and window B's count. That current is the sum of the constant-gm current, a Vgs over R share that falls with temperature, and a share of about 12 µA/V that follows C1 about mid-supply. The ring's gain at the lock point falls as the die warms and also as the lock point rises, and the lock point moves with the ring's drift, down when hot at ss and up at ff. The unit current rises with both, so the spread set at calibration holds from -40 to 125 °C. The share that follows C1 reads a slow copy of it, joined to the buffer while the DAC is off and moved by a follower of a few nA with a time constant of 0.38, 0.60 and 0.32 ms at tt, ss and ff while the DAC runs (characterisation, CI of e529226), so the triangle does not move the current. The model takes the DAC's current over C1 and the copy's time constant from the characterisation.
 
-| figure (bench model, model, CI of a63cd38) | tt | ss | ff |
+Bench spread_drift (project row spread_drift) characterises the ring and the modulation pump at -40 and 125 °C beside the corner's own decks, starts cold at one end, holds band, trim, pump code and modulation code through OVERRIDE, relocks at the other end and measures the spread at ±0.5% over ten triangle periods, at N = 8 and 16 both ways. `make spread-drift` runs the same cases at every N outside CI.
+
+| figure (bench model and bench spread_drift, model, CI of e529226) | tt | ss | ff |
 |---|---|---|---|
-| cold start, fastest to slowest of 13 cases (µs) | 11.3 to 17.5 | 11.3 to 17.5 | 11.2 to 17.9 |
-| relock after standbys of 10 µs and 1 s (µs) | 3.96 to 4.10 | 4.00 to 4.28 | 3.90 to 4.00 |
-| spread error over 13 cases (%) | 0.0289 to 2.01 | 0.437 to 4.64 | 0.457 to 2.89 |
-| pump codes chosen | 7 | 7 and 8 | 6 and 7 |
+| cold start, fastest to slowest of 13 cases (µs) | 11.2 to 17.4 | 11.3 to 17.5 | 11.2 to 17.9 |
+| relock after standbys of 10 µs and 1 s (µs) | 3.98 to 4.10 | 4.04 to 4.28 | 3.96 to 4.00 |
+| spread error over 13 cases (%) | 0.316 to 5.38 | 1.41 to 4.48 | 0.439 to 3.48 |
+| pump codes, modulation codes at ±0.5% chosen | 7, 83 to 90 | 7 and 8, 125 to 135 | 6 and 7, 56 to 61 |
+| spread error with the codes of the other temperature end (%, -40 to 125 °C at N = 8 and 16, then back) | +1.49, +2.79, -3.19, -5.21 | +7.83, +5.37, -8.01, -1.96 | -5.50, -7.67, +1.05, +5.61 |
 
 ![Spread spectrum, model at tt](doc/spectrum_tt.png)
 
@@ -265,20 +274,22 @@ CPU time of one-thread ngspice and Python, in minutes. The command benches count
 | logic | | 0.50 | | | CI of a63cd38, no corner |
 | pump_charge, 10 mismatch samples | 20 | not printed | | | CI of a63cd38 |
 | pump, pfd, filter_buffer, modulation_charge, c1_leakage | | not printed | not printed | not printed | CI of a63cd38 |
+| spread_drift (characterisation at the corner and at -40 and 125 °C, cosimulation) | | 12.9 (12.6, 0.28) | 8.38 (8.02, 0.32) | 10.0 (9.64, 0.33) | CI of e529226 |
+| outbuf, 30 mismatch samples at ss | | | 0.71 to 0.97 a sample, 26.0 in all | | CI of e529226 |
+| power (characterisation, flow, power decks) | | 63.0 (7.75, 41.3, 10.2) | | | CI of e529226 |
 
 The loop and model benches share one characterisation a corner. The first of the two to reach it runs its decks, so its CPU falls in that bench's row (the loop's at tt and ff, the model's at ss in this run) and the other row reads the bench that ran it. Bench ring_alone_currents prints no CPU time, and the deck benches print only ngspice's analysis and elapsed times, so their cells read not printed. By ngspice's own count the pump_charge samples took 2.3 to 4.6 wall minutes each, 35.5 in all.
 
-Every bench starts ngspice through a machine-wide pool of one-thread slots, one a core (benches/slots.py), so the 8 benches that signoff runs at once keep to about 8 simulations between them, where the CI of 9c748cc ran 20 to 32. signoff starts the runs in the order of the locked rows that need them, which start the closed loop first, then jitter, model and ring. Inside the loop, jitter and ring benches and the characterisation, four one-thread workers run what does not depend on each other, and the decks save only the nodes they read. The model bench's drift cases and the jitter bench's check kicks at ss and ff run outside CI as recorded make targets. Bench pump_charge integrates with Gear at a largest step of 500 ps between pulses. No bench has been measured alone on an idle machine. The jitter, ring and divider benches, whose decks are unchanged since, took 3.2 to 4.2 times as much CPU in the CI of 9c748cc, which ran on another machine with up to four times the processes a core, so CPU figures from different runs compare only roughly (Design failures, CI).
+Every bench starts ngspice through a machine-wide pool of one-thread slots, one a core (benches/slots.py), so the 8 benches that signoff runs at once keep to about 8 simulations between them, where the CI of 9c748cc ran 20 to 32. signoff starts the runs in the order of the locked rows that need them, which start the closed loop first, then jitter, model and ring. Inside the loop, jitter and ring benches and the characterisation, four one-thread workers run what does not depend on each other, and the decks save only the nodes they read. The drift cases at every N and the jitter bench's check kicks at ss and ff run outside CI as recorded make targets, and bench spread_drift runs the drift cases at N = 8 and 16 in CI. Bench pump_charge integrates with Gear at a largest step of 500 ps between pulses. No bench has been measured alone on an idle machine. The jitter, ring and divider benches, whose decks are unchanged since, took 3.2 to 4.2 times as much CPU in the CI of 9c748cc, which ran on another machine with up to four times the processes a core, so CPU figures from different runs compare only roughly (Design failures, CI).
 
 ## Not signed off
 
 Only SIGNOFF PASS is signed off. The drawn ring's own configuration (`signoff/ring.toml`) ends SIGNOFF PASS. Karvel as a whole is not signed off: its configuration ends SIGNOFF OPEN at best, with every open item in `signoff/pending`. What is open:
 
-- Rows duty_cycle_low, duty_cycle_high and power, and the logic through the stock flow (logic_setup_slack, logic_hold_slack, logic_route), are not built.
-- Row control_noise is missed at tt and ff, with 1.58, 1.32 and 1.84 ps at tt, ss and ff against 1.4 ps at 400 MHz (bench jitter on the extracted ring, CI of a63cd38), after three attempts in v_to_i (finding 26 of the design review). Meeting it at every corner by the same means needs the starve_p side at twice its current too, about 0.2 mW over the plan's 2.3 mW for ring and v_to_i. Row period_jitter is met in the same run, with 1.92 ps at worst (ff, 400 MHz).
+- Row control_noise is missed at tt and ff, with 1.57, 1.30 and 1.82 ps at tt, ss and ff against 1.4 ps at 400 MHz (bench jitter on the extracted ring, CI of e529226), after three attempts in v_to_i (finding 26 of the design review). Meeting it at every corner by the same means needs the starve_p side at twice its current too, about 0.2 mW over the plan's 2.3 mW for ring and v_to_i. Row period_jitter is met in the same run, with 1.96 ps at worst (ff, 400 MHz).
 - Plan figures of the ring that are missed: local g (0.200 to 0.395 against 0.2 to 0.3, above 0.3 at tt and ff) and drift at ss (2.30% against 2%), from the ring bench on the extracted ring in the CI of a63cd38. The lock point's offset from mid-control after the search is 0.996% at worst (ff) in that run, just inside the plan's 1%.
-- Other plan figures that are missed: the control triangle against C1's (-1.96 to -2.75% against 0.5% at code 128, bench modulation_charge on the schematic in the CI of a63cd38), the slew's resolution (-0.15 to +0.02% against 0.1%), the filter buffer's Gm at the ff, 125 °C, 1.71 V crossing (0.389 mS against 0.5), and the spread drift over temperature (recorded, not a gate yet).
-- The crossings (slow and cold, fast and hot at 1.71 V) have not been run on the extracted ring.
+- Other plan figures that are missed: the control triangle against C1's (-2.34 to -3.00% against 0.5% at code 128, bench modulation_charge on the schematic in the CI of e529226) and the slew's resolution (-0.14 to +0.08% against 0.1%, bench logic, model at tt, on commit e529226).
+- Under mismatch the top band can fall short of 800 MHz: at ss, 1.71 V and -40 °C one of 30 mismatch samples tops out at 794 MHz, so N = 16 cannot lock on such a part (open item range_mismatch). Row range_high is met at every corner without mismatch. The same sample needs 1.227 V of control at ss, 17 mV above the usable range (bench outbuf on the extracted ring, commits e3d9658 and 32f4444).
 
 ## Running it
 
@@ -298,7 +309,7 @@ CI runs `.ci/run`, which installs what it uses, builds the netlists and the ring
 | `make parameters` | runs the model bench at tt and writes `model/karvel/data/tt.json` (generated, used by the logic bench) |
 | `make logic` | the logic bench alone |
 | `make loop-full CORNER=tt` | bench loop_full of `benches/records.toml`, the whole core on transistors at N = 16 from a 2.2 ns start for 4.5 µs, against the model (recorded outside CI, time-out 150 minutes, and `CORNER=tt,ss,ff` runs all three at once) |
-| `make spread-drift CORNER=tt` | bench spread_drift of `benches/records.toml`, the model bench with the ring and modulation DAC also characterised at -40 and 125 °C, and the spread calibrated at one end and run at the other at every N, both ways (recorded outside CI, no row reads it) |
+| `make spread-drift CORNER=tt` | bench spread_drift of `benches/records.toml`, the cases of row spread_drift at every N in place of N = 8 and 16 (recorded outside CI) |
 | `make jitter-checks` | bench jitter_checks of `benches/records.toml`, the jitter bench's linearity and symmetry kicks at ss and ff (`CHECK_CORNER`), which CI runs at tt only (recorded outside CI) |
 | `make plots` | the figures in `doc/` from the last `make signoff` |
 

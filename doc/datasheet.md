@@ -51,7 +51,7 @@ The figures are given at these corners.
 | ss | ss | 1.71 | 125 | high |
 | ff | ff | 1.89 | -40 | low |
 
-The crossings (ss at -40 °C, ff at 125 °C and 1.71 V) have not been run on the extracted ring. Of the rows measured so far, only pump_charge_mismatch includes mismatch (10 samples at tt).
+Each block's shortest bench was also run once at four crossings of the ranges (ss at -40 °C, ff at 125 °C and 1.71 V, and ss and ff with the other passives), with the extracted ring in benches ring, outbuf and divider, and every row is met there (Corner crossings, `make crossings` on commit 46f12d7, with the ring at ff, -40 °C and high passives on commit 2739bbd). Rows pump_charge_mismatch (10 samples at tt) and duty_cycle_low and duty_cycle_high (30 samples at ss) include mismatch, and the duty cycle was also run over 30 mismatch samples at ss and -40 °C (`make outbuf-cold` on commit 32f4444).
 
 ## Pins
 
@@ -255,9 +255,9 @@ The windows scale with N so that each holds about the same number of oscillator 
 
 Cold start, from the enable pin to the lock pin (row cold_start, limit 20 µs):
 
-| figure (bench model, model, CI of a63cd38) | tt | ss | ff |
+| figure (bench model, model, CI of e529226) | tt | ss | ff |
 |---|---|---|---|
-| cold start, fastest to slowest of 13 cases (µs) | 11.3 to 17.5 | 11.3 to 17.5 | 11.2 to 17.9 |
+| cold start, fastest to slowest of 13 cases (µs) | 11.2 to 17.4 | 11.3 to 17.5 | 11.2 to 17.9 |
 | pump codes chosen | 7 | 7 and 8 | 6 and 7 |
 
 The acquisition itself, from a phase error of 2.2 ns at N = 16, reaches 50 ps in 3.70 µs at tt, 4.06 µs at ss and 3.18 µs at ff (bench loop, settling run with the bias, PFD, pumps, filter buffer, loop filter and clock buffer on the schematic, and v_to_i, ring and divider behavioural, CI of a63cd38). The lock flag is raised in acquisition, and the step to tracking and the spread follow behind it. The phase bump at the step is row tracking_step.
@@ -281,9 +281,9 @@ Setting CONTROL.standby with enable set takes the sequencer to standby (14) on t
 
 C1 is always preset again, because it can leak to a rail during a long standby at 125 °C. A relock trim over 63 cycles gives way to a cold start. A write of RATIO during standby discards the codes, so leaving standby then runs a cold start, as does every start after enable was cleared.
 
-| figure (bench model, model, CI of a63cd38) | tt | ss | ff |
+| figure (bench model, model, CI of e529226) | tt | ss | ff |
 |---|---|---|---|
-| relock after standbys of 10 µs and 1 s, enable pin to lock pin (µs) | 3.96 to 4.10 | 4.00 to 4.28 | 3.90 to 4.00 |
+| relock after standbys of 10 µs and 1 s, enable pin to lock pin (µs) | 3.98 to 4.10 | 4.04 to 4.28 | 3.96 to 4.00 |
 
 The 1 s standby runs with the corner's leakage at 125 °C. Row relock (limit 8 µs) is met and the stretch row relock_fast (4 µs) is missed at tt and ss.
 
@@ -307,6 +307,13 @@ The amplitude is counted in 32nds of ±0.5% (16 for ±0.25%, 32 for ±0.5%). The
 
 On disable the amplitude steps down the same way, and modulation_enable falls at the end of the last period with a non-zero amplitude. The modulation pins switch on the falling reference edge.
 
+The modulation DAC and the calibration leg share one unit current, so the calibration sets the depth through their ratio and window B's count. The unit current follows the ring's gain at the lock point, which falls as the die warms and as the lock point rises, so the depth set at calibration holds over temperature without a new calibration. It reads C1 through a slow copy that follows C1 at once while modulation_enable is low and with a time constant of 0.38, 0.60 and 0.32 ms at tt, ss and ff while the triangle runs (characterisation, CI of e529226). After a large temperature change in tracking with the spread on, the depth therefore settles within a few milliseconds.
+
+| figure (model, CI of e529226) | tt | ss | ff |
+|---|---|---|---|
+| spread error after calibration, 13 cases at the corner (%, row spread_accuracy) | 0.316 to 5.38 | 1.41 to 4.48 | 0.439 to 3.48 |
+| spread error at ±0.5% with the codes of a cold start at one end of -40 to 125 °C, run at the other, N = 8 and 16, both ways (%, row spread_drift) | -5.21 to +2.79 | -8.01 to +7.83 | -7.67 to +5.61 |
+
 ### Ratio change
 
 A good write of RATIO while enabled and out of standby drives the new N onto the ratio pins on the next rising edge and restarts the sequence on the same edge, whatever the sequencer's state. One cycle later lock, output_enable and pfd_enable fall and divider_reset and preset rise, and the sequence runs as a cold start from the bias step with the core left on, so ready is already seen. No separate time is recorded for it. A write of RATIO in standby discards the codes, and a write while enable is clear only sets N for the next start.
@@ -317,38 +324,37 @@ A failed calibration sets STATUS.failed and failure_cause and closes the loop in
 
 ## Figures
 
-The ring is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are xschem schematics with junction areas and estimated wire loads, simulated in ngspice with the kit's models. Every figure in the tables below comes from the CI of a63cd38 (`.ci/run` on a clean clone of commit a63cd38), which ended SIGNOFF PASS on the drawn ring's configuration and SIGNOFF OPEN on Karvel's.
+The ring is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are xschem schematics with junction areas and estimated wire loads, simulated in ngspice with the kit's models. The two rows tables below come from the CI of e529226 (`.ci/run` on a clean clone of commit e529226), which ended SIGNOFF PASS on the drawn ring's configuration and SIGNOFF OPEN on Karvel's, and the other tables name their run.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| range_low (MHz, lowest band at 0.5 V) | at most 398 | 261.1 | 233.7 | 290.6 | extracted ring, CI of a63cd38 |
-| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1060.9 | 850.5 | 1371.4 | extracted ring, CI of a63cd38 |
-| band_overlap (%) | at least 1 | 13.6 | 5.96 | 24.7 | extracted ring, CI of a63cd38 |
-| cold_start (µs, worst of 13 cases) | at most 20 | 17.5 | 17.5 | 17.9 | model, CI of a63cd38 |
-| relock (µs, worst) | at most 8 | 4.10 | 4.28 | 4.00 | model, CI of a63cd38 |
-| relock_fast (stretch, µs) | at most 4 | 4.10, missed | 4.28, missed | 4.00 | model, CI of a63cd38 |
-| spread_accuracy (%, worst) | at most 10 | 2.01 | 4.64 | 2.89 | model, CI of a63cd38 |
-| spectral_peak (dB) | at least 15 | 15.7 | 15.6 | 16.0 | model, CI of a63cd38 |
-| spectral_peak_stretch (stretch, dB) | at least 17 | 15.7, missed | 15.6, missed | 16.0, missed | model, CI of a63cd38 |
-| tracking_bandwidth (kHz) | 6 to 10 | 7.40 to 8.60 | 7.31 to 8.45 | 8.11 to 9.53 | model, CI of a63cd38 |
-| acquisition_bandwidth (kHz) | 350 to 650 | 409 to 478 | 374 to 436 | 412 to 500 | model, CI of a63cd38 |
-| phase_margin (degrees, least) | at least 45 | 63.4 | 61.9 | 53.8 | model, CI of a63cd38 |
-| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | 1.68 | 1.54 | 1.92 | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI of a63cd38 |
-| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | 28.7 | 49.0 | 3.08 | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI of a63cd38 |
-| phase_step_agreement (%, N = 8) | at most 20 | 3.1 | 2.8 | 3.4 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of a63cd38 |
-| frequency_step_agreement (%, N = 8) | at most 20 | 11.3 | 6.2 | 7.4 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of a63cd38 |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI of a63cd38 |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI of a63cd38 |
-| duty_cycle_low (%, 800 MHz into 100 fF, 30 mismatch samples at ss) | at least 47 | | not yet measured | | |
-| duty_cycle_high (%, as above) | at most 53 | | not yet measured | | |
-| power (mW, 800 MHz, spread on, with the logic) | at most 6 | not yet measured | | | |
-| logic_setup_slack (ns, routed logic) | at least 0 | not yet measured | | | |
-| logic_hold_slack (ns, routed logic) | at least 0 | not yet measured | | | |
-| logic_route (detailed-route violations) | 0 | not yet measured | | | |
+| range_low (MHz, lowest band at 0.5 V) | at most 398 | 259.9 | 232.7 | 289.2 | extracted ring, CI of e529226 |
+| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1050 | 842.3 | 1358 | extracted ring, CI of e529226 |
+| band_overlap (%) | at least 1 | 13.8 | 5.99 | 24.9 | extracted ring, CI of e529226 |
+| cold_start (µs, worst of 13 cases) | at most 20 | 17.4 | 17.5 | 17.9 | model, CI of e529226 |
+| relock (µs, worst) | at most 8 | 4.10 | 4.28 | 4.00 | model, CI of e529226 |
+| relock_fast (stretch, µs) | at most 4 | 4.10, missed | 4.28, missed | 4.00 | model, CI of e529226 |
+| spread_accuracy (%, worst) | at most 10 | 5.38 | 4.48 | 3.48 | model, CI of e529226 |
+| spread_drift (project row, %, worst with the codes of the other temperature end, N = 8 and 16) | at most 10 | 5.21 | 8.01 | 7.67 | model, CI of e529226 |
+| spectral_peak (dB) | at least 15 | 15.6 | 15.5 | 15.9 | model, CI of e529226 |
+| spectral_peak_stretch (stretch, dB) | at least 17 | 15.6, missed | 15.5, missed | 15.9, missed | model, CI of e529226 |
+| tracking_bandwidth (kHz) | 6 to 10 | 7.45 to 8.44 | 7.62 to 8.48 | 8.82 to 9.75 | model, CI of e529226 |
+| acquisition_bandwidth (kHz) | 350 to 650 | 414 to 470 | 393 to 439 | 457 to 528 | model, CI of e529226 |
+| phase_margin (degrees, least) | at least 45 | 63.4 | 61.8 | 56.0 | model, CI of e529226 |
+| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | 1.68 | 1.51 | 1.96 | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI of e529226 |
+| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | 29.8 | 51.5 | 2.84 | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI of e529226 |
+| phase_step_agreement (%, N = 8) | at most 20 | 2.5 | 2.5 | 3.1 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of e529226 |
+| frequency_step_agreement (%, N = 8) | at most 20 | 5.4 | 4.5 | 10.1 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of e529226 |
+| duty_cycle_low, duty_cycle_high (%, 800 MHz into 100 fF, lowest and highest of 30 mismatch samples) | 47 to 53 | | 49.30, 51.29 | | extracted ring with schematic v_to_i, bias and clock buffer, CI of e529226 |
+| power (mW, 800 MHz, spread on, with the logic) | at most 6 | 4.267 | | | whole core on transistors with the extracted ring, and the routed logic's power in tracking from the flow, CI of e529226 |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI of e529226 |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI of e529226 |
+| logic_setup_slack, logic_hold_slack (ns, routed logic at the flow's slow and fast corners with a 5% derate) | at least 0 | 0.444, 0.137 | | | stock OpenROAD flow, CI of e529226 |
+| logic_route (detailed-route violations) | 0 | 0 | | | stock OpenROAD flow, CI of e529226 |
 
-Rows logic_bench and logic_reset run at tt only, because RTL simulation has no process corner, and the flow rows will time the flow's own slow and fast corners with a 5% derate in one run. The duty-cycle rows are set at ss and power at tt.
+Rows logic_bench and logic_reset run at tt only, because RTL simulation has no process corner, and the flow rows time the flow's own slow and fast corners with a 5% derate in one run. The duty-cycle rows are set at ss, with 30 mismatch samples, and power at tt. Of the power, the analog blocks take 3.698 mW (the ring 1.407, v_to_i 0.831, the clock buffer 0.698, the divider 0.306, the filter buffer 0.200 and the modulation pump 0.169) and the logic 0.569 mW.
 
 Bench jitter gives these further figures beside row period_jitter (estimate from the extracted ring with schematic v_to_i, bias and clock buffer, CI of a63cd38). A noiseless transient gives no random jitter, so none is quoted from one.
 
@@ -366,33 +372,32 @@ These rows hold the budgets that the specification's rows rest on.
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | 1.58, missed | 1.32 | 1.84, missed | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI of a63cd38 |
-| band_hold (%, smallest margin) | at least 0.5 | 7.59 | 4.32 | 6.64 | extracted ring, CI of a63cd38 |
-| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.000 | schematic, CI of a63cd38 |
-| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 11.8 | | | schematic, CI of a63cd38 |
-| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.0879 | 0.0878 | 0.0880 | schematic, CI of a63cd38 |
-| modulation_charge (aC a cycle over a triangle period) | at most 20 | 9.89 | 7.51 | 10.7 | schematic, CI of a63cd38 |
-| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39, 1.37, 1.39 | 2.31, 1.25, 2.31 | 1.09, 1.73, 1.09 | schematic, CI of a63cd38 |
-| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.29, 1.64 | 1.70, 0.952 | 1.89, 2.55 | schematic, CI of a63cd38 |
-| buffer_gm (mS) | at least 0.5 | 0.586 | 0.554 | 0.612 | schematic, CI of a63cd38 |
-| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373.3, 373.1 | 500.5, 500.1 | 293.2, 293.1 | schematic, CI of a63cd38 |
-| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of a63cd38 |
-| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | 0 | 0 | 0 | schematic divider driven by copies of the extracted ring's outputs, CI of a63cd38 |
-| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic divider driven by copies of the extracted ring's outputs, CI of a63cd38 |
-| lock_count (count error over ten transistor cycles, N = 16) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI of a63cd38 |
-| correction_sign (N = 16) | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI of a63cd38 |
-| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | 10.8 | 29.4 | 5.7 | extracted ring and schematic blocks, CI of a63cd38 |
+| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | 1.57, missed | 1.30 | 1.82, missed | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI of e529226 |
+| band_hold (%, smallest margin) | at least 0.5 | 7.17 | 4.35 | 6.44 | extracted ring, CI of e529226 |
+| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.000 | schematic, CI of e529226 |
+| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 9.98 | | | schematic, CI of e529226 |
+| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.0879 | 0.0878 | 0.0880 | schematic, CI of e529226 |
+| modulation_charge (aC a cycle over a triangle period) | at most 20 | 10.8 | 7.45 | 13.0 | schematic, CI of e529226 |
+| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39, 1.37, 1.39 | 2.31, 1.25, 2.31 | 1.09, 1.73, 1.09 | schematic, CI of e529226 |
+| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.29, 1.64 | 1.70, 0.952 | 1.89, 2.55 | schematic, CI of e529226 |
+| buffer_gm (mS) | at least 0.5 | 0.706 | 0.684 | 0.745 | schematic, CI of e529226 |
+| buffer_gm_hot_low (mS, ff at 125 °C and 1.71 V) | at least 0.5 | | | 0.675 | schematic, CI of e529226 |
+| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373.3, 373.1 | 500.5, 500.1 | 293.2, 293.1 | schematic, CI of e529226 |
+| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of e529226 |
+| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | 0 | 0 | 0 | schematic divider driven by copies of the extracted ring's outputs, CI of e529226 |
+| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic divider driven by copies of the extracted ring's outputs, CI of e529226 |
+| lock_count (count error over ten transistor cycles, N = 16) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI of e529226 |
+| correction_sign (N = 16) | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI of e529226 |
+| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | 25.8 | 30.6 | 7.6 | extracted ring and schematic blocks, CI of e529226 |
 
 ## Limitations
 
 Karvel is not signed off. Its configuration ends SIGNOFF OPEN, and the open items are these.
 
-- Duty cycle, power and the logic through the stock flow have not been measured, so this datasheet gives no duty cycle, no power for the IP and no timing for the routed controller. The only power figure so far is the ring and v_to_i's at 800 MHz, 2.22 mW at tt, 1.71 mW at ss and 2.88 mW at ff (bench ring, extracted ring, CI of a63cd38).
-- Row control_noise is missed at tt and ff (1.58 and 1.84 ps against 1.4 ps at 400 MHz, bench jitter, CI of a63cd38). Row period_jitter is met in the same run.
+- Row control_noise is missed at tt and ff (1.57 and 1.82 ps against 1.4 ps at 400 MHz, bench jitter, CI of e529226). Row period_jitter is met in the same run.
 - The stretch rows relock_fast and spectral_peak_stretch are missed as the table shows.
+- Under mismatch the top band can fall short of 800 MHz: at ss, 1.71 V and -40 °C one of 30 mismatch samples tops out at 794 MHz, so N = 16 cannot lock on such a part (open item range_mismatch). Row range_high is met at every corner without mismatch (bench outbuf on the extracted ring, commits e3d9658 and 32f4444).
 - Plan figures of the ring are missed on the extracted ring in the CI of a63cd38: the local gain at the lock points (0.200 to 0.395 per volt against 0.2 to 0.3) and the drift from -40 to 125 °C at ss (2.30% against 2%). The lock point after the search is within 0.996% of mid-control at worst (ff), just inside the plan's 1%.
-- The triangle on the control node differs from C1's by -1.96 to -2.75% against the plan's 0.5% (bench modulation_charge, schematic, CI of a63cd38), and the signed slew leaves acquisition -0.15 to +0.02% from the target against the plan's 0.1% (bench logic, model at tt).
-- The spread depth with the codes calibrated at one temperature end and run at the other is not a gate, and has not been run on the present design.
-- The crossings have not been run on the extracted ring. At ff, 125 °C and 1.71 V the filter buffer's Gm is 0.389 mS against 0.5 mS (bench filter_buffer on the schematic, run outside CI).
+- The triangle on the control node differs from C1's by -2.34 to -3.00% against the plan's 0.5% (bench modulation_charge, schematic, CI of e529226), and the signed slew leaves acquisition -0.14 to +0.08% from the target against the plan's 0.1% (bench logic, model at tt, commit e529226).
 - Cold start, relock, spread and the loop bandwidths are model figures, with the model's parameters from block benches at each corner. Rows phase_step_agreement and frequency_step_agreement hold the model to the whole core on transistors.
 - The whole core on transistors has not been run through a full settling on the present design. The lock rows rest on the settling run with v_to_i, ring and divider behavioural and on ten transistor cycles in lock.

@@ -69,6 +69,15 @@ Each entry gives what failed, its cause and its fix, in the order met, and names
   2. The apex fit, rejected as blind to a square at R1's foot.
   3. The slope ratio of the two triangles, which separates the buffer's gain.
 
+## Spread over temperature
+
+- Row spread_drift was missed with 13.2% at tt, 21.5% at ss and 6.3% at ff (bench spread_drift at N = 8 and 16 on commit 51bc810, model). Window B sets the product of the unit current and the ring's gain at the lock point at one temperature only. The unit current was the constant-gm current alone, which rises about 53% from -40 to 125 C at every corner, while the gain at the lock point falls to 0.62 to 0.86 of its cold value. The fall depends on the corner because the lock point follows the ring's drift: at ss the ring runs fast when hot and the lock point falls by up to 160 mV, where the gain is higher, and at ff it rises. At a fixed control the gain falls to 0.67 to 0.74 at every corner. So the unit current must rise about 1.4 times from -40 to 125 C and also rise with the lock point. Attempts, each on the ring's tables at -40 and 125 C from the bench's run on commit bae5e57 with the modulation decks of a scratch copy of the pump (model):
+  1. The constant-gm current with a Vgs over R share that falls with temperature, three mixes: 15.8 to 20.3% at best (N = 8 and 16). ss needs a rise of about 1.2 and ff about 1.55, and one slope over temperature cannot give both.
+  2. A third share that follows C1 about mid-supply, thirteen mixes of slope and falling share: 7.3 to 15% at N = 8, 12 and 16 once the modulation constant was centred. The best, 12 uA/V with an eighth of a small Vgs over R loop, gave 7.9%. Row modulation_charge then read -52 aC at code 128 and -220 aC at code 255 (bench modulation_charge at tt, schematic), growing with the square of the code. The DAC's reference node settles in about 0.5 us, so its current lagged the triangle on C1 and the down half moved more charge than the up half.
+  3. The share reads a slow copy of C1: a switch joins it to the buffer while the DAC is off, and a follower of 1 to 3 nA into a 10 pF MOS capacitor moves it with a time constant of 0.2 to 0.75 ms over tt, ss and ff at -40 and 125 C while the DAC runs (a step deck outside the benches, schematic). Kept. Row spread_drift reads 8.0% at worst (ss) and modulation_charge 13.0 aC (ff), against 10.7 aC before.
+- With the share that follows C1, the calibration leg's current rises by about 20% over window B's swing, so the two B counts sit higher than before and the centre correction of -1 count left up to 86 ps of phase error at the step to tracking at ss. At +0.5 count it is 44.8 ps at worst, under the plan's 50 ps (model bench on the same parameters). The modulation constant went from 8650 to 8365, which centres the spread of both depths.
+- The share that follows C1 also moves the spread where the search leaves the lock point off mid-control, since window B runs about the preset and the triangle at the lock point. At ss and -40 C the top band cannot centre N = 16 (1.01 V), and a calibration and run there reads 7% high (model). No row holds that crossing alone, and row spread_drift holds the cold start there.
+
 ## Oscillator
 
 - The first ring ran at about 110 MHz, because pfet_01v8 (threshold near 0.9 V) could not pull up fast enough. The switching and starve PMOS are now pfet_01v8_lvt.
@@ -145,7 +154,7 @@ Entries from drawing the ring with layout/ring.tcl and from the first benches on
 ## Clock buffer
 
 - Clock buffer duty was 48.5%, since the input inverter, limited by the ring's load budget, rises 27 ps slower than it falls. The output PMOS went from 14 to 18 um, giving 49.6%.
-- An early reading of the clock buffer's duty under mismatch, on the clock_buffer bench alone with an ideal ring-like drive, gave 48.99 to 53.41% over 30 samples at ss (one above 53%) and 46.48 to 51.46% at ss and -40 C (two below 47%). The nominal duty at ss is 51.09%, so the spread is not centred. The buffer was not retuned, because rows duty_cycle_low and duty_cycle_high are judged on the outbuf bench with the ring, which is not built. The output PMOS (M37, W 18) moves the duty by about 0.27% per um at tt.
+- An early reading of the clock buffer's duty under mismatch, on the clock_buffer bench alone with an ideal ring-like drive, gave 48.99 to 53.41% over 30 samples at ss (one above 53%) and 46.48 to 51.46% at ss and -40 C (two below 47%). The nominal duty at ss is 51.09%, so the spread is not centred. The buffer was not retuned, because rows duty_cycle_low and duty_cycle_high are judged on the outbuf bench with the ring, which was not built then. The buffer was later redesigned (below). The output PMOS (M37, W 18) moves the duty by about 0.27% per um at tt.
 - On the drawn ring the old buffer was far off centre at ss. With bias, v_to_i, the extracted ring, the divider's input stages and the pad driver at band 15, trim 7 and 0.855 V of control (800.5 MHz), it gave 53.75% nominal and 51.06 to 56.46% over 30 mismatch samples, 24 of them above 53% (scratch deck at ss, commit 4e51190). It read 51.87% at tt and 50.44% at ff. The ring's differential duty stayed within 49.61 to 50.32% in the same samples, so the ring was not the cause. A sensitivity run, with a 20 mV offset on each gate in turn weighted by the kit's threshold sigma, put 0.86 points of the buffer's 1.09% sigma on M4 and 0.42 on M2, the input n-channel devices (W 0.5, L 0.15). The kit's mismatch model gives such a device about 44 mV of threshold sigma, three times that of the W 1 p-channel device beside it, and the ring's rising edge climbs only about 4 mV/ps near the inverter threshold, so each input device moved its edge by some 10 ps. The buffer was redesigned, in four attempts (scratch decks as above, variants uncommitted unless named):
   1. A NAND set-reset latch, set by the rising edge of out_p and reset by that of out_n, with input n-channel devices of W 0.42, L 0.5. The duty was 60.42% at ss, 57.65% at tt and 55.85% at ff, because the latch output falls one NAND delay (110 ps at ss) after the other side rises. A fixed skew that moves by 4.6 points over the corners cannot be sized out. Not kept.
   2. Set and reset nodes driven directly, clock pulled up by a p-channel device on set_b and pulled down by an n-channel device on reset (reset_b inverted), with a weak latch that only holds them between edges. 51.36% at ss, 50.82% at tt, 50.45% at ff and 51.10% at ss and -40 C (near 770 MHz). Buffer sigma 0.71% by the sensitivity run, 0.4 points of it from each input n-channel device. Kept as the topology.
@@ -245,7 +254,6 @@ Still missed on the model bench, with no attempt made yet:
 
 - Stretch row relock_fast (4 us) is missed at tt (4.12 us) and ss (4.32 us) and met at ff (4.00 us). The relock spends 30 cycles in preset, about 84 in the relock count and its division, and one 64-cycle lock window after an 8-cycle wait. A 20-cycle preset would leave C1 about 110 mV short after a standby on a rail at ss, against 43 mV with 30 cycles, by the model's slowest preset chord. It has not been run.
 - Stretch row spectral_peak_stretch (17 dB) is missed at every corner, best 15.84 dB at ff, as finding 3 of the design review expects of a linear triangle.
-- Spread drift over temperature has no row. With the codes of one temperature end run at the other, the spread moves -9.7 to +14.7% at tt, -21.1 to +31.7% at ss and -9.8 to +7.3% at ff (model bench drift cases), because the DAC and the calibration leg do not track 1/g over temperature.
 
 ## Power bench
 
@@ -257,7 +265,7 @@ The power bench runs the whole core on transistors with the extracted ring at N 
   1. Activity from an RTL simulation of karvel_control around the model (the run's tt parameters) in tracking at N = 16 with the spread at +-0.5%, counted over 1024 reference cycles and set on the Q pin of every flip-flop whose register it names (563 of 570), with the inputs static except the count bus. The logic takes 3.819 mW (clock network 1.424, flip-flops 1.181, combinational 1.215), 7.20 mW in all.
   2. Every input and register static, the clock alone. The logic takes 2.578 mW (clock network 1.424, the flip-flops' clock pins 1.154), 5.96 mW in all, which no activity goes below.
 
-  Over the same 1024 cycles 497 of the 563 flip-flops never change, so most of the clock's share is spent on registers that hold codes, counts and settings in lock, and the combinational share comes mostly from the lock detector, whose counter result and error arithmetic toggle every cycle. The row needs less logic power in lock: clock gating of the held registers with the kit's clock-gate cell, a quieter lock detector, and the activity of the operating mode in the flow's power report in place of the 0.1 default. These need changes to the RTL and the flow, and none has been made.
+  Over the same 1024 cycles 497 of the 563 flip-flops never change, so most of the clock's share is spent on registers that hold codes, counts and settings in lock, and the combinational share comes mostly from the lock detector, whose counter result and error arithmetic toggle every cycle. The row needs less logic power in lock: clock gating of the held registers with the kit's clock-gate cell, a quieter lock detector, and the activity of the operating mode in the flow's power report in place of the 0.1 default. These needed changes to the RTL and the flow, which the clock gating and the flow's activity of tracking then made (Logic through the flow). Row power is now met with 4.267 mW at tt: the analog blocks take 3.698 mW and the logic 0.569 mW (CI of e529226, extracted ring and schematic blocks with the logic from the flow).
 
 ## Logic
 
