@@ -8,6 +8,41 @@ import flow  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
+# A gate-level dump in the form Icarus writes, kept here as text: clk toggles every 10 ns from 1 ns,
+# lock falls at 22 ns
+WINDOW_DUMP = """$date
+	Tue Dec 22 18:27:17 2026
+$end
+$version
+	Icarus Verilog
+$end
+$timescale
+	1ps
+$end
+$scope module karvel_activity $end
+$scope module dut $end
+$var wire 1 ! clk $end
+$var wire 1 " lock $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#1000
+$dumpvars
+1!
+1"
+$end
+#11000
+0!
+#21000
+1!
+#22000
+0"
+#31000
+0!
+#41000
+1!
+"""
+
 
 def analysis():
     return (CASES / "flow_analysis.log").read_text()
@@ -104,25 +139,33 @@ def test_annotation_fails_when_too_few_or_garbled():
         flow.annotation("")
 
 
+def window_dump(folder):
+    path = folder / "dump.vcd"
+    path.write_text(WINDOW_DUMP)
+    return path
+
+
 def test_window_keeps_the_dump_up_to_its_end(tmp_path):
     target = tmp_path / "window.vcd"
-    assert flow.window(CASES / "flow_window.vcd", target, 1000, 21000) == 3
+    dump = window_dump(tmp_path)
+    assert flow.window(dump, target, 1000, 21000) == 3
     text = target.read_text()
     assert text.startswith("$date")
     assert "$enddefinitions" in text
     assert text.rstrip().endswith("#21000\n1!")
     assert "#22000" not in text
-    assert flow.window(CASES / "flow_window.vcd", target, 1000, 41000) == 6
+    assert flow.window(dump, target, 1000, 41000) == 6
 
 
 def test_window_fails_off_its_edges(tmp_path):
     target = tmp_path / "window.vcd"
+    dump = window_dump(tmp_path)
     with pytest.raises(flow.FlowError, match="starts at 1000"):
-        flow.window(CASES / "flow_window.vcd", target, 11000, 21000)
+        flow.window(dump, target, 11000, 21000)
     with pytest.raises(flow.FlowError, match="no change at the window's end 25000"):
-        flow.window(CASES / "flow_window.vcd", target, 1000, 25000)
+        flow.window(dump, target, 1000, 25000)
     garbled = tmp_path / "garbled.vcd"
-    garbled.write_text((CASES / "flow_window.vcd").read_text().replace("#11000", "#11k"))
+    garbled.write_text(WINDOW_DUMP.replace("#11000", "#11k"))
     with pytest.raises(flow.FlowError, match="unreadable"):
         flow.window(garbled, target, 1000, 21000)
 
