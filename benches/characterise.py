@@ -243,8 +243,9 @@ def modulation_deck(corner, temp=None):
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(8)]
     lines += ["xpump vdd 0 " + " ".join(names) + " " + " ".join(f"code{bit}" for bit in range(8))
               + " bias_modulation out dump enable pump_modulation"]
-    count = len(scale_voltages(corner))
-    sweep = held_sweep(corner, scale_voltages(corner))
+    voltages = scale_voltages(corner)
+    count = len(voltages)
+    sweep = held_sweep(corner, voltages)
 
     control = [".control", "set noaskquit", "op", "let value = v(vdd)", "set high = \"$&value\"",
                "", "* DAC AT MID-SUPPLY, WHERE THE TRIANGLE RUNS ONCE THE LOCK POINT IS CENTRED, BOTH CHOP STATES",
@@ -955,21 +956,21 @@ def at_temperature(corner, parameters, outputs, rings, factor, temp):
 
 
 def modulation_tables(corner, mod, where="modulation"):
-    count = len(scale_voltages(corner))
+    voltages = scale_voltages(corner)
+    count = len(voltages)
     modulation = {"codes": MODULATION_CODES,
                   "up": [[take(mod, f"modulation_up_chop{chop}_c{code}", where)
                           for code in MODULATION_CODES] for chop in (0, 1)],
                   "down": [[take(mod, f"modulation_down_chop{chop}_c{code}", where)
                             for code in MODULATION_CODES] for chop in (0, 1)]}
-    voltages = scale_voltages(corner)
-    middle = len(voltages) // 2
+    middle = count // 2
     swept = [take(mod, f"modulation_scale_up_v{index}", where) + take(mod, f"modulation_scale_down_v{index}", where)
-             for index in range(len(voltages))]
+             for index in range(count)]
     if min(swept) <= 0:
         raise SimulationError(f"{where}: the DAC at code 128 does not run both ways over C1")
     modulation["voltage"] = voltages
     modulation["scale"] = [value / swept[middle] for value in swept]
-    calibration = {"voltage": scale_voltages(corner),
+    calibration = {"voltage": list(voltages),
                    "up": [take(mod, f"calibration_up_v{index}", where) for index in range(count)],
                    "down": [take(mod, f"calibration_down_v{index}", where) for index in range(count)]}
     return modulation, calibration
