@@ -23,7 +23,8 @@ The two rows tables and the faults table take their figures from the CI of e5292
 
 | run | what it is |
 |---|---|
-| CI of e529226 | `.ci/run` on a clean clone of commit e529226 (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), with an empty HOME, started 2026-12-23 06:57. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 07:01, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 08:05, with 45 of 46 spec items passed (3732 s) and its three faults caught (298 s). The script exited with status 0 after 68.0 minutes. The end times are the modification times of each configuration's log. The commits after e529226 change only records. |
+| CI of e529226 | `.ci/run` on a clean clone of commit e529226 (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), with an empty HOME, started 2026-12-23 06:57. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 07:01, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 08:05, with 45 of 46 spec items passed (3732 s) and its three faults caught (298 s). The script exited with status 0 after 68.0 minutes. The end times are the modification times of each configuration's log. |
+| CI of 2d0cbf7 | `.ci/run` on a clean clone of commit 2d0cbf7 in a fresh temporary folder, with an empty HOME, started 2026-12-23 08:35. Since e529226 the flow tests write their gate-level dump from text and the characterisation takes the modulation deck's held voltages once, and the rest changes only records. The ring's configuration ended `SIGNOFF PASS ring: 5 passed; not applicable: lock, lef, rebuilt, goals` at 08:42, with no lock to compare beside the fresh folder, and Karvel's ended SIGNOFF OPEN with 45 of 46 spec items passed (2712 s) and its three faults caught (276 s). The script exited with status 0 after 50.4 minutes. Every row figure of its values.csv equals that of the CI of e529226, so the tables keep that run's name. |
 | CI of a63cd38 | `.ci/run` on a clean clone of commit a63cd38 (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), with an empty HOME, started 2026-12-22 07:04. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 07:08, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 07:51, with 37 of 44 spec items passed (2549 s) and its three faults caught (283 s). The script started at 07:04:11 and exited with status 0 at 07:51:57, 47.8 minutes later. The machine also ran other work for part of that time (OpenROAD on two threads and short ngspice runs of benches in development). The commits after a63cd38 change only records. Every figure of the tables below equals that of the CI of 9c748cc except those of the settling run and the CPU and wall times. |
 | CI of 9c748cc | `.ci/run` on a clean clone of commit 9c748cc (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), started 2026-12-22 01:57. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 02:09, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 03:58, with 37 of 44 spec items passed and its three faults caught. The script started at 01:57:53 and exited with status 0 at 03:58:07, 120.2 minutes later, past the 120 minutes after which a run does not land. The console log carries no timestamps, so the end times are the modification times of the console log and of each configuration's log. |
 | CI of 2ef04ff | `.ci/run` on a clean clone of commit 2ef04ff (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`). It ended SIGNOFF PASS on the ring's configuration and SIGNOFF OPEN on Karvel's with the faults caught, in 95 minutes. It predates the control-path filters in v_to_i, the transient charge tables and the present loop, ring, divider and jitter benches. |

@@ -265,7 +265,7 @@ The power bench runs the whole core on transistors with the extracted ring at N 
   1. Activity from an RTL simulation of karvel_control around the model (the run's tt parameters) in tracking at N = 16 with the spread at +-0.5%, counted over 1024 reference cycles and set on the Q pin of every flip-flop whose register it names (563 of 570), with the inputs static except the count bus. The logic takes 3.819 mW (clock network 1.424, flip-flops 1.181, combinational 1.215), 7.20 mW in all.
   2. Every input and register static, the clock alone. The logic takes 2.578 mW (clock network 1.424, the flip-flops' clock pins 1.154), 5.96 mW in all, which no activity goes below.
 
-  Over the same 1024 cycles 497 of the 563 flip-flops never change, so most of the clock's share is spent on registers that hold codes, counts and settings in lock, and the combinational share comes mostly from the lock detector, whose counter result and error arithmetic toggle every cycle. The row needs less logic power in lock: clock gating of the held registers with the kit's clock-gate cell, a quieter lock detector, and the activity of the operating mode in the flow's power report in place of the 0.1 default. These needed changes to the RTL and the flow, which the clock gating and the flow's activity of tracking then made (Logic through the flow). Row power is now met with 4.267 mW at tt: the analog blocks take 3.698 mW and the logic 0.569 mW (CI of e529226, extracted ring and schematic blocks with the logic from the flow).
+  Over the same 1024 cycles 497 of the 563 flip-flops never change, so most of the clock's share is spent on registers that hold codes, counts and settings in lock, and the combinational share comes mostly from the lock detector, whose counter result and error arithmetic toggle every cycle. The row needs less logic power in lock: clock gating of the held registers with the kit's clock-gate cell, a quieter lock detector, and the activity of the operating mode in the flow's power report in place of the 0.1 default. These needed changes to the RTL and the flow, which the clock gating and the flow's activity of tracking then made (Logic through the flow). Row power is now met with 4.267 mW at tt: the analog blocks take 3.698 mW and the logic 0.569 mW (CI of e529226, and the same figure in the CI of 2d0cbf7, extracted ring and schematic blocks with the logic from the flow).
 
 ## Logic
 
