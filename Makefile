@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlist test signoff parameters logic flow loop-full spread-drift jitter-checks crossings outbuf-cold plots clean
+.PHONY: all setup netlist test signoff parameters logic flow loop-full jitter-checks crossings outbuf-cold plots clean
 
 all: netlist
 
@@ -41,14 +41,11 @@ logic:
 flow:
 	signoff sim signoff/karvel.toml flow
 
-# Recorded runs outside CI: the whole core on transistors for 4.5 us from a 2.2 ns start, the spread with
-# the codes calibrated at the other temperature end, and the jitter bench's check kicks at ss and ff
+# Recorded runs outside CI: the whole core on transistors for 4.5 us from a 2.2 ns start, and the jitter
+# bench's check kicks at ss and ff
 CORNER ?= tt
 loop-full: netlist layout
 	signoff sim benches/records.toml loop_full --corner $(CORNER)
-
-spread-drift: netlist layout
-	signoff sim benches/records.toml spread_drift --corner $(CORNER)
 
 # The jitter bench's sign and symmetry kicks at the corners where CI skips them
 CHECK_CORNER ?= ss,ff

@@ -29,6 +29,8 @@ SPREAD_PERIODS = [4, 2]                      # triangle periods kept at +-0.5%, 
 PEAK_RATIO = 16
 PEAK_PERIODS = 8
 DRIFT_PERIODS = 10
+HELD_SPAN = 0.04                             # V either side of the drift cases' lock points and preset
+HELD_ROUNDS = 3                              # runs of the ring at the held codes, while the cold start moves
 EDGE_SCAN = 0.08                             # targets searched within this share of N x 50 MHz
 EDGE_CANDIDATES = 6                          # targets tried at each end before the spread run
 EDGE_SPACING = 0.01                          # least difference of their lock points, V
@@ -146,10 +148,10 @@ def drift_cases(ends, folder, ratios=RATIOS):
     return cases[:half], cases[half:]
 
 
-def cosimulate(parameters_path, groups, folder):
+def cosimulate(parameters_path, groups, folder, tag=""):
     """Each group of cases runs in its own process and simulator, two at once."""
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(run_group, str(parameters_path), group, str(folder / f"cosim{index}"))
+        futures = [pool.submit(run_group, str(parameters_path), group, str(folder / f"cosim{tag}{index}"))
                    for index, group in enumerate(groups)]
         return [result for future in futures for result in future.result()]
 
@@ -157,6 +159,114 @@ def cosimulate(parameters_path, groups, folder):
 def run_group(parameters_path, group, build_dir):
     from cosim import harness
     return harness.cases(parameters_path, group, build_dir)
+
+
+# THE RING AT THE HELD CODES
+
+def held_controls(centres):
+    """Controls about each lock point and the preset, where the triangle and window B run."""
+    kept = []
+    for control in sorted(centre + step for centre in centres for step in (-HELD_SPAN, 0.0, HELD_SPAN)):
+        if not kept or control - kept[-1] >= HELD_SPAN / 2:
+            kept.append(round(control, 4))
+    return kept
+
+
+def held_cases(corner, cases, results, paths, rounds):
+    """The drift cases again, each on Parameters files of its own at both temperature ends that carry the
+    ring run at those ends at each band and trim its cold starts chose, about both lock points and the
+    preset. The table's curve at other trims takes the trim steps of the corner's temperature, which is
+    not close enough when the codes are held across temperature. Curves run in earlier rounds stay."""
+    wanted = {}
+    for case, outcome in zip(cases, results):
+        calibration = outcome.get("calibration", outcome)
+        if "band" not in calibration:
+            continue
+        held = (calibration["band"], calibration["trim"])
+        centres = [calibration["control_at_lock"]]
+        if outcome is not calibration and outcome.get("locked") and "control_at_lock" in outcome:
+            centres.append(outcome["control_at_lock"])
+        for temp in case["temps"]:
+            preset = Parameters.load(paths[temp]).preset_voltage
+            wanted[case["name"], temp] = (held, held_controls(centres + [preset]))
+
+    jobs, decks = {}, {}
+    for temp in TEMPERATURE_ENDS:
+        points = sorted({(*held, control) for (_, at), (held, controls) in wanted.items() if at == temp
+                         for control in controls}, key=lambda point: -characterise.window(point[0], point[2]))
+        for index in range(characterise.RING_DECKS):
+            name = f"ring_held{rounds}_{characterise.temperature_tag(temp)}_{index}"
+            if points[index::characterise.RING_DECKS]:
+                decks[name] = (temp, points[index::characterise.RING_DECKS])
+                jobs[name] = characterise.ring_deck(corner, name, decks[name][1],
+                                                    temp=None if temp == corner.temp else temp)
+    characterise.run_jobs(corner, jobs)
+    measured = {temp: {} for temp in TEMPERATURE_ENDS}
+    for name, (temp, points) in decks.items():
+        measured[temp] |= characterise.ring_frequencies(corner, name, points)
+
+    renewed = []
+    for case in cases:
+        case = dict(case, curves=dict(case.get("curves", {})))
+        for key, temp in zip(("calibrate", "run"), case["temps"]):
+            tag = characterise.temperature_tag(temp)
+            if (case["name"], temp) in wanted:
+                (band, trim), controls = wanted[case["name"], temp]
+                case["held"] = [band, trim]
+                case["curves"][f"{tag}_{band}_{trim}"] = {
+                    "band": band, "trim": trim, "control": controls,
+                    "frequency": [measured[temp][(band, trim, control)] for control in controls]}
+            curves = [curve for name, curve in sorted(case["curves"].items()) if name.startswith(tag + "_")]
+            if not curves:
+                case[key] = str(paths[temp])
+                continue
+            parameters = Parameters.load(paths[temp])
+            parameters.ring_lock = curves
+            parameters.runs = parameters.runs + [
+                f"ring_lock: benches/model_bench.py, the ring at {temp:g} C about the lock points and the preset at "
+                + ", ".join(f"band {curve['band']} trim {curve['trim']}" for curve in curves)]
+            parameters.check(f"parameters of {case['name']} at {temp:g} C")
+            path = corner.folder / f"held_{case['name']}_{tag}.json"
+            parameters.save(path)
+            case[key] = str(path)
+        renewed.append(case)
+    return renewed
+
+
+def drift_rounds(corner, paths, ratios):
+    """Drift cases on the temperature ends' tables, then on the ring at the codes the cold start held,
+    again while the cold start chooses a band or trim whose ring was not run. Returns the outcomes in
+    case order and the cases whose cold start kept moving."""
+    cases = []
+    for group in drift_cases((paths[TEMPERATURE_ENDS[0]], paths[TEMPERATURE_ENDS[1]]), corner.folder, ratios):
+        for case in group:
+            case["temps"] = [temp for text in (case["calibrate"], case["run"]) for temp, path in paths.items()
+                             if str(path) == text]
+            cases.append(case)
+    order = [case["name"] for case in cases]
+    half = len(cases) // 2
+    results = cosimulate(paths[corner.temp], [cases[:half], cases[half:]], corner.folder, tag="_table")
+    final, problems = {}, []
+    for rounds in range(1, HELD_ROUNDS + 1):
+        renewed = held_cases(corner, cases, results, paths, rounds)
+        half = (len(renewed) + 1) // 2
+        results = cosimulate(paths[corner.temp], [group for group in (renewed[:half], renewed[half:]) if group],
+                             corner.folder, tag=f"_held{rounds}")
+        moved = []
+        for case, outcome in zip(renewed, results):
+            calibration = outcome.get("calibration", {})
+            tag = characterise.temperature_tag(case["temps"][0])
+            if "band" in calibration and f"{tag}_{calibration['band']}_{calibration['trim']}" not in case["curves"]:
+                moved.append((case, outcome))
+            final[case["name"]] = outcome
+        if not moved:
+            break
+        if rounds == HELD_ROUNDS:
+            problems += [f"{case['name']}: the cold start chose a band and trim whose ring was not run, in each of "
+                         f"{HELD_ROUNDS} rounds" for case, _ in moved]
+        cases = [case for case, _ in moved]
+        results = [outcome for _, outcome in moved]
+    return [final[name] for name in order], problems
 
 
 # FIGURES
@@ -326,7 +436,8 @@ def main():
                         help="a folder that holds this corner's parameters.json files from an earlier run; "
                              "the characterisation is skipped")
     parser.add_argument("--drift", action="store_true",
-                        help="only the spread with the codes of a cold start at the other temperature end")
+                        help="only the spread with the codes of a cold start at the other temperature end, then "
+                             "again on the ring run at the held band and trim at both ends")
     parser.add_argument("--ratios", default=",".join(str(ratio) for ratio in RATIOS),
                         help="N of the drift cases, comma-separated")
     arguments = parser.parse_args()
@@ -345,13 +456,12 @@ def main():
         characterisation = children_cpu()
 
         if arguments.drift:
-            groups = drift_cases((paths[TEMPERATURE_ENDS[0]], paths[TEMPERATURE_ENDS[1]]), corner.folder, ratios)
+            results, problems = drift_rounds(corner, paths, ratios)
+            problems += drift_report(results)
         else:
-            groups = case_lists(parameters, corner.folder)
-        results = cosimulate(paths[corner.temp], groups, corner.folder)
+            results = cosimulate(paths[corner.temp], case_lists(parameters, corner.folder), corner.folder)
+            problems = report(parameters, results)
         cosimulation = children_cpu() - characterisation
-
-        problems = drift_report(results) if arguments.drift else report(parameters, results)
     except (characterise.SimulationError, MeasurementError, BenchError, OSError, ValueError, RuntimeError) as error:
         sys.exit(f"model bench: {error}")
 

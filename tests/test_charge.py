@@ -158,9 +158,21 @@ def test_ring_takes_its_lock_points_at_their_band_and_trim(parameters):
     assert core.oscillator(0, 4, 0.9) == pytest.approx(500e6, rel=1e-12)
 
 
+def test_ring_takes_a_curve_at_each_band_and_trim_of_a_list(parameters):
+    curves = [{"band": 0, "trim": 6, "control": [0.84, 0.9, 0.96], "frequency": [505e6, 512e6, 520e6]},
+              {"band": 0, "trim": 5, "control": [0.84, 0.9, 0.96], "frequency": [495e6, 502e6, 510e6]}]
+    parameters.ring_lock = curves
+    core = Core(parameters)
+    for curve in curves:
+        for control, frequency in zip(curve["control"], curve["frequency"]):
+            assert core.oscillator(0, curve["trim"], control) == pytest.approx(frequency, rel=5e-6)
+    assert core.oscillator(0, 4, 0.9) == pytest.approx(500e6, rel=1e-12)
+
+
 def test_garbled_lock_points_fail(parameters):
     data = parameters.to_dict()
-    for lock in ({"band": 16, "trim": 0, "control": [0.8, 0.9], "frequency": [1e8, 2e8]},
+    twice = {"band": 0, "trim": 0, "control": [0.8, 0.9], "frequency": [1e8, 2e8]}
+    for lock in ([], [twice, twice], [twice, {"band": 0, "trim": 1}],{"band": 16, "trim": 0, "control": [0.8, 0.9], "frequency": [1e8, 2e8]},
                  {"band": 0, "trim": 0, "control": [0.9, 0.8], "frequency": [1e8, 2e8]},
                  {"band": 0, "trim": 0, "control": [0.8, 0.9], "frequency": [1e8]},
                  {"band": 0, "trim": 0, "control": [0.8, 0.9]}):

@@ -141,6 +141,17 @@ def test_drift_report_fails_a_case_that_lost_tracking(tmp_path, capsys):
     assert len(figures_of(capsys.readouterr().out, "spread_drift_abs_pct")) == 1
 
 
+def test_held_controls_keep_each_lock_point_and_the_preset_and_merge_close_ones():
+    controls = model_bench.held_controls([0.877, 0.696, 0.855])
+    assert controls == sorted(controls)
+    assert all(b - a >= model_bench.HELD_SPAN / 2 for a, b in zip(controls, controls[1:]))
+    for centre in (0.877, 0.696):
+        assert centre in controls
+        assert min(abs(control - (centre - model_bench.HELD_SPAN)) for control in controls) < 1e-9
+    # the preset lies 22 mV from the cold lock point, so one of them gives way
+    assert len(controls) == 7
+
+
 # PARAMETERS AT A TEMPERATURE END
 
 class FakeCorner:

@@ -151,23 +151,25 @@ def over_codes(codes, rows, count):
     return result
 
 
-def ring_lock_curve(p, grid):
-    """The ring at the lock point's band and trim: the points run with the core's loads, and the table's
-    points further out, on one monotone cubic."""
-    lock = p.ring_lock
-    if lock is None:
-        return None
+def ring_lock_curves(p, grid):
+    """The ring at each band and trim that ring_lock holds (one curve or a list): the points run there,
+    and the table's points further out, on one monotone cubic."""
+    if p.ring_lock is None:
+        return []
     ring = p.ring
-    band, trim = lock["band"], lock["trim"]
-    scale = ring["trim"][band][trim] / ring["trim"][band][ring["trim_reference"]]
-    low, high = lock["control"][0] - LOCK_KEEP_OUT, lock["control"][-1] + LOCK_KEEP_OUT
-    knots = [(control, value * scale) for control, value in zip(ring["control"], ring["frequency"][band])
-             if not low < control < high]
-    knots = sorted(knots + list(zip(lock["control"], lock["frequency"])))
-    x = [knot[0] for knot in knots]
-    y = [knot[1] for knot in knots]
-    values, slopes = hermite(x, y, pchip_slopes(x, y), grid)
-    return band, trim, values, slopes
+    curves = []
+    for lock in p.ring_lock if isinstance(p.ring_lock, list) else [p.ring_lock]:
+        band, trim = lock["band"], lock["trim"]
+        scale = ring["trim"][band][trim] / ring["trim"][band][ring["trim_reference"]]
+        low, high = lock["control"][0] - LOCK_KEEP_OUT, lock["control"][-1] + LOCK_KEEP_OUT
+        knots = [(control, value * scale) for control, value in zip(ring["control"], ring["frequency"][band])
+                 if not low < control < high]
+        knots = sorted(knots + list(zip(lock["control"], lock["frequency"])))
+        x = [knot[0] for knot in knots]
+        y = [knot[1] for knot in knots]
+        values, slopes = hermite(x, y, pchip_slopes(x, y), grid)
+        curves.append((band, trim, values, slopes))
+    return curves
 
 
 def dc_charge(source, sink, reset, phase):
@@ -284,9 +286,9 @@ class Core:
                 scale = ring["trim"][band][trim] / reference
                 values[band, trim] = base * scale
                 slopes[band, trim] = base_slope * scale
-        lock = ring_lock_curve(p, grid)
-        if lock is not None:
-            band, trim, values[band, trim], slopes[band, trim] = lock
+        for band, trim, curve, curve_slopes in ring_lock_curves(p, grid):
+            values[band, trim] = curve
+            slopes[band, trim] = curve_slopes
         self.ring_values = values
         self.ring_slopes = slopes
 

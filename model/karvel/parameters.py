@@ -91,7 +91,8 @@ class Parameters:
 
     # transient figures
     charge: dict = field(default=None)        # codes, voltage, phase, table[code][voltage][phase] for CHARGE_TABLES
-    ring_lock: dict = field(default=None)     # band, trim, control, frequency, run with the core's loads
+    ring_lock: dict = field(default=None)     # band, trim, control, frequency run at one band and trim, or a
+                                              # list of such curves
 
     runs: list = field(default_factory=list)  # the runs the figures come from
 
@@ -281,13 +282,22 @@ class Parameters:
                             fail(f"charge.{name}[{code}] must rise from the earliest feedback to the latest")
 
         if self.ring_lock is not None:
-            lock = table("ring_lock", ("band", "trim", "control", "frequency"))
-            if lock["band"] not in range(BANDS) or lock["trim"] not in range(TRIMS):
-                fail("ring_lock must name a band and a trim")
-            grid("ring_lock.control", lock["control"], 2)
-            row("ring_lock.frequency", lock["frequency"], len(lock["control"]))
-            if min(lock["frequency"]) <= 0:
-                fail("ring_lock.frequency must be positive")
+            curves = self.ring_lock if isinstance(self.ring_lock, list) else [self.ring_lock]
+            if not curves:
+                fail("ring_lock must hold at least one curve")
+            seen = set()
+            for lock in curves:
+                if not isinstance(lock, dict) or any(key not in lock for key in ("band", "trim", "control", "frequency")):
+                    fail("each curve of ring_lock must be an object with band, trim, control and frequency")
+                if lock["band"] not in range(BANDS) or lock["trim"] not in range(TRIMS):
+                    fail("ring_lock must name a band and a trim")
+                if (lock["band"], lock["trim"]) in seen:
+                    fail("ring_lock names a band and trim twice")
+                seen.add((lock["band"], lock["trim"]))
+                grid("ring_lock.control", lock["control"], 2)
+                row("ring_lock.frequency", lock["frequency"], len(lock["control"]))
+                if min(lock["frequency"]) <= 0:
+                    fail("ring_lock.frequency must be positive")
 
         if not isinstance(self.runs, list) or not all(isinstance(run, str) for run in self.runs):
             fail("runs must be a list of run descriptions")
