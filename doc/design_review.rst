@@ -100,8 +100,8 @@ A second reading of the plan, before any circuit was drawn, added five cases. Th
    * - S2
      - Spread set at calibration drifts, because Imod follows the constant-gm bias over temperature.
      - high
-     - Unit current of constant-gm, Vgs/R and slow C1-following shares.
-     - Row spread_drift, N = 8 and 16, both directions, 8.0% at worst (model).
+     - Constant-gm, Vgs/R and slow C1 shares, less a PMOS threshold-difference share.
+     - Row spread_drift, every N, both directions: 8.41% at worst (model).
    * - S3
      - A ramp that starts with a full 256-cycle half period and updates amplitude every period leaves net charge on C1, which the 9.5 nA integral pump cannot remove during the ramp.
      - high

@@ -243,9 +243,9 @@ Window P sets the pump code from the forced proportional pump's DC current, whic
 
 Bench `model` characterises the blocks at the corner, then runs the RTL sequencer against the model through cocotb and Icarus in two processes: cold start and spread at every N, targets at the top and bottom of a band's control range at N = 8 and 16, and relock after standbys of 10 µs and 1 s, the long one with the corner's leakage at 125 °C. The bandwidths and phase margin come from the linear analysis at the codes the sequencer chose.
 
-The modulation DAC and the calibration leg share one unit current, so calibration sets the spread through their ratio and window B's count. That current is the sum of the constant-gm current, a Vgs over R share that falls with temperature, and a share of about 12 µA/V that follows C1 about mid-supply. The ring's gain at the lock point falls as the die warms and also as the lock point rises, and the lock point moves with the ring's drift, down when hot at ss and up at ff. The unit current rises with both, so the spread set at calibration holds from -40 to 125 °C. The share that follows C1 reads a slow copy of it, joined to the buffer while the DAC is off and moved by a follower of a few nA with a time constant of 0.38, 0.60 and 0.32 ms at tt, ss and ff while the DAC runs (characterisation, CI of e529226), so the triangle does not move the current. The model takes the DAC's current over C1 and the copy's time constant from the characterisation.
+The modulation DAC and the calibration leg share one unit current, so calibration sets the spread through their ratio and window B's count. That current is the sum of the constant-gm current, a Vgs over R share that falls with temperature and a share that follows C1 about mid-supply, less a share set by the difference of a regular and an lvt PMOS threshold over R. The ring's gain at the lock point falls as the die warms and also as the lock point rises, and the lock point moves with the ring's drift, down when hot at ss and up at ff. At a fixed control the gain also falls by more at ff than at ss. The unit current rises with temperature and with the lock point, and the threshold share makes its rise smaller at ss and larger at ff, so the spread set at calibration holds from -40 to 125 °C. The share that follows C1 reads a slow copy of it, joined to the buffer while the DAC is off and moved by a follower of a few nA with a time constant of 0.38, 0.60 and 0.32 ms at tt, ss and ff while the DAC runs (characterisation, CI of e529226), so the triangle does not move the current. The model takes the DAC's current over C1 and the copy's time constant from the characterisation.
 
-Bench spread_drift (project row spread_drift) characterises the ring and the modulation pump at -40 and 125 °C beside the corner's own decks, starts cold at one end, holds band, trim, pump code and modulation code through OVERRIDE, relocks at the other end and measures the spread at ±0.5% over ten triangle periods, at N = 8 and 16 both ways. `make spread-drift` runs the same cases at every N outside CI.
+Bench spread_drift (project row spread_drift) characterises the ring and the modulation pump at -40 and 125 °C beside the corner's own decks, starts cold at one end, holds band, trim, pump code and modulation code through OVERRIDE, relocks at the other end and measures the spread at ±0.5% over ten triangle periods, at every N from 8 to 16 both ways. The ring's table at the other temperature takes the trim steps of the corner's, which is not close enough when the codes are held across temperature, so the bench then runs the ring at each held band and trim at both ends, about both lock points and the preset, and runs every case again on those curves; where a cold start then chooses another band or trim, that one is run too, up to three rounds.
 
 | figure (bench model and bench spread_drift, model, CI of e529226) | tt | ss | ff |
 |---|---|---|---|
@@ -281,7 +281,7 @@ CPU time of one-thread ngspice and Python, in minutes. The command benches count
 
 The loop and model benches share one characterisation a corner. The first of the two to reach it runs its decks, so its CPU falls in that bench's row (the loop's at tt and ff, the model's at ss in this run) and the other row reads the bench that ran it. Bench ring_alone_currents prints no CPU time, and the deck benches print only ngspice's analysis and elapsed times, so their cells read not printed. By ngspice's own count the pump_charge samples took 2.3 to 4.6 wall minutes each, 35.5 in all.
 
-Every bench starts ngspice through a machine-wide pool of one-thread slots, one a core (benches/slots.py), so the 8 benches that signoff runs at once keep to about 8 simulations between them, where the CI of 9c748cc ran 20 to 32. signoff starts the runs in the order of the locked rows that need them, which start the closed loop first, then jitter, model and ring. Inside the loop, jitter and ring benches and the characterisation, four one-thread workers run what does not depend on each other, and the decks save only the nodes they read. The drift cases at every N and the jitter bench's check kicks at ss and ff run outside CI as recorded make targets, and bench spread_drift runs the drift cases at N = 8 and 16 in CI. Bench pump_charge integrates with Gear at a largest step of 500 ps between pulses. No bench has been measured alone on an idle machine. The jitter, ring and divider benches, whose decks are unchanged since, took 3.2 to 4.2 times as much CPU in the CI of 9c748cc, which ran on another machine with up to four times the processes a core, so CPU figures from different runs compare only roughly (Design failures, CI).
+Every bench starts ngspice through a machine-wide pool of one-thread slots, one a core (benches/slots.py), so the 8 benches that signoff runs at once keep to about 8 simulations between them, where the CI of 9c748cc ran 20 to 32. signoff starts the runs in the order of the locked rows that need them, which start the closed loop first, then jitter, model and ring. Inside the loop, jitter and ring benches and the characterisation, four one-thread workers run what does not depend on each other, and the decks save only the nodes they read. The jitter bench's check kicks at ss and ff run outside CI as a recorded make target, and bench spread_drift runs the drift cases at every N in CI. Bench pump_charge integrates with Gear at a largest step of 500 ps between pulses. No bench has been measured alone on an idle machine. The jitter, ring and divider benches, whose decks are unchanged since, took 3.2 to 4.2 times as much CPU in the CI of 9c748cc, which ran on another machine with up to four times the processes a core, so CPU figures from different runs compare only roughly (Design failures, CI).
 
 ## Not signed off
 
@@ -310,7 +310,6 @@ CI runs `.ci/run`, which installs what it uses, builds the netlists and the ring
 | `make parameters` | runs the model bench at tt and writes `model/karvel/data/tt.json` (generated, used by the logic bench) |
 | `make logic` | the logic bench alone |
 | `make loop-full CORNER=tt` | bench loop_full of `benches/records.toml`, the whole core on transistors at N = 16 from a 2.2 ns start for 4.5 µs, against the model (recorded outside CI, time-out 150 minutes, and `CORNER=tt,ss,ff` runs all three at once) |
-| `make spread-drift CORNER=tt` | bench spread_drift of `benches/records.toml`, the cases of row spread_drift at every N in place of N = 8 and 16 (recorded outside CI) |
 | `make jitter-checks` | bench jitter_checks of `benches/records.toml`, the jitter bench's linearity and symmetry kicks at ss and ff (`CHECK_CORNER`), which CI runs at tt only (recorded outside CI) |
 | `make plots` | the figures in `doc/` from the last `make signoff` |
 

@@ -307,7 +307,7 @@ The amplitude is counted in 32nds of ±0.5% (16 for ±0.25%, 32 for ±0.5%). The
 
 On disable the amplitude steps down the same way, and modulation_enable falls at the end of the last period with a non-zero amplitude. The modulation pins switch on the falling reference edge.
 
-The modulation DAC and the calibration leg share one unit current, so the calibration sets the depth through their ratio and window B's count. The unit current follows the ring's gain at the lock point, which falls as the die warms and as the lock point rises, so the depth set at calibration holds over temperature without a new calibration. It reads C1 through a slow copy that follows C1 at once while modulation_enable is low and with a time constant of 0.38, 0.60 and 0.32 ms at tt, ss and ff while the triangle runs (characterisation, CI of e529226). After a large temperature change in tracking with the spread on, the depth therefore settles within a few milliseconds.
+The modulation DAC and the calibration leg share one unit current, so the calibration sets the depth through their ratio and window B's count. The unit current follows the ring's gain at the lock point, which falls as the die warms, by more at ff than at ss, and as the lock point rises, so the depth set at calibration holds over temperature without a new calibration. It reads C1 through a slow copy that follows C1 at once while modulation_enable is low and with a time constant of 0.38, 0.60 and 0.32 ms at tt, ss and ff while the triangle runs (characterisation, CI of e529226). After a large temperature change in tracking with the spread on, the depth therefore settles within a few milliseconds.
 
 | figure (model, CI of e529226) | tt | ss | ff |
 |---|---|---|---|

@@ -78,6 +78,11 @@ Each entry gives what failed, its cause and its fix, in the order met, and names
 - With the share that follows C1, the calibration leg's current rises by about 20% over window B's swing, so the two B counts sit higher than before and the centre correction of -1 count left up to 86 ps of phase error at the step to tracking at ss. At +0.5 count it is 44.8 ps at worst, under the plan's 50 ps (model bench on the same parameters). The modulation constant went from 8650 to 8365, which centres the spread of both depths.
 - The share that follows C1 also moves the spread where the search leaves the lock point off mid-control, since window B runs about the preset and the triangle at the lock point. At ss and -40 C the top band cannot centre N = 16 (1.01 V), and a calibration and run there reads 7% high (model). No row holds that crossing alone, and row spread_drift holds the cold start there.
 
+- Row spread_drift at every N, on the ring run at the held band and trim, was missed at ss with 10.82% (drift_n11 hot_to_cold), and read 8.03% at tt and 7.82% at ff (bench spread_drift of commit 3cb6d59 on the circuit of 9604326, single-bench runs, model). The bench's tables at the other temperature end had taken the corner's trim steps and read 9.70% at ss. Cause: splitting each N's two directions into a drift ratio and a calibration residual gives a drift of +4.7 to +10.2% at ss, +1.9 to +5.7% at tt and -5.4 to +0.7% at ff. At a fixed control the ring's gain falls by more at ff than at ss as the die warms, and the unit current's shares all rise by about the same factor at every corner, so no mix of them fits all three. Attempts, each scored first on a first-order estimate that rescales the bench's outcomes by the new unit current at each case's lock points (calibration leg decks outside the benches, schematic):
+  1. New mixes of the three shares: 8.4% at best over the three corners (estimate), against a floor of about 5.4% set by the calibration residuals. Not kept.
+  2. A unit current in proportion to v_to_i's own current at the held voltage: 8.5% at best (estimate). Not kept.
+  3. A share (Vsg of a regular PMOS - Vsg of an lvt PMOS) / R taken out of the sum, with the falling share raised from an eighth to three quarters of its loop and M1 from 43 to 36 units. The two thresholds move apart with temperature by more at ss than at ff, so the rise of the unit current falls at ss and grows at ff. Estimate 6.7%; bench spread_drift 5.97% at ss, 7.30% at tt and 8.41% at ff (single-bench runs on the circuit of this change). Kept. Searching sizes about it (falling share 5 to 8, R6 L 85 to 115, M214 3 to 12 units) found nothing better than 8.1% (estimate), because at ff the residuals of N = 8 and 15 pull the best drift ratio in opposite directions.
+
 ## Oscillator
 
 - The first ring ran at about 110 MHz, because pfet_01v8 (threshold near 0.9 V) could not pull up fast enough. The switching and starve PMOS are now pfet_01v8_lvt.
