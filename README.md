@@ -19,10 +19,11 @@ The [Karvel datasheet](doc/datasheet.md) gives the pins, the register map, the s
 
 The ring is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are xschem schematics with junction areas and estimated wire loads, simulated in ngspice with the kit's models. Each figure below says whether it comes from the extracted ring, the schematic or the model.
 
-The two rows tables and the faults table take their figures from the CI of e529226, the first run below. The other tables name their run. The runs are named as follows.
+The two rows tables and the faults table take their figures from the CI of 975497d, the first run below. The other tables name their run. The runs are named as follows.
 
 | run | what it is |
 |---|---|
+| CI of 975497d | `.ci/run` on a clean clone of commit 975497d in a fresh temporary folder, with an empty HOME, started 2026-12-23 16:43. The ring's configuration ended `SIGNOFF PASS ring: 5 passed; not applicable: lock, lef, rebuilt, goals` at 16:47, with its layout fault caught and no lock to compare beside the fresh folder. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals` at 18:01, with 45 of 46 spec items passed (4200 s) and its three faults caught (424 s). The script exited with status 0 after 77.9 minutes. The end times are the modification times of each configuration's folder. |
 | CI of e529226 | `.ci/run` on a clean clone of commit e529226 (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), with an empty HOME, started 2026-12-23 06:57. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 07:01, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 08:05, with 45 of 46 spec items passed (3732 s) and its three faults caught (298 s). The script exited with status 0 after 68.0 minutes. The end times are the modification times of each configuration's log. |
 | CI of 2d0cbf7 | `.ci/run` on a clean clone of commit 2d0cbf7 in a fresh temporary folder, with an empty HOME, started 2026-12-23 08:35. Since e529226 the flow tests write their gate-level dump from text and the characterisation takes the modulation deck's held voltages once, and the rest changes only records. The ring's configuration ended `SIGNOFF PASS ring: 5 passed; not applicable: lock, lef, rebuilt, goals` at 08:42, with no lock to compare beside the fresh folder, and Karvel's ended SIGNOFF OPEN with 45 of 46 spec items passed (2712 s) and its three faults caught (276 s). The script exited with status 0 after 50.4 minutes. Every row figure of its values.csv equals that of the CI of e529226, so the tables keep that run's name. |
 | CI of a63cd38 | `.ci/run` on a clean clone of commit a63cd38 (`signoff run signoff/ring.toml -j 2` beside `signoff run signoff/karvel.toml -j 8`), with an empty HOME, started 2026-12-22 07:04. The ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals` at 07:08, with its layout fault caught. Karvel's ended `SIGNOFF OPEN karvel (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` at 07:51, with 37 of 44 spec items passed (2549 s) and its three faults caught (283 s). The script started at 07:04:11 and exited with status 0 at 07:51:57, 47.8 minutes later. The machine also ran other work for part of that time (OpenROAD on two threads and short ngspice runs of benches in development). The commits after a63cd38 change only records. Every figure of the tables below equals that of the CI of 9c748cc except those of the settling run and the CPU and wall times. |
@@ -35,29 +36,29 @@ The two rows tables and the faults table take their figures from the CI of e5292
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| range_low (MHz, lowest band at 0.5 V) | at most 398 | 259.9 | 232.7 | 289.2 | extracted ring, CI of e529226 |
-| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1050 | 842.3 | 1358 | extracted ring, CI of e529226 |
-| band_overlap (%) | at least 1 | 13.8 | 5.99 | 24.9 | extracted ring, CI of e529226 |
-| cold_start (µs, worst of 13 cases) | at most 20 | 17.4 | 17.5 | 17.9 | model, CI of e529226 |
-| relock (µs, worst) | at most 8 | 4.10 | 4.28 | 4.00 | model, CI of e529226 |
-| relock_fast (stretch, µs) | at most 4 | 4.10, missed | 4.28, missed | 4.00 | model, CI of e529226 |
-| spread_accuracy (%, worst) | at most 10 | 5.38 | 4.48 | 3.48 | model, CI of e529226 |
-| spread_drift (project row, %, worst with the codes of the other temperature end, N = 8 and 16) | at most 10 | 5.21 | 8.01 | 7.67 | model, CI of e529226 |
-| spectral_peak (dB) | at least 15 | 15.6 | 15.5 | 15.9 | model, CI of e529226 |
-| spectral_peak_stretch (stretch, dB) | at least 17 | 15.6, missed | 15.5, missed | 15.9, missed | model, CI of e529226 |
-| tracking_bandwidth (kHz) | 6 to 10 | 7.45 to 8.44 | 7.62 to 8.48 | 8.82 to 9.75 | model, CI of e529226 |
-| acquisition_bandwidth (kHz) | 350 to 650 | 414 to 470 | 393 to 439 | 457 to 528 | model, CI of e529226 |
-| phase_margin (degrees, least) | at least 45 | 63.4 | 61.8 | 56.0 | model, CI of e529226 |
-| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | 1.68 | 1.51 | 1.96 | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI of e529226 |
-| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | 29.8 | 51.5 | 2.84 | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI of e529226 |
-| phase_step_agreement (%, N = 8) | at most 20 | 2.5 | 2.5 | 3.1 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of e529226 |
-| frequency_step_agreement (%, N = 8) | at most 20 | 5.4 | 4.5 | 10.1 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of e529226 |
-| duty_cycle_low, duty_cycle_high (%, 800 MHz into 100 fF, lowest and highest of 30 mismatch samples) | 47 to 53 | | 49.30, 51.29 | | extracted ring with schematic v_to_i, bias and clock buffer, CI of e529226 |
-| power (mW, 800 MHz, spread on, with the logic) | at most 6 | 4.267 | | | whole core on transistors with the extracted ring, and the routed logic's power in tracking from the flow, CI of e529226 |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI of e529226 |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI of e529226 |
-| logic_setup_slack, logic_hold_slack (ns, routed logic at the flow's slow and fast corners with a 5% derate) | at least 0 | 0.444, 0.137 | | | stock OpenROAD flow, CI of e529226 |
-| logic_route (detailed-route violations) | 0 | 0 | | | stock OpenROAD flow, CI of e529226 |
+| range_low (MHz, lowest band at 0.5 V) | at most 398 | 259.9 | 232.7 | 289.2 | extracted ring, CI of 975497d |
+| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1050 | 842.3 | 1358 | extracted ring, CI of 975497d |
+| band_overlap (%) | at least 1 | 13.8 | 5.99 | 24.9 | extracted ring, CI of 975497d |
+| cold_start (µs, worst of 13 cases) | at most 20 | 17.4 | 17.5 | 17.9 | model, CI of 975497d |
+| relock (µs, worst) | at most 8 | 4.08 | 4.30 | 4.00 | model, CI of 975497d |
+| relock_fast (stretch, µs) | at most 4 | 4.08, missed | 4.30, missed | 4.00 | model, CI of 975497d |
+| spread_accuracy (%, worst) | at most 10 | 4.39 | 4.31 | 5.67 | model, CI of 975497d |
+| spread_drift (project row, %, worst with the codes of the other temperature end, every N) | at most 10 | 7.30 | 5.97 | 8.41 | model, CI of 975497d |
+| spectral_peak (dB) | at least 15 | 15.6 | 15.5 | 15.7 | model, CI of 975497d |
+| spectral_peak_stretch (stretch, dB) | at least 17 | 15.6, missed | 15.5, missed | 15.7, missed | model, CI of 975497d |
+| tracking_bandwidth (kHz) | 6 to 10 | 7.45 to 8.44 | 7.62 to 8.48 | 8.82 to 9.75 | model, CI of 975497d |
+| acquisition_bandwidth (kHz) | 350 to 650 | 414 to 470 | 393 to 439 | 457 to 528 | model, CI of 975497d |
+| phase_margin (degrees, least) | at least 45 | 63.4 | 61.8 | 56.0 | model, CI of 975497d |
+| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | 1.68 | 1.51 | 1.96 | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI of 975497d |
+| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | 29.7 | 50.9 | 2.44 | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI of 975497d |
+| phase_step_agreement (%, N = 8) | at most 20 | 2.5 | 2.5 | 3.3 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of 975497d |
+| frequency_step_agreement (%, N = 8) | at most 20 | 5.4 | 4.5 | 8.0 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of 975497d |
+| duty_cycle_low, duty_cycle_high (%, 800 MHz into 100 fF, lowest and highest of 30 mismatch samples) | 47 to 53 | | 49.30, 51.29 | | extracted ring with schematic v_to_i, bias and clock buffer, CI of 975497d |
+| power (mW, 800 MHz, spread on, with the logic) | at most 6 | 4.283 | | | whole core on transistors with the extracted ring, and the routed logic's power in tracking from the flow, CI of 975497d |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI of 975497d |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI of 975497d |
+| logic_setup_slack, logic_hold_slack (ns, routed logic at the flow's slow and fast corners with a 5% derate) | at least 0 | 0.444, 0.137 | | | stock OpenROAD flow, CI of 975497d |
+| logic_route (detailed-route violations) | 0 | 0 | | | stock OpenROAD flow, CI of 975497d |
 
 
 ### Project rows
@@ -66,27 +67,27 @@ These rows are the project's own, in `signoff/karvel.toml`. They hold the budget
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | 1.57, missed | 1.30 | 1.82, missed | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI of e529226 |
-| band_hold (%, smallest margin) | at least 0.5 | 7.17 | 4.35 | 6.44 | extracted ring, CI of e529226 |
-| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.000 | schematic, CI of e529226 |
-| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 9.98 | | | schematic, CI of e529226 |
-| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.0879 | 0.0878 | 0.0880 | schematic, CI of e529226 |
-| modulation_charge (aC a cycle over a triangle period) | at most 20 | 10.8 | 7.45 | 13.0 | schematic, CI of e529226 |
-| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39, 1.37, 1.39 | 2.31, 1.25, 2.31 | 1.09, 1.73, 1.09 | schematic, CI of e529226 |
-| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.29, 1.64 | 1.70, 0.952 | 1.89, 2.55 | schematic, CI of e529226 |
-| buffer_gm (mS) | at least 0.5 | 0.706 | 0.684 | 0.745 | schematic, CI of e529226 |
-| buffer_gm_hot_low (mS, ff at 125 °C and 1.71 V) | at least 0.5 | | | 0.675 | schematic, CI of e529226 |
-| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373.3, 373.1 | 500.5, 500.1 | 293.2, 293.1 | schematic, CI of e529226 |
-| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of e529226 |
-| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | 0 | 0 | 0 | schematic divider driven by copies of the extracted ring's outputs, CI of e529226 |
-| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic divider driven by copies of the extracted ring's outputs, CI of e529226 |
-| lock_count (count error over ten transistor cycles, N = 16) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI of e529226 |
-| correction_sign (N = 16) | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI of e529226 |
-| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | 25.8 | 30.6 | 7.6 | extracted ring and schematic blocks, CI of e529226 |
+| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | 1.57, missed | 1.30 | 1.82, missed | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI of 975497d |
+| band_hold (%, smallest margin) | at least 0.5 | 7.17 | 4.35 | 6.44 | extracted ring, CI of 975497d |
+| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.000 | schematic, CI of 975497d |
+| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 9.98 | | | schematic, CI of 975497d |
+| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.0879 | 0.0878 | 0.0880 | schematic, CI of 975497d |
+| modulation_charge (aC a cycle over a triangle period) | at most 20 | 10.8 | 7.67 | 12.3 | schematic, CI of 975497d |
+| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39, 1.37, 1.39 | 2.31, 1.25, 2.31 | 1.09, 1.73, 1.09 | schematic, CI of 975497d |
+| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.29, 1.64 | 1.70, 0.952 | 1.89, 2.55 | schematic, CI of 975497d |
+| buffer_gm (mS) | at least 0.5 | 0.706 | 0.684 | 0.745 | schematic, CI of 975497d |
+| buffer_gm_hot_low (mS, ff at 125 °C and 1.71 V) | at least 0.5 | | | 0.675 | schematic, CI of 975497d |
+| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373.3, 373.1 | 500.5, 500.1 | 293.2, 293.1 | schematic, CI of 975497d |
+| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of 975497d |
+| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | 0 | 0 | 0 | schematic divider driven by copies of the extracted ring's outputs, CI of 975497d |
+| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic divider driven by copies of the extracted ring's outputs, CI of 975497d |
+| lock_count (count error over ten transistor cycles, N = 16) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI of 975497d |
+| correction_sign (N = 16) | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI of 975497d |
+| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | 25.8 | 30.6 | 7.6 | extracted ring and schematic blocks, CI of 975497d |
 
 The four planted faults are [[fault]] entries, each of which must make its row fail:
 
-| fault | configuration | row | caught in the CI of e529226 |
+| fault | configuration | row | caught in the CI of 975497d |
 |---|---|---|---|
 | a plain switch where the loop filter's T-switch belongs | signoff/karvel.toml | c1_leakage | caught, 0.778 to 32.2 nA |
 | a tracking reference diode of half its size in the proportional pump | signoff/karvel.toml | tracking_bandwidth | caught, 13.4 to 16.8 kHz |
@@ -243,17 +244,17 @@ Window P sets the pump code from the forced proportional pump's DC current, whic
 
 Bench `model` characterises the blocks at the corner, then runs the RTL sequencer against the model through cocotb and Icarus in two processes: cold start and spread at every N, targets at the top and bottom of a band's control range at N = 8 and 16, and relock after standbys of 10 µs and 1 s, the long one with the corner's leakage at 125 °C. The bandwidths and phase margin come from the linear analysis at the codes the sequencer chose.
 
-The modulation DAC and the calibration leg share one unit current, so calibration sets the spread through their ratio and window B's count. That current is the sum of the constant-gm current, a Vgs over R share that falls with temperature and a share that follows C1 about mid-supply, less a share set by the difference of a regular and an lvt PMOS threshold over R. The ring's gain at the lock point falls as the die warms and also as the lock point rises, and the lock point moves with the ring's drift, down when hot at ss and up at ff. At a fixed control the gain also falls by more at ff than at ss. The unit current rises with temperature and with the lock point, and the threshold share makes its rise smaller at ss and larger at ff, so the spread set at calibration holds from -40 to 125 °C. The share that follows C1 reads a slow copy of it, joined to the buffer while the DAC is off and moved by a follower of a few nA with a time constant of 0.38, 0.60 and 0.32 ms at tt, ss and ff while the DAC runs (characterisation, CI of e529226), so the triangle does not move the current. The model takes the DAC's current over C1 and the copy's time constant from the characterisation.
+The modulation DAC and the calibration leg share one unit current, so calibration sets the spread through their ratio and window B's count. That current is the sum of the constant-gm current, a Vgs over R share that falls with temperature and a share that follows C1 about mid-supply, less a share set by the difference of a regular and an lvt PMOS threshold over R. The ring's gain at the lock point falls as the die warms and also as the lock point rises, and the lock point moves with the ring's drift, down when hot at ss and up at ff. At a fixed control the gain also falls by more at ff than at ss. The unit current rises with temperature and with the lock point, and the threshold share makes its rise smaller at ss and larger at ff, so the spread set at calibration holds from -40 to 125 °C. The share that follows C1 reads a slow copy of it, joined to the buffer while the DAC is off and moved by a follower of a few nA with a time constant of 0.39, 0.59 and 0.34 ms at tt, ss and ff while the DAC runs (characterisation, CI of 975497d), so the triangle does not move the current. The model takes the DAC's current over C1 and the copy's time constant from the characterisation.
 
 Bench spread_drift (project row spread_drift) characterises the ring and the modulation pump at -40 and 125 °C beside the corner's own decks, starts cold at one end, holds band, trim, pump code and modulation code through OVERRIDE, relocks at the other end and measures the spread at ±0.5% over ten triangle periods, at every N from 8 to 16 both ways. The ring's table at the other temperature takes the trim steps of the corner's, which is not close enough when the codes are held across temperature, so the bench then runs the ring at each held band and trim at both ends, about both lock points and the preset, and runs every case again on those curves; where a cold start then chooses another band or trim, that one is run too, up to three rounds.
 
-| figure (bench model and bench spread_drift, model, CI of e529226) | tt | ss | ff |
+| figure (bench model and bench spread_drift, model, CI of 975497d) | tt | ss | ff |
 |---|---|---|---|
 | cold start, fastest to slowest of 13 cases (µs) | 11.2 to 17.4 | 11.3 to 17.5 | 11.2 to 17.9 |
-| relock after standbys of 10 µs and 1 s (µs) | 3.98 to 4.10 | 4.04 to 4.28 | 3.96 to 4.00 |
-| spread error over 13 cases (%) | 0.316 to 5.38 | 1.41 to 4.48 | 0.439 to 3.48 |
-| pump codes, modulation codes at ±0.5% chosen | 7, 83 to 90 | 7 and 8, 125 to 135 | 6 and 7, 56 to 61 |
-| spread error with the codes of the other temperature end (%, -40 to 125 °C at N = 8 and 16, then back) | +1.49, +2.79, -3.19, -5.21 | +7.83, +5.37, -8.01, -1.96 | -5.50, -7.67, +1.05, +5.61 |
+| relock after standbys of 10 µs and 1 s (µs) | 3.98 to 4.08 | 4.06 to 4.30 | 3.94 to 4.00 |
+| spread error over 13 cases (%) | 0.970 to 4.39 | 0.745 to 4.31 | 0.192 to 5.67 |
+| pump codes, modulation codes at ±0.5% chosen | 7, 84 to 91 | 7 and 8, 120 to 133 | 6 and 7, 58 to 65 |
+| spread error with the codes of the other temperature end (%, every N, -40 to 125 °C, then 125 to -40 °C) | -2.75 to +0.81, -7.30 to +2.15 | -0.75 to +3.72, -5.97 to +2.08 | -3.84 to +1.96, -6.99 to +8.41 |
 
 ![Spread spectrum, model at tt](doc/spectrum_tt.png)
 
@@ -275,7 +276,7 @@ CPU time of one-thread ngspice and Python, in minutes. The command benches count
 | logic | | 0.50 | | | CI of a63cd38, no corner |
 | pump_charge, 10 mismatch samples | 20 | not printed | | | CI of a63cd38 |
 | pump, pfd, filter_buffer, modulation_charge, c1_leakage | | not printed | not printed | not printed | CI of a63cd38 |
-| spread_drift (characterisation at the corner and at -40 and 125 °C, cosimulation) | | 12.9 (12.6, 0.28) | 8.38 (8.02, 0.32) | 10.0 (9.64, 0.33) | CI of e529226 |
+| spread_drift (characterisation at the corner and at -40 and 125 °C; the ring at the held codes and the cosimulation) | | 27.8 (16.5, 11.3) | 23.0 (10.6, 12.3) | 25.1 (15.6, 9.45) | CI of 975497d |
 | outbuf, 30 mismatch samples at ss | | | 0.71 to 0.97 a sample, 26.0 in all | | CI of e529226 |
 | power (characterisation, flow, power decks) | | 63.0 (7.75, 41.3, 10.2) | | | CI of e529226 |
 

@@ -255,7 +255,7 @@ The windows scale with N so that each holds about the same number of oscillator 
 
 Cold start, from the enable pin to the lock pin (row cold_start, limit 20 µs):
 
-| figure (bench model, model, CI of e529226) | tt | ss | ff |
+| figure (bench model, model, CI of 975497d) | tt | ss | ff |
 |---|---|---|---|
 | cold start, fastest to slowest of 13 cases (µs) | 11.2 to 17.4 | 11.3 to 17.5 | 11.2 to 17.9 |
 | pump codes chosen | 7 | 7 and 8 | 6 and 7 |
@@ -281,9 +281,9 @@ Setting CONTROL.standby with enable set takes the sequencer to standby (14) on t
 
 C1 is always preset again, because it can leak to a rail during a long standby at 125 °C. A relock trim over 63 cycles gives way to a cold start. A write of RATIO during standby discards the codes, so leaving standby then runs a cold start, as does every start after enable was cleared.
 
-| figure (bench model, model, CI of e529226) | tt | ss | ff |
+| figure (bench model, model, CI of 975497d) | tt | ss | ff |
 |---|---|---|---|
-| relock after standbys of 10 µs and 1 s, enable pin to lock pin (µs) | 3.98 to 4.10 | 4.04 to 4.28 | 3.96 to 4.00 |
+| relock after standbys of 10 µs and 1 s, enable pin to lock pin (µs) | 3.98 to 4.08 | 4.06 to 4.30 | 3.94 to 4.00 |
 
 The 1 s standby runs with the corner's leakage at 125 °C. Row relock (limit 8 µs) is met and the stretch row relock_fast (4 µs) is missed at tt and ss.
 
@@ -307,12 +307,12 @@ The amplitude is counted in 32nds of ±0.5% (16 for ±0.25%, 32 for ±0.5%). The
 
 On disable the amplitude steps down the same way, and modulation_enable falls at the end of the last period with a non-zero amplitude. The modulation pins switch on the falling reference edge.
 
-The modulation DAC and the calibration leg share one unit current, so the calibration sets the depth through their ratio and window B's count. The unit current follows the ring's gain at the lock point, which falls as the die warms, by more at ff than at ss, and as the lock point rises, so the depth set at calibration holds over temperature without a new calibration. It reads C1 through a slow copy that follows C1 at once while modulation_enable is low and with a time constant of 0.38, 0.60 and 0.32 ms at tt, ss and ff while the triangle runs (characterisation, CI of e529226). After a large temperature change in tracking with the spread on, the depth therefore settles within a few milliseconds.
+The modulation DAC and the calibration leg share one unit current, so the calibration sets the depth through their ratio and window B's count. The unit current follows the ring's gain at the lock point, which falls as the die warms, by more at ff than at ss, and as the lock point rises, so the depth set at calibration holds over temperature without a new calibration. It reads C1 through a slow copy that follows C1 at once while modulation_enable is low and with a time constant of 0.39, 0.59 and 0.34 ms at tt, ss and ff while the triangle runs (characterisation, CI of 975497d). After a large temperature change in tracking with the spread on, the depth therefore settles within a few milliseconds.
 
-| figure (model, CI of e529226) | tt | ss | ff |
+| figure (model, CI of 975497d) | tt | ss | ff |
 |---|---|---|---|
-| spread error after calibration, 13 cases at the corner (%, row spread_accuracy) | 0.316 to 5.38 | 1.41 to 4.48 | 0.439 to 3.48 |
-| spread error at ±0.5% with the codes of a cold start at one end of -40 to 125 °C, run at the other, N = 8 and 16, both ways (%, row spread_drift) | -5.21 to +2.79 | -8.01 to +7.83 | -7.67 to +5.61 |
+| spread error after calibration, 13 cases at the corner (%, row spread_accuracy) | 0.970 to 4.39 | 0.745 to 4.31 | 0.192 to 5.67 |
+| spread error at ±0.5% with the codes of a cold start at one end of -40 to 125 °C, run at the other, every N, both ways (%, row spread_drift) | -7.30 to +2.15 | -5.97 to +3.72 | -6.99 to +8.41 |
 
 ### Ratio change
 
@@ -324,37 +324,37 @@ A failed calibration sets STATUS.failed and failure_cause and closes the loop in
 
 ## Figures
 
-The ring is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are xschem schematics with junction areas and estimated wire loads, simulated in ngspice with the kit's models. The two rows tables below come from the CI of e529226 (`.ci/run` on a clean clone of commit e529226), which ended SIGNOFF PASS on the drawn ring's configuration and SIGNOFF OPEN on Karvel's, and the other tables name their run.
+The ring is drawn in Magic and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are xschem schematics with junction areas and estimated wire loads, simulated in ngspice with the kit's models. The two rows tables below come from the CI of 975497d (`.ci/run` on a clean clone of commit 975497d), which ended SIGNOFF PASS on the drawn ring's configuration and SIGNOFF OPEN on Karvel's, and the other tables name their run.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| range_low (MHz, lowest band at 0.5 V) | at most 398 | 259.9 | 232.7 | 289.2 | extracted ring, CI of e529226 |
-| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1050 | 842.3 | 1358 | extracted ring, CI of e529226 |
-| band_overlap (%) | at least 1 | 13.8 | 5.99 | 24.9 | extracted ring, CI of e529226 |
-| cold_start (µs, worst of 13 cases) | at most 20 | 17.4 | 17.5 | 17.9 | model, CI of e529226 |
-| relock (µs, worst) | at most 8 | 4.10 | 4.28 | 4.00 | model, CI of e529226 |
-| relock_fast (stretch, µs) | at most 4 | 4.10, missed | 4.28, missed | 4.00 | model, CI of e529226 |
-| spread_accuracy (%, worst) | at most 10 | 5.38 | 4.48 | 3.48 | model, CI of e529226 |
-| spread_drift (project row, %, worst with the codes of the other temperature end, N = 8 and 16) | at most 10 | 5.21 | 8.01 | 7.67 | model, CI of e529226 |
-| spectral_peak (dB) | at least 15 | 15.6 | 15.5 | 15.9 | model, CI of e529226 |
-| spectral_peak_stretch (stretch, dB) | at least 17 | 15.6, missed | 15.5, missed | 15.9, missed | model, CI of e529226 |
-| tracking_bandwidth (kHz) | 6 to 10 | 7.45 to 8.44 | 7.62 to 8.48 | 8.82 to 9.75 | model, CI of e529226 |
-| acquisition_bandwidth (kHz) | 350 to 650 | 414 to 470 | 393 to 439 | 457 to 528 | model, CI of e529226 |
-| phase_margin (degrees, least) | at least 45 | 63.4 | 61.8 | 56.0 | model, CI of e529226 |
-| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | 1.68 | 1.51 | 1.96 | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI of e529226 |
-| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | 29.8 | 51.5 | 2.84 | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI of e529226 |
-| phase_step_agreement (%, N = 8) | at most 20 | 2.5 | 2.5 | 3.1 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of e529226 |
-| frequency_step_agreement (%, N = 8) | at most 20 | 5.4 | 4.5 | 10.1 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of e529226 |
-| duty_cycle_low, duty_cycle_high (%, 800 MHz into 100 fF, lowest and highest of 30 mismatch samples) | 47 to 53 | | 49.30, 51.29 | | extracted ring with schematic v_to_i, bias and clock buffer, CI of e529226 |
-| power (mW, 800 MHz, spread on, with the logic) | at most 6 | 4.267 | | | whole core on transistors with the extracted ring, and the routed logic's power in tracking from the flow, CI of e529226 |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI of e529226 |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI of e529226 |
-| logic_setup_slack, logic_hold_slack (ns, routed logic at the flow's slow and fast corners with a 5% derate) | at least 0 | 0.444, 0.137 | | | stock OpenROAD flow, CI of e529226 |
-| logic_route (detailed-route violations) | 0 | 0 | | | stock OpenROAD flow, CI of e529226 |
+| range_low (MHz, lowest band at 0.5 V) | at most 398 | 259.9 | 232.7 | 289.2 | extracted ring, CI of 975497d |
+| range_high (MHz, highest band at vdd - 0.5 V) | at least 804 | 1050 | 842.3 | 1358 | extracted ring, CI of 975497d |
+| band_overlap (%) | at least 1 | 13.8 | 5.99 | 24.9 | extracted ring, CI of 975497d |
+| cold_start (µs, worst of 13 cases) | at most 20 | 17.4 | 17.5 | 17.9 | model, CI of 975497d |
+| relock (µs, worst) | at most 8 | 4.08 | 4.30 | 4.00 | model, CI of 975497d |
+| relock_fast (stretch, µs) | at most 4 | 4.08, missed | 4.30, missed | 4.00 | model, CI of 975497d |
+| spread_accuracy (%, worst) | at most 10 | 4.39 | 4.31 | 5.67 | model, CI of 975497d |
+| spread_drift (project row, %, worst with the codes of the other temperature end, every N) | at most 10 | 7.30 | 5.97 | 8.41 | model, CI of 975497d |
+| spectral_peak (dB) | at least 15 | 15.6 | 15.5 | 15.7 | model, CI of 975497d |
+| spectral_peak_stretch (stretch, dB) | at least 17 | 15.6, missed | 15.5, missed | 15.7, missed | model, CI of 975497d |
+| tracking_bandwidth (kHz) | 6 to 10 | 7.45 to 8.44 | 7.62 to 8.48 | 8.82 to 9.75 | model, CI of 975497d |
+| acquisition_bandwidth (kHz) | 350 to 650 | 414 to 470 | 393 to 439 | 457 to 528 | model, CI of 975497d |
+| phase_margin (degrees, least) | at least 45 | 63.4 | 61.8 | 56.0 | model, CI of 975497d |
+| period_jitter (ps rms, worst of 400 and 800 MHz, N = 8 and 16) | at most 5 | 1.68 | 1.51 | 1.96 | estimate from the extracted ring's kicks and .noise, shaped by the corner's calibrated tracking loop, CI of 975497d |
+| lock_typical, lock (ps over the last 20 cycles, settling run at N = 16) | at most 100 | 29.7 | 50.9 | 2.44 | schematic blocks with v_to_i, ring and divider behavioural (the ring's table from the extracted ring), CI of 975497d |
+| phase_step_agreement (%, N = 8) | at most 20 | 2.5 | 2.5 | 3.3 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of 975497d |
+| frequency_step_agreement (%, N = 8) | at most 20 | 5.4 | 4.5 | 8.0 | whole core on transistors with the extracted ring, against the model from block benches alone, CI of 975497d |
+| duty_cycle_low, duty_cycle_high (%, 800 MHz into 100 fF, lowest and highest of 30 mismatch samples) | 47 to 53 | | 49.30, 51.29 | | extracted ring with schematic v_to_i, bias and clock buffer, CI of 975497d |
+| power (mW, 800 MHz, spread on, with the logic) | at most 6 | 4.283 | | | whole core on transistors with the extracted ring, and the routed logic's power in tracking from the flow, CI of 975497d |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model, CI of 975497d |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus, CI of 975497d |
+| logic_setup_slack, logic_hold_slack (ns, routed logic at the flow's slow and fast corners with a 5% derate) | at least 0 | 0.444, 0.137 | | | stock OpenROAD flow, CI of 975497d |
+| logic_route (detailed-route violations) | 0 | 0 | | | stock OpenROAD flow, CI of 975497d |
 
-Rows logic_bench and logic_reset run at tt only, because RTL simulation has no process corner, and the flow rows time the flow's own slow and fast corners with a 5% derate in one run. The duty-cycle rows are set at ss, with 30 mismatch samples, and power at tt. Of the power, the analog blocks take 3.698 mW (the ring 1.407, v_to_i 0.831, the clock buffer 0.698, the divider 0.306, the filter buffer 0.200 and the modulation pump 0.169) and the logic 0.569 mW.
+Rows logic_bench and logic_reset run at tt only, because RTL simulation has no process corner, and the flow rows time the flow's own slow and fast corners with a 5% derate in one run. The duty-cycle rows are set at ss, with 30 mismatch samples, and power at tt. Of the power, the analog blocks take 3.715 mW (the ring 1.407, v_to_i 0.831, the clock buffer 0.698, the divider 0.306, the filter buffer 0.200 and the modulation pump 0.186) and the logic 0.568 mW.
 
 Bench jitter gives these further figures beside row period_jitter (estimate from the extracted ring with schematic v_to_i, bias and clock buffer, CI of a63cd38). A noiseless transient gives no random jitter, so none is quoted from one.
 
@@ -372,23 +372,23 @@ These rows hold the budgets that the specification's rows rest on.
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | 1.57, missed | 1.30 | 1.82, missed | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI of e529226 |
-| band_hold (%, smallest margin) | at least 0.5 | 7.17 | 4.35 | 6.44 | extracted ring, CI of e529226 |
-| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.000 | schematic, CI of e529226 |
-| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 9.98 | | | schematic, CI of e529226 |
-| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.0879 | 0.0878 | 0.0880 | schematic, CI of e529226 |
-| modulation_charge (aC a cycle over a triangle period) | at most 20 | 10.8 | 7.45 | 13.0 | schematic, CI of e529226 |
-| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39, 1.37, 1.39 | 2.31, 1.25, 2.31 | 1.09, 1.73, 1.09 | schematic, CI of e529226 |
-| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.29, 1.64 | 1.70, 0.952 | 1.89, 2.55 | schematic, CI of e529226 |
-| buffer_gm (mS) | at least 0.5 | 0.706 | 0.684 | 0.745 | schematic, CI of e529226 |
-| buffer_gm_hot_low (mS, ff at 125 °C and 1.71 V) | at least 0.5 | | | 0.675 | schematic, CI of e529226 |
-| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373.3, 373.1 | 500.5, 500.1 | 293.2, 293.1 | schematic, CI of e529226 |
-| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of e529226 |
-| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | 0 | 0 | 0 | schematic divider driven by copies of the extracted ring's outputs, CI of e529226 |
-| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic divider driven by copies of the extracted ring's outputs, CI of e529226 |
-| lock_count (count error over ten transistor cycles, N = 16) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI of e529226 |
-| correction_sign (N = 16) | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI of e529226 |
-| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | 25.8 | 30.6 | 7.6 | extracted ring and schematic blocks, CI of e529226 |
+| control_noise (ps rms, period jitter of the control path at 400 MHz, N = 8) | at most 1.4 | 1.57, missed | 1.30 | 1.82, missed | estimate from .noise through the extracted ring's starve gains, shaped by the corner's calibrated tracking loop, CI of 975497d |
+| band_hold (%, smallest margin) | at least 0.5 | 7.17 | 4.35 | 6.44 | extracted ring, CI of 975497d |
+| ring_alone_currents (%, starve current table of bench ring_alone against bias and v_to_i) | at most 0.5 | 0.000 | 0.000 | 0.000 | schematic, CI of 975497d |
+| pump_charge_mismatch (aC a cycle, worst of 10 mismatch samples at 0.5 V, vdd/2 and vdd - 0.5 V) | at most 20 | 9.98 | | | schematic, CI of 975497d |
+| c1_leakage (nA into C1 at 125 °C) | at most 0.3 | 0.0879 | 0.0878 | 0.0880 | schematic, CI of 975497d |
+| modulation_charge (aC a cycle over a triangle period) | at most 20 | 10.8 | 7.67 | 12.3 | schematic, CI of 975497d |
+| pump_match_acquisition, pump_match_tracking, pump_match_forced (%) | at most 3 | 1.39, 1.37, 1.39 | 2.31, 1.25, 2.31 | 1.09, 1.73, 1.09 | schematic, CI of 975497d |
+| integral_match_acquisition, integral_match_tracking (%) | at most 3 | 1.29, 1.64 | 1.70, 0.952 | 1.89, 2.55 | schematic, CI of 975497d |
+| buffer_gm (mS) | at least 0.5 | 0.706 | 0.684 | 0.745 | schematic, CI of 975497d |
+| buffer_gm_hot_low (mS, ff at 125 °C and 1.71 V) | at least 0.5 | | | 0.675 | schematic, CI of 975497d |
+| pfd_pulse_long, pfd_pulse_short (ps, pulse with both pumps on) | 250 to 550 | 373.3, 373.1 | 500.5, 500.1 | 293.2, 293.1 | schematic, CI of 975497d |
+| pfd_dead_zone (charge at ±20 ps against the linear value) | at least 0.8 | 1.19 | 1.15 | 1.22 | schematic, CI of 975497d |
+| divider_top (ratios N = 8 to 16 not exact at 1.1 times the ring's highest frequency at the corner) | 0 | 0 | 0 | 0 | schematic divider driven by copies of the extracted ring's outputs, CI of 975497d |
+| divider_ratios, divider_prescaler (errors, N = 8 to 16 and the prescaler at 1.1 times the ring's highest frequency) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic divider driven by copies of the extracted ring's outputs, CI of 975497d |
+| lock_count (count error over ten transistor cycles, N = 16) | 0 | 0 | 0 | 0 | extracted ring and schematic blocks, CI of 975497d |
+| correction_sign (N = 16) | at least 1 | 1 | 1 | 1 | extracted ring and schematic blocks, CI of 975497d |
+| tracking_step (ps beyond the range before the step, N = 16) | at most 50 | 25.8 | 30.6 | 7.6 | extracted ring and schematic blocks, CI of 975497d |
 
 ## Limitations
 

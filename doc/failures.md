@@ -81,7 +81,7 @@ Each entry gives what failed, its cause and its fix, in the order met, and names
 - Row spread_drift at every N, on the ring run at the held band and trim, was missed at ss with 10.82% (drift_n11 hot_to_cold), and read 8.03% at tt and 7.82% at ff (bench spread_drift of commit 3cb6d59 on the circuit of 9604326, single-bench runs, model). The bench's tables at the other temperature end had taken the corner's trim steps and read 9.70% at ss. Cause: splitting each N's two directions into a drift ratio and a calibration residual gives a drift of +4.7 to +10.2% at ss, +1.9 to +5.7% at tt and -5.4 to +0.7% at ff. At a fixed control the ring's gain falls by more at ff than at ss as the die warms, and the unit current's shares all rise by about the same factor at every corner, so no mix of them fits all three. Attempts, each scored first on a first-order estimate that rescales the bench's outcomes by the new unit current at each case's lock points (calibration leg decks outside the benches, schematic):
   1. New mixes of the three shares: 8.4% at best over the three corners (estimate), against a floor of about 5.4% set by the calibration residuals. Not kept.
   2. A unit current in proportion to v_to_i's own current at the held voltage: 8.5% at best (estimate). Not kept.
-  3. A share (Vsg of a regular PMOS - Vsg of an lvt PMOS) / R taken out of the sum, with the falling share raised from an eighth to three quarters of its loop and M1 from 43 to 36 units. The two thresholds move apart with temperature by more at ss than at ff, so the rise of the unit current falls at ss and grows at ff. Estimate 6.7%; bench spread_drift 5.97% at ss, 7.30% at tt and 8.41% at ff (single-bench runs on the circuit of this change). Kept. Searching sizes about it (falling share 5 to 8, R6 L 85 to 115, M214 3 to 12 units) found nothing better than 8.1% (estimate), because at ff the residuals of N = 8 and 15 pull the best drift ratio in opposite directions.
+  3. A share (Vsg of a regular PMOS - Vsg of an lvt PMOS) / R taken out of the sum, with the falling share raised from an eighth to three quarters of its loop and M1 from 43 to 36 units. The two thresholds move apart with temperature by more at ss than at ff, so the rise of the unit current falls at ss and grows at ff. Estimate 6.7%; bench spread_drift 5.97% at ss, 7.30% at tt and 8.41% at ff (single-bench runs, then the same figures in the CI of 975497d). Kept. Searching sizes about it (falling share 5 to 8, R6 L 85 to 115, M214 3 to 12 units) found nothing better than 8.1% (estimate), because at ff the residuals of N = 8 and 15 pull the best drift ratio in opposite directions.
 
 ## Oscillator
 
@@ -308,3 +308,4 @@ The power bench runs the whole core on transistors with the extracted ring at N 
   4. The cuts of finding 33 of the design review. The locked rows now start the closed loop first, then jitter, model and ring (commit d8f5585). The loop bench runs on four workers with the settling and step runs at N = 8 and the ten-cycle lock runs at N = 16, and the characterisation runs four wide. The ring is loaded by the divider's input stages on four workers, and the ring, jitter, loop, characterisation and pump charge decks save only the nodes they read. The model bench's temperature-end drift cases moved to `make spread-drift` and the jitter bench's check kicks at ss and ff to `make jitter-checks`, both recorded outside CI. Every single-bench figure of these cuts (Ring layout, Pumps, Jitter bench and Loop bench above) was taken on a loaded machine. Missed: the CI run of 9c748cc took 120.2 minutes (below).
   5. The cuts of attempt 4 with the loop's settling run back at N = 16 and the loop filter's R1 and R2 split (Model bench). The CI run of 9c748cc (`.ci/run` on a clean clone, empty HOME, 01:57:53 to 03:58:07) ended SIGNOFF PASS on the ring and SIGNOFF OPEN on karvel with exit 0, every built row met and the four faults caught, in 120.2 minutes: rows 108.7 and faults 10.6. That is past the 120 minutes after which a run does not land. The cuts did not pay because each of the eight benches that signoff runs at once starts up to four ngspice processes of its own, so the machine ran 20 to 32 processes on 8 cores from the start and every run slowed together. The three loop corners started first and still ended last, at 103 to 109 wall minutes, with 131 to 169 CPU minutes each (settling 34.9 and steps 41.0 of the 131 at ss) against 96 at tt on a machine at load 8 in a single-bench run. The jitter bench took 44 to 62 CPU minutes a corner against its budget of 30. The total is about 800 CPU minutes, so even a perfectly packed run needs 100 minutes on 8 cores. Still missed; the loop's CPU (the N = 16 settling run, the two step runs) and the jitter kicks are what a next attempt must cut.
   6. Kept. Every bench starts ngspice through a machine-wide pool of one-thread slots, one a core, the loop and model benches share one characterisation a corner, and the settling run takes steps of up to 100 ps with trtol 1 (commit a63cd38, Loop bench above). The CI run of a63cd38 (`.ci/run` on a clean clone, empty HOME, 07:04:11 to 07:51:57) ended SIGNOFF PASS on the ring and SIGNOFF OPEN on karvel with exit 0, every built row met and the four faults caught, in 47.8 minutes: rows 42.5 and faults 4.7. The loop corners took 37 to 42 wall and 40 to 57 CPU minutes, the jitter bench 13.6 to 18.4 CPU minutes and the ring bench 4.3 to 6.5. That run was on another machine than the CI of 9c748cc, where the jitter, ring and divider benches, whose decks did not change, took 3.2 to 4.2 times the CPU, so the cuts and the machine cannot be told apart in it. Other work shared the machine for part of the run (OpenROAD on two threads and short ngspice runs). Met against the aim of about 60 minutes, with the flow, duty-cycle and power benches still to come.
+- Row spread_drift at every N, with the ring run at the held codes, takes 23.0 to 27.8 CPU minutes a corner (characterisation 10.6 to 16.5, the ring at the held codes and the cosimulation 9.45 to 12.3) against 8.4 to 12.9 at N = 8 and 16, and its runs start after the locked rows' benches. The CI run of 975497d (`.ci/run` on a clean clone, empty HOME, 16:43 to 18:01) took 77.9 minutes against 50.4 to 68.0 before, above the aim of about 45 minutes. Not yet cut.
