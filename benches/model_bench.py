@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import copy
 import concurrent.futures
 import math
 import resource
@@ -135,17 +136,21 @@ def case_lists(parameters, folder):
     return main, others
 
 
-def drift_cases(ends, folder, ratios=RATIOS):
-    """Spread calibrated at one temperature end and run at the other, both directions."""
+def drift_cases(paths, folder, ratios=RATIOS):
+    """Spread calibrated at one temperature end and run at the other, both directions, on the Parameters
+    file of each end; temps holds the two ends in that order."""
     trace = str(folder / "{name}_{depth}.npz")
-    cold, hot = ends
-    cases = []
-    for first, second, label in ((cold, hot, "cold_to_hot"), (hot, cold, "hot_to_cold")):
-        cases += [{"kind": "drift", "name": f"drift_n{ratio}_{label}", "ratio": ratio, "calibrate": str(first),
-                   "run": str(second), "depths": [True], "periods": [DRIFT_PERIODS], "trace": trace}
-                  for ratio in ratios]
-    half = len(cases) // 2
-    return cases[:half], cases[half:]
+    cold, hot = TEMPERATURE_ENDS
+    return [{"kind": "drift", "name": f"drift_n{ratio}_{label}", "ratio": ratio, "calibrate": str(paths[first]),
+             "run": str(paths[second]), "temps": [first, second], "depths": [True], "periods": [DRIFT_PERIODS],
+             "trace": trace}
+            for first, second, label in ((cold, hot, "cold_to_hot"), (hot, cold, "hot_to_cold")) for ratio in ratios]
+
+
+def halves(cases):
+    """The cases in two groups, one a simulator."""
+    half = (len(cases) + 1) // 2
+    return [group for group in (cases[:half], cases[half:]) if group]
 
 
 def cosimulate(parameters_path, groups, folder, tag=""):
@@ -172,11 +177,16 @@ def held_controls(centres):
     return kept
 
 
-def held_cases(corner, cases, results, paths, rounds):
+def curve_key(temp, band, trim):
+    return f"{characterise.temperature_tag(temp)}_{band}_{trim}"
+
+
+def held_cases(corner, cases, results, ends, rounds):
     """The drift cases again, each on Parameters files of its own at both temperature ends that carry the
     ring run at those ends at each band and trim its cold starts chose, about both lock points and the
     preset. The table's curve at other trims takes the trim steps of the corner's temperature, which is
-    not close enough when the codes are held across temperature. Curves run in earlier rounds stay."""
+    not close enough when the codes are held across temperature. Curves run in earlier rounds stay. ends
+    holds the Parameters of each temperature end."""
     wanted = {}
     for case, outcome in zip(cases, results):
         calibration = outcome.get("calibration", outcome)
@@ -187,8 +197,7 @@ def held_cases(corner, cases, results, paths, rounds):
         if outcome is not calibration and outcome.get("locked") and "control_at_lock" in outcome:
             centres.append(outcome["control_at_lock"])
         for temp in case["temps"]:
-            preset = Parameters.load(paths[temp]).preset_voltage
-            wanted[case["name"], temp] = (held, held_controls(centres + [preset]))
+            wanted[case["name"], temp] = (held, held_controls(centres + [ends[temp].preset_voltage]))
 
     jobs, decks = {}, {}
     for temp in TEMPERATURE_ENDS:
@@ -212,15 +221,13 @@ def held_cases(corner, cases, results, paths, rounds):
             tag = characterise.temperature_tag(temp)
             if (case["name"], temp) in wanted:
                 (band, trim), controls = wanted[case["name"], temp]
-                case["held"] = [band, trim]
-                case["curves"][f"{tag}_{band}_{trim}"] = {
+                case["curves"][curve_key(temp, band, trim)] = {
                     "band": band, "trim": trim, "control": controls,
                     "frequency": [measured[temp][(band, trim, control)] for control in controls]}
             curves = [curve for name, curve in sorted(case["curves"].items()) if name.startswith(tag + "_")]
             if not curves:
-                case[key] = str(paths[temp])
                 continue
-            parameters = Parameters.load(paths[temp])
+            parameters = copy.deepcopy(ends[temp])
             parameters.ring_lock = curves
             parameters.runs = parameters.runs + [
                 f"ring_lock: benches/model_bench.py, the ring at {temp:g} C about the lock points and the preset at "
@@ -237,26 +244,19 @@ def drift_rounds(corner, paths, ratios):
     """Drift cases on the temperature ends' tables, then on the ring at the codes the cold start held,
     again while the cold start chooses a band or trim whose ring was not run. Returns the outcomes in
     case order and the cases whose cold start kept moving."""
-    cases = []
-    for group in drift_cases((paths[TEMPERATURE_ENDS[0]], paths[TEMPERATURE_ENDS[1]]), corner.folder, ratios):
-        for case in group:
-            case["temps"] = [temp for text in (case["calibrate"], case["run"]) for temp, path in paths.items()
-                             if str(path) == text]
-            cases.append(case)
+    cases = drift_cases(paths, corner.folder, ratios)
+    ends = {temp: Parameters.load(paths[temp]) for temp in TEMPERATURE_ENDS}
     order = [case["name"] for case in cases]
-    half = len(cases) // 2
-    results = cosimulate(paths[corner.temp], [cases[:half], cases[half:]], corner.folder, tag="_table")
+    results = cosimulate(paths[corner.temp], halves(cases), corner.folder, tag="_table")
     final, problems = {}, []
     for rounds in range(1, HELD_ROUNDS + 1):
-        renewed = held_cases(corner, cases, results, paths, rounds)
-        half = (len(renewed) + 1) // 2
-        results = cosimulate(paths[corner.temp], [group for group in (renewed[:half], renewed[half:]) if group],
-                             corner.folder, tag=f"_held{rounds}")
+        renewed = held_cases(corner, cases, results, ends, rounds)
+        results = cosimulate(paths[corner.temp], halves(renewed), corner.folder, tag=f"_held{rounds}")
         moved = []
         for case, outcome in zip(renewed, results):
             calibration = outcome.get("calibration", {})
-            tag = characterise.temperature_tag(case["temps"][0])
-            if "band" in calibration and f"{tag}_{calibration['band']}_{calibration['trim']}" not in case["curves"]:
+            if "band" in calibration and curve_key(case["temps"][0], calibration["band"],
+                                                   calibration["trim"]) not in case["curves"]:
                 moved.append((case, outcome))
             final[case["name"]] = outcome
         if not moved:

@@ -172,7 +172,8 @@ def test_ring_takes_a_curve_at_each_band_and_trim_of_a_list(parameters):
 def test_garbled_lock_points_fail(parameters):
     data = parameters.to_dict()
     twice = {"band": 0, "trim": 0, "control": [0.8, 0.9], "frequency": [1e8, 2e8]}
-    for lock in ([], [twice, twice], [twice, {"band": 0, "trim": 1}],{"band": 16, "trim": 0, "control": [0.8, 0.9], "frequency": [1e8, 2e8]},
+    for lock in ([], [twice, twice], [twice, {"band": 0, "trim": 1}],
+                 {"band": 16, "trim": 0, "control": [0.8, 0.9], "frequency": [1e8, 2e8]},
                  {"band": 0, "trim": 0, "control": [0.9, 0.8], "frequency": [1e8, 2e8]},
                  {"band": 0, "trim": 0, "control": [0.8, 0.9], "frequency": [1e8]},
                  {"band": 0, "trim": 0, "control": [0.8, 0.9]}):

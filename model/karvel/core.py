@@ -154,11 +154,9 @@ def over_codes(codes, rows, count):
 def ring_lock_curves(p, grid):
     """The ring at each band and trim that ring_lock holds (one curve or a list): the points run there,
     and the table's points further out, on one monotone cubic."""
-    if p.ring_lock is None:
-        return []
     ring = p.ring
     curves = []
-    for lock in p.ring_lock if isinstance(p.ring_lock, list) else [p.ring_lock]:
+    for lock in p.ring_lock_curves():
         band, trim = lock["band"], lock["trim"]
         scale = ring["trim"][band][trim] / ring["trim"][band][ring["trim_reference"]]
         low, high = lock["control"][0] - LOCK_KEEP_OUT, lock["control"][-1] + LOCK_KEEP_OUT

@@ -143,6 +143,12 @@ class Parameters:
 
     # CHECKS
 
+    def ring_lock_curves(self):
+        """ring_lock as a list of curves: none, the one curve, or the list it holds."""
+        if self.ring_lock is None:
+            return []
+        return self.ring_lock if isinstance(self.ring_lock, list) else [self.ring_lock]
+
     def check(self, where="parameters"):
         def fail(message):
             raise ParameterError(f"{where}: {message}")
@@ -282,7 +288,7 @@ class Parameters:
                             fail(f"charge.{name}[{code}] must rise from the earliest feedback to the latest")
 
         if self.ring_lock is not None:
-            curves = self.ring_lock if isinstance(self.ring_lock, list) else [self.ring_lock]
+            curves = self.ring_lock_curves()
             if not curves:
                 fail("ring_lock must hold at least one curve")
             seen = set()
